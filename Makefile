@@ -1,0 +1,67 @@
+# ketsi: build, sign off and test
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
+
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+XSCHEM := xschem --rcfile design/iref/xschemrc -n -s -q -x
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
+
+CELLS := iref_ptat
+BENCHES := ptat_dc ptat_supply ptat_temp ptat_startup ptat_leak
+CONFIGS := signoff/iref.toml
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCH_DECKS := $(BENCHES:%=build/bench/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists gds layout-check signoff test unit sim pending clean
+
+all: signoff
+
+netlists: $(NETLISTS) $(BENCH_DECKS)
+
+gds: $(GDS)
+
+# cell netlists, written as subcircuits for LVS and the benches
+build/netlist/%.spice: design/iref/%.sch design/iref/%.sym design/iref/sizing.tcl design/iref/xschemrc
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(dir $@) -N $(notdir $@) $<
+	@bin/netlist-check $@ $*
+
+# testbench decks
+build/bench/%.spice: benches/iref/%.sch $(NETLISTS)
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(dir $@) -N $(notdir $@) $<
+	@bin/netlist-check $@
+
+# layouts
+build/gds/%.gds: layout/iref/%.tcl design/iref/sizing.tcl
+	@mkdir -p $(dir $@)
+	$(MAGIC) $< </dev/null
+
+layout-check: $(GDS)
+	@for gds in $(GDS); do $(PYTHON_EXE) layout/ringcheck.py $$gds; done
+
+signoff: netlists gds layout-check
+	@for config in $(CONFIGS); do signoff run $$config; done
+
+sim: netlists
+	signoff sim signoff/iref.toml $(BENCH) --corner $(or $(CORNER),tt) --schematic
+
+unit:
+	@tests/run.sh
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: unit signoff
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan of ``iref`` went through two reviews before the first cell was
+drawn. The first (DR1 to DR8) worked its cases through with short ngspice
+runs of the kit. The second (R2.1 to R2.3) was a reading of the plan and the
+specification, without simulation. This table keeps each finding with the fix
+that was taken and the test or run that covers it today. Where nothing covers
+a finding yet, the entry names the step of the plan that will, and the row of
+signoff/pending under which it stands.
+
+The cell benches named below are defined in signoff/iref.toml and run with
+``signoff sim`` on the schematic netlist of ``iref_ptat``. Their results are
+in doc/iref_ptat.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 26 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The plain PTAT loop moves 22 %/V (1:8 pair, W/L 2/10, tt) against a
+       line limit of 4 %/V, because the wide NMOS sees the supply through
+       drain-induced barrier lowering.
+     - high
+     - ``iref_ptat`` cascodes the wide NMOS (MN2C) and the non-diode PMOS
+       (MP3C), with the output copy cascoded as well (MP7C). The NMOS cascode
+       gate is set by a diode stacked on R_X, so MN2 keeps a PTAT drain
+       voltage of about 3 I R_P at every corner.
+     - ``ptat_supply`` at tt, ss_cold and ff_hot, target 1 %/V:
+       0.63, 0.59 and 0.96 %/V (doc/iref_ptat.md). The line row of
+       ``iref_top`` stands under ``iref:spec:line`` until step 5.
+   * - DR2
+     - The model has no drain term and no width law. A diode at V_DS = V_GS
+       carries up to 43 % less than the fit at V_DD predicts, and W = 3 um
+       interpolated between 1 and 10 um misses by 21 %.
+     - high
+     - Drain term (sigma, V_A) fitted per length, a width law at four widths,
+       and held-out points at V_GS, V_DD/2 and V_DD and at two unfitted widths.
+     - Not covered yet. Steps 2 and 3 of the plan (model core, extraction and
+       the held-out proof), under ``ketsi:proof:model``.
+   * - DR3
+     - The weak-inversion CTAT loop collapses at ff, 125 °C (loop gain g_m R_C
+       of 1.02), and the drift solved at tt reaches 409 to 945 ppm/°C at
+       ff_hot.
+     - high
+     - The sensing device runs in moderate inversion, ketsi refuses a loop
+       gain below 3, and a and b are solved for the least worst-case drift.
+     - Not covered yet. Step 4 (CTAT loop sized by ketsi), under
+       ``ketsi:cell:iref_ctat`` and ``iref:spec:drift``.
+   * - DR4
+     - With one loop dead the output is 45 % low at tt and only 12 % low at
+       ff_hot, and the settle figure still reads about 0.
+     - high
+     - A run is stuck when a loop's resistor voltage ends below a fixed floor,
+       read on nets labelled in the top cell. Three start-up faults.
+     - Partly. R_P's top end is the labelled pin RPT of ``iref_ptat``.
+       ``ptat_startup`` reports 1000 us when V(RPT) ends below 20 mV (the
+       running value is at least 47 mV, the dead value at ss_cold 0.04 mV).
+       The faults and the ``iref_top`` bench come with step 5, under
+       ``iref:spec:settle`` and the ``ketsi:fault:startup_removed*`` rows.
+   * - DR5
+     - The shared summing diode and its PMOS feeds move all four sinks
+       together, so a source's branch-to-mean 3 sigma reaches 3.6 to 3.9 %.
+     - high
+     - ketsi predicts branch-to-mean sigma with the shared terms, and every
+       device in the path is sized for 2.5 % at 3 sigma.
+     - Not covered yet. Steps 4 and 5, under the ``iref:spec:mismatch_*``
+       rows.
+   * - DR6
+     - The CTAT branch at ss, -40 °C, 0.9 V leaves a follower 91 mV, and with
+       mirror PMOS at gm/ID 8 it falls into triode.
+     - high
+     - A PMOS output of the loop feeds R_C (no follower), and ketsi refuses a
+       saturated device below 4 phi_t + 50 mV at any corner or crossing.
+     - Partly. ``ptat_dc`` prints the V_DS margin above 4 phi_t of each
+       saturated device of the PTAT loop. The diode MN1 is below the bound at
+       ff_hot and MP3 sits at 49.7 mV at ss_cold (doc/iref_ptat.md). The
+       refusal in ketsi comes with step 4, under ``ketsi:sizing:iref``.
+   * - DR7
+     - An lv NMOS of 1/1 leaks 38.5 nA at ff, 125 °C, as much as the CTAT
+       current, and a turn-off keyed on a gate voltage fails across corners.
+     - medium
+     - The start-up of each loop is turned off by a mirrored copy of its own
+       current, and its off-state current at ff, 125 °C stays below 2 % of
+       the loop.
+     - For the PTAT loop: the detector MND mirrors the loop current, and the
+       injectors MS1 and MS2 are stacks of two 0.5/40 devices.
+       ``ptat_leak`` gives 1.4 nA at ff_hot, 0.33 % of the loop, and
+       ``ptat_startup`` settles within 15 us at every corner and ramp. The
+       CTAT start-up comes with step 4.
+   * - DR8
+     - A listed model miss can improve and then regress with CI green, the
+       wildcard ``ketsi:model:*`` covers new misses, and ``--release`` does not
+       see ``ketsi:`` rows.
+     - medium
+     - The model check fails on an unlisted, grown, landing or garbled row,
+       and ``make release`` fails while any ``ketsi:`` row stands.
+     - Not covered yet. Step 3 (the held-out proof), under
+       ``ketsi:proof:model``.
+   * - R2.1
+     - A two-branch CTAT loop, whose sensing NMOS drives the PMOS diode whose
+       copy feeds R_C and the NMOS gate, is positive feedback. With g_m R_C
+       at least 3 its operating point is unstable, yet an operating point
+       bench converges on it.
+     - high
+     - Held for the plan. The loop opened at the sensing gate
+       (tests/cases/ctat_two_branch_loop.spice, tt, 27 °C) crosses at
+       V_G = 0.376 V with a gain of +3.8 back to the gate. The CTAT loop
+       must close with negative feedback, for example a common-source stage
+       between the sensing drain and the PMOS diode, and its stability is
+       checked by transient from a perturbed start.
+     - Not built yet. Step 4, under ``ketsi:cell:iref_ctat``.
+   * - R2.2
+     - Settling measured against the value at 200 us passes an output that
+       recovers with a 1 ms time constant, or settles at a wrong value.
+     - high
+     - Held for the plan. The band is taken about the DC operating point of
+       the same corner and netlist, and a run whose output ends outside the
+       band reports 1000 us.
+     - ``ptat_startup`` measures this way for the cell. The ``iref_top``
+       start-up bench takes the same measurement in step 5, under
+       ``iref:spec:settle``.
+   * - R2.3
+     - The crossings run only the operating point, which cannot show a dead
+       start-up, drift or line failure, and they come last.
+     - medium
+     - Held for the plan. At each crossing the startup, temp and supply
+       benches run against the locked settle, drift and line limits, on the
+       schematic before the ``iref_top`` layout and again after extraction.
+     - Not run yet. Under ``ketsi:crossings:iref``, brought forward to
+       step 5.

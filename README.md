@@ -1,0 +1,25 @@
+# ketsi
+
+ketsi sizes current references and bias distribution for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh). It is written in plain Tcl for tclsh 8.6, with no compiled extension. Where a lookup-table gm/ID tool characterises one temperature at zero V_SB and the typical corner, ketsi carries temperature through phi_t = kT/q, body bias and process corners, so a reference sized with it still holds at 125 °C.
+
+The tool proves itself on blocks it sizes. The first is `iref`, a 1 uA reference with four sinks and two sources built from a PTAT and a CTAT self-biased loop. The second is `ring`, a five-stage ring oscillator fed by replica bias.
+
+## State
+
+Only the PTAT loop of `iref` exists so far, as the cell `iref_ptat`. It is sized by hand in design/iref/sizing.tcl, drawn in xschem (design/iref/iref_ptat.sch) and laid out by a Magic Tcl generator (layout/iref/iref_ptat.tcl) that reads the same sizing file. doc/iref_ptat.md describes the cell and its results. Everything that is not built or not met yet stands in signoff/pending.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | builds the netlists, benches and layouts from source and runs `signoff run` on each configuration |
+| `make test` | runs every test: the unit tests, the own layout checks, the build and `signoff run`, then prints signoff/pending |
+| `make netlists` | xschem netlists of the cells into build/netlist/ and of the benches into build/bench/ |
+| `make gds` | Magic layouts into build/gds/ |
+| `make sim BENCH=ptat_supply CORNER=tt` | one bench on the schematic netlist through `signoff sim` |
+
+The tools come with the machine: xschem, ngspice, Magic, netgen, KLayout with its Python module ($PYTHON_EXE), and the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Debian packages that a fresh machine lacks and then calls `make test`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the project has built: DRC, LVS and extraction of each cell, and the specification's rows over corners and mismatch on the extracted netlists. signoff/iref.toml names the cells, netlists and benches of `iref`, and includes signoff/iref.limits.toml, the locked specification. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending, and is not a sign-off.
