@@ -40,7 +40,7 @@ build/bench/%.spice: benches/iref/%.sch $(NETLISTS)
 	@bin/netlist-check $@
 
 # layouts
-build/gds/%.gds: layout/iref/%.tcl design/iref/sizing.tcl
+build/gds/%.gds: layout/iref/%.tcl layout/iref/extblock.py design/iref/sizing.tcl
 	@mkdir -p $(dir $@)
 	$(MAGIC) $< </dev/null
 
@@ -53,7 +53,7 @@ signoff: netlists gds layout-check
 sim: netlists
 	signoff sim signoff/iref.toml $(BENCH) --corner $(or $(CORNER),tt) --schematic
 
-unit:
+unit: netlists
 	@tests/run.sh
 
 pending:

@@ -1,27 +1,31 @@
-# Layout of iref_ptat, the self-biased PTAT loop, drawn with the kit's Magic generators.
-# Run from the repository root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/iref/iref_ptat.tcl
+# Magic generator for the layout of iref_ptat; run it from the repository root.
 
 set top iref_ptat
+set parts ${top}_parts
 set gds_path build/gds/$top.gds
+set here [file dirname [info script]]
 
-# Drawing rules of this cell, in um
+# Rules of this layout, in um
 array set rule {
-    gap      0.30
-    clear    0.50
-    ring     0.60
-    ring_m1  0.36
-    ring_cut 0.30
-    track    0.28
-    pitch    0.50
-    spine    0.30
-    column   0.60
-    channel  0.60
-    well     0.50
-    well_gap 1.50
-    res_gap  0.48
-    res_clear 0.80
+    gap       0.25
+    clear     0.40
+    ring      0.50
+    ring_m1   0.36
+    ring_cut  0.30
+    track     0.28
+    pitch     0.50
+    spine     0.30
+    column    0.60
+    channel   0.60
+    well      0.50
+    well_gap  1.50
+    res_gap   0.20
+    res_split 0.45
+    row_gap   0.60
+    res_clear 0.60
 }
+
+# Geometry
 
 proc um {value} {
     format %.3f [expr {round($value / 0.005) * 0.005}]
@@ -36,7 +40,7 @@ proc rect {type x1 y1 x2 y2} {
     paint $type
 }
 
-# Via1 with its Metal1 running along dir (h or v) and its Metal2 along x
+# Via1 whose Metal1 runs along dir (h or v); its Metal2 always runs along x
 proc via1 {x y {dir v}} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     if {$dir eq "v"} {
@@ -52,6 +56,11 @@ proc m2_track {y x1 x2} {
     rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
+proc pin {name layer x y} {
+    box values [um $x]um [um $y]um [um $x]um [um $y]um
+    label $name c $layer
+}
+
 proc tag {value} {
     string map {. p} [um $value]
 }
@@ -61,13 +70,12 @@ proc extent {types} {
     select top cell
     select clear
     select area $types
-    set found [select bbox]
+    lassign [select bbox] x1 y1 x2 y2
     select clear
-    lassign $found x1 y1 x2 y2
     if {$x2 - $x1 <= 0.005 && $y2 - $y1 <= 0.005} {
         return {}
     }
-    return $found
+    list $x1 $y1 $x2 $y2
 }
 
 proc union {a b} {
@@ -78,10 +86,27 @@ proc union {a b} {
     list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]
 }
 
+proc shifted {box x y} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+}
+
+# Kit parameters: refuse any that the kit's check would change
+proc checked {device asked} {
+    set params [dict merge [sg13g2::${device}_defaults] $asked]
+    set params [sg13g2::${device}_check $params]
+    foreach key {w l} {
+        if {abs([magic::spice2float [dict get $params $key]] - [dict get $asked $key]) > 1e-6} {
+            error "$device does not take $key=[dict get $asked $key]"
+        }
+    }
+    return $params
+}
+
 # Units
 
-# One MOS unit from the kit generator: single finger, top gate contact only,
-# no guard ring and no vias, so that rows, rings and tracks are ours.
+# One MOS unit from the kit generator: a single finger with its gate contact on
+# top only, and no guard ring or vias, so that rings and wiring are this cell's.
 proc unit {kind w l} {
     global geo
     set name ptat_${kind}_[tag $w]_[tag $l]
@@ -89,44 +114,30 @@ proc unit {kind w l} {
         return $name
     }
     set device sg13_lv_$kind
-    set asked [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 \
-        viasrc 0 viadrn 0 viagate 0 doports 0]
-    set params [dict merge [sg13g2::${device}_defaults] $asked]
-    set params [sg13g2::${device}_check $params]
-    foreach key {w l} {
-        if {abs([dict get $params $key] - [dict get $asked $key]) > 1e-6} {
-            error "$device refuses $key=[dict get $asked $key]"
-        }
-    }
-
+    set params [checked $device [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 doports 0]]
     load $name -silent
     box values 0 0 0 0
     sg13g2::${device}_draw $params
 
-    set gate [extent ${kind}fet]
-    set cuts [extent [string index $kind 0]dc]
+    set d [string index $kind 0]
+    set gate [extent ${d}fet]
+    set cuts [extent ${d}dc]
     set pad [extent pc]
     if {$gate eq "" || $cuts eq "" || $pad eq ""} {
-        error "$device w=$w l=$l came out without gate or contacts"
+        error "$device w=$w l=$l came out without a gate or contacts"
     }
-    set core {}
-    foreach types [list [string index $kind 0]diff poly pc m1 ${kind}fet] {
-        set core [union $core [extent $types]]
-    }
+    set core [extent ${d}diff,${d}dc,${d}fet,poly,pc,m1]
 
-    set rules $sg13g2::ruleset
-    set cut [dict get $rules contact_size]
-    set over [dict get $rules metal_surround]
+    set cut [dict get $sg13g2::ruleset contact_size]
+    set over [dict get $sg13g2::ruleset metal_surround]
     lassign $gate gx1 gy1 gx2 gy2
-    set gx [expr {($gx1 + $gx2) / 2.0}]
-    set gy [expr {($gy1 + $gy2) / 2.0}]
     lassign $cuts cx1 cy1 cx2 cy2
     lassign $pad px1 py1 px2 py2
-    lassign $core kx1 ky1 kx2 ky2
+    set gx [expr {($gx1 + $gx2) / 2.0}]
+    set gy [expr {($gy1 + $gy2) / 2.0}]
 
     set geo($name,kind) $kind
-    set geo($name,w) $w
-    set geo($name,l) $l
     set geo($name,gx) $gx
     set geo($name,gy) $gy
     set geo($name,sd) [expr {$cx2 - $gx - $cut / 2.0}]
@@ -136,58 +147,47 @@ proc unit {kind w l} {
     set geo($name,pady) [expr {($py1 + $py2) / 2.0 - $gy}]
     set geo($name,padx) [expr {($px2 - $px1) / 2.0 + $over}]
     set geo($name,pad_half) [expr {($py2 - $py1) / 2.0}]
-    set geo($name,core) [list [expr {$kx1 - $gx}] [expr {$ky1 - $gy}] [expr {$kx2 - $gx}] [expr {$ky2 - $gy}]]
+    set geo($name,core) [shifted $core [expr {-$gx}] [expr {-$gy}]]
     return $name
 }
 
-# One straight rppd segment; bar 0 keeps square end contacts (CntB.h1)
+# One straight rppd segment; bar 0 keeps its end contacts square (CntB.h1)
 proc segment {w l} {
     global geo
     set name ptat_rppd_[tag $w]_[tag $l]
-    if {[info exists geo($name,l)]} {
+    if {[info exists geo($name,end)]} {
         return $name
     }
-    set asked [list w $w l $l m 1 nx 1 guard 0 bar 0 vias 0 doports 0 snake 0]
-    set params [dict merge [sg13g2::rppd_defaults] $asked]
-    set params [sg13g2::rppd_check $params]
-    foreach key {w l} {
-        if {abs([dict get $params $key] - [dict get $asked $key]) > 1e-6} {
-            error "rppd refuses $key=[dict get $asked $key]"
-        }
-    }
-
+    set params [checked rppd [list w $w l $l m 1 nx 1 guard 0 bar 0 vias 0 doports 0 snake 0]]
     load $name -silent
     box values 0 0 0 0
     sg13g2::rppd_draw $params
 
     set body [extent pres]
     set ends [extent pc]
-    set core [extent pres,poly,pc,m1]
     if {$body eq "" || $ends eq ""} {
-        error "rppd w=$w l=$l came out without body or contacts"
+        error "rppd w=$w l=$l came out without a body or contacts"
     }
     lassign $body bx1 by1 bx2 by2
     lassign $ends ex1 ey1 ex2 ey2
     set cut [dict get $sg13g2::ruleset contact_size]
-    set geo($name,l) $l
-    set geo($name,cx) [expr {($bx1 + $bx2) / 2.0}]
-    set geo($name,cy) [expr {($by1 + $by2) / 2.0}]
-    set geo($name,end) [expr {$ey2 - $geo($name,cy) - $cut / 2.0}]
+    set cx [expr {($bx1 + $bx2) / 2.0}]
+    set cy [expr {($by1 + $by2) / 2.0}]
+    set geo($name,cx) $cx
+    set geo($name,cy) $cy
+    set geo($name,end) [expr {$ey2 - $cy - $cut / 2.0}]
     set geo($name,end_half) [expr {($ex2 - $ex1) / 2.0 + [dict get $sg13g2::ruleset metal_surround]}]
-    lassign $core kx1 ky1 kx2 ky2
-    set geo($name,core) [list [expr {$kx1 - $geo($name,cx)}] [expr {$ky1 - $geo($name,cy)}] \
-        [expr {$kx2 - $geo($name,cx)}] [expr {$ky2 - $geo($name,cy)}]]
+    set geo($name,core) [shifted [extent pres,poly,pc,m1] [expr {-$cx}] [expr {-$cy}]]
     return $name
 }
 
-# Placement
+# Devices
 
-# A device is a dict: unit, gate centre x y, flip (drain to the east), nets d g s
+# A placed device: its unit, gate centre x y, flip (drain to the east) and nets d g s
 proc place {unit x y flip d g s} {
-    global geo top
-    load $top -silent
+    global geo
     box values 0 0 0 0
-    set orient [expr {$flip ? {h} : {}}]
+    set orient [expr {$flip ? "h" : ""}]
     getcell $unit {*}$orient child $geo($unit,gx)um $geo($unit,gy)um parent [um $x]um [um $y]um
     dict create unit $unit x $x y $y flip $flip d $d g $g s $s
 }
@@ -197,74 +197,79 @@ proc core_of {unit flip} {
     if {$flip} {
         return [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
     }
-    return [list $x1 $y1 $x2 $y2]
+    list $x1 $y1 $x2 $y2
 }
 
-# Strip centre x of a device terminal (d or s)
+proc dev_box {devices} {
+    set box {}
+    foreach dev $devices {
+        set core [core_of [dict get $dev unit] [dict get $dev flip]]
+        set box [union $box [shifted $core [dict get $dev x] [dict get $dev y]]]
+    }
+    return $box
+}
+
+# Strip centre of terminal d or s
 proc strip_x {dev which} {
     set sd $::geo([dict get $dev unit],sd)
     set west [expr {[dict get $dev flip] ? "s" : "d"}]
     if {$which eq $west} {
         return [expr {[dict get $dev x] - $sd}]
     }
-    return [expr {[dict get $dev x] + $sd}]
+    expr {[dict get $dev x] + $sd}
 }
 
 proc pad_y {dev} {
     expr {[dict get $dev y] + $::geo([dict get $dev unit],pady)}
 }
 
-# Lowest and highest Via1 heights on a unit's strips, clear of the gate track
-proc via_span {unit} {
-    global geo rule
-    set low [expr {$geo($unit,sy1) + 0.15}]
-    set high [expr {min($geo($unit,sy2) - 0.15, $geo($unit,pady) - $rule(pitch))}]
-    list $low $high
+# Gate height that puts the lowest core edge of a unit on y_floor
+proc gate_height {unit y_floor} {
+    expr {$y_floor - [lindex $::geo($unit,core) 1]}
 }
 
-# Row of slots {unit flip d g s}, left to right from x0, gates on height y
-proc row {slots x0 y} {
+# Slots {unit flip d g s} in a row from x_start, gates at height y
+proc row {slots x_start y} {
     global rule
     set devices {}
-    set right $x0
+    set edge [expr {$x_start - $rule(gap)}]
     foreach slot $slots {
         lassign $slot unit flip d g s
-        lassign [core_of $unit $flip] x1
-        if {$devices eq {}} {
-            set x [expr {$x0 - $x1}]
-        } else {
-            set x [expr {$right + $rule(gap) - $x1}]
-        }
-        lassign [core_of $unit $flip] x1 y1 x2 y2
-        set right [expr {$x + $x2}]
+        lassign [core_of $unit $flip] x1 - x2
+        set x [expr {$edge + $rule(gap) - $x1}]
+        set edge [expr {$x + $x2}]
         lappend devices [place $unit $x $y $flip $d $g $s]
     }
     return $devices
 }
 
-proc row_box {devices} {
-    set box {}
-    foreach dev $devices {
-        lassign [core_of [dict get $dev unit] [dict get $dev flip]] x1 y1 x2 y2
-        set x [dict get $dev x]
-        set y [dict get $dev y]
-        set box [union $box [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]]
-    }
-    return $box
-}
-
 # Wiring
 
-# Tracks that end in the channel, as {net y x_from}
+# Metal2 tracks that run east into the channel, as {net y x_from}
 set channel_tracks {}
-set stubs {}
 
-proc track_right {net y x_from} {
-    lappend ::channel_tracks [list $net $y $x_from]
+# Heights of tracks over a row, in the part of the strips a via can use,
+# packed to its low or high end or centred (mid)
+proc track_heights {unit y count {align mid}} {
+    global geo rule
+    set low [expr {$geo($unit,sy1) + 0.15}]
+    set high [expr {min($geo($unit,sy2) - 0.15, $geo($unit,pady) - $rule(pitch))}]
+    set span [expr {($count - 1) * $rule(pitch)}]
+    if {$span > $high - $low + 1e-6} {
+        error "$count tracks do not fit over $unit"
+    }
+    set first [dict get [dict create low $low high [expr {$high - $span}] \
+        mid [expr {($low + $high - $span) / 2.0}]] $align]
+    set first [expr {$y + $first}]
+    set heights {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend heights [expr {$first + $i * $rule(pitch)}]
+    }
+    return $heights
 }
 
-# Via every device terminal on net onto the track at height y; returns the via x values
-proc tap_track {devices net y} {
+# Via each terminal on net onto height y; returns the via positions
+proc tap {devices net y} {
     set xs {}
     foreach dev $devices {
         foreach which {d s} {
@@ -275,7 +280,15 @@ proc tap_track {devices net y} {
             }
         }
     }
+    if {$xs eq {}} {
+        error "no terminal on $net in its row"
+    }
     return $xs
+}
+
+proc signal_track {devices net y} {
+    set xs [tap $devices $net $y]
+    lappend ::channel_tracks [list $net $y [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]]
 }
 
 proc gate_track {devices net} {
@@ -283,77 +296,76 @@ proc gate_track {devices net} {
     foreach dev $devices {
         if {[dict get $dev g] eq $net} {
             set x [dict get $dev x]
-            via1 $x [pad_y $dev] h
-            lappend xs $x
             set y [pad_y $dev]
+            via1 $x $y h
+            lappend xs $x
         }
     }
-    track_right $net $y [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    lappend ::channel_tracks [list $net $y [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]]
 }
 
-proc signal_tracks {devices nets heights} {
-    foreach net $nets y $heights {
-        set xs [tap_track $devices $net $y]
-        if {$xs eq {}} {
-            error "no terminal of $net in its row"
-        }
-        track_right $net $y [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+# Supply rail in Metal2 from the ring's west side to the last terminal on net
+proc rail_track {devices net y {ring_x {}}} {
+    if {$ring_x eq ""} {
+        set ring_x [expr {$::rule(ring) / 2.0}]
     }
-}
-
-# Metal2 rail from the ring's west side to the last terminal on net
-proc rail_track {devices net y ring_x} {
-    set xs [tap_track $devices $net $y]
+    set xs [tap $devices $net $y]
     via1 $ring_x $y v
     m2_track $y [expr {$ring_x - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
 }
 
-# Dummy: drain, gate and source joined in Metal1 across the top of the unit
+# Dummy: drain, gate contact and source joined in Metal1 across the unit's top
 proc tie_dummy {dev} {
     global geo
     set unit [dict get $dev unit]
-    set half $geo($unit,strip)
-    set west [expr {[dict get $dev x] - $geo($unit,sd) - $half}]
-    set east [expr {[dict get $dev x] + $geo($unit,sd) + $half}]
+    set x [dict get $dev x]
     set y [dict get $dev y]
-    set top [expr {$y + $geo($unit,pady) + $geo($unit,pad_half)}]
-    set bottom [expr {$y + $geo($unit,sy2) - 0.3}]
-    rect m1 $west $bottom $east $top
+    set reach [expr {$geo($unit,sd) + $geo($unit,strip)}]
+    rect m1 [expr {$x - $reach}] [expr {$y + $geo($unit,sy2) - 0.3}] \
+        [expr {$x + $reach}] [expr {$y + $geo($unit,pady) + $geo($unit,pad_half)}]
 }
 
-# Drain tied to its own gate contact (a diode with no track of its own)
+# Diode: drain strip joined to the near end of its own gate contact
 proc tie_drain_gate {dev} {
     global geo
     set unit [dict get $dev unit]
-    set half $geo($unit,strip)
-    set x [strip_x $dev d]
+    set x [dict get $dev x]
     set y [dict get $dev y]
-    set top [expr {$y + $geo($unit,pady) + $geo($unit,pad_half)}]
-    set bottom [expr {$y + $geo($unit,sy2) - 0.2}]
-    set pad_end [expr {[dict get $dev x] + ($x > [dict get $dev x] ? 1 : -1) * ($geo($unit,padx) - 0.3)}]
-    rect m1 $pad_end $bottom [expr {$x + ($x > [dict get $dev x] ? $half : -$half)}] $top
+    set drain [strip_x $dev d]
+    set side [expr {$drain > $x ? 1 : -1}]
+    rect m1 [expr {$x + $side * ($geo($unit,padx) - 0.3)}] [expr {$y + $geo($unit,sy2) - 0.2}] \
+        [expr {$drain + $side * $geo($unit,strip)}] [expr {$y + $geo($unit,pady) + $geo($unit,pad_half)}]
 }
 
-# Source strip to the ring's west side in Metal1
-proc stub_west {dev which ring_x} {
-    global geo rule
-    set x [strip_x $dev $which]
+# Series devices in a row: each east strip joined to the next west strip
+proc chain_links {devices} {
+    global geo
+    foreach west [lrange $devices 0 end-1] east [lrange $devices 1 end] {
+        set unit [dict get $west unit]
+        set half $geo($unit,strip)
+        set y [dict get $west y]
+        set xa [expr {max([strip_x $west d], [strip_x $west s])}]
+        set xb [expr {min([strip_x $east d], [strip_x $east s])}]
+        rect m1 [expr {$xa - $half}] [expr {$y + $geo($unit,sy1)}] [expr {$xb + $half}] [expr {$y + $geo($unit,sy2)}]
+    }
+}
+
+# Terminal strip joined to the ring's west side in Metal1
+proc stub_west {dev which} {
+    set ring_x [expr {$::rule(ring) / 2.0}]
     set y [dict get $dev y]
-    set half 0.13
-    rect m1 [expr {$ring_x - $rule(ring_m1) / 2.0}] [expr {$y - $half}] $x [expr {$y + $half}]
+    rect m1 [expr {$ring_x - $::rule(ring_m1) / 2.0}] [expr {$y - 0.13}] [strip_x $dev $which] [expr {$y + 0.13}]
 }
 
 # Rings
 
-# Closed tap ring whose active has the inner edge x1 y1 x2 y2
+# Closed tap ring whose active has the inner edge x1 y1 x2 y2; returns its outer edge
 proc ring {kind x1 y1 x2 y2} {
     global rule
     if {$kind eq "nmos"} {
-        set diff psd
-        set cont psc
+        lassign {psd psc} diff cont
     } else {
-        set diff nsd
-        set cont nsc
+        lassign {nsd nsc} diff cont
     }
     set w $rule(ring)
     set X1 [expr {$x1 - $w}]
@@ -365,238 +377,174 @@ proc ring {kind x1 y1 x2 y2} {
     rect $diff $X1 $y1 $x1 $y2
     rect $diff $x2 $y1 $X2 $y2
 
+    # Contacts stop short of the corners, where the sides' cuts would crowd.
     set cx1 [expr {$x1 - $w / 2.0}]
     set cy1 [expr {$y1 - $w / 2.0}]
     set cx2 [expr {$x2 + $w / 2.0}]
     set cy2 [expr {$y2 + $w / 2.0}]
-    set c 0.08
+    set c [expr {[dict get $sg13g2::ruleset contact_size] / 2.0}]
+    set m [expr {$rule(ring_m1) / 2.0}]
     set inset $rule(ring_cut)
     foreach cy [list $cy1 $cy2] {
         rect $cont [expr {$cx1 + $inset}] [expr {$cy - $c}] [expr {$cx2 - $inset}] [expr {$cy + $c}]
-    }
-    foreach cx [list $cx1 $cx2] {
-        rect $cont [expr {$cx - $c}] [expr {$cy1 + $inset}] [expr {$cx + $c}] [expr {$cy2 - $inset}]
-    }
-
-    set m [expr {$rule(ring_m1) / 2.0}]
-    foreach cy [list $cy1 $cy2] {
         rect m1 [expr {$cx1 - $m}] [expr {$cy - $m}] [expr {$cx2 + $m}] [expr {$cy + $m}]
     }
     foreach cx [list $cx1 $cx2] {
+        rect $cont [expr {$cx - $c}] [expr {$cy1 + $inset}] [expr {$cx + $c}] [expr {$cy2 - $inset}]
         rect m1 [expr {$cx - $m}] [expr {$cy1 - $m}] [expr {$cx + $m}] [expr {$cy2 + $m}]
     }
-    return [list $X1 $Y1 $X2 $Y2]
+    list $X1 $Y1 $X2 $Y2
 }
 
-# Band: a row group inside its own ring, stacked on the band below.
-# The ring's inner box is the core of everything drawn, plus the clearance.
-proc band_ring {kind core} {
+# Ring around one band. Its bottom side is the top side of the band below,
+# so the rings of a stack form one ladder.
+proc band {kind core y_floor} {
     global rule band_right
     lassign $core x1 y1 x2 y2
+    if {$y1 < $y_floor - 1e-6} {
+        error "band core at [um $y1] is below its floor [um $y_floor]"
+    }
     set c $rule(clear)
-    set outer [ring $kind [expr {$x1 - $c}] [expr {$y1 - $c}] [expr {$x2 + $c}] [expr {$y2 + $c}]]
+    set outer [ring $kind [expr {$x1 - $c}] [expr {$y_floor - $c}] [expr {$x2 + $c}] [expr {$y2 + $c}]]
     set band_right [expr {max($band_right, [lindex $outer 2])}]
     return $outer
 }
 
-# Gate height of a row whose core must start at y_floor
-proc row_height {units y_floor} {
-    set low 1e9
-    foreach unit $units {
-        set low [expr {min($low, [lindex $::geo($unit,core) 1])}]
-    }
-    expr {$y_floor - $low}
-}
-
-proc check_heights {unit heights} {
-    lassign [via_span $unit] low high
-    foreach y $heights {
-        if {$y < $low - 1e-6 || $y > $high + 1e-6} {
-            error "track at [um $y] leaves the strips of $unit ([um $low] to [um $high])"
-        }
-    }
-}
-
-proc spread {first count} {
-    set heights {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend heights [expr {$first + $i * $::rule(pitch)}]
-    }
-    return $heights
-}
-
-proc draw {} {
-    global top rule geo channel_tracks band_right
-    foreach var [info globals ptat_*] {
-        global $var
-    }
-
-    set n_unit [unit nmos $ptat_n_w $ptat_n_l]
-    set nc_unit [unit nmos $ptat_nc_w $ptat_nc_l]
-    set su_unit [unit nmos $ptat_su_w $ptat_su_l]
-    set p_unit [unit pmos $ptat_p_w $ptat_p_l]
-    set pc_unit [unit pmos $ptat_pc_w $ptat_pc_l]
-    set pb_unit [unit pmos $ptat_pb_w $ptat_pb_l]
-    set pu_unit [unit pmos $ptat_pu_w $ptat_pu_l]
-    set rp_unit [segment $ptat_r_w $ptat_rp_l]
-    set rx_unit [segment $ptat_r_w $ptat_rx_l]
-
-    load $top -silent
-    box values 0 0 0 0
-    set band_right 0
-    set w $rule(ring)
-    set c $rule(clear)
-    set x0 [expr {$w + $c}]
-    set ring_x [expr {$w / 2.0}]
-
-    # NMOS pair: dummies, then K units of MN2 around MN1
-
-    set half [expr {$ptat_k / 2}]
-    set slots [list [list $n_unit 0 VSS VSS VSS]]
-    for {set i 0} {$i < $half} {incr i} {
-        lappend slots [list $n_unit 0 N2 NG RPT]
-    }
-    lappend slots [list $n_unit 0 NG NG VSS]
-    for {set i $half} {$i < $ptat_k} {incr i} {
-        lappend slots [list $n_unit 1 N2 NG RPT]
-    }
-    lappend slots [list $n_unit 1 VSS VSS VSS]
-
-    set y [row_height [list $n_unit] [expr {$w + $c}]]
-    set pair [row $slots $x0 $y]
-    foreach dev [list [lindex $pair 0] [lindex $pair end]] {
-        tie_dummy $dev
-    }
-    lassign [via_span $n_unit] low
-    set heights [spread [expr {$y + $low}] 4]
-    check_heights $n_unit [lmap h $heights {expr {$h - $y}}]
-    lassign $heights rpt_y vss_y ng_y n2_y
-    signal_tracks $pair {RPT NG N2} [list $rpt_y $ng_y $n2_y]
-    rail_track $pair VSS $vss_y $ring_x
-    foreach dev [list [lindex $pair 0] [lindex $pair end]] {
-        via1 [strip_x $dev d] $vss_y v
-        via1 [strip_x $dev s] $vss_y v
-    }
-    gate_track [lrange $pair 1 end-1] NG
-    set outer [band_ring nmos [row_box $pair]]
-    set nmos_bottom [lindex $outer 1]
-    set y_floor [expr {[lindex $outer 3] + $c}]
-
-    # Start-up detector and loop copy: MS1, then MND units around MN6B
-
-    set half [expr {$ptat_su_det_m / 2}]
-    set slots [list [list $n_unit 0 VSS VSS VSS]]
-    for {set i 0} {$i < $half} {incr i} {
-        lappend slots [list $n_unit 0 SU NG VSS]
-    }
-    lappend slots [list $n_unit 0 X6 NG VSS]
-    for {set i $half} {$i < $ptat_su_det_m} {incr i} {
-        lappend slots [list $n_unit 1 SU NG VSS]
-    }
-    lappend slots [list $n_unit 1 VSS VSS VSS]
-
-    # MS1 gate contact sits on the SU track, its drain drops to a PG track below.
-    lassign [via_span $n_unit] low
-    set y [row_height [list $n_unit] $y_floor]
-    set su_y [expr {$y + $low}]
-    set pg_y [expr {$su_y - 2 * $rule(pitch)}]
-    set ms_y [expr {$su_y - $geo($su_unit,pady)}]
-    set ms_low [expr {min($ms_y + [lindex $geo($su_unit,core) 1], $pg_y - 0.15)}]
-    if {$ms_low < $y_floor} {
-        set lift [expr {$y_floor - $ms_low}]
-        set y [expr {$y + $lift}]
-        set su_y [expr {$su_y + $lift}]
-        set pg_y [expr {$pg_y + $lift}]
-        set ms_y [expr {$ms_y + $lift}]
-    }
-    set ms1 [place $su_unit [expr {$x0 - [lindex [core_of $su_unit 1] 0]}] $ms_y 1 PG SU VSS]
-    lassign [row_box [list $ms1]] - - ms_right
-    set detector [row $slots [expr {$ms_right + 2 * $rule(gap)}] $y]
-    foreach dev [list [lindex $detector 0] [lindex $detector end]] {
-        tie_dummy $dev
-    }
-    set vss_y [expr {$su_y + $rule(pitch)}]
-    set x6_y [expr {$su_y + 2 * $rule(pitch)}]
-    check_heights $n_unit [list [expr {$su_y - $y}] [expr {$x6_y - $y}]]
-
-    set xs [tap_track $detector SU $su_y]
-    set ms_gate [expr {[dict get $ms1 x]}]
-    via1 $ms_gate $su_y h
-    track_right SU $su_y [expr {$ms_gate - 0.15}]
-    signal_tracks $detector {X6} [list $x6_y]
-    rail_track $detector VSS $vss_y $ring_x
-    foreach dev [list [lindex $detector 0] [lindex $detector end]] {
-        via1 [strip_x $dev d] $vss_y v
-        via1 [strip_x $dev s] $vss_y v
-    }
-    gate_track [lrange $detector 1 end-1] NG
-
-    set drain_x [strip_x $ms1 d]
-    set strip $geo($su_unit,strip)
-    rect m1 [expr {$drain_x - $strip}] [expr {$pg_y - 0.15}] [expr {$drain_x + $strip}] [expr {$ms_y + $geo($su_unit,sy2)}]
-    via1 $drain_x $pg_y v
-    track_right PG $pg_y [expr {$drain_x - 0.15}]
-    stub_west $ms1 s $ring_x
-
-    set core [row_box [concat [list $ms1] $detector]]
-    set core [union $core [list $x0 [expr {$pg_y - 0.15}] $x0 [expr {$pg_y + 0.15}]]]
-    set outer [band_ring nmos [list [lindex $core 0] [expr {$y_floor - $c}] [lindex $core 2] [lindex $core 3]]]
-    set y_floor [expr {[lindex $outer 3] + $c}]
-
-    # NMOS cascodes: MN2C units around MN5 and MN6
-
-    set half [expr {$ptat_nc_m / 2}]
+# Slots of a row: one centre device between two groups of units, with a dummy
+# at each end when dummy nets are given; units east of the centre are mirrored
+proc centred {unit count outer centre {dummy {}}} {
+    set half [expr {$count / 2}]
     set slots {}
+    if {$dummy ne ""} {
+        lappend slots [list $unit 0 $dummy $dummy $dummy]
+    }
     for {set i 0} {$i < $half} {incr i} {
-        lappend slots [list $nc_unit 0 PG VCN N2]
+        lappend slots [list $unit 0 {*}$outer]
     }
-    lappend slots [list $nc_unit 0 VCN VCN X5]
-    lappend slots [list $nc_unit 1 VCP VCN X6]
-    for {set i $half} {$i < $ptat_nc_m} {incr i} {
-        lappend slots [list $nc_unit 1 PG VCN N2]
+    lappend slots [list $unit 0 {*}$centre]
+    for {set i $half} {$i < $count} {incr i} {
+        lappend slots [list $unit 1 {*}$outer]
     }
-    set y [row_height [list $nc_unit] $y_floor]
-    set cascodes [row $slots $x0 $y]
-    lassign [via_span $nc_unit] low high
+    if {$dummy ne ""} {
+        lappend slots [list $unit 1 $dummy $dummy $dummy]
+    }
+    return $slots
+}
+
+# Bands
+
+proc west_edge {} {
+    expr {$::rule(ring) + $::rule(clear)}
+}
+
+# PTAT pair: MN1 in the middle of the MN2 units, a dummy at each end.
+# RPT takes the lowest track so that R_P's first end can sit level with it.
+proc pair_band {y_floor} {
+    global units ptat_k rpt_y
+    set unit $units(n)
+    set y [gate_height $unit $y_floor]
+    set pair [row [centred $unit $ptat_k {N2 NG RPT} {NG NG VSS} VSS] [west_edge] $y]
+    foreach dev [list [lindex $pair 0] [lindex $pair end]] {
+        tie_dummy $dev
+    }
+    lassign [track_heights $unit $y 4 low] rpt_y vss_y ng_y n2_y
+    signal_track $pair RPT $rpt_y
+    signal_track $pair NG $ng_y
+    signal_track $pair N2 $n2_y
+    rail_track $pair VSS $vss_y
+    gate_track [lrange $pair 1 end-1] NG
+    band nmos [dev_box $pair] $y_floor
+}
+
+# Start-up injectors, one row per stack: MS1B and MS1 into PG, MS2B and MS2 into VCP
+proc injector_band {y_floor} {
+    global units geo rule
+    set unit $units(su)
+    lassign $geo($unit,core) - y1 - y2
+    set y [gate_height $unit $y_floor]
+    set devices {}
+    set gate_y {}
+    foreach {middle out} {T1 PG T2 VCP} {
+        set stack [row [list [list $unit 1 $middle SU VSS] [list $unit 1 $out SU $middle]] [west_edge] $y]
+        chain_links $stack
+        stub_west [lindex $stack 0] s
+        set out_y [track_heights $unit $y 1]
+        if {$gate_y ne "" && $out_y < $gate_y + $rule(pitch) - 1e-6} {
+            error "injector rows too close for their tracks"
+        }
+        signal_track $stack $out $out_y
+        gate_track $stack SU
+        set gate_y [pad_y [lindex $stack 0]]
+        lappend devices {*}$stack
+        set y [expr {$y + $y2 - $y1 + $rule(row_gap)}]
+    }
+    band nmos [dev_box $devices] $y_floor
+}
+
+# NMOS cascodes: MN2C units around MN5 and MN6. Their tracks run high, over
+# the loop copy band to the east and clear of its gate track at height above.
+proc cascode_n_band {y_floor above} {
+    global units rule ptat_nc_m
+    set unit $units(nc)
+    set y [gate_height $unit $y_floor]
+    set slots [centred $unit $ptat_nc_m {PG VCN N2} {VCN VCN X5}]
+    set slots [linsert $slots [expr {$ptat_nc_m / 2 + 1}] [list $unit 1 VCP VCN X6]]
+    set cascodes [row $slots [west_edge] $y]
     set nets {N2 PG VCN X5 VCP X6}
-    set first [expr {$y + ($low + $high) / 2.0 - ([llength $nets] - 1) * $rule(pitch) / 2.0}]
-    set heights [spread $first [llength $nets]]
-    check_heights $nc_unit [lmap h $heights {expr {$h - $y}}]
-    signal_tracks $cascodes $nets $heights
+    set heights [track_heights $unit $y [llength $nets] high]
+    if {[lindex $heights 0] < $above + $rule(pitch) - 1e-6} {
+        error "NMOS cascode tracks run into the loop copy band"
+    }
+    foreach net $nets height $heights {
+        signal_track $cascodes $net $height
+    }
     gate_track $cascodes VCN
-    set outer [band_ring nmos [row_box $cascodes]]
-    set nmos_top [lindex $outer 3]
+    band nmos [dev_box $cascodes] $y_floor
+}
 
-    # PMOS cascodes with the MP6 diode at the west end
+# Loop copy MN6B among the start-up detector units MND, a dummy at each end
+proc copy_band {x_start y_floor ring_x} {
+    global units ptat_su_det_m
+    set unit $units(n)
+    set y [gate_height $unit $y_floor]
+    set copy [row [centred $unit $ptat_su_det_m {SU NG VSS} {X6 NG VSS} VSS] $x_start $y]
+    foreach dev [list [lindex $copy 0] [lindex $copy end]] {
+        tie_dummy $dev
+    }
+    lassign [track_heights $unit $y 3] vss_y su_y x6_y
+    rail_track $copy VSS $vss_y $ring_x
+    signal_track $copy SU $su_y
+    signal_track $copy X6 $x6_y
+    gate_track [lrange $copy 1 end-1] NG
+    band nmos [dev_box $copy] $y_floor
+}
 
-    set well_bottom [expr {$nmos_top + $rule(well_gap)}]
-    set y_floor [expr {$well_bottom + $rule(well) + $w + $c}]
-    set slots [list \
-        [list $pc_unit 0 NG VCP P3] \
-        [list $pc_unit 0 VCN VCP P5] \
-        [list $pc_unit 0 IOUT VCP P7]]
-    set y [row_height [list $pc_unit] $y_floor]
-    set gate_y [expr {$y + $geo($pc_unit,pady)}]
-    set mp6_y [expr {$gate_y - $geo($pb_unit,pady)}]
-    set mp6 [place $pb_unit [expr {$x0 - [lindex [core_of $pb_unit 1] 0]}] $mp6_y 1 VCP VCP VDD]
-    lassign [row_box [list $mp6]] - - mp6_right
-    set pcasc [row $slots [expr {$mp6_right + 2 * $rule(gap)}] $y]
-    lassign [via_span $pc_unit] low high
+# PMOS cascodes, with the MP6 diode to the west on their gate track
+proc cascode_p_band {y_floor} {
+    global units geo rule
+    set unit $units(pc)
+    set diode $units(pb)
+    set y [gate_height $unit $y_floor]
+    set gate_y [expr {$y + $geo($unit,pady)}]
+    set x [expr {[west_edge] - [lindex [core_of $diode 1] 0]}]
+    set mp6 [place $diode $x [expr {$gate_y - $geo($diode,pady)}] 1 VCP VCP VDD]
+    set x_start [expr {[lindex [dev_box [list $mp6]] 2] + 2 * $rule(gap)}]
+    set slots [list [list $unit 0 NG VCP P3] [list $unit 0 VCN VCP P5] [list $unit 0 IOUT VCP P7]]
+    set cascodes [row $slots $x_start $y]
     set nets {P3 P5 P7 NG VCN IOUT}
-    set first [expr {$y + ($low + $high) / 2.0 - ([llength $nets] - 1) * $rule(pitch) / 2.0}]
-    set heights [spread $first [llength $nets]]
-    check_heights $pc_unit [lmap h $heights {expr {$h - $y}}]
-    signal_tracks $pcasc $nets $heights
+    foreach net $nets height [track_heights $unit $y [llength $nets]] {
+        signal_track $cascodes $net $height
+    }
     tie_drain_gate $mp6
-    stub_west $mp6 s $ring_x
-    gate_track [concat [list $mp6] $pcasc] VCP
-    set core [row_box [concat [list $mp6] $pcasc]]
-    set outer [band_ring pmos $core]
-    set pmos_bottom [lindex $outer 1]
-    set y_floor [expr {[lindex $outer 3] + $c}]
+    stub_west $mp6 s
+    gate_track [concat [list $mp6] $cascodes] VCP
+    band pmos [dev_box [concat [list $mp6] $cascodes]] $y_floor
+}
 
-    # PMOS mirror: MP3, MP4, MP5, MP7 interleaved, dummies at both ends
-
+# PMOS mirror: MP3, MP4, MP5 and MP7 interleaved about the centre, a dummy at each end
+proc mirror_band {y_floor} {
+    global units ptat_p_m
+    set unit $units(p)
     set order {}
     for {set i 0} {$i < $ptat_p_m} {incr i} {
         if {$i % 2 == 0} {
@@ -605,170 +553,300 @@ proc draw {} {
             lappend order P7 P5 PG P3
         }
     }
-    set slots [list [list $p_unit 0 VDD VDD VDD]]
-    set middle [expr {[llength $order] / 2}]
-    foreach net $order i [lsort -integer [lrange [lsearch -all $order *] 0 end]] {
-        lappend slots [list $p_unit [expr {$i >= $middle}] $net PG VDD]
+    set middle [expr {[llength $order] / 2.0}]
+    set slots [list [list $unit 0 VDD VDD VDD]]
+    set i 0
+    foreach net $order {
+        lappend slots [list $unit [expr {$i >= $middle}] $net PG VDD]
+        incr i
     }
-    lappend slots [list $p_unit 1 VDD VDD VDD]
-    set y [row_height [list $p_unit] $y_floor]
-    set mirror [row $slots $x0 $y]
+    lappend slots [list $unit 1 VDD VDD VDD]
+    set y [gate_height $unit $y_floor]
+    set mirror [row $slots [west_edge] $y]
     foreach dev [list [lindex $mirror 0] [lindex $mirror end]] {
         tie_dummy $dev
     }
-    lassign [via_span $p_unit] low
-    set heights [spread [expr {$y + $low}] 5]
-    check_heights $p_unit [lmap h $heights {expr {$h - $y}}]
-    lassign $heights vdd_y pg_y p3_y p5_y p7_y
-    signal_tracks [lrange $mirror 1 end-1] {PG P3 P5 P7} [list $pg_y $p3_y $p5_y $p7_y]
-    rail_track $mirror VDD $vdd_y $ring_x
-    foreach dev [list [lindex $mirror 0] [lindex $mirror end]] {
-        via1 [strip_x $dev d] $vdd_y v
-        via1 [strip_x $dev s] $vdd_y v
+    set heights [track_heights $unit $y 5]
+    rail_track $mirror VDD [lindex $heights 0]
+    foreach net {PG P3 P5 P7} height [lrange $heights 1 end] {
+        signal_track $mirror $net $height
     }
     gate_track [lrange $mirror 1 end-1] PG
-    set outer [band_ring pmos [row_box $mirror]]
-    set y_floor [expr {[lindex $outer 3] + $c}]
+    band pmos [dev_box $mirror] $y_floor
+}
 
-    # Start-up pull-up: MPS1..n in series, snaking over two rows
-
+# Start-up pull-up: MPS1 to MPSn in series, east along the lower row and back
+# west along the upper one, where SU leaves the last drain.
+proc pullup_band {y_floor} {
+    global units geo rule ptat_pu_n
+    set unit $units(pu)
     if {$ptat_pu_n < 2} {
         error "ptat_pu_n must be at least 2"
     }
     set lower [expr {($ptat_pu_n + 1) / 2}]
-    set upper [expr {$ptat_pu_n - $lower}]
-    set names {VDD}
+    set nodes {VDD}
     for {set i 1} {$i < $ptat_pu_n} {incr i} {
-        lappend names S$i
+        lappend nodes S$i
     }
-    lappend names SU
+    lappend nodes SU
 
-    set ya [row_height [list $pu_unit] $y_floor]
+    lassign $geo($unit,core) - y1 - y2
+    set ya [gate_height $unit $y_floor]
+    set yb [expr {$ya + $y2 - $y1 + $rule(row_gap)}]
     set slots {}
     for {set i 0} {$i < $lower} {incr i} {
-        lappend slots [list $pu_unit 1 [lindex $names [expr {$i + 1}]] VCN [lindex $names $i]]
+        lappend slots [list $unit 1 [lindex $nodes [expr {$i + 1}]] VCN [lindex $nodes $i]]
     }
-    set row_a [row $slots $x0 $ya]
-    set ga [pad_y [lindex $row_a 0]]
-    set su_y [expr {$ga + $rule(pitch)}]
-    set yb [expr {$su_y + $rule(pitch) + 0.1}]
+    set row_a [row $slots [west_edge] $ya]
     set row_b {}
-    for {set i 0} {$i < $upper} {incr i} {
-        set twin [lindex $row_a end-$i]
-        set k [expr {$lower + $i}]
-        lappend row_b [place $pu_unit [dict get $twin x] $yb 0 [lindex $names [expr {$k + 1}]] VCN [lindex $names $k]]
+    for {set i $lower} {$i < $ptat_pu_n} {incr i} {
+        set twin [lindex $row_a [expr {2 * $lower - 1 - $i}]]
+        lappend row_b [place $unit [dict get $twin x] $yb 0 [lindex $nodes [expr {$i + 1}]] VCN [lindex $nodes $i]]
     }
+    chain_links $row_a
+    chain_links [lreverse $row_b]
+    stub_west [lindex $row_a 0] s
 
-    set strip $geo($pu_unit,strip)
-    set sy1 $geo($pu_unit,sy1)
-    set sy2 $geo($pu_unit,sy2)
-    foreach chain [list $row_a [lreverse $row_b]] yc [list $ya $yb] {
-        for {set i 1} {$i < [llength $chain]} {incr i} {
-            set west [lindex $chain [expr {$i - 1}]]
-            set east [lindex $chain $i]
-            set xa [expr {[lindex [list [strip_x $west d] [strip_x $west s]] [dict get $west flip] ? 0 : 1]}]
-            set xa [expr {max([strip_x $west d], [strip_x $west s])}]
-            set xb [expr {min([strip_x $east d], [strip_x $east s])}]
-            rect m1 [expr {$xa - $strip}] [expr {$yc + $sy1}] [expr {$xb + $strip}] [expr {$yc + $sy2}]
-        }
-    }
+    # The turn stands off the strips to stay clear of the lower gate contact.
+    set strip $geo($unit,strip)
     set turn_x [strip_x [lindex $row_a end] d]
-    rect m1 [expr {$turn_x + 0.05}] [expr {$ya + $sy1}] [expr {$turn_x + $strip + 0.18}] [expr {$yb + $sy2}]
-    stub_west [lindex $row_a 0] s $ring_x
+    set turn [list [expr {$turn_x + 0.05}] [expr {$ya + $geo($unit,sy1)}] \
+        [expr {$turn_x + $strip + [dict get $sg13g2::ruleset metal_spacing]}] [expr {$yb + $geo($unit,sy2)}]]
+    rect m1 {*}$turn
 
-    set last [lindex $row_b end]
-    set drain_x [strip_x $last d]
-    rect m1 [expr {$drain_x - $strip}] [expr {$su_y - 0.15}] [expr {$drain_x + $strip}] [expr {$yb + $sy2}]
-    via1 $drain_x $su_y v
-    track_right SU $su_y [expr {$drain_x - 0.15}]
+    set su_y [track_heights $unit $yb 1]
+    if {$su_y < [pad_y [lindex $row_a 0]] + $rule(pitch) - 1e-6} {
+        error "pull-up rows too close for the SU track"
+    }
+    signal_track $row_b SU $su_y
     gate_track $row_a VCN
     gate_track $row_b VCN
+    band pmos [union [dev_box [concat $row_a $row_b]] $turn] $y_floor
+}
 
-    set core [union [row_box $row_a] [row_box $row_b]]
-    set core [union $core [list $turn_x $ya [expr {$turn_x + $strip + 0.18}] $yb]]
-    set outer [band_ring pmos $core]
-    set pmos_top [lindex $outer 3]
+# Resistors
 
-    rect nwell [expr {-$rule(well)}] [expr {$pmos_bottom - $rule(well)}] \
-        [expr {$band_right + $rule(well)}] [expr {$pmos_top + $rule(well)}]
+# R_P then R_X as straight segments, bottoms level with the RPT track.
+# R_P starts at its bottom end (RPT), R_X at its top end (X5); each chain
+# ends on the resistor ring (VSS).
+proc resistor_block {x_west} {
+    global units geo rule rpt_y ptat_r_w ptat_rp_n ptat_rx_n
+    set w $rule(ring)
+    set rc $rule(res_clear)
+    set step [expr {$ptat_r_w + $rule(res_gap)}]
+    set x [expr {$x_west + $w + $rc - [lindex $geo($units(rp),core) 0]}]
+    set placed {}
+    set core {}
+    # The chains may differ in length, so one chain's SalBlock must clear the
+    # other's end contacts.
+    foreach unit [list $units(rp) $units(rx)] count [list $ptat_rp_n $ptat_rx_n] {
+        if {$placed ne {}} {
+            set x [expr {$x + $rule(res_split) - $rule(res_gap)}]
+        }
+        for {set i 0} {$i < $count} {incr i} {
+            set yc [expr {$rpt_y + $geo($unit,end)}]
+            box values 0 0 0 0
+            getcell $unit child $geo($unit,cx)um $geo($unit,cy)um parent [um $x]um [um $yc]um
+            set core [union $core [shifted $geo($unit,core) $x $yc]]
+            lappend placed [list $unit $x $yc]
+            set x [expr {$x + $step}]
+        }
+    }
+    lassign $core x1 y1 x2 y2
+    set outer [ring nmos [expr {$x1 - $rc}] [expr {$y1 - $rc}] [expr {$x2 + $rc}] [expr {$y2 + $rc}]]
+    lassign $outer - bottom - top
 
-    # Channel: one Metal1 spine per net, columns packed by height
+    set first 0
+    set ends {}
+    foreach count [list $ptat_rp_n $ptat_rx_n] start {bottom top} {
+        set side $start
+        lassign [lindex $placed $first] unit x yc
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        lappend ends [list $x [expr {$yc + $sign * $geo($unit,end)}]]
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $placed [expr {$first + $i}]] unit x yc
+            set side [expr {$side eq "top" ? "bottom" : "top"}]
+            set sign [expr {$side eq "top" ? 1 : -1}]
+            set y_end [expr {$yc + $sign * $geo($unit,end)}]
+            if {$i < $count - 1} {
+                set x_next [lindex [lindex $placed [expr {$first + $i + 1}]] 1]
+                set half $geo($unit,end_half)
+                rect m1 [expr {$x - $half}] [expr {$y_end - 0.15}] [expr {$x_next + $half}] [expr {$y_end + 0.15}]
+            } else {
+                set y_ring [expr {$side eq "top" ? $top - $w / 2.0 : $bottom + $w / 2.0}]
+                rect m1 [expr {$x - 0.15}] $y_end [expr {$x + 0.15}] $y_ring
+            }
+        }
+        incr first $count
+    }
+    list $outer {*}$ends
+}
 
-    set x_channel [expr {$band_right + $rule(channel) + $rule(spine) / 2.0}]
+# Top level
+
+proc draw {} {
+    global parts rule geo units channel_tracks band_right rpt_y
+    foreach name [info globals ptat_*] {
+        global $name
+    }
+
+    set units(n) [unit nmos $ptat_n_w $ptat_n_l]
+    set units(nc) [unit nmos $ptat_nc_w $ptat_nc_l]
+    set units(su) [unit nmos $ptat_su_w $ptat_su_l]
+    set units(p) [unit pmos $ptat_p_w $ptat_p_l]
+    set units(pc) [unit pmos $ptat_pc_w $ptat_pc_l]
+    set units(pb) [unit pmos $ptat_pb_w $ptat_pb_l]
+    set units(pu) [unit pmos $ptat_pu_w $ptat_pu_l]
+    set units(rp) [segment $ptat_r_w $ptat_rp_l]
+    set units(rx) [segment $ptat_r_w $ptat_rx_l]
+
+    load $parts -silent
+    box values 0 0 0 0
+    set band_right 0
+    set w $rule(ring)
+    set c $rule(clear)
+    set pitch $rule(pitch)
+
+    # NMOS ladder: pair, injectors, then cascodes beside the loop copy
+    lassign [pair_band [west_edge]] - nmos_bottom pair_right top
+    lassign [injector_band [expr {$top + $c}]] - - - top
+    set y_floor [expr {$top + $c}]
+    set copy_gate [expr {[gate_height $units(n) $y_floor] + $geo($units(n),pady)}]
+    lassign [cascode_n_band $y_floor $copy_gate] - - cascode_right nmos_top
+    lassign [copy_band [expr {$cascode_right + $c}] $y_floor [expr {$cascode_right - $w / 2.0}]] - - - top
+    set nmos_top [expr {max($nmos_top, $top)}]
+
+    # PMOS ladder in one NWell
+    set well_bottom [expr {$nmos_top + $rule(well_gap)}]
+    lassign [cascode_p_band [expr {$well_bottom + $rule(well) + $w + $c}]] - pmos_bottom - top
+    lassign [mirror_band [expr {$top + $c}]] - - - top
+    lassign [pullup_band [expr {$top + $c}]] - - - pmos_top
+    rect nwell [expr {-$rule(well)}] $well_bottom [expr {$band_right + $rule(well)}] [expr {$pmos_top + $rule(well)}]
+
+    # Channel: a Metal1 spine for each net with several tracks, packed into
+    # columns. R_X's first end joins the X5 spine from the east.
+    set x5_y [expr {$rpt_y + 2 * $geo($units(rx),end)}]
     set points [dict create]
-    foreach t $channel_tracks {
-        lassign $t net y
+    foreach entry $channel_tracks {
+        lassign $entry net y
         dict lappend points $net $y
     }
-
-    # Resistors: R_P then R_X, straight segments in series, joined in Metal1
-
-    set pitch [expr {$ptat_r_w + $rule(res_gap)}]
-    set count [dict size $points]
-    set res_x0 [expr {$x_channel + $count * $rule(column) + $rule(channel)}]
-    set rp_end $geo($rp_unit,end)
-    set rx_end $geo($rx_unit,end)
-    set bottom_y $rpt_y
-    set chains [list [list $rp_unit $ptat_rp_n bottom RPT] [list $rx_unit $ptat_rx_n top X5]]
-    set segments {}
-    set index 0
-    foreach chain $chains {
-        lassign $chain unit n start
-        for {set i 0} {$i < $n} {incr i} {
-            set x [expr {$res_x0 + $w + $rule(res_clear) + $ptat_r_w / 2.0 + $index * $pitch}]
-            set yc [expr {$bottom_y + $geo($unit,end)}]
-            lappend segments [list $unit $x $yc]
-            incr index
-        }
-    }
-    set core {}
-    foreach s $segments {
-        lassign $s unit x yc
-        lassign $geo($unit,core) x1 y1 x2 y2
-        set core [union $core [list [expr {$x + $x1}] [expr {$yc + $y1}] [expr {$x + $x2}] [expr {$yc + $y2}]]]
-        box values 0 0 0 0
-        getcell $unit child $geo($unit,cx)um $geo($unit,cy)um parent [um $x]um [um $yc]um
-    }
-    lassign $core rx1 ry1 rx2 ry2
-    set rc $rule(res_clear)
-    set res_outer [ring nmos [expr {$rx1 - $rc}] [expr {$ry1 - $rc}] [expr {$rx2 + $rc}] [expr {$ry2 + $rc}]]
-    lassign $res_outer - res_bottom - res_top
-
-    set index 0
-    set ends {}
-    foreach chain $chains {
-        lassign $chain unit n start net
-        set half_m1 $geo($unit,end_half)
-        set end $geo($unit,end)
-        set side $start
-        set first_seg [lindex $segments $index]
-        lassign $first_seg - x yc
-        set y_end [expr {$side eq "top" ? $yc + $end : $yc - $end}]
-        lappend ends [list $net $x $y_end]
-        for {set i 0} {$i < $n} {incr i} {
-            lassign [lindex $segments [expr {$index + $i}]] - x yc
-            set far [expr {$side eq "top" ? "bottom" : "top"}]
-            set y_far [expr {$far eq "top" ? $yc + $end : $yc - $end}]
-            if {$i < $n - 1} {
-                lassign [lindex $segments [expr {$index + $i + 1}]] - x_next
-                rect m1 [expr {$x - $half_m1}] [expr {$y_far - 0.15}] [expr {$x_next + $half_m1}] [expr {$y_far + 0.15}]
-            } else {
-                set y_ring [expr {$far eq "top" ? $res_top - $w / 2.0 : $res_bottom + $w / 2.0}]
-                rect m1 [expr {$x - 0.15}] $y_far [expr {$x + 0.15}] $y_ring
-            }
-            set side $far
-        }
-        incr index $n
-    }
-
-    # R_P's top end meets the RPT track of the pair directly
-    lassign [lindex $ends 0] - rp_x rp_y
-    via1 $rp_x $rp_y v
-    lassign [lindex $ends 1] - x5_x x5_y
-    via1 $x5_x $x5_y v
     dict lappend points X5 $x5_y
+    set spans {}
+    dict for {net heights} $points {
+        if {[llength $heights] > 1} {
+            lappend spans [list $net [tcl::mathfunc::min {*}$heights] [tcl::mathfunc::max {*}$heights]]
+        }
+    }
+    set column_ends {}
+    set column_of [dict create]
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net low high
+        set k 0
+        while {$k < [llength $column_ends] && [lindex $column_ends $k] + $rule(column) > $low} {
+            incr k
+        }
+        if {$k == [llength $column_ends]} {
+            lappend column_ends $high
+        } else {
+            lset column_ends $k $high
+        }
+        dict set column_of $net $k
+    }
+    set x_channel [expr {$band_right + $rule(channel) + $rule(spine) / 2.0}]
+    set spine_x [dict create]
+    set half [expr {$rule(spine) / 2.0}]
+    foreach span $spans {
+        lassign $span net low high
+        set x [expr {$x_channel + [dict get $column_of $net] * $rule(column)}]
+        dict set spine_x $net $x
+        rect m1 [expr {$x - $half}] [expr {$low - 0.15}] [expr {$x + $half}] [expr {$high + 0.15}]
+        foreach y [dict get $points $net] {
+            via1 $x $y v
+        }
+    }
+    set x_last [expr {$x_channel + ([llength $column_ends] - 1) * $rule(column) + $half}]
 
-    # VSS: the pair's ring and the resistor ring joined along the bottom
-    set strap_y [expr {min($nmos_bottom, $res_bottom)}]
-    rect m1 [expr {$band_right - $w}] $strap_y [expr {$res_outer_x1 = [lindex $res_outer 0]} + $w] [expr {$strap_y + $rule(ring_m1)}]
+    lassign [resistor_block [expr {$x_last + $rule(channel)}]] res_outer rp_end x5_end
+    lassign $res_outer res_left res_bottom
+    lassign $rp_end rp_x
+    lassign $x5_end x5_x
+    via1 $rp_x $rpt_y v
+    via1 $x5_x $x5_y v
+    foreach entry $channel_tracks {
+        lassign $entry net y
+        if {abs($y - $x5_y) < $pitch - 1e-6} {
+            error "the X5 track from R_X meets the $net track"
+        }
+    }
+    m2_track $x5_y [expr {[dict get $spine_x X5] - 0.15}] [expr {$x5_x + 0.15}]
+
+    # Tracks into the channel; RPT runs on to R_P and IOUT ends in the channel
+    foreach entry $channel_tracks {
+        lassign $entry net y x_from
+        if {[dict exists $spine_x $net]} {
+            set x_to [expr {[dict get $spine_x $net] + 0.15}]
+        } elseif {$net eq "RPT"} {
+            set x_to [expr {$rp_x + 0.15}]
+        } else {
+            set x_to [expr {$band_right + $rule(channel)}]
+        }
+        m2_track $y $x_from $x_to
+    }
+
+    # VSS: the pair's ring joined to the resistor ring under the channel
+    set m [expr {$rule(ring_m1) / 2.0}]
+    set strap_y [expr {$nmos_bottom + $w / 2.0}]
+    set res_x [expr {$res_left + $w / 2.0}]
+    rect m1 [expr {$pair_right - $w / 2.0}] [expr {$strap_y - $m}] $res_x [expr {$strap_y + $m}]
+    rect m1 [expr {$res_x - $m}] [expr {$strap_y - $m}] [expr {$res_x + $m}] [expr {$res_bottom + $w / 2.0}]
+
+    # Pins
+    pin VSS m1 [expr {$w / 2.0}] $strap_y
+    pin VDD m1 [expr {$w / 2.0}] [expr {$pmos_bottom + $w / 2.0}]
+    foreach entry $channel_tracks {
+        lassign $entry net y
+        if {$net in {RPT IOUT}} {
+            pin $net m2 [expr {$band_right + $rule(channel) / 2.0}] $y
+        }
+    }
+    # Spine labels sit just under the lowest via: Magic moves a label that
+    # lands on a via onto via1.
+    foreach net {PG VCN VCP} {
+        set low [tcl::mathfunc::min {*}[dict get $points $net]]
+        pin $net m1 [dict get $spine_x $net] [expr {$low - 0.125}]
+    }
 }
+
+# One flat cell goes out, so the GDS holds iref_ptat alone and no unit cells.
+proc write {} {
+    global top parts gds_path
+    load $parts -silent
+    select top cell
+    flatten $top
+    load $top -silent
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts "$top: [um [expr {$x2 - $x1}]] x [um [expr {$y2 - $y1}]] um, [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]] um2"
+    file mkdir [file dirname $gds_path]
+    gds write $gds_path
+
+    # Magic leaves EXTBlock out of rppd; the helper adds it.
+    if {[info exists ::env(PYTHON_EXE)]} {
+        set python $::env(PYTHON_EXE)
+    } else {
+        set python python3
+    }
+    puts [exec -ignorestderr $python [file join $::here extblock.py] $gds_path]
+}
+
+if {[catch {
+    source design/iref/sizing.tcl
+    draw
+    write
+} message]} {
+    puts stderr "iref_ptat: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+exit 0

@@ -1,0 +1,390 @@
+# iref_ptat bench decks run on stand-in cells with known behaviour
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ketsi-benches-[pid]]
+set pdkRoot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set runs 0
+
+# figures each deck must print
+set figures {
+    ptat_supply {line_pct_per_v i_nom_na}
+    ptat_temp {drift_ppm_per_c tc_ppm_per_c rising i_cold_na i_hot_na}
+    ptat_startup {settle_us i_end_na v_rpt_end_mv}
+    ptat_dc {i_out_na core_na v_rpt_mv margin_min_mv margin_mn1_mv margin_mn2_mv
+             margin_mn2c_mv margin_mp3_mv margin_mp3c_mv margin_mp7c_mv}
+    ptat_leak {startup_na startup_pct}
+}
+
+proc readText {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc standIn {name} {
+    readText [file join $::cases $name.spice]
+}
+
+proc benchLines {bench} {
+    lrange [split [readText [file join $::root build bench $bench.spice]] \n] 1 end
+}
+
+# bench body without its control block
+proc circuitLines {lines} {
+    set kept {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.control} $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\s*\.endc} $line]} {
+            set inside 0
+        } elseif {!$inside && ![regexp -nocase {^\s*\.end\s*$} $line]} {
+            lappend kept $line
+        }
+    }
+    return $kept
+}
+
+# deck assembly
+proc assemble {title cell body options} {
+    set options [dict merge {-vdd 1.2 -temp 27 -kit {} -params {}} $options]
+    set lines [list "* $title" ".param vdd=[dict get $options -vdd]" ".temp [dict get $options -temp]"]
+    if {[llength [dict get $options -kit]]} {
+        lassign [dict get $options -kit] process resistor
+        lappend lines ".lib cornerMOSlv.lib mos_$process" ".lib cornerRES.lib res_$resistor"
+    }
+    lappend lines {*}[split [string trimright $cell \n] \n]
+
+    # ngspice keeps the last .param of a name, so the overrides go just before .end,
+    # after the deck's own defaults and the stand-in's
+    set overrides {}
+    dict for {name value} [dict get $options -params] {
+        lappend overrides ".param $name=$value"
+    }
+    set ends [lsearch -all -regexp -nocase $body {^\s*\.end\s*$}]
+    if {[llength $ends]} {
+        set body [linsert $body [lindex $ends end] {*}$overrides]
+    } else {
+        lappend body {*}$overrides .end
+    }
+    lappend lines {*}$body
+    return [join $lines \n]\n
+}
+
+# one ngspice run in a fresh folder
+proc simulate {deck kit} {
+    global env
+    set folder [file join $::scratch run[incr ::runs]]
+    file mkdir $folder
+    set channel [open [file join $folder deck.spice] w]
+    puts -nonewline $channel $deck
+    close $channel
+
+    set saved [array get env PDK*]
+    if {$kit} {
+        file copy [file join $::pdkRoot ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+        set env(PDK) ihp-sg13g2
+        set env(PDK_ROOT) $::pdkRoot
+    }
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec timeout 120 ngspice -b deck.spice 2>@1} log options]
+    } finally {
+        cd $here
+        unset -nocomplain env(PDK) env(PDK_ROOT)
+        array set env $saved
+    }
+
+    set problems {}
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            lappend problems "ngspice exited with status [lindex $code 2]"
+        } else {
+            lappend problems "ngspice did not finish ([lrange $code 0 2])"
+        }
+    }
+    return [list $log $problems]
+}
+
+# figures of a run, or an error naming what went wrong
+proc figuresOf {log problems names} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp {Error|error:} $line]} {
+            lappend problems "ngspice: [string trim $line]"
+        }
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            dict set found $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            lappend problems "no figure $name"
+        }
+    }
+    if {[llength $problems]} {
+        error "failed run: [join $problems {; }]"
+    }
+    return [dict filter $found script {name value} {expr {$name in $names}}]
+}
+
+proc bench {bench cell args} {
+    set deck [assemble "$bench on a test cell" $cell [benchLines $bench] $args]
+    set kit [expr {[dict exists $args -kit] && [llength [dict get $args -kit]]}]
+    lassign [simulate $deck $kit] log problems
+    figuresOf $log $problems [dict get $::figures $bench]
+}
+
+proc within {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, expected $expected within $tolerance"
+}
+
+proc phit {celsius} {
+    expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}
+}
+
+# supply sweep
+test supply-rising {line figure of a current rising 5 %/V with the supply} -body {
+    set result [bench ptat_supply [standIn bench_ptat_line] -params {nominal 1u slope 0.05}]
+    list [within [dict get $result line_pct_per_v] 5.0 1e-4] \
+        [within [dict get $result i_nom_na] 1000.0 1e-3]
+} -result {ok ok}
+
+test supply-falling {line figure of a current falling 3 %/V, so the minimum is at 1.32 V} -body {
+    set result [bench ptat_supply [standIn bench_ptat_line] -params {nominal 2u slope -0.03}]
+    list [within [dict get $result line_pct_per_v] 3.0 1e-4] \
+        [within [dict get $result i_nom_na] 2000.0 1e-3]
+} -result {ok ok}
+
+# temperature sweep
+test temp-rising {box and end-point slope of a current rising 2000 ppm/C} -body {
+    set result [bench ptat_temp [standIn bench_ptat_tempco] -params {nominal 1u tempco 2e-3}]
+    list [within [dict get $result drift_ppm_per_c] 2000.0 0.01] \
+        [within [dict get $result tc_ppm_per_c] 2000.0 0.01] \
+        [dict get $result rising] \
+        [within [dict get $result i_cold_na] [expr {1000 * (1 + 2e-3 * (-40 - 27))}] 1e-3] \
+        [within [dict get $result i_hot_na] [expr {1000 * (1 + 2e-3 * (125 - 27))}] 1e-3]
+} -result {ok ok 1 ok ok}
+
+test temp-falling {box and end-point slope of a current falling 3000 ppm/C} -body {
+    set result [bench ptat_temp [standIn bench_ptat_tempco] -params {nominal 1u tempco -3e-3}]
+    list [within [dict get $result drift_ppm_per_c] 3000.0 0.01] \
+        [within [dict get $result tc_ppm_per_c] -3000.0 0.01] \
+        [dict get $result rising]
+} -result {ok ok 0}
+
+test temp-parabola {box of a parabola peaking at 50 C, which is not monotonic} -body {
+    set result [bench ptat_temp [standIn bench_ptat_bow] -params {nominal 1u curvature 1e-5 peak 50}]
+
+    # maximum at 50 C, minimum at -40 C (90 C from the peak against 75 C at 125 C)
+    set imax 1.0
+    set icold [expr {1 - 1e-5 * 90 ** 2}]
+    set ihot [expr {1 - 1e-5 * 75 ** 2}]
+    set i27 [expr {1 - 1e-5 * 23 ** 2}]
+    set box [expr {($imax - $icold) / $i27 / 165 * 1e6}]
+    set slope [expr {($ihot - $icold) / $i27 / 165 * 1e6}]
+
+    # The deck interpolates i27 between the 25 C and 30 C points, which moves both
+    # figures by about 0.03 ppm/C.
+    list [within [dict get $result drift_ppm_per_c] $box 0.1] \
+        [within [dict get $result tc_ppm_per_c] $slope 0.1] \
+        [dict get $result rising]
+} -result {ok ok 0}
+
+# start-up after the supply ramp
+proc settleCase {stand params} {
+    bench ptat_startup [standIn $stand] -params $params
+}
+
+# The deck reports the last sample outside the band, so it may fall short of the
+# crossing by one maximum step of tstop / 4000.
+proc maxStepUs {tramp} {
+    expr {($tramp + 200e-6) / 4000 * 1e6}
+}
+
+test startup-settle {settling time of a 50 % overshoot decaying with tau = 5 us} -body {
+    set result [settleCase bench_ptat_settle {tramp 20u running 1u excess 0.5 tau 5u vrpt 0.05}]
+    list [within [dict get $result settle_us] [expr {5 * log(0.5 / 0.02)}] [maxStepUs 20e-6]] \
+        [within [dict get $result i_end_na] 1000.0 1e-3] \
+        [within [dict get $result v_rpt_end_mv] 50.0 1e-6]
+} -result {ok ok ok}
+
+test startup-undershoot {settling time of a 60 % undershoot decaying with tau = 2 us} -body {
+    set result [settleCase bench_ptat_settle {tramp 10u running 1u excess -0.6 tau 2u vrpt 0.05}]
+    within [dict get $result settle_us] [expr {2 * log(0.6 / 0.02)}] [maxStepUs 10e-6]
+} -result ok
+
+test startup-band-inside {deviation of 1.9 % at the end of the run} -body {
+    # tau = 50 us leaves exp(-4) of the overshoot 200 us after the ramp
+    set excess [expr {0.019 * exp(4)}]
+    set result [settleCase bench_ptat_settle [list tramp 10u running 1u excess $excess tau 50u vrpt 0.05]]
+    within [dict get $result settle_us] [expr {50 * log($excess / 0.02)}] [maxStepUs 10e-6]
+} -result ok
+
+test startup-band-outside {deviation of 2.1 % at the end of the run counts as stuck} -body {
+    set excess [expr {0.021 * exp(4)}]
+    set result [settleCase bench_ptat_settle [list tramp 10u running 1u excess $excess tau 50u vrpt 0.05]]
+    dict get $result settle_us
+} -result 1000
+
+test startup-floor-below {19 mV on the loop resistor counts as stuck} -body {
+    set result [settleCase bench_ptat_settle {tramp 10u running 1u excess 0.5 tau 5u vrpt 0.019}]
+    dict get $result settle_us
+} -result 1000
+
+test startup-floor-above {21 mV on the loop resistor gives the normal figure} -body {
+    set result [settleCase bench_ptat_settle {tramp 10u running 1u excess 0.5 tau 5u vrpt 0.021}]
+    within [dict get $result settle_us] [expr {5 * log(0.5 / 0.02)}] [maxStepUs 10e-6]
+} -result ok
+
+test startup-stuck {an output that stays near zero after the ramp} -body {
+    set result [settleCase bench_ptat_stuck {tramp 10u running 1u vrpt 0.05}]
+    list [dict get $result settle_us] [within [dict get $result i_end_na] 0.0 0.01]
+} -result {1000 ok}
+
+test startup-zero-op {an operating point in the zero-current state} -body {
+    set result [settleCase bench_ptat_zero_op {tramp 10u running 1u vrpt 0.05}]
+    dict get $result settle_us
+} -result 1000
+
+# operating point
+proc marginMv {drain source celsius} {
+    expr {($drain - $source - 4 * [phit $celsius]) * 1e3}
+}
+
+test dc-mn2-least {margins at 27 C with MN2 the least and MP7C next} -body {
+    set result [bench ptat_dc [standIn bench_ptat_bias] -temp 27]
+
+    # VDD = 1.2 V and IOUT = 0.6 V; MN2 has 150 mV and MP7C 160 mV before 4 phi_t
+    set t 27
+    list [within [dict get $result margin_min_mv] [marginMv 0.20 0.05 $t] 0.01] \
+        [within [dict get $result margin_mn1_mv] [marginMv 0.45 0 $t] 0.01] \
+        [within [dict get $result margin_mn2_mv] [marginMv 0.20 0.05 $t] 0.01] \
+        [within [dict get $result margin_mn2c_mv] [marginMv 0.60 0.20 $t] 0.01] \
+        [within [dict get $result margin_mp3_mv] [marginMv 1.2 1.0 $t] 0.01] \
+        [within [dict get $result margin_mp3c_mv] [marginMv 1.0 0.45 $t] 0.01] \
+        [within [dict get $result margin_mp7c_mv] [marginMv 0.76 0.6 $t] 0.01] \
+        [within [dict get $result i_out_na] 1000.0 1e-3] \
+        [within [dict get $result core_na] 2500.0 1e-3] \
+        [within [dict get $result v_rpt_mv] 50.0 1e-6]
+} -result {ok ok ok ok ok ok ok ok ok ok}
+
+test dc-mp7c-least {margins at 125 C with MP7C the least and MN2 next} -body {
+    set params {output 1.5u core 3u vn2 0.22 vp7 0.74}
+    set result [bench ptat_dc [standIn bench_ptat_bias] -temp 125 -params $params]
+
+    # MP7C has 140 mV and MN2 170 mV before 4 phi_t
+    set t 125
+    list [within [dict get $result margin_min_mv] [marginMv 0.74 0.6 $t] 0.01] \
+        [within [dict get $result margin_mn2_mv] [marginMv 0.22 0.05 $t] 0.01] \
+        [within [dict get $result margin_mp7c_mv] [marginMv 0.74 0.6 $t] 0.01] \
+        [within [dict get $result margin_mn1_mv] [marginMv 0.45 0 $t] 0.01] \
+        [within [dict get $result i_out_na] 1500.0 1e-3] \
+        [within [dict get $result core_na] 3000.0 1e-3]
+} -result {ok ok ok ok ok ok}
+
+# Each row sets one device to 120 mV of V_DS while every other device keeps 150 mV or more.
+set leastCases {
+    mn1  {vng 0.12}
+    mn2  {vn2 0.17}
+    mn2c {vpg 0.32}
+    mn6b {vx6 0.12}
+    mn6  {vvcp 0.42}
+    mp3  {vp3 1.08}
+    mp3c {vp3 0.57}
+    mp5  {vp5 1.08}
+    mp5c {vvcn 0.83}
+    mp7  {vp7 1.08}
+    mp7c {vp7 0.72}
+}
+
+test dc-each-least {margin_min_mv follows each of the eleven devices in turn} -body {
+    set outcome {}
+    foreach {device params} $leastCases {
+        set result [bench ptat_dc [standIn bench_ptat_bias] -params $params]
+        lappend outcome $device [within [dict get $result margin_min_mv] [marginMv 0.12 0 27] 0.01]
+    }
+    return $outcome
+} -result {mn1 ok mn2 ok mn2c ok mn6b ok mn6 ok mp3 ok mp3c ok mp5 ok mp5c ok mp7 ok mp7c ok}
+
+# start-up branch current on the real cell
+proc drainProbes {netlist devices} {
+    set probes {}
+    foreach device $devices {
+        if {![regexp -line -nocase "^X$device\\s+(\\S+)" $netlist -> drain]} {
+            error "netlist has no X$device"
+        }
+        regsub -line -nocase "^(X$device\\s+)\\S+" $netlist "\\1${device}_drain" netlist
+        append probes "Vprobe_$device $drain ${device}_drain 0\n"
+    }
+    regsub -line -nocase {^\.ends} $netlist "$probes.ends" netlist
+    return $netlist
+}
+
+proc drainCurrentNa {netlist corner} {
+    set control {
+        .control
+        op
+        let drain_na = (i(v.xdut.vprobe_ms1) + i(v.xdut.vprobe_ms2)) * 1e9
+        echo "drain_na = $&drain_na"
+        .endc
+        .end
+    }
+    set body [circuitLines [benchLines ptat_leak]]
+    lappend body {*}[lmap line [split [string trim $control] \n] {string trim $line}]
+    set deck [assemble "start-up drain currents" [drainProbes $netlist {MS1 MS2}] $body $corner]
+    lassign [simulate $deck 1] log problems
+    dict get [figuresOf $log $problems drain_na] drain_na
+}
+
+proc leakCase {corner} {
+    set netlist [readText [file join $::root build netlist iref_ptat.spice]]
+    set reported [dict get [bench ptat_leak $netlist {*}$corner] startup_na]
+    set measured [drainCurrentNa $netlist $corner]
+    list [expr {$measured > 0}] [within $reported $measured [expr {0.01 * $measured}]]
+}
+
+test leak-tt {start-up current at tt and 27 C against 0 V probes on the MS1 and MS2 drains} -body {
+    leakCase {-kit {tt typ} -vdd 1.2 -temp 27}
+} -result {1 ok}
+
+test leak-ff-hot {start-up current at ff, 1.32 V and 125 C against the drain probes} -body {
+    leakCase {-kit {ff bcs} -vdd 1.32 -temp 125}
+} -result {1 ok}
+
+# failed runs
+test harness-missing-net {a stand-in without NG fails the operating point bench} -body {
+    bench ptat_dc [standIn bench_ptat_no_ng]
+} -returnCodes error -match glob -result {failed run: *ngspice: Error: RHS "v(xdut.ng) - need" invalid*}
+
+test harness-missing-cell {a deck with no iref_ptat subcircuit fails} -body {
+    bench ptat_supply [standIn bench_ptat_misnamed]
+} -returnCodes error -match glob -result {failed run: ngspice exited with status 1; *unknown subckt*no figure line_pct_per_v; no figure i_nom_na}
+
+test harness-missing-figure {a log without one of the figures fails} -body {
+    figuresOf "line_pct_per_v = 5\n" {} {line_pct_per_v i_nom_na}
+} -returnCodes error -result {failed run: no figure i_nom_na}
+
+test harness-empty-figure {a figure printed without a value fails} -body {
+    figuresOf "line_pct_per_v = 5\ni_nom_na = \n" {} {line_pct_per_v i_nom_na}
+} -returnCodes error -result {failed run: no figure i_nom_na}
+
+test harness-exit-status {a non-zero exit fails even when every figure is printed} -body {
+    figuresOf "line_pct_per_v = 5\ni_nom_na = 1000\n" {{ngspice exited with status 1}} {line_pct_per_v i_nom_na}
+} -returnCodes error -result {failed run: ngspice exited with status 1}
+
+# cleanupTests clears the counts, so read them first
+set failed $::tcltest::numTests(Failed)
+file delete -force $scratch
+cleanupTests
+exit [expr {$failed > 0}]

@@ -1,0 +1,61 @@
+# iref_ptat
+
+`iref_ptat` is the PTAT loop of `iref`. It is the constant-gm self-biased reference of the thesis's Figure 5.5 (section 5.2), with cascodes in place of the gain-boosting amplifier, and it delivers about 250 nA at tt, 27 °C. Its current is set by the pair MN1 (one unit, diode) and MN2 (K = 8 units) in weak inversion with R_P under MN2, so to first order I_P = n phi_t ln(K) / R_P. Because rppd has a small temperature coefficient, the current rises with temperature, which is the PTAT half that `iref_top` will later sum against the CTAT loop.
+
+All sizes are in design/iref/sizing.tcl, which both the schematic (design/iref/iref_ptat.sch) and the layout generator (layout/iref/iref_ptat.tcl) read.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| VDD | supply | 0.9 V to 1.32 V |
+| VSS | ground | |
+| IOUT | output | cascoded PMOS copy of the loop current (one unit pair) |
+| PG | output | gate of the PMOS mirror, for copies in `iref_top` |
+| VCP | output | gate of the PMOS cascodes |
+| VCN | output | gate of the NMOS cascode |
+| RPT | output | top of R_P, for reading the running state |
+
+## Circuit
+
+The plain loop fails the line row because the wide NMOS MN2 sees the supply through drain-induced barrier lowering (design review DR1). Every device whose drain would follow the supply is therefore cascoded, so the four devices that set the current (MN1, MN2, MP3, MP4) see drain voltages that do not move with VDD.
+
+| Group | Devices | Role |
+|---|---|---|
+| PTAT pair | MN1, MN2 (K units), R_P | sets I_P |
+| PMOS mirror | MP4 (diode), MP3, MP5, MP7 | equal copies of I_P |
+| Cascodes | MN2C on MN2, MP3C on MP3, MP5C on MP5, MP7C on MP7 | hold the drains of the mirror and of MN2 |
+| NMOS cascode bias | MP5/MP5C, MN5 on R_X | VCN |
+| PMOS cascode bias | MN6B/MN6, MP6 | VCP |
+| Start-up | MPS1 to MPS4, MND, MS1/MS1B, MS2/MS2B | kicks the loop, then turns itself off |
+| Output | MP7, MP7C | IOUT |
+
+The gate of MN2C is not a plain diode voltage. MN5 carries a copy of I_P at half the current density of MN2C and sits on R_X = 4 R_P, so the drain of MN2 rests near 4 I_P R_P plus n phi_t ln 2, a PTAT voltage of about 8 phi_t above its source. That tracks the 4 phi_t that weak-inversion saturation needs at every corner, where a gate voltage taken from a diode to VSS fell short at ss_cold and squeezed MN2C at ff_hot. The PMOS cascode gate VCP comes from the diode MP6 fed by a cascoded NMOS copy (MN6 on MN6B), so it stays a fixed distance below VDD.
+
+The loop has a second, zero-current state. The start-up detects it with MND, a two-unit copy of MN1 that pulls the node SU low when the loop runs. When the loop is dead, the long PMOS stack MPS1 to MPS4 pulls SU high, and the injectors MS1 and MS2 pull the PMOS mirror gate PG and the cascode gate VCP low. Both gates need a kick: with MS1 alone the two cascode biases held each other off at ss_cold, and the loop stayed dead. The pull-up has its gate on VCN, which is near VSS in the dead state and about 0.4 V in the running state, so it draws little once the loop runs. The turn-off is a mirrored copy of the loop current, not a gate voltage. Each injector is a stack of two 0.5/40 devices, which keeps their off-state current at ff, 125 °C to about 0.3 % of the loop (the stack lowered the ff_hot line figure from 1.06 to 0.96 %/V).
+
+## Benches
+
+The benches are xschem schematics in benches/iref/, netlisted into build/bench/ and run by `signoff sim` on the schematic netlist and on the netlist extracted from the layout. The output is held at VDD/2 by a voltage-controlled source, so it follows the supply in the supply sweep and during the ramp.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| ptat_dc | operating point | i_out_na, core_na (current into VDD less the output), v_rpt_mv, the V_DS margin above 4 phi_t of each saturated device and the least of them |
+| ptat_supply | VDD from 0.9 V to 1.32 V | line_pct_per_v, (I_max - I_min) / I(1.2 V) / 0.42 V |
+| ptat_temp | -40 °C to 125 °C in 5 °C steps | drift_ppm_per_c (box), tc_ppm_per_c, rising (1 when every step rises) |
+| ptat_startup | VDD ramped from 0 V in tramp (1 us, 10 us, 100 us, 1 ms), then held 200 us | settle_us |
+| ptat_leak | operating point, schematic netlist only | startup_na and startup_pct, the current of MS1 and MS2 |
+
+Settling is measured against the operating point of the same corner and netlist, not against the value at the end of the run (review case R2.2). settle_us runs from the end of the ramp to the last time the output lies outside ±2 % of that point. A run reports 1000 us when V(RPT) ends below 20 mV, when the operating point itself has V(RPT) below 20 mV, or when the output ends outside the band. The floor lies more than twice below the smallest running value (47 mV at ss_cold) and far above the dead state. With MS1, MS1B, MS2 and MS2B taken out of the schematic netlist and a 10 us ramp, the loop stayed dead at ss_cold with V(RPT) at 0.04 mV (settle_us 1000), started on its own leakage in 33 us at tt, and in under 1 us at ff_hot.
+
+The start-up current is read from the device currents of MS1 and MS2, which only the schematic netlist names, so ptat_leak runs on the schematic alone. The tests in tests/benches.test run every bench's measurement on stand-in cells with known currents and compare each figure with a hand calculation, and compare startup_na with a second simulation that measures the same current through 0 V sources.
+
+## Results
+
+doc/iref_ptat_results.md holds the figures at tt, ss_cold and ff_hot on both netlists, with the command and commit that made them. The cell's own targets are line at most 1 %/V at all three corners, a current that rises with temperature, no run stuck at zero, and a start-up current at ff, 125 °C below 2 % of the loop. The line, rising and settling targets are also rows of signoff/iref.toml (ptat_line, ptat_rising, ptat_settle), so `signoff run` holds them on the extracted netlist in CI.
+
+Two figures fall short of the margins that ketsi will enforce once it sizes the block (design review DR6). The diode MN1 sits at V_DS = V_GS of about 94 mV at ff_hot, below 4 phi_t (137 mV), because the pair runs in weak inversion at W/L = 1. A narrower pair raises V_GS but moves the loop into moderate inversion and changes the ff_hot line figure, so the choice is left to the ketsi sizing. MP3 has 49.7 mV above 4 phi_t at ss_cold against 50 mV. The cell also draws about 1.1 uA at tt and 1.9 uA at ff_hot, where the plan budgets 0.5 uA for the PTAT loop. Four branches carry the loop current (the two loop branches, the VCN branch and the VCP branch), and the core-current row of `iref_top` will need the loop current or the bias branches scaled down.
+
+## Layout
+
+The layout generator draws the NMOS pair as one common-centroid row with a dummy at each end, the PMOS mirror likewise, a p+ ring tied to VSS around every NMOS group and an n+ ring in the n-well tied to VDD around every PMOS group, and R_P and R_X as straight rppd segments joined in metal. The GDS step adds the EXTBlock layer (111/0) over the resistors, which Magic leaves out. layout/ringcheck.py confirms that every MOS active lies inside a closed ring of the right type.
