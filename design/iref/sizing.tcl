@@ -21,7 +21,7 @@ set ptat_pc_w      8
 set ptat_pc_l      2
 
 # cascode gate bias: MP6 diode, MN6B copy of the loop
-set ptat_pb_w      1
+set ptat_pb_w      0.9
 set ptat_pb_l      8
 
 # R_P under MN2 and R_X under MN5, straight rppd segments in series
