@@ -30,9 +30,9 @@ The plain loop fails the line row because the wide NMOS MN2 sees the supply thro
 | Start-up | MPS1 to MPS4, MND, MS1/MS1B, MS2/MS2B | kicks the loop, then turns itself off |
 | Output | MP7, MP7C | IOUT |
 
-The gate of MN2C is not a plain diode voltage. MN5 carries a copy of I_P at half the current density of MN2C and sits on R_X = 4 R_P, so the drain of MN2 rests near 4 I_P R_P plus n phi_t ln 2, a PTAT voltage of about 8 phi_t above its source. That tracks the 4 phi_t that weak-inversion saturation needs at every corner, where a gate voltage taken from a diode to VSS fell short at ss_cold and squeezed MN2C at ff_hot. The PMOS cascode gate VCP comes from the diode MP6 fed by a cascoded NMOS copy (MN6 on MN6B), so it stays a fixed distance below VDD.
+The gate of MN2C is not a plain diode voltage. MN5 carries a copy of I_P at half the current density of MN2C and sits on R_X = 4 R_P, so the drain of MN2 rests near 4 I_P R_P plus n phi_t ln 2, a PTAT voltage of about 8 phi_t above its source. That tracks the 4 phi_t that weak-inversion saturation needs at every corner, where a gate voltage taken from a diode to VSS fell short at ss_cold and squeezed MN2C at ff_hot. The PMOS cascode gate VCP comes from the diode MP6 fed by a cascoded NMOS copy (MN6 on MN6B), so it stays a fixed distance below VDD. MP6 is narrower than the mirror devices (0.9/8 against 8/8), so VCP sits low enough that MP3, MP5 and MP7 keep 50 mV above 4 phi_t at ss_cold.
 
-The loop has a second, zero-current state. The start-up detects it with MND, a two-unit copy of MN1 that pulls the node SU low when the loop runs. When the loop is dead, the long PMOS stack MPS1 to MPS4 pulls SU high, and the injectors MS1 and MS2 pull the PMOS mirror gate PG and the cascode gate VCP low. Both gates need a kick: with MS1 alone the two cascode biases held each other off at ss_cold, and the loop stayed dead. The pull-up has its gate on VCN, which is near VSS in the dead state and about 0.4 V in the running state, so it draws little once the loop runs. The turn-off is a mirrored copy of the loop current, not a gate voltage. Each injector is a stack of two 0.5/40 devices, which keeps their off-state current at ff, 125 °C to about 0.3 % of the loop (the stack lowered the ff_hot line figure from 1.06 to 0.96 %/V).
+The loop has a second, zero-current state. The start-up detects it with MND, a two-unit copy of MN1 that pulls the node SU low when the loop runs. When the loop is dead, the long PMOS stack MPS1 to MPS4 pulls SU high, and the injectors MS1 and MS2 pull the PMOS mirror gate PG and the cascode gate VCP low. Both gates need a kick: with MS1 alone the two cascode biases held each other off at ss_cold, and the loop stayed dead. The pull-up has its gate on VCN, which is near VSS in the dead state and about 0.4 V in the running state, so it draws little once the loop runs. The turn-off is a mirrored copy of the loop current, not a gate voltage. Each injector is a stack of two 0.5/40 devices, which keeps their off-state current at ff, 125 °C to about 0.3 % of the loop (the stack lowered the ff_hot line figure from 1.06 to 0.96 %/V, with MP6 at 1/8).
 
 ## Benches
 
@@ -52,9 +52,12 @@ The start-up current is read from the device currents of MS1 and MS2, which only
 
 ## Results
 
-doc/iref_ptat_results.md holds the figures at tt, ss_cold and ff_hot on both netlists, with the command and commit that made them. The cell's own targets are line at most 1 %/V at all three corners, a current that rises with temperature, no run stuck at zero, and a start-up current at ff, 125 °C below 2 % of the loop. The line, rising and settling targets are also rows of signoff/iref.toml (ptat_line, ptat_rising, ptat_settle), so `signoff run` holds them on the extracted netlist in CI.
+The tables below hold the figures at tt, ss_cold and ff_hot on both netlists, with the command and commit that made them. The cell's own targets are line at most 1 %/V at all three corners, a current that rises with temperature, no run stuck at zero, and a start-up current at ff, 125 °C below 2 % of the loop. All four are met at the commit the tables name. The line, rising and settling targets are also rows of signoff/iref.toml (ptat_line, ptat_rising, ptat_settle), so `signoff run` holds them on the extracted netlist in CI. The start-up current is a schematic figure only (see Benches).
 
-Two figures fall short of the margins that ketsi will enforce once it sizes the block (design review DR6). The diode MN1 sits at V_DS = V_GS of about 94 mV at ff_hot, below 4 phi_t (137 mV), because the pair runs in weak inversion at W/L = 1. A narrower pair raises V_GS but moves the loop into moderate inversion and changes the ff_hot line figure, so the choice is left to the ketsi sizing. MP3 has 49.7 mV above 4 phi_t at ss_cold against 50 mV. The cell also draws about 1.1 uA at tt and 1.9 uA at ff_hot, where the plan budgets 0.5 uA for the PTAT loop. Four branches carry the loop current (the two loop branches, the VCN branch and the VCP branch), and the core-current row of `iref_top` will need the loop current or the bias branches scaled down.
+<!-- Results: written by bin/cell-results from here to the end marker; do not edit. -->
+<!-- End of the results written by bin/cell-results. -->
+
+One figure falls short of the margin that ketsi will enforce once it sizes the block (design review DR6). The diode MN1 sits at V_DS = V_GS of about 94 mV at ff_hot, 44 mV below 4 phi_t (137 mV), because the pair runs in weak inversion at W/L = 1. A narrower pair raises V_GS but moves the loop into moderate inversion and changes the ff_hot line figure, so the choice is left to the ketsi sizing. The PMOS mirror had 49.4 mV to 49.7 mV above 4 phi_t at ss_cold with MP6 at 1/8; MP6 at 0.9/8 lowers VCP and gives 56 mV, at the cost of a ff_hot line figure of 0.97 %/V on the schematic (0.96 on the extracted netlist) against 0.96 before. The cell also draws about 1.1 uA at tt and 1.9 uA at ff_hot, where the plan budgets 0.5 uA for the PTAT loop. Four branches carry the loop current (the two loop branches, the VCN branch and the VCP branch), and the core-current row of `iref_top` will need the loop current or the bias branches scaled down.
 
 ## Layout
 
