@@ -29,10 +29,12 @@ in doc/iref_ptat.md.
      - high
      - ``iref_ptat`` cascodes the wide NMOS (MN2C) and the non-diode PMOS
        (MP3C), with the output copy cascoded as well (MP7C). The NMOS cascode
-       gate is set by a diode stacked on R_X, so MN2 keeps a PTAT drain
-       voltage of about 3 I R_P at every corner.
+       gate is set by MN5 stacked on R_X = 4 R_P, so MN2 keeps a PTAT drain
+       voltage of about 4 I R_P + n phi_t ln 2 at every corner.
      - ``ptat_supply`` at tt, ss_cold and ff_hot, target 1 %/V:
-       0.63, 0.59 and 0.96 %/V (doc/iref_ptat.md). The line row of
+       0.63, 0.58 and 0.97 %/V on the schematic, 0.63, 0.58 and 0.96 %/V
+       extracted (doc/iref_ptat.md, commit 907f5b2); the extracted figure is
+       the ``ptat_line`` row of ``signoff run``. The line row of
        ``iref_top`` stands under ``iref:spec:line`` until step 5.
    * - DR2
      - The model has no drain term and no width law. A diode at V_DS = V_GS
@@ -78,8 +80,9 @@ in doc/iref_ptat.md.
      - A PMOS output of the loop feeds R_C (no follower), and ketsi refuses a
        saturated device below 4 phi_t + 50 mV at any corner or crossing.
      - Partly. ``ptat_dc`` prints the V_DS margin above 4 phi_t of each
-       saturated device of the PTAT loop. The diode MN1 is below the bound at
-       ff_hot and MP3 sits at 49.7 mV at ss_cold (doc/iref_ptat.md). The
+       saturated device of the PTAT loop. The diode MN1 is 44 mV below
+       4 phi_t at ff_hot; every other device keeps at least 56 mV at every
+       corner (doc/iref_ptat.md, commit 907f5b2). The
        refusal in ketsi comes with step 4, under ``ketsi:sizing:iref``.
    * - DR7
      - An lv NMOS of 1/1 leaks 38.5 nA at ff, 125 °C, as much as the CTAT
@@ -90,8 +93,9 @@ in doc/iref_ptat.md.
        the loop.
      - For the PTAT loop: the detector MND mirrors the loop current, and the
        injectors MS1 and MS2 are stacks of two 0.5/40 devices.
-       ``ptat_leak`` gives 1.4 nA at ff_hot, 0.33 % of the loop, and
-       ``ptat_startup`` settles within 15 us at every corner and ramp. The
+       ``ptat_leak`` gives 1.4 nA at ff_hot, 0.33 % of the loop, on the
+       schematic, and ``ptat_startup`` settles within 16.3 us at every corner
+       and ramp on the extracted netlist (doc/iref_ptat.md, commit 907f5b2). The
        CTAT start-up comes with step 4.
    * - DR8
      - A listed model miss can improve and then regress with CI green, the

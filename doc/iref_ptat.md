@@ -55,6 +55,46 @@ The start-up current is read from the device currents of MS1 and MS2, which only
 The tables below hold the figures at tt, ss_cold and ff_hot on both netlists, with the command and commit that made them. The cell's own targets are line at most 1 %/V at all three corners, a current that rises with temperature, no run stuck at zero, and a start-up current at ff, 125 °C below 2 % of the loop. All four are met at the commit the tables name. The line, rising and settling targets are also rows of signoff/iref.toml (ptat_line, ptat_rising, ptat_settle), so `signoff run` holds them on the extracted netlist in CI. The start-up current is a schematic figure only (see Benches).
 
 <!-- Results: written by bin/cell-results from here to the end marker; do not edit. -->
+
+Made by `bin/cell-results signoff/iref.toml doc/iref_ptat.md` at commit 907f5b2, through `signoff sim` at each corner.
+
+Schematic netlist:
+
+| Figure | Bench | tt | ss_cold | ff_hot | Target |
+|---|---|---|---|---|---|
+| Output current (nA) | ptat_dc | 253 | 168 | 428 | about 250 at tt |
+| Core current (nA) | ptat_dc | 1076 | 672 | 1886 |  |
+| V(RPT), R_P drop (mV) | ptat_dc | 64.7 | 47.3 | 99.4 | above 20 mV floor |
+| Least V_DS margin above 4 phi_t (mV) | ptat_dc | 66.3 | 56.3 | -43.9 | 50 |
+| Line, 0.9 V to 1.32 V (%/V) | ptat_supply | 0.627 | 0.582 | 0.972 | at most 1 |
+| Drift, box (ppm/°C) | ptat_temp | 4224 | 4073 | 4500 |  |
+| Rising with temperature (1 = yes) | ptat_temp | 1 | 1 | 1 | 1 |
+| Current at -40 °C (nA) | ptat_temp | 189 | 168 | 215 |  |
+| Current at 125 °C (nA) | ptat_temp | 366 | 319 | 428 |  |
+| Settling, 1 us ramp (us) | ptat_startup | 9.12 | 14.4 | 4.2 | at most 20 |
+| Settling, 10 us ramp (us) | ptat_startup | 6.53 | 13 | 0.499 | at most 20 |
+| Settling, 100 us ramp (us) | ptat_startup | 0 | 0 | 0 | at most 20 |
+| Settling, 1 ms ramp (us) | ptat_startup | 0 | 0 | 0 | at most 20 |
+| Start-up current (% of loop) | ptat_leak | 0.00924 | 8.25e-05 | 0.329 | below 2 |
+
+Extracted netlist (Magic, as signoff simulates it):
+
+| Figure | Bench | tt | ss_cold | ff_hot | Target |
+|---|---|---|---|---|---|
+| Output current (nA) | ptat_dc | 252 | 167 | 426 | about 250 at tt |
+| Core current (nA) | ptat_dc | 1072 | 669 | 1879 |  |
+| V(RPT), R_P drop (mV) | ptat_dc | 64.7 | 47.2 | 99.4 | above 20 mV floor |
+| Least V_DS margin above 4 phi_t (mV) | ptat_dc | 66.1 | 56.1 | -44.1 | 50 |
+| Line, 0.9 V to 1.32 V (%/V) | ptat_supply | 0.625 | 0.582 | 0.962 | at most 1 |
+| Drift, box (ppm/°C) | ptat_temp | 4230 | 4077 | 4507 |  |
+| Rising with temperature (1 = yes) | ptat_temp | 1 | 1 | 1 | 1 |
+| Current at -40 °C (nA) | ptat_temp | 189 | 167 | 214 |  |
+| Current at 125 °C (nA) | ptat_temp | 364 | 318 | 426 |  |
+| Settling, 1 us ramp (us) | ptat_startup | 9.72 | 16.3 | 3.99 | at most 20 |
+| Settling, 10 us ramp (us) | ptat_startup | 7.06 | 14.8 | 0.919 | at most 20 |
+| Settling, 100 us ramp (us) | ptat_startup | 0 | 0 | 0 | at most 20 |
+| Settling, 1 ms ramp (us) | ptat_startup | 0 | 0 | 0 | at most 20 |
+
 <!-- End of the results written by bin/cell-results. -->
 
 One figure falls short of the margin that ketsi will enforce once it sizes the block (design review DR6). The diode MN1 sits at V_DS = V_GS of about 94 mV at ff_hot, 44 mV below 4 phi_t (137 mV), because the pair runs in weak inversion at W/L = 1. A narrower pair raises V_GS but moves the loop into moderate inversion and changes the ff_hot line figure, so the choice is left to the ketsi sizing. The PMOS mirror had 49.4 mV to 49.7 mV above 4 phi_t at ss_cold with MP6 at 1/8; MP6 at 0.9/8 lowers VCP and gives 56 mV, at the cost of a ff_hot line figure of 0.97 %/V on the schematic (0.96 on the extracted netlist) against 0.96 before. The cell also draws about 1.1 uA at tt and 1.9 uA at ff_hot, where the plan budgets 0.5 uA for the PTAT loop. Four branches carry the loop current (the two loop branches, the VCN branch and the VCP branch), and the core-current row of `iref_top` will need the loop current or the bias branches scaled down.
