@@ -126,7 +126,10 @@ in doc/iref_ptat.md.
      - Held for the plan. The band is taken about the DC operating point of
        the same corner and netlist, and a run whose output ends outside the
        band reports 1000 us.
-     - ``ptat_startup`` measures this way for the cell. The ``iref_top``
+     - ``ptat_startup`` measures this way for the cell; the cases
+       startup-band-inside (1.9 % off at the end) and startup-band-outside
+       (2.1 %, reads 1000 us) of tests/benches.test run it on a stand-in
+       cell. The ``iref_top``
        start-up bench takes the same measurement in step 5, under
        ``iref:spec:settle``.
    * - R2.3
