@@ -325,6 +325,15 @@ proc tie_dummy {dev} {
         [expr {$x + $reach}] [expr {$y + $geo($unit,pady) + $geo($unit,pad_half)}]
 }
 
+# Row whose first and last slots are dummies, each tied off
+proc dummied_row {slots x_start y} {
+    set devices [row $slots $x_start $y]
+    foreach dev [list [lindex $devices 0] [lindex $devices end]] {
+        tie_dummy $dev
+    }
+    return $devices
+}
+
 # Diode: drain strip joined to the near end of its own gate contact
 proc tie_drain_gate {dev} {
     global geo
@@ -443,10 +452,7 @@ proc pair_band {y_floor} {
     global units ptat_k rpt_y
     set unit $units(n)
     set y [gate_height $unit $y_floor]
-    set pair [row [centred $unit $ptat_k {N2 NG RPT} {NG NG VSS} VSS] [west_edge] $y]
-    foreach dev [list [lindex $pair 0] [lindex $pair end]] {
-        tie_dummy $dev
-    }
+    set pair [dummied_row [centred $unit $ptat_k {N2 NG RPT} {NG NG VSS} VSS] [west_edge] $y]
     lassign [track_heights $unit $y 4 low] rpt_y vss_y ng_y n2_y
     signal_track $pair RPT $rpt_y
     signal_track $pair NG $ng_y
@@ -507,10 +513,7 @@ proc copy_band {x_start y_floor ring_x} {
     global units ptat_su_det_m
     set unit $units(n)
     set y [gate_height $unit $y_floor]
-    set copy [row [centred $unit $ptat_su_det_m {SU NG VSS} {X6 NG VSS} VSS] $x_start $y]
-    foreach dev [list [lindex $copy 0] [lindex $copy end]] {
-        tie_dummy $dev
-    }
+    set copy [dummied_row [centred $unit $ptat_su_det_m {SU NG VSS} {X6 NG VSS} VSS] $x_start $y]
     lassign [track_heights $unit $y 3] vss_y su_y x6_y
     rail_track $copy VSS $vss_y $ring_x
     signal_track $copy SU $su_y
@@ -562,10 +565,7 @@ proc mirror_band {y_floor} {
     }
     lappend slots [list $unit 1 VDD VDD VDD]
     set y [gate_height $unit $y_floor]
-    set mirror [row $slots [west_edge] $y]
-    foreach dev [list [lindex $mirror 0] [lindex $mirror end]] {
-        tie_dummy $dev
-    }
+    set mirror [dummied_row $slots [west_edge] $y]
     set heights [track_heights $unit $y 5]
     rail_track $mirror VDD [lindex $heights 0]
     foreach net {PG P3 P5 P7} height [lrange $heights 1 end] {
