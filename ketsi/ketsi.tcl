@@ -1,0 +1,21 @@
+# ketsi: sizing of current references and bias distribution
+
+namespace eval ::ketsi {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+# Errors that a user can mend carry the error code KETSI, so the command line
+# prints them as one line and not as a Tcl traceback.
+proc ::ketsi::fail {message} {
+    return -code error -errorcode KETSI $message
+}
+
+foreach part {kit model resistor params extract char} {
+    set path [file join $::ketsi::home $part.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset part path
+
+package provide ketsi 0.1

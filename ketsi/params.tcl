@@ -1,0 +1,236 @@
+# Model parameter files: read in a safe interpreter that knows only their own commands
+
+namespace eval ::ketsi::params {
+    variable mos_keys {vt0 kvt isq amu gamma phi0 kn sigma ksigma va kva dvt_w disq_w}
+    variable resistor_keys {rsh dw rend tc1 tc2}
+    variable mos_ranges {l w temp vds vsb}
+    variable resistor_ranges {l w temp}
+    variable loading
+}
+
+proc ::ketsi::params::number {what value} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || abs($value) > 1e300} {
+        ::ketsi::fail "$what must be a number, not '$value'"
+    }
+    scan $value %g
+}
+
+proc ::ketsi::params::require {what value test} {
+    set value [number $what $value]
+    if {![expr $test]} {
+        ::ketsi::fail "$what = $value must be [dict get {{$value > 0} positive {$value >= 0} {zero or more} {$value > -273.15} {above absolute zero}} $test]"
+    }
+}
+
+proc ::ketsi::params::keys {what body expected} {
+    if {[catch {dict size $body}]} {
+        ::ketsi::fail "$what is not a list of names and values"
+    }
+    set missing {}
+    foreach key $expected {
+        if {![dict exists $body $key]} {
+            lappend missing $key
+        }
+    }
+    set extra {}
+    foreach key [dict keys $body] {
+        if {$key ni $expected} {
+            lappend extra $key
+        }
+    }
+    if {[llength $missing]} {
+        ::ketsi::fail "$what lacks [join $missing {, }]"
+    }
+    if {[llength $extra]} {
+        ::ketsi::fail "$what has unknown [join $extra {, }]"
+    }
+    if {[dict size $body] != [llength $body] / 2} {
+        ::ketsi::fail "$what names a value twice"
+    }
+}
+
+proc ::ketsi::params::ranges {what body names} {
+    keys "range of $what" $body $names
+    dict for {name limits} $body {
+        if {[llength $limits] != 2} {
+            ::ketsi::fail "range $name of $what must be a low and a high value"
+        }
+        lassign $limits low high
+        set low [number "range $name of $what" $low]
+        set high [number "range $name of $what" $high]
+        if {$low >= $high} {
+            ::ketsi::fail "range $name of $what runs from $low to $high"
+        }
+        dict set body $name [list $low $high]
+    }
+    return $body
+}
+
+# file commands
+
+proc ::ketsi::params::Kit {name} {
+    variable loading
+    if {[dict exists $loading kit]} {
+        ::ketsi::fail "kit is given twice"
+    }
+    ::ketsi::kit::get $name
+    dict set loading kit $name
+    return
+}
+
+proc ::ketsi::params::Tnom {value} {
+    variable loading
+    if {[dict exists $loading tnom]} {
+        ::ketsi::fail "tnom is given twice"
+    }
+    require tnom $value {$value > -273.15}
+    dict set loading tnom [scan $value %g]
+    return
+}
+
+proc ::ketsi::params::Ready {} {
+    variable loading
+    foreach key {kit tnom} {
+        if {![dict exists $loading $key]} {
+            ::ketsi::fail "$key must come before the first device"
+        }
+    }
+}
+
+proc ::ketsi::params::Mos {device corner body} {
+    variable loading
+    variable mos_keys
+    variable mos_ranges
+    Ready
+    set kit [dict get $loading kit]
+    set polarity [::ketsi::kit::polarity $kit $device]
+    ::ketsi::kit::corner $kit mos $corner
+    if {[dict exists $loading mos $device $corner]} {
+        ::ketsi::fail "$device at $corner is given twice"
+    }
+    set what "$device at $corner"
+    keys $what $body {range lengths}
+    set range [ranges $what [dict get $body range] $mos_ranges]
+    set lengths [dict get $body lengths]
+    if {[catch {dict size $lengths}] || [dict size $lengths] == 0} {
+        ::ketsi::fail "lengths of $what must be a list of lengths and their parameters"
+    }
+    set table {}
+    dict for {length params} $lengths {
+        require "length of $what" $length {$value > 0}
+        keys "$what at L = $length" $params $mos_keys
+        set checked {}
+        dict for {name value} $params {
+            dict set checked $name [number "$name of $what at L = $length" $value]
+        }
+        foreach {name test} {isq {$value > 0} va {$value > 0} phi0 {$value > 0} gamma {$value >= 0}} {
+            require "$name of $what at L = $length" [dict get $checked $name] $test
+        }
+        set length [scan $length %g]
+        if {[dict exists $table $length]} {
+            ::ketsi::fail "$what gives L = $length twice"
+        }
+        dict set table $length $checked
+    }
+    dict set loading mos $device $corner [dict create name $corner polarity $polarity \
+        tnom [dict get $loading tnom] range $range lengths $table]
+    return
+}
+
+proc ::ketsi::params::Resistor {name corner body} {
+    variable loading
+    variable resistor_keys
+    variable resistor_ranges
+    Ready
+    set kit [dict get $loading kit]
+    ::ketsi::kit::resistor $kit $name
+    ::ketsi::kit::corner $kit res $corner
+    if {[dict exists $loading resistor $name $corner]} {
+        ::ketsi::fail "$name at $corner is given twice"
+    }
+    set what "$name at $corner"
+    keys $what $body [list range {*}$resistor_keys]
+    set record [dict create name $corner tnom [dict get $loading tnom] \
+        range [ranges $what [dict get $body range] $resistor_ranges]]
+    foreach key $resistor_keys {
+        dict set record $key [number "$key of $what" [dict get $body $key]]
+    }
+    require "rsh of $what" [dict get $record rsh] {$value > 0}
+    dict set loading resistor $name $corner $record
+    return
+}
+
+# Reads a parameter file into a model dict, one command at a time so that an error names
+# its line. Nothing in the file runs but kit, tnom, mos and resistor.
+proc ::ketsi::params::load {path} {
+    variable loading
+    if {![file isfile $path]} {
+        ::ketsi::fail "no model file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set loading [dict create path $path mos {} resistor {}]
+    set child [interp create -safe]
+    try {
+        foreach command [$child eval {info commands}] {
+            $child hide $command
+        }
+        foreach {command target} {kit Kit tnom Tnom mos Mos resistor Resistor} {
+            $child alias $command ::ketsi::params::$target
+        }
+        set command ""
+        set first 1
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            if {$command eq ""} {
+                set first $number
+            }
+            append command $line \n
+            if {![info complete $command]} {
+                continue
+            }
+            if {[catch {$child invokehidden eval $command} message]} {
+                if {[string match "invalid command name*" $message]} {
+                    set message "unknown command [lindex $message end]"
+                }
+                ::ketsi::fail "model file $path, line $first: $message"
+            }
+            set command ""
+        }
+        if {$command ne ""} {
+            ::ketsi::fail "model file $path, line $first: the command does not end (a brace or quote is missing)"
+        }
+    } finally {
+        interp delete $child
+    }
+    if {![dict exists $loading kit]} {
+        ::ketsi::fail "model file $path names no kit"
+    }
+    if {[dict size [dict get $loading mos]] == 0 && [dict size [dict get $loading resistor]] == 0} {
+        ::ketsi::fail "model file $path holds no device"
+    }
+    return $loading
+}
+
+proc ::ketsi::params::mos {model device corner} {
+    set kit [dict get $model kit]
+    ::ketsi::kit::polarity $kit $device
+    ::ketsi::kit::corner $kit mos $corner
+    if {![dict exists $model mos $device $corner]} {
+        ::ketsi::fail "model file [dict get $model path] has no $device at $corner"
+    }
+    dict get $model mos $device $corner
+}
+
+proc ::ketsi::params::resistor {model name corner} {
+    set kit [dict get $model kit]
+    ::ketsi::kit::resistor $kit $name
+    ::ketsi::kit::corner $kit res $corner
+    if {![dict exists $model resistor $name $corner]} {
+        ::ketsi::fail "model file [dict get $model path] has no $name at $corner"
+    }
+    dict get $model resistor $name $corner
+}
