@@ -132,6 +132,11 @@ proc ::ketsi::params::Mos {device corner body} {
         }
         dict set table $length $checked
     }
+    set fitted [lsort -real [dict keys $table]]
+    lassign [dict get $range l] low high
+    if {$low < [lindex $fitted 0] || $high > [lindex $fitted end]} {
+        ::ketsi::fail "range l of $what runs from $low to $high, beyond the fitted lengths [lindex $fitted 0] to [lindex $fitted end]"
+    }
     dict set loading mos $device $corner [dict create name $corner polarity $polarity \
         tnom [dict get $loading tnom] range $range lengths $table]
     return

@@ -312,6 +312,10 @@ test file-twice {a device and corner given twice fails} -body {
     ::ketsi::params::load [written twice "kit ihp-sg13g2\ntnom 27\nresistor rppd res_typ {range {l {1 10} w {1 2} temp {-40 125}} rsh 1 dw 0 rend 0 tc1 0 tc2 0}\nresistor rppd res_typ {range {l {1 10} w {1 2} temp {-40 125}} rsh 1 dw 0 rend 0 tc1 0 tc2 0}\n"]
 } -returnCodes error -match glob -result {*line 4: rppd at res_typ is given twice}
 
+test file-beyond-lengths {a length range beyond the fitted lengths fails} -body {
+    ::ketsi::params::load [variant beyond "range \{l \{1 1.5\}" "range \{l \{1 2\}"]
+} -returnCodes error -match glob -result {*range l of sg13_lv_nmos at mos_ff runs from 1.0 to 2.0, beyond the fitted lengths 1.0 to 1.5}
+
 test file-no-kit-line {a file without a kit line fails} -body {
     ::ketsi::params::load [variant nokitline "kit ihp-sg13g2" ""]
 } -returnCodes error -match glob -result {*kit must come before the first device}
