@@ -220,22 +220,26 @@ proc ::ketsi::params::load {path} {
     return $loading
 }
 
-proc ::ketsi::params::mos {model device corner} {
+# The record of one device or resistor at one corner, after the kit has vouched for both names
+proc ::ketsi::params::record {model kind name corner} {
     set kit [dict get $model kit]
-    ::ketsi::kit::polarity $kit $device
-    ::ketsi::kit::corner $kit mos $corner
-    if {![dict exists $model mos $device $corner]} {
-        ::ketsi::fail "model file [dict get $model path] has no $device at $corner"
+    if {$kind eq "mos"} {
+        ::ketsi::kit::polarity $kit $name
+        ::ketsi::kit::corner $kit mos $corner
+    } else {
+        ::ketsi::kit::resistor $kit $name
+        ::ketsi::kit::corner $kit res $corner
     }
-    dict get $model mos $device $corner
+    if {![dict exists $model $kind $name $corner]} {
+        ::ketsi::fail "model file [dict get $model path] has no $name at $corner"
+    }
+    dict get $model $kind $name $corner
+}
+
+proc ::ketsi::params::mos {model device corner} {
+    record $model mos $device $corner
 }
 
 proc ::ketsi::params::resistor {model name corner} {
-    set kit [dict get $model kit]
-    ::ketsi::kit::resistor $kit $name
-    ::ketsi::kit::corner $kit res $corner
-    if {![dict exists $model resistor $name $corner]} {
-        ::ketsi::fail "model file [dict get $model path] has no $name at $corner"
-    }
-    dict get $model resistor $name $corner
+    record $model resistor $name $corner
 }

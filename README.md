@@ -6,17 +6,22 @@ The tool proves itself on blocks it sizes. The first is `iref`, a 1 uA reference
 
 ## State
 
-Only the PTAT loop of `iref` exists so far, as the cell `iref_ptat`. It is sized by hand in design/iref/sizing.tcl, drawn in xschem (design/iref/iref_ptat.sch) and laid out by a Magic Tcl generator (layout/iref/iref_ptat.tcl) that reads the same sizing file. doc/iref_ptat.md describes the cell and its results. Everything that is not built or not met yet stands in signoff/pending.
+Only the PTAT loop of `iref` exists so far, as the cell `iref_ptat`. It is sized by hand in design/iref/sizing.tcl, drawn in xschem (design/iref/iref_ptat.sch) and laid out by a Magic Tcl generator (layout/iref/iref_ptat.tcl) that reads the same sizing file. doc/iref_ptat.md describes the cell and its results.
+
+The tool itself has its model core: the UICM with a drain term and temperature laws, the resistor model, the parameter-file reader (ketsi/) and the characterisation benches with their runner (char/, `ketsi characterise`). doc/model.md describes them. The extraction and fit that write model/sg13g2.tcl come next, so `iref` is still sized by hand. Everything that is not built or not met yet stands in signoff/pending.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, benches and layouts from source and runs `signoff run` on each configuration |
-| `make test` | runs every test: the unit tests, the own layout checks, the build and `signoff run`, then prints signoff/pending |
+| `make test` | runs every test: the unit tests (model, command line, characterisation, benches, layout checks), the characterisation grid, the build and `signoff run`, then prints signoff/pending |
 | `make netlists` | xschem netlists of the cells into build/netlist/ and of the benches into build/bench/ |
 | `make gds` | Magic layouts into build/gds/ |
 | `make sim BENCH=ptat_supply CORNER=tt` | one bench on the schematic netlist through `signoff sim` |
+| `make char` | runs the characterisation grid on the kit into build/char/ (`bin/ketsi characterise`) |
+| `bin/ketsi device MODEL DEVICE CORNER --w W --l L --temp T --vg V --vd V --vs V --vb V` | one operating point from a parameter file |
+| `bin/ketsi resistor MODEL NAME CORNER --w W --l L --temp T` | one resistor value from a parameter file |
 
 The tools come with the machine: xschem, ngspice, Magic, netgen, KLayout with its Python module ($PYTHON_EXE), and the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Debian packages that a fresh machine lacks and then calls `make test`.
 
