@@ -19,7 +19,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCH_DECKS := $(BENCHES:%=build/bench/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists gds layout-check signoff test unit sim pending clean
+JOBS ?= $(shell nproc)
+
+.PHONY: all netlists gds layout-check signoff test unit char sim pending clean
 
 all: signoff
 
@@ -56,11 +58,15 @@ sim: netlists
 unit: netlists
 	@tests/run.sh
 
+# characterisation grid on the kit, one ngspice run a worker
+char:
+	bin/ketsi characterise --jobs $(JOBS) --out build/char
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: unit signoff
+test: unit char signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -43,8 +43,13 @@ in doc/iref_ptat.md.
      - high
      - Drain term (sigma, V_A) fitted per length, a width law at four widths,
        and held-out points at V_GS, V_DD/2 and V_DD and at two unfitted widths.
-     - Not covered yet. Steps 2 and 3 of the plan (model core, extraction and
-       the held-out proof), under ``ketsi:proof:model``.
+     - Partly. The model core evaluates every device at its own drain
+       voltage with sigma V_DS and (1 + V_DS/V_A), and carries a width law in
+       1/W (tests ``drain-terms`` and ``width-law`` in tests/model.test, on
+       hand-chosen parameters). The characterisation runs drain sweeps at
+       three gate voltages, four fit widths, and held-out points at V_GS,
+       V_DD/2 and V_DD and at W = 2 and 6 um. The fit and the held-out proof
+       are step 3, under ``ketsi:proof:model``.
    * - DR3
      - The weak-inversion CTAT loop collapses at ff, 125 °C (loop gain g_m R_C
        of 1.02), and the drift solved at tt reaches 409 to 945 ppm/°C at

@@ -10,6 +10,24 @@ proc ::ketsi::fail {message} {
     return -code error -errorcode KETSI $message
 }
 
+proc ::ketsi::read_text {path} {
+    set channel [open $path r]
+    try {
+        read $channel
+    } finally {
+        close $channel
+    }
+}
+
+proc ::ketsi::write_text {path text} {
+    set channel [open $path w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
+
 foreach part {kit model resistor params extract char} {
     set path [file join $::ketsi::home $part.tcl]
     if {[file exists $path]} {

@@ -172,9 +172,7 @@ proc ::ketsi::params::load {path} {
     if {![file isfile $path]} {
         ::ketsi::fail "no model file $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::ketsi::read_text $path]
 
     set loading [dict create path $path mos {} resistor {}]
     set child [interp create -safe]

@@ -1,0 +1,57 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {gm/ID sweep of one sg13_lv_nmos, drain at VDD, source and bulk at the rail} 0 -760 0 0 0.5 0.5 {}
+C {devices/vsource.sym} 60 -600 0 0 {name=Vdd value=\{vdd\}}
+C {devices/lab_pin.sym} 60 -630 1 0 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/gnd.sym} 60 -570 0 0 {name=l2 lab=0}
+C {devices/vsource.sym} 180 -600 0 0 {name=Vss value=0}
+C {devices/lab_pin.sym} 180 -630 1 0 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/gnd.sym} 180 -570 0 0 {name=l4 lab=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M1
+l=\{l_dut\}
+w=\{w_dut\}
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -430 1 0 {name=l5 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l6 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 420 -370 3 0 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -400 2 0 {name=l8 sig_type=std_logic lab=VSS}
+C {devices/ammeter.sym} 560 -560 0 0 {name=Vid savecurrent=false}
+C {devices/lab_pin.sym} 560 -590 1 0 {name=l9 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 560 -530 3 0 {name=l10 sig_type=std_logic lab=D}
+C {devices/vsource.sym} 240 -400 0 0 {name=Vgs value=0}
+C {devices/lab_pin.sym} 240 -430 1 0 {name=l11 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 240 -370 3 0 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/code_shown.sym} 700 -720 0 0 {name=NGSPICE only_toplevel=true
+value="
+.include run.spice
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 12
+save all @n.xm1.nsg13_lv_nmos[gm] @n.xm1.nsg13_lv_nmos[ids]
+foreach k $points
+  option temp=$temps[$k]
+  dc vgs $sweep_start $sweep_stop $sweep_step
+  let vg = v(g)
+  let vd = v(d)
+  let vs = v(vss)
+  let vb = v(vss)
+  let id = i(vid)
+  let gm = abs(@n.xm1.nsg13_lv_nmos[gm])
+  let ich = @n.xm1.nsg13_lv_nmos[ids]
+  let gmch = abs(deriv(ich))
+  wrdata out_\{$k\}.txt vg vd vs vb id gm ich gmch
+end
+.endc"}
+T {Gate drive (V_GS, or V_SG for the PMOS) swept by the driver's sweep_start, sweep_stop and sweep_step, once per temperature.
+ich is the channel current of the device's own operating point, without the drain junction.
+gmch is its slope against the gate drive, so it carries neither junction leakage nor GIDL.
+w_dut, l_dut and the model library come from run.spice, written per run.} 40 -120 0 0 0.3 0.3 {}

@@ -1,0 +1,60 @@
+# Characterisation grid read by ketsi characterise
+# Lengths and widths are in um, voltages in V, temperatures in degrees C.
+
+# fit set: gm/ID, common-drain and drain sweeps
+set fit_lengths {0.13 0.3 1 3 10}
+set fit_widths {0.5 1 4 10}
+set fit_temps {-40 27 125}
+set gate_stop 1.2
+set gate_step 0.002
+
+# The gm/ID sweep starts below V_GS = 0, because at 125 degrees C an NMOS at ff
+# is already near i_f = 0.4 at V_GS = 0 and the weak-inversion plateau would be missed.
+set gmid_start -0.3
+
+# common-drain source current, in units of I_S (gate swept from 0)
+set source_ratio 3
+
+# drain sweep, gates set for these multiples of I_S
+set drain_ratios {0.1 3 30}
+set drain_stop 1.32
+set drain_step 0.005
+
+# held-out set, as {W L} pairs
+set holdout_geometries {
+    {2 0.5} {2 2} {2 5} {6 0.5} {6 2} {6 5}
+    {1 0.5} {1 2} {1 5}
+    {2 1} {6 1}
+}
+set holdout_temps {-25 27 60 100}
+set holdout_vsb {0 0.2 0.4}
+set holdout_modes {diode half full}
+set holdout_stop 1.2
+set holdout_step 0.005
+
+# resistors, 0.2 V across, temperature swept
+set res_fit_widths {0.5 1 2 4}
+set res_fit_lengths {2 10 50}
+set res_holdout_widths {0.8 3}
+set res_holdout_lengths {5 25}
+set res_voltage 0.2
+set res_temp_start -40
+set res_temp_stop 125
+set res_temp_step 5
+
+# mismatch: gate area (W = L) and its own seeds, so that no two areas share a sample
+set mc_seeds {
+    1 {101 102 103 104}
+    3 {301 302 303 304}
+    8 {801 802 803 804}
+}
+set mc_samples 10
+set mc_temp 27
+set mc_stop 1.2
+set mc_step 0.01
+
+# seed of every run without mismatch models
+set run_seed 1
+
+# Guard time-out of one run in seconds. A run that reaches it fails.
+set guard_seconds 300
