@@ -83,6 +83,39 @@ tests/model.test holds the model against values worked out by hand from tests/ca
 
 Each range limit has a case just inside that passes and one just past that fails. tests/cli.test runs bin/ketsi on bad input (an unknown device, a model file for the made-up kit nokit, a garbled file, values out of range, characterisation without PDK_ROOT) and checks that each prints one clear line, exits 1 and writes nothing.
 
+## Characterisation
+
+The model is fitted to ngspice runs of the kit's own devices, and `ketsi characterise` (ketsi/char.tcl, `make char`) makes those runs. The benches are xschem schematics in char/, one for each extraction step and each device, netlisted once per run of the command into build/char/netlist/. The grid lives in char/grid.tcl, which the runner reads.
+
+| Bench | Schematics | Circuit | Grid |
+|---|---|---|---|
+| gmid (step 1) | gmid_nmos, gmid_pmos | drain at the far rail, source and bulk at the near rail, V_GS swept from -0.3 V to 1.2 V in 2 mV | fit L x W, at -40, 27 and 125 °C |
+| cd (step 2) | cd_nmos, cd_pmos | common drain, source fed with 3 I_S from step 1, gate swept 0 to 1.2 V in 2 mV, so V_S traces V_P(V_G) | fit L x W x T |
+| vds (step 3) | vds_nmos, vds_pmos | three devices with their gates at 0.1, 3 and 30 I_S from step 1, V_DS swept 0 to 1.32 V in 5 mV | fit L x W x T |
+| holdout | holdout_nmos, holdout_pmos | a diode, a drain at V_S + V_DD/2 and one at V_S + V_DD, the source V_SB off the bulk, V_GS swept 0 to 1.2 V in 5 mV | 11 held-out geometries, -25, 27, 60 and 100 °C, V_SB of 0, 0.2 and 0.4 V |
+| res | res | rppd and rhigh with 0.2 V across and the body at 0, temperature swept from -40 to 125 °C in 5 °C | W 0.5, 1, 2, 4 x L 2, 10, 50 um fitted, W 0.8, 3 x L 5, 25 um held out, at res_typ, res_bcs and res_wcs |
+| mc | mc_nmos, mc_pmos | ten repeated devices at mos_tt_mismatch, 27 °C, V_GS swept 0 to 1.2 V in 10 mV | W = L = 1, 3 and 8 um, four fixed seeds each |
+
+The fit set is L of 0.13, 0.3, 1, 3 and 10 um by W of 0.5, 1, 4 and 10 um. The held-out geometries are W of 2 and 6 um at L of 0.5, 2 and 5 um, the same lengths at W = 1 um, and L = 1 um at W of 2 and 6 um. Every MOS bench runs at mos_tt, mos_ss, mos_ff, mos_sf and mos_fs, and the temperatures of a run are looped inside its control block. The cd and vds benches need I_S and the gate voltages from step 1, so they run in a second stage after the gm/ID tables are read.
+
+Step 1 reads the channel current of the device's own operating point (ich) and its slope against the gate drive (gmch), not the terminal current and the device's gm. The drain junction and GIDL leak into the latter, and on a 1/10 PMOS at tt and 125 °C they pull the gm/ID plateau from 23.4 /V to 21.2 /V and raise I_S by 44 %. I_S is then I_D/3 where gm/ID has fallen to 2/3 of its greatest value, interpolated in ln I_D. At 3 I_S the device's gm and gmch agree within 1 % (test char-kit-slope).
+
+Each run has its own folder under build/char/runs/ with a copy of the kit's .spiceinit, an include with the corner library and the run's values, and a driver deck that sets the seed with `setseed` before it sources the bench. That is the only order in which the kit's agauss mismatch repeats from run to run. ngspice ignores OMP_NUM_THREADS and starts two threads of its own, which stalled parallel runs for minutes, so the driver sets num_threads to 1. A run that exits non-zero, logs an error, writes a short or non-numeric output, or outlasts its guard of 300 s fails the whole command, which starts no more runs, waits for those under way and names the failed run's log.
+
+The results are plain tables under build/char/BENCH/, one for each geometry, temperature, drain mode, V_SB and seed. The first line says that `ketsi characterise` wrote the file, the header lines give the bench, kit, device, polarity, corner, W, L, temperature and whatever else applies, then the units and the column names. Voltages are absolute terminal voltages, so ketsi refers them to the bulk itself, and id is the current into the drain (negative for a PMOS). build/char/index.txt lists every table with its header.
+
+| Bench | Runs |
+|---|---|
+| gmid | 200 |
+| holdout | 110 |
+| res | 48 |
+| mc | 24 |
+| cd | 200 |
+| vds | 200 |
+| Total | 782 |
+
+`make char JOBS=8` on a clean clone at d6918cd ran the 782 runs in 38.9 s and wrote 7080 tables. `make char JOBS=2` on the same machine took 133.2 s. A lookup table of the usual kind was estimated at about 12 min for two devices, five corners and three temperatures, so the grid takes about a fifth of that on two workers, not the tenth that was aimed for. Every run holds one geometry, and most of its time goes into starting ngspice and loading the models. A run that holds every geometry of one device and corner would cut that, and is not built yet.
+
 ## Planted faults
 
 Two patches in tests/faults/ break the model on purpose. signoff's faults check applies each to a copy of the project and runs `tclsh tests/model.test`, which must fail and print the named test.
