@@ -29,6 +29,9 @@ set holdout_geometries {
 set holdout_temps {-25 27 60 100}
 set holdout_vsb {0 0.2 0.4}
 set holdout_modes {diode half full}
+# from below V_GS = 0 for the same reason as the gm/ID sweep, so that i_f = 0.1 lies
+# inside the sweep at ff and 100 degrees C
+set holdout_start -0.3
 set holdout_stop 1.2
 set holdout_step 0.005
 

@@ -80,7 +80,7 @@ foreach k $points
   option temp=$temps[$k]
   foreach j $biases
     alter vsb dc = $vsb[$j]
-    dc vgs 0 $sweep_stop $sweep_step
+    dc vgs $sweep_start $sweep_stop $sweep_step
     let vg1 = v(g)
     let vd1 = v(d1)
     let vs1 = v(s)

@@ -157,7 +157,7 @@ proc ::ketsi::char::read_grid {path} {
     }
     foreach key {fit_lengths fit_widths fit_temps gmid_start gate_stop gate_step source_ratio drain_ratios
                  drain_stop drain_step holdout_geometries holdout_temps holdout_vsb holdout_modes
-                 holdout_stop holdout_step res_fit_widths res_fit_lengths res_holdout_widths
+                 holdout_start holdout_stop holdout_step res_fit_widths res_fit_lengths res_holdout_widths
                  res_holdout_lengths res_voltage res_temp_start res_temp_stop res_temp_step
                  mc_seeds mc_samples mc_temp mc_stop mc_step run_seed guard_seconds} {
         if {![dict exists $grid $key]} {
@@ -446,7 +446,8 @@ proc ::ketsi::char::plan_holdout {settings grid} {
     set temps [dict get $grid holdout_temps]
     set biases [dict get $grid holdout_vsb]
     set modes [dict get $grid holdout_modes]
-    set rows [sweep_rows 0 [dict get $grid holdout_stop] [dict get $grid holdout_step]]
+    set start [dict get $grid holdout_start]
+    set rows [sweep_rows $start [dict get $grid holdout_stop] [dict get $grid holdout_step]]
     set runs {}
     foreach device [selection $settings devices] {
         foreach corner [selection $settings corners] {
@@ -458,7 +459,7 @@ proc ::ketsi::char::plan_holdout {settings grid} {
                 set run [mos_run $settings $grid holdout $device $corner $w $l]
                 dict set run lists [dict create temps $temps points [points [llength $temps]] \
                     vsb $biases biases [points [llength $biases]]]
-                dict set run values [dict create sweep_stop [dict get $grid holdout_stop] \
+                dict set run values [dict create sweep_start $start sweep_stop [dict get $grid holdout_stop] \
                     sweep_step [dict get $grid holdout_step]]
                 set outputs {}
                 foreach temp $temps k [points [llength $temps]] {
@@ -478,7 +479,7 @@ proc ::ketsi::char::plan_holdout {settings grid} {
                                 path [table_path $out holdout [dict get $run name] t$temp vsb$vsb $mode]]
                         }
                         lappend outputs [dict create file out_${k}_$j.txt rows $rows \
-                            scale [list 0 [dict get $grid holdout_stop] [dict get $grid holdout_step]] \
+                            scale [list $start [dict get $grid holdout_stop] [dict get $grid holdout_step]] \
                             tables $tables]
                     }
                 }

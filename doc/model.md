@@ -92,7 +92,7 @@ The model is fitted to ngspice runs of the kit's own devices, and `ketsi charact
 | gmid (step 1) | gmid_nmos, gmid_pmos | drain at the far rail, source and bulk at the near rail, V_GS swept from -0.3 V to 1.2 V in 2 mV | fit L x W, at -40, 27 and 125 °C |
 | cd (step 2) | cd_nmos, cd_pmos | common drain, source fed with 3 I_S from step 1, gate swept 0 to 1.2 V in 2 mV, so V_S traces V_P(V_G) | fit L x W x T |
 | vds (step 3) | vds_nmos, vds_pmos | three devices with their gates at 0.1, 3 and 30 I_S from step 1, V_DS swept 0 to 1.32 V in 5 mV | fit L x W x T |
-| holdout | holdout_nmos, holdout_pmos | a diode, a drain at V_S + V_DD/2 and one at V_S + V_DD, the source V_SB off the bulk, V_GS swept 0 to 1.2 V in 5 mV | 11 held-out geometries, -25, 27, 60 and 100 °C, V_SB of 0, 0.2 and 0.4 V |
+| holdout | holdout_nmos, holdout_pmos | a diode, a drain at V_S + V_DD/2 and one at V_S + V_DD, the source V_SB off the bulk, V_GS swept from -0.3 V to 1.2 V in 5 mV | 11 held-out geometries, -25, 27, 60 and 100 °C, V_SB of 0, 0.2 and 0.4 V |
 | res | res | rppd and rhigh with 0.2 V across and the body at 0, temperature swept from -40 to 125 °C in 5 °C | W 0.5, 1, 2, 4 x L 2, 10, 50 um fitted, W 0.8, 3 x L 5, 25 um held out, at res_typ, res_bcs and res_wcs |
 | mc | mc_nmos, mc_pmos | ten repeated devices at mos_tt_mismatch, 27 °C, V_GS swept 0 to 1.2 V in 10 mV | W = L = 1, 3 and 8 um, four fixed seeds each |
 
