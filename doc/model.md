@@ -114,7 +114,7 @@ The results are plain tables under build/char/BENCH/, one for each geometry, tem
 | vds | 200 |
 | Total | 782 |
 
-`make char JOBS=8` on a clean clone at d6918cd ran the 782 runs in 38.9 s and wrote 7080 tables. `make char JOBS=2` on the same machine took 133.2 s. A lookup table of the usual kind was estimated at about 12 min for two devices, five corners and three temperatures, so the grid takes about a fifth of that on two workers, not the tenth that was aimed for. Every run holds one geometry, and most of its time goes into starting ngspice and loading the models. A run that holds every geometry of one device and corner would cut that, and is not built yet.
+`make char JOBS=8` on a clean clone at 3d74137 ran the 782 runs in 33.4 s and wrote 7080 tables. `make char JOBS=2` on the same 8-core machine took 100.5 s, and an earlier run at d6918cd took 133.2 s, so the figure moves by about a third with the load of the machine. A lookup table of the usual kind was estimated at about 12 min for two devices, five corners and three temperatures, so the grid takes between a fifth and a seventh of that on two workers, not the tenth that was aimed for. Every run holds one geometry, and most of its time goes into starting ngspice and loading the models. A run that holds every geometry of one device and corner would cut that, and is not built yet.
 
 ## Planted faults
 
