@@ -97,17 +97,33 @@ proc ::ketsi::params::Ready {} {
     }
 }
 
+proc ::ketsi::params::Known {kit kind name corner} {
+    if {$kind eq "mos"} {
+        ::ketsi::kit::polarity $kit $name
+        ::ketsi::kit::corner $kit mos $corner
+    } else {
+        ::ketsi::kit::resistor $kit $name
+        ::ketsi::kit::corner $kit res $corner
+    }
+}
+
+# Common start of a mos or resistor command: the header is in, the kit knows the name
+# and corner, and the pair is new.
+proc ::ketsi::params::Declare {kind name corner} {
+    variable loading
+    Ready
+    Known [dict get $loading kit] $kind $name $corner
+    if {[dict exists $loading $kind $name $corner]} {
+        ::ketsi::fail "$name at $corner is given twice"
+    }
+}
+
 proc ::ketsi::params::Mos {device corner body} {
     variable loading
     variable mos_keys
     variable mos_ranges
-    Ready
-    set kit [dict get $loading kit]
-    set polarity [::ketsi::kit::polarity $kit $device]
-    ::ketsi::kit::corner $kit mos $corner
-    if {[dict exists $loading mos $device $corner]} {
-        ::ketsi::fail "$device at $corner is given twice"
-    }
+    Declare mos $device $corner
+    set polarity [::ketsi::kit::polarity [dict get $loading kit] $device]
     set what "$device at $corner"
     keys $what $body {range lengths}
     set range [ranges $what [dict get $body range] $mos_ranges]
@@ -146,13 +162,7 @@ proc ::ketsi::params::Resistor {name corner body} {
     variable loading
     variable resistor_keys
     variable resistor_ranges
-    Ready
-    set kit [dict get $loading kit]
-    ::ketsi::kit::resistor $kit $name
-    ::ketsi::kit::corner $kit res $corner
-    if {[dict exists $loading resistor $name $corner]} {
-        ::ketsi::fail "$name at $corner is given twice"
-    }
+    Declare resistor $name $corner
     set what "$name at $corner"
     keys $what $body [list range {*}$resistor_keys]
     set record [dict create name $corner tnom [dict get $loading tnom] \
@@ -220,14 +230,7 @@ proc ::ketsi::params::load {path} {
 
 # The record of one device or resistor at one corner, after the kit has vouched for both names
 proc ::ketsi::params::record {model kind name corner} {
-    set kit [dict get $model kit]
-    if {$kind eq "mos"} {
-        ::ketsi::kit::polarity $kit $name
-        ::ketsi::kit::corner $kit mos $corner
-    } else {
-        ::ketsi::kit::resistor $kit $name
-        ::ketsi::kit::corner $kit res $corner
-    }
+    Known [dict get $model kit] $kind $name $corner
     if {![dict exists $model $kind $name $corner]} {
         ::ketsi::fail "model file [dict get $model path] has no $name at $corner"
     }
