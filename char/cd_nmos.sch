@@ -35,6 +35,7 @@ C {devices/lab_pin.sym} 560 -230 3 0 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/code_shown.sym} 700 -720 0 0 {name=NGSPICE only_toplevel=true
 value="
 .include run.spice
+.nodeset v(s)=-0.3
 .control
 set wr_singlescale
 set wr_vecnames

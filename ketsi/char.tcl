@@ -8,6 +8,7 @@ namespace eval ::ketsi::char {
     variable units {
         vg V vd V vs V vb V id A ich A gm S gmch S temp degC v V i A
     }
+    variable bounds {V 10.0 A 1.0}
 
     # pool state
     variable queue {}
@@ -738,6 +739,26 @@ proc ::ketsi::char::read_raw {path} {
     list $names $rows
 }
 
+# A sweep that converged to a false solution leaves voltages of kilovolts and currents of
+# amperes in a well-formed output, so such values fail the run.
+proc ::ketsi::char::check_bounds {file columns rows} {
+    variable bounds
+    set units [unit_list $columns]
+    set limits {}
+    foreach unit $units {
+        lappend limits [expr {[dict exists $bounds $unit] ? [dict get $bounds $unit] : ""}]
+    }
+    set number 0
+    foreach row $rows {
+        incr number
+        foreach value $row limit $limits column $columns unit $units {
+            if {$limit ne "" && abs($value) > $limit} {
+                error "output $file row $number holds $column = $value, beyond $limit $unit"
+            }
+        }
+    }
+}
+
 proc ::ketsi::char::collect {folder outputs} {
     foreach output $outputs {
         set file [dict get $output file]
@@ -762,6 +783,7 @@ proc ::ketsi::char::collect {folder outputs} {
                 lappend indices $index
             }
             set selected [lmap row $rows {lmap index $indices {lindex $row $index}}]
+            check_bounds $file [dict keys [dict get $table columns]] $selected
             write_table [dict get $table path] [dict get $table header] \
                 [dict keys [dict get $table columns]] $selected
         }

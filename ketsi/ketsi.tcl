@@ -28,7 +28,7 @@ proc ::ketsi::write_text {path text} {
     }
 }
 
-foreach part {kit model resistor params extract char} {
+foreach part {kit model resistor params extract mismatch char fit pending plot proof} {
     set path [file join $::ketsi::home $part.tcl]
     if {[file exists $path]} {
         source $path

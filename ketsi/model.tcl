@@ -52,84 +52,96 @@ proc ::ketsi::model::level {potential} {
     ::ketsi::fail "inversion level did not converge in $iterations steps at (V_P - V_S)/phi_t = $u"
 }
 
-# Slope factor with its body term and temperature coefficient
-proc ::ketsi::model::slope {params pinch delta} {
+# Threshold shift of the body effect, gamma (sqrt(phi_0 + V_SB) - sqrt(phi_0))
+proc ::ketsi::model::body {params vsb} {
     dict with params {}
-    expr {1.0 + $gamma / (2.0 * sqrt($phi0 + $pinch)) + $kn * $delta}
+    expr {$gamma * (sqrt($phi0 + $vsb) - sqrt($phi0))}
 }
 
-# Pinch-off voltage from V_P n(V_P) = V_G - V_T0 + sigma V_DS. The left side rises
-# monotonically from minus infinity at V_P = -phi_0, so Newton is bracketed by bisection.
-proc ::ketsi::model::pinch_off {params drive delta} {
-    variable iterations
+# Slope factor: n0 at V_SB = 0, falling with V_SB as the slope of the body term does
+proc ::ketsi::model::slope {params vsb delta} {
     dict with params {}
-    set low [expr {-$phi0}]
-    set high [expr {max(1.0, 2.0 * abs($drive))}]
-    set pinch [expr {$drive / [slope $params 0.0 $delta]}]
-    if {$pinch <= $low || $pinch >= $high} {
-        set pinch [expr {($low + $high) / 2.0}]
+    expr {$n0 + $gamma / 2.0 * (1.0 / sqrt($phi0 + $vsb) - 1.0 / sqrt($phi0)) + $kn * $delta}
+}
+
+# Shape-preserving cubic through the points xs, ys, with the Fritsch-Carlson tangents and
+# the end secants as end tangents. Two points give a straight line.
+proc ::ketsi::model::pchip {xs ys x} {
+    set count [llength $xs]
+    if {$count == 1} {
+        return [lindex $ys 0]
     }
-    for {set step 1} {$step <= $iterations} {incr step} {
-        set root [expr {sqrt($phi0 + $pinch)}]
-        set n [expr {1.0 + $gamma / (2.0 * $root) + $kn * $delta}]
-        set residual [expr {$pinch * $n - $drive}]
-        if {$residual > 0} {
-            set high $pinch
+    set widths {}
+    set secants {}
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set h [expr {[lindex $xs $k+1] - [lindex $xs $k]}]
+        lappend widths $h
+        lappend secants [expr {([lindex $ys $k+1] - [lindex $ys $k]) / $h}]
+    }
+    set tangents [list [lindex $secants 0]]
+    for {set k 1} {$k < $count - 1} {incr k} {
+        set d0 [lindex $secants $k-1]
+        set d1 [lindex $secants $k]
+        if {$d0 * $d1 <= 0.0} {
+            lappend tangents 0.0
         } else {
-            set low $pinch
-        }
-        set derivative [expr {$n - $pinch * $gamma / (4.0 * $root * $root * $root)}]
-        set next [expr {$pinch - $residual / $derivative}]
-        if {$next <= $low || $next >= $high} {
-            set next [expr {($low + $high) / 2.0}]
-        }
-        set change [expr {abs($next - $pinch)}]
-        set pinch $next
-        if {$change <= 1e-12} {
-            return $pinch
+            set w1 [expr {2.0 * [lindex $widths $k] + [lindex $widths $k-1]}]
+            set w2 [expr {[lindex $widths $k] + 2.0 * [lindex $widths $k-1]}]
+            lappend tangents [expr {($w1 + $w2) / ($w1 / $d0 + $w2 / $d1)}]
         }
     }
-    ::ketsi::fail "pinch-off voltage did not converge in $iterations steps"
+    lappend tangents [lindex $secants end]
+
+    set k [expr {max(0, min([lsearch -bisect -real $xs $x], $count - 2))}]
+    set h [lindex $widths $k]
+    set t [expr {($x - [lindex $xs $k]) / $h}]
+    set y0 [lindex $ys $k]
+    set y1 [lindex $ys $k+1]
+    set m0 [expr {[lindex $tangents $k] * $h}]
+    set m1 [expr {[lindex $tangents $k+1] * $h}]
+    expr {(2*$t**3 - 3*$t**2 + 1) * $y0 + ($t**3 - 2*$t**2 + $t) * $m0
+        + (-2*$t**3 + 3*$t**2) * $y1 + ($t**3 - $t**2) * $m1}
 }
 
-# Parameters of one corner at temperature and geometry: the length law in log L,
-# the width law in 1/W, then the temperature laws.
+# Parameters of one corner at temperature and geometry: the length law, a shape-preserving
+# cubic in ln L through every fitted length, the width law in ln W, then the temperature laws.
+# isq, va and knee are positive and span large factors, so they are taken in their logarithm.
 proc ::ketsi::model::local {corner width length celsius} {
     set lengths [dict get $corner lengths]
     set points [lsort -real [dict keys $lengths]]
-    set upper [lsearch -bisect -real $points $length]
-    if {$upper < 0} {
-        set upper 0
-    }
-    if {$upper >= [llength $points] - 1} {
-        set upper [expr {max([llength $points] - 2, 0)}]
-    }
-    set left [lindex $points $upper]
-    set right [lindex $points [expr {min($upper + 1, [llength $points] - 1)}]]
-    set near [dict get $lengths $left]
-    set far [dict get $lengths $right]
-    set weight [expr {$left == $right ? 0.0 : log($length / $left) / log($right / $left)}]
+    set xs [lmap point $points {expr {log($point)}}]
+    set x [expr {log($length)}]
     set params {}
-    dict for {name value} $near {
-        set other [dict get $far $name]
-        if {$name in {isq va}} {
-            dict set params $name [expr {exp(log($value) + $weight * (log($other) - log($value)))}]
-        } else {
-            dict set params $name [expr {$value + $weight * ($other - $value)}]
+    foreach name [dict keys [dict get $lengths [lindex $points 0]]] {
+        set logarithmic [expr {$name in {isq va knee}}]
+        set ys {}
+        foreach point $points {
+            set value [dict get $lengths $point $name]
+            lappend ys [expr {$logarithmic ? log($value) : $value}]
         }
+        set value [pchip $xs $ys $x]
+        dict set params $name [expr {$logarithmic ? exp($value) : $value}]
     }
 
     dict with params {}
     set reference [dict get $corner tnom]
     set delta [expr {$celsius - $reference}]
     set ratio [expr {($celsius + $::ketsi::model::kelvin) / ($reference + $::ketsi::model::kelvin)}]
-    set narrow [expr {1.0 / $width - 1.0}]
+    set x [expr {log($width)}]
     dict set params delta $delta
-    dict set params vt0 [expr {$vt0 + $dvt_w * $narrow + $kvt * $delta}]
-    dict set params isq [expr {$isq * (1.0 + $disq_w * $narrow) * pow($ratio, 2.0 - $amu)}]
+    dict set params vt0 [expr {$vt0 + $dvt_w * $x + $dvt_w2 * $x * $x + $kvt * $delta + $kvt2 * $delta * $delta}]
+    dict set params isq [expr {$isq * exp($disq_w * $x + $disq_w2 * $x * $x) * pow($ratio, 2.0 - $amu)}]
     dict set params sigma [expr {$sigma + $ksigma * $delta}]
+    dict set params knee [expr {$knee * exp($kknee * $delta)}]
     dict set params va [expr {$va + $kva * $delta}]
+    dict set params theta [expr {max($theta + $ktheta * $delta, 0.0)}]
     return $params
+}
+
+# Barrier lowering as a shift of the gate drive, sigma V_DS at low V_DS, bending over
+# above the knee voltage
+proc ::ketsi::model::lowering {sigma knee vds} {
+    expr {$sigma * $knee * log(1.0 + $vds / $knee)}
 }
 
 proc ::ketsi::model::check_range {device corner name value} {
@@ -181,23 +193,34 @@ proc ::ketsi::model::evaluate {model device corner args} {
 
     set params [local $record $w $l $temp]
     set phit [thermal_voltage $temp]
-    set pinch [pinch_off $params [expr {$gate - [dict get $params vt0] + [dict get $params sigma] * $vds}] [dict get $params delta]]
-    set n [slope $params $pinch [dict get $params delta]]
+    set threshold [expr {[dict get $params vt0] + [body $params $source]}]
+    set n [slope $params $source [dict get $params delta]]
+    set drive [expr {$gate - $source - $threshold + [lowering [dict get $params sigma] [dict get $params knee] $vds]}]
+    set pinch [expr {$source + $drive / $n}]
     lassign [level [expr {($pinch - $source) / $phit}]] forward steps_f
     lassign [level [expr {($pinch - $drain) / $phit}]] reverse steps_r
 
+    # Mobility falls with the inversion charge: I_D = I_S (i_f - i_r)(1 + V_DS/V_A) / D with
+    # D = 1 + theta phi_t (q_f + q_r), q = sqrt(1 + i) - 1, which is theta (V_P - V_S) in
+    # strong inversion and vanishes in weak inversion. Every conductance carries dD too.
     set specific [expr {[dict get $params isq] * $w / $l}]
     set modulation [expr {1.0 + $vds / [dict get $params va]}]
+    set theta [dict get $params theta]
     set root_f [expr {sqrt(1.0 + $forward)}]
     set root_r [expr {sqrt(1.0 + $reverse)}]
-    set current [expr {$specific * ($forward - $reverse) * $modulation}]
-    set gms [expr {2.0 * $specific / $phit * ($root_f - 1.0) * $modulation}]
-    set gmd [expr {2.0 * $specific / $phit * ($root_r - 1.0) * $modulation}]
+    set share_f [expr {($root_f - 1.0) / $root_f}]
+    set share_r [expr {($root_r - 1.0) / $root_r}]
+    set degradation [expr {1.0 + $theta * $phit * ($root_f + $root_r - 2.0)}]
+    set channel [expr {$specific * ($forward - $reverse)}]
+    set scale [expr {$modulation / $degradation}]
+    set current [expr {$channel * $scale}]
+    set gms [expr {$scale * (2.0 * $specific / $phit * ($root_f - 1.0) - $channel * $theta * $share_f / $degradation)}]
+    set gmd [expr {$scale * (2.0 * $specific / $phit * ($root_r - 1.0) + $channel * $theta * $share_r / $degradation)}]
     set gmg [expr {($gms - $gmd) / $n}]
 
     # (i_f - i_r) = (sqrt(1 + i_f) - sqrt(1 + i_r))(sqrt(1 + i_f) + sqrt(1 + i_r)), so g_mg/I_D
     # has this closed form, which keeps its limit where I_D and g_mg both vanish at V_DS = 0.
-    set gm_id [expr {2.0 / ($n * $phit * ($root_f + $root_r))}]
+    set gm_id [expr {(2.0 / ($phit * ($root_f + $root_r)) - $theta * ($share_f + $share_r) / $degradation) / $n}]
 
     if {$reversed} {
         set current [expr {-$current}]

@@ -1,7 +1,7 @@
 # Model parameter files: read in a safe interpreter that knows only their own commands
 
 namespace eval ::ketsi::params {
-    variable mos_keys {vt0 kvt isq amu gamma phi0 kn sigma ksigma va kva dvt_w disq_w}
+    variable mos_keys {vt0 kvt kvt2 isq amu n0 gamma phi0 kn sigma ksigma knee kknee va kva theta ktheta dvt_w dvt_w2 disq_w disq_w2}
     variable resistor_keys {rsh dw rend tc1 tc2}
     variable mos_ranges {l w temp vds vsb}
     variable resistor_ranges {l w temp}
@@ -139,7 +139,7 @@ proc ::ketsi::params::Mos {device corner body} {
         dict for {name value} $params {
             dict set checked $name [number "$name of $what at L = $length" $value]
         }
-        foreach {name test} {isq {$value > 0} va {$value > 0} phi0 {$value > 0} gamma {$value >= 0}} {
+        foreach {name test} {isq {$value > 0} va {$value > 0} knee {$value > 0} n0 {$value > 0} phi0 {$value > 0} gamma {$value >= 0} theta {$value >= 0}} {
             require "$name of $what at L = $length" [dict get $checked $name] $test
         }
         set length [scan $length %g]
@@ -175,8 +175,28 @@ proc ::ketsi::params::Resistor {name corner body} {
     return
 }
 
+# Pair mismatch of one device: avt in V um, abeta as a fraction times um
+proc ::ketsi::params::Mismatch {device body} {
+    variable loading
+    Ready
+    ::ketsi::kit::polarity [dict get $loading kit] $device
+    if {[dict exists $loading mismatch $device]} {
+        ::ketsi::fail "mismatch of $device is given twice"
+    }
+    set what "mismatch of $device"
+    keys $what $body {avt abeta}
+    set record {}
+    foreach key {avt abeta} {
+        set value [number "$key of $device" [dict get $body $key]]
+        require "$key of $device" $value {$value > 0}
+        dict set record $key $value
+    }
+    dict set loading mismatch $device $record
+    return
+}
+
 # Reads a parameter file into a model dict, one command at a time so that an error names
-# its line. Nothing in the file runs but kit, tnom, mos and resistor.
+# its line. Nothing in the file runs but kit, tnom, mos, resistor and mismatch.
 proc ::ketsi::params::load {path} {
     variable loading
     if {![file isfile $path]} {
@@ -190,7 +210,7 @@ proc ::ketsi::params::load {path} {
         foreach command [$child eval {info commands}] {
             $child hide $command
         }
-        foreach {command target} {kit Kit tnom Tnom mos Mos resistor Resistor} {
+        foreach {command target} {kit Kit tnom Tnom mos Mos resistor Resistor mismatch Mismatch} {
             $child alias $command ::ketsi::params::$target
         }
         set command ""
@@ -243,4 +263,12 @@ proc ::ketsi::params::mos {model device corner} {
 
 proc ::ketsi::params::resistor {model name corner} {
     record $model resistor $name $corner
+}
+
+proc ::ketsi::params::mismatch {model device} {
+    ::ketsi::kit::polarity [dict get $model kit] $device
+    if {![dict exists $model mismatch $device]} {
+        ::ketsi::fail "model file [dict get $model path] has no mismatch for $device"
+    }
+    dict get $model mismatch $device
 }

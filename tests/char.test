@@ -268,6 +268,7 @@ foreach {name reason} {
     unknown_model {*log: *unknown subckt*}
     short {*output out_1.txt has 451 rows, 751 expected*}
     not_a_number {*not a number*}
+    runaway {*row 1 holds vs = 7.55334*e+05, beyond 10.0 V*}
 } {
     test char-failed-$name "a run of the stand-in deck char_$name fails the runner and names its log" -body {
         set out [file join $scratch fail_$name]

@@ -98,9 +98,10 @@ test level-garbled {an inversion level that is not positive fails} -body {
     ::ketsi::model::potential -1
 } -returnCodes error -result {inversion level must be a positive number, not '-1'}
 
-# operating point against hand values; V_P = 0.2 V gives n = 1.2, so V_G = V_T0 + 0.24 V
+# operating point against hand values; at V_SB = 0.2 V the body term is 40 mV and n = 1.2,
+# so i_f = 3 at V_G = V_S + V_T0 + 40 mV = 0.59 V
 
-test device-if3 {V_G = V_T0 + n V_S gives i_f = 3, V_P = V_S and I_D = 3 I_S} -body {
+test device-if3 {V_GS = V_T0 + body term gives i_f = 3, V_P = V_S and I_D = 3 I_S} -body {
     set point [nmos vg 0.59 vs 0.2]
     list [near [value $point if] 3.0 1e-9] [near [value $point vp] 0.2 1e-9] \
         [near [value $point n] 1.2 1e-12] [near [value $point id] [expr {3 * 4e-7 * (1 + 1.0 / 1e6)}] 1e-9]
@@ -114,9 +115,12 @@ test gmid-if3 {gm/ID at i_f = 3 is 2/(3 n phi_t)} -body {
 
 test gmid-weak {gm/ID tends to 1/(n phi_t) in weak inversion} -body {
     # V_S ten phi_t above V_P leaves i_f near 2 exp(-9) = 2.5e-4
-    set point [nmos vg 0.59 vs [expr {0.2 + 10 * $phit27}]]
-    list [expr {[value $point if] < 3e-4}] [near [value $point gm_id] [expr {1.0 / (1.2 * $phit27)}] 1e-4]
-} -result {1 1}
+    set vs [expr {0.2 + 10 * $phit27}]
+    set n [expr {1.28333333333333 + 0.1 * (1.0 / sqrt(0.16 + $vs) - 2.5)}]
+    set point [nmos vg 0.59 vs $vs]
+    list [expr {[value $point if] < 3e-4}] [near [value $point n] $n 1e-12] \
+        [near [value $point gm_id] [expr {1.0 / ($n * $phit27)}] 1e-4]
+} -result {1 1 1}
 
 test gmid-strong {gm/ID falls as 2/(n phi_t sqrt(i_f)) in strong inversion} -body {
     set point [nmos vg 0.9 vs 0]
@@ -148,33 +152,88 @@ test temperature-laws {at 125 C V_T0 moves by k_vt dT and I_SQ by (T/T0)^(2 - a_
         [near [value $point is] 4.606956e-7 1e-6] [near [value $point phit] 0.0343099 1e-5]
 } -result {1 1 1 1}
 
-test length-law {parameters between fitted lengths follow log L} -body {
-    # halfway in log L between 1 and 10 um: V_T0 halfway, I_SQ the geometric mean
-    set point [nmos l [expr {sqrt(10)}] vg 0.64 vs 0.2]
-    list [near [value $point vt0] 0.40 1e-9] [near [value $point is] [expr {2e-7 / sqrt(10)}] 1e-9] \
+test length-law {parameters between fitted lengths follow a shape-preserving cubic in ln L} -body {
+    # halfway in ln L between 1 and 10 um, where the tangent is 0 at 1 um (flat to the left)
+    # and the secant at 10 um: V_T0 = 0.40 - 0.1 / 8 = 0.3875 V, ln I_SQ the mean + ln 4 / 8
+    set point [nmos l [expr {sqrt(10)}] vg 0.6275 vs 0.2]
+    list [near [value $point vt0] 0.3875 1e-9] [near [value $point is] [expr {2e-7 * pow(4.0, 0.125) / sqrt(10)}] 1e-9] \
         [near [value $point if] 3.0 1e-6]
 } -result {1 1 1}
 
-test width-law {the width law moves V_T0 and I_SQ with 1/W} -body {
-    # W = 0.5 um: 1/W - 1 = 1, so V_T0 = 0.36 V and I_SQ = 0.95 * 400 nA
-    set point [nmos w 0.5 vg 0.60 vs 0.2]
-    list [near [value $point vt0] 0.36 1e-9] [near [value $point is] [expr {0.95 * 4e-7 * 0.5}] 1e-9] \
-        [near [value $point if] 3.0 1e-6]
+test length-law-line {two fitted lengths give a straight line in ln L} -body {
+    ::ketsi::model::pchip {0.0 1.0} {0.2 0.4} 0.25
+} -result 0.25
+
+test length-law-knots {the cubic passes through every fitted length and keeps a monotone run monotone} -body {
+    set xs {0.0 1.0 2.0 4.0}
+    set ys {0.5 0.3 0.25 0.24}
+    set at [lmap x $xs {::ketsi::model::pchip $xs $ys $x}]
+    set run [lmap x {0.5 1.5 2.5 3.0 3.5} {::ketsi::model::pchip $xs $ys $x}]
+    list [expr {$at eq $ys}] [expr {[lsort -real -decreasing $run] eq $run}] \
+        [expr {[tcl::mathfunc::min {*}$run] > 0.24 && [tcl::mathfunc::max {*}$run] < 0.5}]
 } -result {1 1 1}
 
-test drain-terms {sigma V_DS shifts V_P and (1 + V_DS/V_A) scales I_D} -body {
-    # mos_ff at 27 C: V_P n(V_P) = V_G - 0.30 + 0.02 V_DS; V_P = 0.2 V needs V_G = 0.54 - 0.02
-    set point [::ketsi::model::evaluate $model sg13_lv_nmos mos_ff w 1 l 1 temp 27 vg 0.52 vd 1.2 vs 0.2 vb 0]
+test width-law {the width law moves V_T0 and I_SQ with ln W} -body {
+    # W = 0.5 um: ln W = -0.693147, so V_T0 = 0.35 + 0.00693147 + 0.002 * 0.480453 = 0.357892 V
+    # and I_SQ = 400 nA * exp(0.05 * -0.693147 - 0.02 * 0.480453) = 0.956699 * 400 nA
+    set point [nmos w 0.5 vg 0.5978924 vs 0.2]
+    list [near [value $point vt0] 0.3578924 1e-6] [near [value $point is] [expr {0.956699 * 4e-7 * 0.5}] 1e-6] \
+        [near [value $point if] 3.0 1e-5]
+} -result {1 1 1}
+
+test drain-terms {sigma E(V_DS) shifts V_P and (1 + V_DS/V_A) scales I_D} -body {
+    # mos_ff at 27 C, knee 1 V: E(1.0) = ln 2, so V_P = 0.2 V needs V_G = 0.54 - 0.02 ln 2
+    set vg [expr {0.54 - 0.02 * log(2.0)}]
+    set point [::ketsi::model::evaluate $model sg13_lv_nmos mos_ff w 1 l 1 temp 27 vg $vg vd 1.2 vs 0.2 vb 0]
     list [near [value $point vp] 0.2 1e-9] [near [value $point id] [expr {3 * 5e-7 * (1 + 1.0 / 8)}] 1e-6]
 } -result {1 1}
 
-test slope-temperature {k_n adds to n with temperature} -body {
-    # mos_ff at 125 C: V_T0 = 0.202 V, sigma = 0.02098, n(0.2) = 1.2 + 2e-4 * 98 = 1.2196
-    set drive [expr {1.2196 * 0.2}]
-    set vg [expr {0.202 + $drive - 0.02098}]
+test drain-knee {the barrier lowering bends over above the knee} -body {
+    # sigma 0.02, knee 1 V: 0.02 ln 1.1 at 0.1 V and 0.02 ln 2.2 at 1.2 V
+    list [near [::ketsi::model::lowering 0.02 1.0 0.1] [expr {0.02 * log(1.1)}] 1e-12] \
+        [near [::ketsi::model::lowering 0.02 1.0 1.2] 0.01576915 1e-6] \
+        [near [::ketsi::model::lowering 0.02 1e3 0.001] 2e-5 1e-6]
+} -result {1 1 1}
+
+test slope-temperature {k_n adds to n and k_vt2 bends V_T0 with temperature} -body {
+    # mos_ff at 125 C: V_T0 = 0.30 - 0.098 + 1e-6 * 98^2 = 0.211604 V, sigma = 0.02098,
+    # n(0.2) = 1.2 + 2e-4 * 98 = 1.2196; i_f = 3 at V_G = V_S + V_T0 + 40 mV - sigma ln 2
+    set vg [expr {0.2 + 0.211604 + 0.04 - 0.02098 * log(2.0)}]
     set point [::ketsi::model::evaluate $model sg13_lv_nmos mos_ff w 1 l 1 temp 125 vg $vg vd 1.2 vs 0.2 vb 0]
-    list [near [value $point n] 1.2196 1e-9] [near [value $point vp] 0.2 1e-9]
-} -result {1 1}
+    list [near [value $point vt0] 0.211604 1e-9] [near [value $point n] 1.2196 1e-9] [near [value $point vp] 0.2 1e-9]
+} -result {1 1 1}
+
+test body-term {the threshold rises by gamma (sqrt(phi_0 + V_SB) - sqrt(phi_0))} -body {
+    # V_SB = 0.2 V: 0.2 * (0.6 - 0.4) = 40 mV, so i_f = 3 at V_G = 0.2 + 0.35 + 0.04 V;
+    # at V_SB = 0 it is V_G = V_T0 with n = n0
+    set raised [nmos vg 0.59 vs 0.2]
+    set plain [nmos vg 0.35 vs 0]
+    list [near [value $raised if] 3.0 1e-9] [near [value $plain if] 3.0 1e-9] \
+        [near [value $plain n] 1.28333333333333 1e-12] [near [::ketsi::model::body {gamma 0.2 phi0 0.16} 0.2] 0.04 1e-12]
+} -result {1 1 1 1}
+
+test mobility {theta divides I_D by 1 + theta phi_t (q_f + q_r) and lowers gm/ID} -body {
+    # i_f = 3 at V_SB = 0.2 V: q_f = 1, so D = 1 + 0.5 phi_t and
+    # gm/ID = (2 / (3 phi_t) - 0.5 * (1/2) / D) / 1.2
+    set file [variant mobility "kva 0 theta 0 ktheta 0" "kva 0 theta 0.5 ktheta 0"]
+    set degraded [::ketsi::params::load $file]
+    set point [::ketsi::model::evaluate $degraded sg13_lv_nmos mos_tt w 1 l 1 temp 27 vg 0.59 vd 1.2 vs 0.2 vb 0]
+    set d [expr {1.0 + 0.5 * $phit27}]
+    list [near [value $point id] [expr {3 * 4e-7 * (1 + 1.0 / 1e6) / $d}] 1e-9] \
+        [near [value $point gm_id] [expr {(2.0 / (3 * $phit27) - 0.25 / $d) / 1.2}] 1e-9] \
+        [near [value $point gm_id] [expr {[value $point gmg] / [value $point id]}] 1e-9]
+} -result {1 1 1}
+
+test mobility-slope {with theta, g_mg is the slope of I_D in V_G} -body {
+    set file [variant mobility "kva 0 theta 0 ktheta 0" "kva 0 theta 0.5 ktheta 0"]
+    set degraded [::ketsi::params::load $file]
+    set at {}
+    foreach vg {0.7999 0.8 0.8001} {
+        lappend at [::ketsi::model::evaluate $degraded sg13_lv_nmos mos_tt w 1 l 1 temp 27 vg $vg vd 1.2 vs 0.2 vb 0]
+    }
+    set slope [expr {([value [lindex $at 2] id] - [value [lindex $at 0] id]) / 2e-4}]
+    near [value [lindex $at 1] gmg] $slope 1e-6
+} -result 1
 
 test pmos-mirror {an NMOS and a mirrored PMOS give equal magnitudes} -body {
     set n [nmos vg 0.59 vs 0.2 vd 1.0]
@@ -270,7 +329,7 @@ test resistor-unknown {a resistor the kit does not have fails} -body {
 
 test file-nokit {a model file for the made-up kit nokit is refused} -body {
     ::ketsi::params::load [variant nokit "kit ihp-sg13g2" "kit nokit"]
-} -returnCodes error -match glob -result {model file *nokit.tcl, line 3: unknown kit 'nokit'*}
+} -returnCodes error -match glob -result {model file *nokit.tcl, line 4: unknown kit 'nokit'*}
 
 test file-missing {a missing model file fails} -body {
     ::ketsi::params::load [file join $work absent.tcl]

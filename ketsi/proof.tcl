@@ -1,0 +1,364 @@
+# ketsi check model: the fitted model against ngspice at the held-out points
+
+namespace eval ::ketsi::proof {
+    variable levels {0.1 1 10 100}
+    variable limit 15.0
+    variable iterations 60
+}
+
+# A held-out sweep in the direction of conduction: gate voltages, the channel current
+# (positive) and gm/ID. With the drain fixed, gm/ID is the slope of ln I_D taken between
+# neighbouring rows, which leaves out GIDL. A diode moves its drain with the gate, so there
+# the device's own g_m is used; GIDL vanishes at V_DG = 0.
+proc ::ketsi::proof::sweep {table} {
+    set gates [::ketsi::extract::column $table vg]
+    set currents [::ketsi::extract::conduction $table ich]
+    set mode [dict get $table header mode]
+    set gms [::ketsi::extract::column $table gm]
+    set first [expr {[llength $currents] - 1}]
+    while {$first > 0 && [lindex $currents $first-1] > 0.0 && [lindex $currents $first-1] < [lindex $currents $first]} {
+        incr first -1
+    }
+    set rows {}
+    for {set k [expr {$first + 1}]} {$k < [llength $currents]} {incr k} {
+        set i0 [lindex $currents $k-1]
+        set i1 [lindex $currents $k]
+        set v0 [lindex $gates $k-1]
+        set v1 [lindex $gates $k]
+        if {$mode eq "diode"} {
+            set ratio [expr {sqrt(abs([lindex $gms $k-1] * [lindex $gms $k]) / ($i0 * $i1))}]
+        } else {
+            set ratio [expr {abs((log($i1) - log($i0)) / ($v1 - $v0))}]
+        }
+        lappend rows [list [expr {sqrt($i0 * $i1)}] [expr {($v0 + $v1) / 2.0}] $ratio]
+    }
+    if {[llength $rows] < 5} {
+        ::ketsi::fail "[::ketsi::extract::describe $table]: the channel current does not rise at the end of the sweep"
+    }
+    return $rows
+}
+
+# Gate voltage and gm/ID where the sweep carries a current, in log I; empty where the
+# current lies outside the sweep
+proc ::ketsi::proof::crossing {rows current} {
+    set previous {}
+    foreach row $rows {
+        if {[llength $previous] && [lindex $previous 0] <= $current && $current <= [lindex $row 0]} {
+            lassign $previous i0 v0 r0
+            lassign $row i1 v1 r1
+            set weight [expr {$i1 == $i0 ? 0.0 : log($current / $i0) / log($i1 / $i0)}]
+            return [list [expr {$v0 + $weight * ($v1 - $v0)}] [expr {$r0 + $weight * ($r1 - $r0)}]]
+        }
+        set previous $row
+    }
+    return {}
+}
+
+# Current of the sweep at a gate voltage, in log I
+proc ::ketsi::proof::current_at {rows gate} {
+    set previous {}
+    foreach row $rows {
+        if {[llength $previous]} {
+            lassign $previous i0 v0
+            lassign $row i1 v1
+            if {($v0 - $gate) * ($v1 - $gate) <= 0.0 && $v0 != $v1} {
+                set weight [expr {($gate - $v0) / ($v1 - $v0)}]
+                return [expr {exp(log($i0) + $weight * (log($i1) - log($i0)))}]
+            }
+        }
+        set previous $row
+    }
+    return {}
+}
+
+# Terminal voltages of a held-out sweep at one gate voltage
+proc ::ketsi::proof::terminals {table gate} {
+    set header [dict get $table header]
+    set row [lindex [dict get $table rows] 0]
+    lassign $row vg vd vs vb
+    if {[dict get $header mode] eq "diode"} {
+        set vd $gate
+    }
+    list $gate $vd $vs $vb
+}
+
+proc ::ketsi::proof::evaluate {model table gate} {
+    set header [dict get $table header]
+    lassign [terminals $table $gate] vg vd vs vb
+    ::ketsi::model::evaluate $model [dict get $header device] [dict get $header corner] \
+        w [dict get $header w] l [dict get $header l] temp [dict get $header temp] \
+        vg $vg vd $vd vs $vs vb $vb
+}
+
+# ketsi's gate voltage for a current, by the secant method on ln I_D
+proc ::ketsi::proof::gate_for {model table current start} {
+    variable iterations
+    set sign [expr {[dict get $table header polarity] eq "p" ? -1.0 : 1.0}]
+    set g0 $start
+    set f0 [expr {log(abs([dict get [evaluate $model $table $g0] id])) - log($current)}]
+    set g1 [expr {$start + $sign * 0.01}]
+    for {set step 0} {$step < $iterations} {incr step} {
+        set f1 [expr {log(abs([dict get [evaluate $model $table $g1] id])) - log($current)}]
+        if {abs($f1) < 1e-9} {
+            return $g1
+        }
+        if {$f1 == $f0} {
+            break
+        }
+        set next [expr {$g1 - $f1 * ($g1 - $g0) / ($f1 - $f0)}]
+        set next [expr {max(min($next, $g1 + 0.2), $g1 - 0.2)}]
+        lassign [list $g1 $f1 $next] g0 f0 g1
+    }
+    ::ketsi::fail "[::ketsi::extract::describe $table]: no gate voltage of the model gives [format %.4g $current] A"
+}
+
+proc ::ketsi::proof::error_percent {value reference} {
+    expr {100.0 * ($value / $reference - 1.0)}
+}
+
+# Every held-out point of one characterisation folder
+proc ::ketsi::proof::points {model dir} {
+    variable levels
+    set entries [::ketsi::fit::index $dir]
+    set lookup {}
+    foreach entry $entries {
+        lassign $entry path header
+        if {[dict get $header bench] eq "holdout"} {
+            dict set lookup [lmap key {device corner w l temp vsb mode} {dict get $header $key}] $path
+        }
+    }
+    if {![dict size $lookup]} {
+        ::ketsi::fail "the characterisation in $dir holds no held-out tables"
+    }
+
+    set points {}
+    set tables {}
+    dict for {key path} $lookup {
+        lassign $key device corner w l temp vsb mode
+        set reference [list $device mos_tt $w $l 27 0 $mode]
+        if {![dict exists $lookup $reference]} {
+            ::ketsi::fail "no table at 27 C, mos_tt and V_SB = 0 beside $path"
+        }
+        set table [::ketsi::char::read_table $path]
+        set rows [sweep $table]
+        if {![dict exists $tables $reference]} {
+            set lut [::ketsi::char::read_table [dict get $lookup $reference]]
+            dict set tables $reference [list $lut [sweep $lut]]
+        }
+        lassign [dict get $tables $reference] lut lut_rows
+
+        set sign [expr {[dict get $table header polarity] eq "p" ? -1.0 : 1.0}]
+        set source [lindex [dict get $table rows] 0 2]
+        set lut_source [lindex [dict get $lut rows] 0 2]
+        set specific [dict get [evaluate $model $table [expr {$source + $sign * 0.3}]] is]
+        set name [file rootname [file tail $path]]
+        foreach level $levels {
+            set current [expr {$level * $specific}]
+            set point [dict create name ${name}_if$level device $device corner $corner w $w l $l \
+                temp $temp vsb $vsb mode $mode level $level current $current]
+            set found [crossing $rows $current]
+            if {![llength $found]} {
+                dict set point status outside
+                lappend points $point
+                continue
+            }
+            lassign $found gate ratio
+            set predicted [evaluate $model $table $gate]
+            set solved [evaluate $model $table [gate_for $model $table $current $gate]]
+            dict set point gate $gate
+            dict set point gm_id $ratio
+            dict set point id_error [error_percent [expr {abs([dict get $predicted id])}] $current]
+            dict set point gmid_error [error_percent [dict get $solved gm_id] $ratio]
+
+            # a table taken at 27 C, mos_tt and V_SB = 0: same V_GS and V_DS, or same I_D
+            set lut_found [crossing $lut_rows $current]
+            set lut_current [current_at $lut_rows [expr {$lut_source + $gate - $source}]]
+            dict set point lut_gmid_error [expr {[llength $lut_found] ? [error_percent [lindex $lut_found 1] $ratio] : ""}]
+            dict set point lut_id_error [expr {$lut_current ne "" ? [error_percent $lut_current $current] : ""}]
+            dict set point status [expr {max(abs([dict get $point gmid_error]), abs([dict get $point id_error])) <= 15.0 ? "lands" : "miss"}]
+            lappend points $point
+        }
+    }
+    return $points
+}
+
+proc ::ketsi::proof::figure {value} {
+    if {$value eq ""} {
+        return "-"
+    }
+    format %+.1f $value
+}
+
+proc ::ketsi::proof::table_lines {points} {
+    set lines [list [format "%-52s %8s %10s %8s %8s %8s %8s %8s  %s" point V_G I_D gm/ID \
+        gm/ID% I_D% 27C:gm% 27C:I_D% result]]
+    foreach point $points {
+        dict with point {}
+        if {$status eq "outside"} {
+            lappend lines [format "%-52s %8s %10.3e %8s %8s %8s %8s %8s  %s" $name - $current - - - - - \
+                "outside the sweep"]
+            continue
+        }
+        lappend lines [format "%-52s %8.4f %10.3e %8.3f %8s %8s %8s %8s  %s" $name $gate $current $gm_id \
+            [figure $gmid_error] [figure $id_error] [figure $lut_gmid_error] [figure $lut_id_error] $status]
+    }
+    return $lines
+}
+
+# Worst errors by device, corner and temperature, ketsi beside the 27 C table
+proc ::ketsi::proof::summary_lines {points} {
+    set groups {}
+    foreach point $points {
+        dict lappend groups [list [dict get $point device] [dict get $point corner] [dict get $point temp]] $point
+    }
+    set lines [list [format "%-13s %-7s %5s %7s %6s %9s %9s %9s %9s" device corner T points lands \
+        gm/ID% I_D% 27C:gm% 27C:I_D%]]
+    foreach key [lsort -dictionary [dict keys $groups]] {
+        lassign $key device corner temp
+        set count 0
+        set lands 0
+        set worst {gmid_error 0.0 id_error 0.0 lut_gmid_error 0.0 lut_id_error 0.0}
+        foreach point [dict get $groups $key] {
+            incr count
+            if {[dict get $point status] eq "lands"} {
+                incr lands
+            }
+            if {[dict get $point status] eq "outside"} {
+                continue
+            }
+            dict for {name value} $worst {
+                set figure [dict get $point $name]
+                if {$figure ne "" && abs($figure) > abs($value)} {
+                    dict set worst $name $figure
+                }
+            }
+        }
+        lappend lines [format "%-13s %-7s %5s %7d %6d %9s %9s %9s %9s" $device $corner $temp $count $lands \
+            {*}[lmap name {gmid_error id_error lut_gmid_error lut_id_error} {figure [dict get $worst $name]}]]
+    }
+    return $lines
+}
+
+# gm/ID against I_D of one held-out geometry at three temperatures, ketsi as lines
+# and ngspice as markers
+proc ::ketsi::proof::plot {model dir path generator} {
+    set entries [::ketsi::fit::index $dir]
+    set colours {-25 #1f5fbf 60 #2a9d3a 100 #c0392b}
+    set series {}
+    set device sg13_lv_nmos
+    set w 2
+    set l 2
+    foreach temp [dict keys $colours] {
+        set found ""
+        foreach entry $entries {
+            lassign $entry file header
+            if {[dict get $header bench] eq "holdout" && [dict get $header device] eq $device
+                    && [dict get $header corner] eq "mos_tt" && [dict get $header w] == $w
+                    && [dict get $header l] == $l && [dict get $header temp] == $temp
+                    && [dict get $header vsb] == 0 && [dict get $header mode] eq "full"} {
+                set found $file
+            }
+        }
+        if {$found eq ""} {
+            ::ketsi::fail "no held-out table of $device W/L $w/$l at $temp C for the plot"
+        }
+        set table [::ketsi::char::read_table $found]
+        set markers {}
+        set lines {}
+        set k 0
+        foreach row [sweep $table] {
+            lassign $row current gate ratio
+            if {$current < 1e-10 || $current > 1e-3} {
+                continue
+            }
+            if {[incr k] % 8 == 0} {
+                lappend markers $current $ratio
+            }
+            set result [evaluate $model $table $gate]
+            lappend lines [expr {abs([dict get $result id])}] [dict get $result gm_id]
+        }
+        lappend series [dict create label "ketsi $temp °C" colour [dict get $colours $temp] style line points $lines]
+        lappend series [dict create label "ngspice $temp °C" colour [dict get $colours $temp] style marker points $markers]
+    }
+    ::ketsi::plot::svg $path [dict create title "gm/ID of $device, W/L = $w um / $l um, mos_tt, V_DS = 1.2 V" \
+        xlabel "I_D (A)" ylabel "gm/ID (1/V)" xlog 1 note "ketsi at the terminal voltages of each ngspice point" \
+        generator "written by $generator"] $series
+}
+
+proc ::ketsi::proof::command {args} {
+    variable limit
+    set options [dict create --model model/sg13g2.tcl --char build/char --pending signoff/pending \
+        --table "" --plot ""]
+    while {[llength $args]} {
+        set args [lassign $args option]
+        if {![dict exists $options $option] || ![llength $args]} {
+            ::ketsi::fail "check model: unknown option or missing value '$option' (options: [join [dict keys $options] {, }])"
+        }
+        set args [lassign $args value]
+        dict set options $option $value
+    }
+    dict with options {}
+    set model [::ketsi::params::load ${--model}]
+    set listed [::ketsi::pending::read ${--pending}]
+    set points [points $model ${--char}]
+
+    set table [table_lines $points]
+    if {${--table} ne ""} {
+        file mkdir [file dirname ${--table}]
+        ::ketsi::write_text ${--table} [join $table \n]\n
+        puts "check model: the table of [llength $points] points is in ${--table}"
+    } else {
+        puts [join $table \n]
+    }
+    puts ""
+    puts [join [summary_lines $points] \n]
+
+    set results {}
+    set outside {}
+    set misses {}
+    foreach point $points {
+        switch [dict get $point status] {
+            outside {
+                lappend outside [dict get $point name]
+            }
+            miss {
+                lappend misses [dict get $point name]
+            }
+        }
+        if {[dict get $point status] ne "outside"} {
+            dict set results [dict get $point name] [dict create gmid [dict get $point gmid_error] id [dict get $point id_error]]
+        }
+    }
+    set judged [::ketsi::pending::judge $listed $results $limit]
+
+    puts ""
+    set landed [llength [dict get $judged landed]]
+    puts "check model: [llength $points] held-out points, $landed land within $limit %, [llength $misses] miss, [llength $outside] lie outside their sweeps"
+    foreach point $points {
+        if {[dict get $point status] eq "miss"} {
+            dict with point {}
+            puts [format "miss %-52s gm/ID %s %%, I_D %s %%" $name [figure $gmid_error] [figure $id_error]]
+        }
+    }
+    set findings [dict get $judged findings]
+    set unlisted {}
+    foreach point $points {
+        if {[dict get $point status] eq "miss" && ![dict exists $listed [dict get $point name]]} {
+            dict incr unlisted [dict get $point temp]
+        }
+    }
+    foreach temp [lsort -real [dict keys $unlisted]] {
+        lappend findings "unlisted misses at $temp C: [dict get $unlisted $temp]"
+    }
+    foreach name $outside {
+        lappend findings "$name: the current of its inversion level lies outside the ngspice sweep"
+    }
+    if {${--plot} ne ""} {
+        plot $model ${--char} ${--plot} "ketsi check model --model ${--model} --char ${--char} --plot ${--plot}"
+        puts "check model: wrote ${--plot}"
+    }
+    if {[llength $findings]} {
+        ::ketsi::fail "check model FAILED:\n[join $findings \n]"
+    }
+    puts "check model PASSED: every miss is listed in ${--pending} at no more than its recorded error"
+}

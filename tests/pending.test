@@ -1,0 +1,133 @@
+# The project's own pending rows for held-out model points that miss
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+lappend auto_path [file join $root ketsi]
+package require ketsi
+
+set ff sg13_lv_nmos_mos_ff_w2_l0.5_t-25_vsb0.2_diode_if0.1
+set ss sg13_lv_pmos_mos_ss_w1_l0.13_t125_vsb0_sat_if100
+set tt sg13_lv_nmos_mos_tt_w5_l1_t27_vsb0_sat_if10
+
+proc listed {name} {
+    ::ketsi::pending::read [file join $::cases $name]
+}
+
+proc findings {name results} {
+    dict get [::ketsi::pending::judge [listed $name] $results] findings
+}
+
+# reading
+
+test read-good {model rows are read and other rows are left alone} -body {
+    listed pending_good
+} -result [list $ff {gmid 17.3 id -4.1 worst 17.3 line 5} $ss {gmid -2.0 id -19.6 worst 19.6 line 6}]
+
+test read-no-model-rows {a list without model rows is empty} -body {
+    listed pending_unlisted
+} -result {}
+
+test read-missing {a missing file fails} -body {
+    listed pending_none
+} -returnCodes error -errorCode KETSI -match glob -result {no pending list */pending_none}
+
+test read-wildcard {the old locked row is refused} -body {
+    listed pending_wildcard
+} -returnCodes error -errorCode KETSI -match glob \
+    -result {*pending_wildcard line 3: wildcards are not allowed in the project's own rows ('ketsi:model:\*')*}
+
+test read-wildcard-fault {a wildcard in any ketsi row is refused} -body {
+    listed pending_wildcard_fault
+} -returnCodes error -match glob -result {*pending_wildcard_fault line 2: wildcards are not allowed*}
+
+test read-empty-point {a model row without a point fails} -body {
+    listed pending_empty_point
+} -returnCodes error -match glob -result {*pending_empty_point line 2: row 'ketsi:model:' names no point}
+
+foreach kind {figure percent sign label extra} {
+    test read-garbled-$kind "a reason with a fault of kind $kind fails" -body {
+        listed pending_garbled_$kind
+    } -returnCodes error -errorCode KETSI -match glob -result "*pending_garbled_$kind line 3: reason of ketsi:model:$ff is not *"
+}
+
+test read-twice {a point listed twice fails} -body {
+    listed pending_twice
+} -returnCodes error -match glob -result "*pending_twice line 4: $ff is listed twice (first on line 2)"
+
+# judging
+
+test judge-good {listed misses at or below their record give no finding} -body {
+    ::ketsi::pending::judge [listed pending_good] [list \
+        $ff {gmid 17.1 id -4.0} $ss {gmid -2.2 id -19.6} $tt {gmid 1.0 id -0.5}]
+} -result [list landed [list $tt] misses [list $ff $ss] findings {}]
+
+test judge-landing {a listed point that lands is a finding} -body {
+    findings pending_landing [list $tt {gmid 3.0 id -1.2}]
+} -result [list "$tt now lands with gm/ID +3.0 %, I_D -1.2 %; remove its row"]
+
+test judge-unlisted {an unlisted miss is a finding that gives its row} -body {
+    findings pending_unlisted [list $ss {gmid 2.04 id -19.56}]
+} -result [list "unlisted miss $ss: gm/ID +2.0 %, I_D -19.6 %; list it as: ketsi:model:$ss gm/ID +2.0 %, I_D -19.6 %"]
+
+test judge-limit {15.0 % lands and anything past it misses, on either figure} -body {
+    set result [::ketsi::pending::judge {} {
+        a {gmid 15.0 id 0.0} b {gmid 0.0 id -15.0} c {gmid 15.05 id 0.0} d {gmid -2.0 id -15.1}
+    }]
+    list [dict get $result landed] [dict get $result misses]
+} -result {{a b} {c d}}
+
+test judge-limit-option {the limit can be given} -body {
+    dict get [::ketsi::pending::judge {} {a {gmid 18.0 id 0.0}} 20.0] landed
+} -result a
+
+test judge-not-grown {a miss equal to its record after rounding is not a finding} -body {
+    lmap gmid {17.3 17.34 -17.34 17.0} {
+        findings pending_grown [list $ff [list gmid $gmid id -4.1]]
+    }
+} -result {{} {} {} {}}
+
+test judge-grown {a miss past its record after rounding is a finding} -body {
+    findings pending_grown [list $ff {gmid 17.36 id -4.1}]
+} -result [list "$ff has grown from 17.3 % to 17.4 %"]
+
+test judge-grown-id {the larger figure is the worst, whichever it is} -body {
+    list [findings pending_grown [list $ff {gmid 3.0 id -17.36}]] \
+        [findings pending_good [list $ff {gmid 17.3 id -4.1} $ss {gmid -19.7 id 3.0}]]
+} -result [list [list "$ff has grown from 17.3 % to 17.4 %"] [list "$ss has grown from 19.6 % to 19.7 %"]]
+
+test judge-stale {a listed point that is not held out is a finding} -body {
+    findings pending_good [list $ff {gmid 17.3 id -4.1}]
+} -result [list "$ss is listed but is not a held-out point"]
+
+test judge-order {findings are ordered by point name} -body {
+    set result [findings pending_good [list $ss {gmid 1.0 id 1.0} $tt {gmid 16.0 id 0.0}]]
+    lmap finding $result {lindex $finding 0}
+} -result [list $ff unlisted $ss]
+
+# rows
+
+test row-format {a row pads its key to the column of the reason} -body {
+    ::ketsi::pending::row nmos_point 17.26 -4.05
+} -result "ketsi:model:nmos_point                   gm/ID +17.3 %, I_D -4.0 %"
+
+test row-bad-point {a point with a wildcard is not a row} -body {
+    ::ketsi::pending::row nmos_* 17.3 4.1
+} -returnCodes error -errorCode KETSI -result {'nmos_*' is not a name for a held-out point}
+
+test row-round-trip {a row written and read back has the same figures} -setup {
+    set path [makeFile [join [list [::ketsi::pending::row $ff -17.34 4.06] \
+        [::ketsi::pending::row nmos_point 0.02 -15.04]] \n] pending_round_trip]
+} -body {
+    set read [::ketsi::pending::read $path]
+    list $read [dict get [::ketsi::pending::judge $read [list $ff {gmid -17.34 id 4.06} nmos_point {gmid 0.02 id -15.04}]] findings]
+} -cleanup {
+    removeFile pending_round_trip
+} -result [list [list $ff {gmid -17.3 id 4.1 worst 17.3 line 1} nmos_point {gmid 0.0 id -15.0 worst 15.0 line 2}] {}]
+
+# cleanupTests clears the counts, so read them first
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
