@@ -21,7 +21,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists gds layout-check signoff test unit char sim pending clean
+.PHONY: all netlists gds layout-check signoff test unit char model check-model sim release pending clean
 
 all: signoff
 
@@ -62,11 +62,27 @@ unit: netlists
 char:
 	bin/ketsi characterise --jobs $(JOBS) --out build/char
 
+# the model fitted again from the fresh tables must agree with the committed one
+model:
+	bin/ketsi fit --jobs $(JOBS) --char build/char --out build/model/sg13g2.tcl --compare model/sg13g2.tcl
+
+# held-out proof of the committed model; its plot is committed in doc/
+check-model:
+	bin/ketsi check model --model model/sg13g2.tcl --char build/char --pending signoff/pending \
+		--table build/check/model.txt --plot build/check/model_gmid.svg
+	cmp build/check/model_gmid.svg doc/model_gmid.svg
+
+# A release needs signoff's release bars and no row of the project's own in the pending list.
+release: test
+	@if grep -q '^ketsi:' signoff/pending; then \
+		echo "release: signoff/pending holds $$(grep -c '^ketsi:' signoff/pending) ketsi: rows"; exit 1; fi
+	@for config in $(CONFIGS); do signoff run $$config --release; done
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: unit char signoff
+test: unit char model check-model signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -769,6 +769,7 @@ proc ::ketsi::fit::command {args} {
         if {![file isfile ${--compare}]} {
             ::ketsi::fail "no model file ${--compare} to compare with"
         }
+        file mkdir [file dirname ${--out}]
         ::ketsi::write_text ${--out} $text
         set differences [compare ${--compare} ${--out} ${--tolerance}]
         if {[llength $differences]} {

@@ -5,6 +5,8 @@ namespace eval ::ketsi::model {
     variable charge 1.602176634e-19
     variable kelvin 273.15
     variable iterations 50
+    variable cache
+    array set cache {}
 }
 
 proc ::ketsi::model::thermal_voltage {celsius} {
@@ -103,10 +105,24 @@ proc ::ketsi::model::pchip {xs ys x} {
         + (-2*$t**3 + 3*$t**2) * $y1 + ($t**3 - $t**2) * $m1}
 }
 
-# Parameters of one corner at temperature and geometry: the length law, a shape-preserving
-# cubic in ln L through every fitted length, the width law in ln W, then the temperature laws.
-# isq, va and knee are positive and span large factors, so they are taken in their logarithm.
+# Parameters of one corner at a geometry and temperature, kept because the sizing and the
+# proof ask for the same few geometries many times
 proc ::ketsi::model::local {corner width length celsius} {
+    variable cache
+    set key [list $corner $width $length $celsius]
+    if {[info exists cache($key)]} {
+        return $cache($key)
+    }
+    if {[array size cache] > 10000} {
+        array unset cache
+    }
+    set cache($key) [Local $corner $width $length $celsius]
+}
+
+# The length law, a shape-preserving cubic in ln L through every fitted length, the width
+# law in ln W, then the temperature laws. isq, va and knee are positive and span large
+# factors, so they are taken in their logarithm.
+proc ::ketsi::model::Local {corner width length celsius} {
     set lengths [dict get $corner lengths]
     set points [lsort -real [dict keys $lengths]]
     set xs [lmap point $points {expr {log($point)}}]

@@ -354,7 +354,7 @@ proc ::ketsi::proof::command {args} {
         lappend findings "$name: the current of its inversion level lies outside the ngspice sweep"
     }
     if {${--plot} ne ""} {
-        plot $model ${--char} ${--plot} "ketsi check model --model ${--model} --char ${--char} --plot ${--plot}"
+        plot $model ${--char} ${--plot} "ketsi check model, plot of ${--model} against the held-out tables"
         puts "check model: wrote ${--plot}"
     }
     if {[llength $findings]} {

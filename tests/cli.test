@@ -89,6 +89,34 @@ test cli-unknown-command {an unknown command is refused} -body {
     lrange [ketsi size] 0 0
 } -result 1
 
+test cli-fit-option {fit with an unknown option is refused and writes nothing} -body {
+    ketsi fit --chars build/char
+} -match glob -result {1 {ketsi: fit: unknown option or missing value '--chars'*} {}}
+
+test cli-fit-nokit {fit for the made-up kit nokit is refused and writes nothing} -body {
+    ketsi fit --kit nokit --grid [file join $root char grid.tcl]
+} -match glob -result {1 {ketsi: unknown kit 'nokit'*} {}}
+
+test cli-fit-no-index {fit without a characterisation is refused and writes nothing} -body {
+    ketsi fit --char build/char --grid [file join $root char grid.tcl] --part sg13_lv_nmos mos_tt
+} -match glob -result {1 {ketsi: no index build/char/index.txt*} {}}
+
+test cli-fit-jobs {fit on no workers is refused and writes nothing} -body {
+    ketsi fit --jobs 0 --grid [file join $root char grid.tcl]
+} -result {1 {ketsi: --jobs must be a whole number of at least 1} {}}
+
+test cli-check-what {check of anything but the model is refused} -body {
+    ketsi check sizing
+} -result {1 {ketsi: check knows only 'model', not 'sizing'} {}}
+
+test cli-check-no-model {check model with a missing model file is refused and writes nothing} -body {
+    ketsi check model --model nothing.tcl
+} -result {1 {ketsi: no model file nothing.tcl} {}}
+
+test cli-check-no-pending {check model with a missing pending list is refused} -body {
+    ketsi check model --model $hand --pending nothing
+} -match glob -result {1 {ketsi: no pending list nothing*} {}}
+
 # cleanupTests clears the counts, so read them first
 set failed $::tcltest::numTests(Failed)
 file delete -force $work

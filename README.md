@@ -8,18 +8,22 @@ The tool proves itself on blocks it sizes. The first is `iref`, a 1 uA reference
 
 Only the PTAT loop of `iref` exists so far, as the cell `iref_ptat`. It is sized by hand in design/iref/sizing.tcl, drawn in xschem (design/iref/iref_ptat.sch) and laid out by a Magic Tcl generator (layout/iref/iref_ptat.tcl) that reads the same sizing file. doc/iref_ptat.md describes the cell and its results.
 
-The tool itself has its model core: the UICM with a drain term and temperature laws, the resistor model, the parameter-file reader (ketsi/) and the characterisation benches with their runner (char/, `ketsi characterise`). doc/model.md describes them. The extraction and fit that write model/sg13g2.tcl come next, so `iref` is still sized by hand. Everything that is not built or not met yet stands in signoff/pending.
+The tool itself has its model: the UICM with a drain term, a mobility term and temperature laws, the resistor model and the mismatch coefficients (ketsi/), fitted by `ketsi fit` to the characterisation runs of char/ into model/sg13g2.tcl. `ketsi check model` proves the fitted model against ngspice at every held-out point, and the points that miss stand in signoff/pending with their errors. doc/model.md describes the model, its extraction and the proof. ketsi does not size `iref` yet, so the cell is still sized by hand. Everything that is not built or not met yet stands in signoff/pending.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, benches and layouts from source and runs `signoff run` on each configuration |
-| `make test` | runs every test: the unit tests (model, command line, characterisation, benches, layout checks), the characterisation grid, the build and `signoff run`, then prints signoff/pending |
+| `make test` | runs every test: the unit tests (model, fit, proof, command line, characterisation, benches, layout checks), the characterisation grid, the fit against the committed model, the held-out proof, the build and `signoff run`, then prints signoff/pending |
 | `make netlists` | xschem netlists of the cells into build/netlist/ and of the benches into build/bench/ |
 | `make gds` | Magic layouts into build/gds/ |
 | `make sim BENCH=ptat_supply CORNER=tt` | one bench on the schematic netlist through `signoff sim` |
 | `make char` | runs the characterisation grid on the kit into build/char/ (`bin/ketsi characterise`) |
+| `make model` | fits the model again from build/char/ and compares it with model/sg13g2.tcl (`bin/ketsi fit`) |
+| `make check-model` | the held-out proof of model/sg13g2.tcl (`bin/ketsi check model`), table in build/check/model.txt |
+| `make release` | `make test`, then `signoff run --release`; fails while signoff/pending holds a `ketsi:` row |
+| `bin/ketsi fit --out model/sg13g2.tcl` | writes the fitted model after a change to the model or the grid |
 | `bin/ketsi device MODEL DEVICE CORNER --w W --l L --temp T --vg V --vd V --vs V --vb V` | one operating point from a parameter file |
 | `bin/ketsi resistor MODEL NAME CORNER --w W --l L --temp T` | one resistor value from a parameter file |
 
