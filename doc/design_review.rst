@@ -43,13 +43,14 @@ in doc/iref_ptat.md.
      - high
      - Drain term (sigma, V_A) fitted per length, a width law at four widths,
        and held-out points at V_GS, V_DD/2 and V_DD and at two unfitted widths.
-     - Partly. The model core evaluates every device at its own drain
-       voltage with sigma V_DS and (1 + V_DS/V_A), and carries a width law in
-       1/W (tests ``drain-terms`` and ``width-law`` in tests/model.test, on
-       hand-chosen parameters). The characterisation runs drain sweeps at
-       three gate voltages, four fit widths, and held-out points at V_GS,
-       V_DD/2 and V_DD and at W = 2 and 6 um. The fit and the held-out proof
-       are step 3, under ``ketsi:proof:model``.
+     - Covered by the held-out proof (``make check-model``, doc/model.md).
+       The model evaluates every device at its own drain voltage with
+       sigma E(V_DS) and (1 + V_DS/V_A), fitted per length from the drain
+       sweeps, and carries a width law in ln W fitted at four widths. The
+       proof looks at V_DS = V_GS, V_DD/2 and V_DD and at W = 1, 2 and 6 um,
+       and 15617 of its 15840 points land within 15 %. The 223 misses are
+       listed in signoff/pending, 114 of them diodes (V_DS = V_GS), mostly
+       NMOS at V_SB = 0.4 V and 60 or 100 °C.
    * - DR3
      - The weak-inversion CTAT loop collapses at ff, 125 °C (loop gain g_m R_C
        of 1.02), and the drift solved at tt reaches 409 to 945 ppm/°C at
@@ -109,8 +110,16 @@ in doc/iref_ptat.md.
      - medium
      - The model check fails on an unlisted, grown, landing or garbled row,
        and ``make release`` fails while any ``ketsi:`` row stands.
-     - Not covered yet. Step 3 (the held-out proof), under
-       ``ketsi:proof:model``.
+     - Covered. ``ketsi check model`` fails on an unlisted miss, on a
+       listed point whose error grew past its recorded figure, on a listed
+       point that lands, on a listed point that is not a held-out point, and
+       on a wildcard or garbled ``ketsi:`` row (tests/pending.test, with a
+       small pending file for each). The locked ``ketsi:model:*`` is
+       narrowed to one row a missing point. ``make release`` fails while any
+       ``ketsi:`` row stands. The held-out temperatures are -25, 60 and
+       100 °C, and the two model faults run against the proof
+       (gmid_denominator_proof, phit_frozen_proof, phit_frozen_proof_hot in
+       signoff/iref.toml).
    * - R2.1
      - A two-branch CTAT loop, whose sensing NMOS drives the PMOS diode whose
        copy feeds R_C and the NMOS gate, is positive feedback. With g_m R_C

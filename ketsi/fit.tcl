@@ -105,8 +105,9 @@ proc ::ketsi::fit::golden {command low high {tolerance 1e-4}} {
 }
 
 # Levenberg-Marquardt on a command that maps a parameter list to a residual list,
-# with a forward-difference Jacobian of the given steps. A trial step outside the
-# bounds, one {low high} pair a parameter, counts as no improvement.
+# with a forward-difference Jacobian of the given steps. A trial step is put back inside
+# the bounds, one {low high} pair a parameter, so a parameter can rest on its bound while
+# the others go on.
 proc ::ketsi::fit::marquardt {command start steps bounds {iterations 40}} {
     set p $start
     set r [{*}$command $p]
@@ -130,22 +131,40 @@ proc ::ketsi::fit::marquardt {command start steps bounds {iterations 40}} {
             lappend normal $row
             lappend gradient [::tcl::mathop::+ 0.0 {*}[lmap a [lindex $jacobian $i] b $r {expr {-$a * $b}}]]
         }
+        # a parameter on its bound whose step points outwards is held there
+        set held {}
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $bounds $i] low high
+            set value [lindex $p $i]
+            set push [lindex $gradient $i]
+            if {($value <= $low && $push < 0.0) || ($value >= $high && $push > 0.0)} {
+                lappend held $i
+            }
+        }
         set improved 0
         while {$lambda < 1e8} {
             set damped $normal
+            set pull $gradient
             for {set i 0} {$i < $count} {incr i} {
                 lset damped $i $i [expr {[lindex $normal $i $i] * (1.0 + $lambda)}]
             }
-            set delta [gauss $damped $gradient]
-            set trial [lmap a $p d $delta {expr {$a + $d}}]
-            set inside 1
-            foreach value $trial bound $bounds {
-                lassign $bound low high
-                if {$value < $low || $value > $high} {
-                    set inside 0
+            foreach i $held {
+                lset damped $i [lrepeat $count 0.0]
+                lset damped $i $i 1.0
+                lset pull $i 0.0
+                for {set k 0} {$k < $count} {incr k} {
+                    if {$k != $i} {
+                        lset damped $k $i 0.0
+                    }
                 }
             }
-            if {!$inside} {
+            set delta [gauss $damped $pull]
+            set trial {}
+            foreach a $p d $delta bound $bounds {
+                lassign $bound low high
+                lappend trial [expr {min(max($a + $d, $low), $high)}]
+            }
+            if {$trial eq $p} {
                 set lambda [expr {$lambda * 10.0}]
                 continue
             }
@@ -217,7 +236,8 @@ proc ::ketsi::fit::index {dir} {
     }
     set entries {}
     foreach line [lrange $lines 1 end] {
-        if {[catch {llength $line} length] || $length % 2 != 1} {
+        if {[catch {llength $line} length] || $length % 2 != 1 || $length < 3
+                || ![dict exists [lrange $line 1 end] bench]} {
             ::ketsi::fail "$path holds a line that is not a table and its header: $line"
         }
         lappend entries [list [file join $dir [lindex $line 0]] [lrange $line 1 end]]
@@ -327,7 +347,7 @@ proc ::ketsi::fit::drain_residuals {sweeps drain body temp theta parameters} {
         dict with sweep {}
         set level_dd [level_ratio $level $theta $phit]
         set pinch_dd [expr {$phit * [::ketsi::model::potential $level_dd]}]
-        set scale [expr {$is * (1.0 + $theta * $phit)}]
+        set scale [expr {$is * [scale $theta $phit]}]
         foreach vds $drains current $currents {
             set pinch [expr {$pinch_dd + ([::ketsi::model::lowering $sigma $knee $vds] - $lowered) / $n}]
             set forward [lindex [::ketsi::model::level [expr {$pinch / $phit}]] 0]
@@ -349,11 +369,38 @@ proc ::ketsi::fit::drain_term {sweeps drain body temp theta start} {
     dict create sigma $sigma va [expr {exp($log_va)}] knee [expr {exp($log_knee)}] rms [expr {sqrt($cost / $count)}]
 }
 
-# Inversion level at a current ratio I / I_S, where I_S was read at i_f = 3 and the mobility
-# term D = 1 + theta phi_t (sqrt(1 + i) - 1) divides the current. I_S (1 + theta phi_t) is
-# then the current scale, and i / D(i) = ratio / (1 + theta phi_t) is a quadratic in sqrt(1 + i).
+# Inversion level where gm/ID has fallen to 2/3 of its plateau. It is i_f = 3 without the
+# mobility term, and a little below 3 with it, because dD adds to the fall. Solved by
+# bisection on q = sqrt(1 + i) - 1, where 2/(q + 2) - theta phi_t q / ((1 + q) D) falls from 1.
+proc ::ketsi::fit::anchor {theta phit} {
+    set t [expr {$theta * $phit}]
+    set low 0.0
+    set high 1.0
+    for {set step 0} {$step < 60} {incr step} {
+        set q [expr {($low + $high) / 2.0}]
+        set ratio [expr {2.0 / ($q + 2.0) - $t * $q / ((1.0 + $q) * (1.0 + $t * $q))}]
+        if {$ratio > 2.0 / 3.0} {
+            set low $q
+        } else {
+            set high $q
+        }
+    }
+    set q [expr {($low + $high) / 2.0}]
+    expr {$q * ($q + 2.0)}
+}
+
+# Current scale I_S (1 + V_DD/V_A) of a sweep at V_DD over the I_S read from it, which
+# is I_D/3 at the 2/3 point: the current there is I_S (1 + V_DD/V_A) i* / D(i*).
+proc ::ketsi::fit::scale {theta phit} {
+    set level [anchor $theta $phit]
+    expr {3.0 * (1.0 + $theta * $phit * (sqrt(1.0 + $level) - 1.0)) / $level}
+}
+
+# Inversion level at a current ratio I / I_S, with I_S read at the 2/3 point of gm/ID and
+# the mobility term D = 1 + theta phi_t (sqrt(1 + i) - 1) dividing the current:
+# i / D(i) = ratio / scale is a quadratic in sqrt(1 + i).
 proc ::ketsi::fit::level_ratio {ratio theta phit} {
-    set c [expr {$ratio / (1.0 + $theta * $phit)}]
+    set c [expr {$ratio / [scale $theta $phit]}]
     set b [expr {$c * $theta * $phit}]
     set root [expr {($b + sqrt($b * $b + 4.0 * (1.0 + $c * (1.0 - $theta * $phit)))) / 2.0}]
     expr {$root * $root - 1.0}
@@ -521,7 +568,7 @@ proc ::ketsi::fit::length {entries grid device corner length} {
         dict with trace {}
         set x [expr {log($w)}]
         set early [expr {$va + $kva * $delta}]
-        set mobility [expr {1.0 + ($theta + $ktheta * $delta) * [::ketsi::model::thermal_voltage $temp]}]
+        set mobility [scale [expr {$theta + $ktheta * $delta}] [::ketsi::model::thermal_voltage $temp]]
         set unit [expr {[dict get $specific $w $temp] * $mobility / (1.0 + $drain / $early) * $length / $w}]
         lappend rows [list 1.0 $x [expr {$x * $x}] [expr {log(($temp + 273.15) / 300.15)}]]
         lappend targets [expr {log($unit)}]
@@ -729,25 +776,17 @@ proc ::ketsi::fit::compare {committed written tolerance} {
 }
 
 proc ::ketsi::fit::command {args} {
-    set options [dict create --char build/char --grid char/grid.tcl --out model/sg13g2.tcl \
-        --kit ihp-sg13g2 --jobs 1 --compare "" --tolerance 1e-3]
     set part ""
-    while {[llength $args]} {
-        set args [lassign $args option]
-        if {$option eq "--part"} {
-            if {[llength $args] < 2} {
-                ::ketsi::fail "--part needs a device and a corner"
-            }
-            set args [lassign $args device corner]
-            set part [list $device $corner]
-            continue
+    set index [lsearch -exact $args --part]
+    if {$index >= 0} {
+        set part [lrange $args $index+1 $index+2]
+        if {[llength $part] < 2} {
+            ::ketsi::fail "--part needs a device and a corner"
         }
-        if {![dict exists $options $option] || ![llength $args]} {
-            ::ketsi::fail "fit: unknown option or missing value '$option' (options: [join [dict keys $options] {, }])"
-        }
-        set args [lassign $args value]
-        dict set options $option $value
+        set args [lreplace $args $index $index+2]
     }
+    set options [::ketsi::options fit [dict create --char build/char --grid char/grid.tcl \
+        --out model/sg13g2.tcl --kit ihp-sg13g2 --jobs 1 --compare "" --tolerance 1e-3] $args]
     dict with options {}
     set grid [::ketsi::char::read_grid ${--grid}]
     dict set grid kit ${--kit}

@@ -10,6 +10,20 @@ proc ::ketsi::fail {message} {
     return -code error -errorcode KETSI $message
 }
 
+# Options of a command as --name value pairs over their defaults
+proc ::ketsi::options {command defaults arguments} {
+    set options $defaults
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        if {![dict exists $options $option] || ![llength $arguments]} {
+            fail "$command: unknown option or missing value '$option' (options: [join [dict keys $options] {, }])"
+        }
+        set arguments [lassign $arguments value]
+        dict set options $option $value
+    }
+    return $options
+}
+
 proc ::ketsi::read_text {path} {
     set channel [open $path r]
     try {

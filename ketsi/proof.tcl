@@ -116,15 +116,21 @@ proc ::ketsi::proof::error_percent {value reference} {
     expr {100.0 * ($value / $reference - 1.0)}
 }
 
+# Key of a held-out table, with its numbers in one spelling
+proc ::ketsi::proof::key {device corner w l temp vsb mode} {
+    list $device $corner {*}[lmap value [list $w $l $temp $vsb] {expr {double($value)}}] $mode
+}
+
 # Every held-out point of one characterisation folder
 proc ::ketsi::proof::points {model dir} {
+    variable limit
     variable levels
     set entries [::ketsi::fit::index $dir]
     set lookup {}
     foreach entry $entries {
         lassign $entry path header
         if {[dict get $header bench] eq "holdout"} {
-            dict set lookup [lmap key {device corner w l temp vsb mode} {dict get $header $key}] $path
+            dict set lookup [key {*}[lmap name {device corner w l temp vsb mode} {dict get $header $name}]] $path
         }
     }
     if {![dict size $lookup]} {
@@ -135,11 +141,14 @@ proc ::ketsi::proof::points {model dir} {
     set tables {}
     dict for {key path} $lookup {
         lassign $key device corner w l temp vsb mode
-        set reference [list $device mos_tt $w $l 27 0 $mode]
+        set reference [key $device mos_tt $w $l 27 0 $mode]
         if {![dict exists $lookup $reference]} {
             ::ketsi::fail "no table at 27 C, mos_tt and V_SB = 0 beside $path"
         }
         set table [::ketsi::char::read_table $path]
+        foreach name {w l temp vsb} {
+            set $name [dict get $table header $name]
+        }
         set rows [sweep $table]
         if {![dict exists $tables $reference]} {
             set lut [::ketsi::char::read_table [dict get $lookup $reference]]
@@ -175,9 +184,40 @@ proc ::ketsi::proof::points {model dir} {
             set lut_current [current_at $lut_rows [expr {$lut_source + $gate - $source}]]
             dict set point lut_gmid_error [expr {[llength $lut_found] ? [error_percent [lindex $lut_found 1] $ratio] : ""}]
             dict set point lut_id_error [expr {$lut_current ne "" ? [error_percent $lut_current $current] : ""}]
-            dict set point status [expr {max(abs([dict get $point gmid_error]), abs([dict get $point id_error])) <= 15.0 ? "lands" : "miss"}]
+            dict set point status [expr {max(abs([dict get $point gmid_error]), abs([dict get $point id_error])) <= $limit ? "lands" : "miss"}]
             lappend points $point
         }
+    }
+    return $points
+}
+
+# Held-out resistors: one point a table, its worst error over the temperature sweep
+proc ::ketsi::proof::resistor_points {model dir} {
+    variable limit
+    set tables {}
+    foreach entry [::ketsi::fit::index $dir] {
+        lassign $entry path header
+        if {[dict get $header bench] eq "res" && [dict get $header set] eq "holdout"} {
+            lappend tables [::ketsi::char::read_table $path]
+        }
+    }
+    if {![llength $tables]} {
+        ::ketsi::fail "the characterisation in $dir holds no held-out resistor tables"
+    }
+    set worst {}
+    foreach row [::ketsi::resistor::compare $model $tables] {
+        lassign $row name corner w l temp measured predicted error
+        set key ${name}_${corner}_w${w}_l${l}
+        if {![dict exists $worst $key] || abs($error) > abs([dict get $worst $key error])} {
+            dict set worst $key [dict create name $key temp $temp error $error]
+        }
+    }
+    set points {}
+    foreach key [lsort -dictionary [dict keys $worst]] {
+        set point [dict get $worst $key]
+        dict set point error [expr {100.0 * [dict get $point error]}]
+        dict set point status [expr {abs([dict get $point error]) <= $limit ? "lands" : "miss"}]
+        lappend points $point
     }
     return $points
 }
@@ -217,7 +257,7 @@ proc ::ketsi::proof::summary_lines {points} {
         lassign $key device corner temp
         set count 0
         set lands 0
-        set worst {gmid_error 0.0 id_error 0.0 lut_gmid_error 0.0 lut_id_error 0.0}
+        set worst {gmid_error "" id_error "" lut_gmid_error "" lut_id_error ""}
         foreach point [dict get $groups $key] {
             incr count
             if {[dict get $point status] eq "lands"} {
@@ -228,7 +268,7 @@ proc ::ketsi::proof::summary_lines {points} {
             }
             dict for {name value} $worst {
                 set figure [dict get $point $name]
-                if {$figure ne "" && abs($figure) > abs($value)} {
+                if {$figure ne "" && ($value eq "" || abs($figure) > abs($value))} {
                     dict set worst $name $figure
                 }
             }
@@ -287,16 +327,8 @@ proc ::ketsi::proof::plot {model dir path generator} {
 
 proc ::ketsi::proof::command {args} {
     variable limit
-    set options [dict create --model model/sg13g2.tcl --char build/char --pending signoff/pending \
-        --table "" --plot ""]
-    while {[llength $args]} {
-        set args [lassign $args option]
-        if {![dict exists $options $option] || ![llength $args]} {
-            ::ketsi::fail "check model: unknown option or missing value '$option' (options: [join [dict keys $options] {, }])"
-        }
-        set args [lassign $args value]
-        dict set options $option $value
-    }
+    set options [::ketsi::options "check model" [dict create --model model/sg13g2.tcl --char build/char \
+        --pending signoff/pending --table "" --plot ""] $args]
     dict with options {}
     set model [::ketsi::params::load ${--model}]
     set listed [::ketsi::pending::read ${--pending}]
@@ -332,6 +364,14 @@ proc ::ketsi::proof::command {args} {
     set judged [::ketsi::pending::judge $listed $results $limit]
 
     puts ""
+    puts [format "%-32s %7s %8s  %s" resistor T R% result]
+    set resistors [resistor_points $model ${--char}]
+    foreach point $resistors {
+        dict with point {}
+        puts [format "%-32s %7s %+8.2f  %s" $name $temp $error $status]
+    }
+
+    puts ""
     set landed [llength [dict get $judged landed]]
     puts "check model: [llength $points] held-out points, $landed land within $limit %, [llength $misses] miss, [llength $outside] lie outside their sweeps"
     foreach point $points {
@@ -349,6 +389,11 @@ proc ::ketsi::proof::command {args} {
     }
     foreach temp [lsort -real [dict keys $unlisted]] {
         lappend findings "unlisted misses at $temp C: [dict get $unlisted $temp]"
+    }
+    foreach point $resistors {
+        if {[dict get $point status] eq "miss"} {
+            lappend findings "resistor [dict get $point name] misses by [figure [dict get $point error]] % at [dict get $point temp] C"
+        }
     }
     foreach name $outside {
         lappend findings "$name: the current of its inversion level lies outside the ngspice sweep"

@@ -4,38 +4,51 @@ ketsi sizes with the unified current-control model (UICM) of "Amplifier Topologi
 
 ## Equations
 
-Every voltage is referred to the bulk before the model sees it, so a source-bulk voltage enters through V_S and V_D and needs no separate body-effect term. For an operating point we first solve for the pinch-off voltage V_P and then invert eq. 1.1 once for the source and once for the drain.
+Every voltage is referred to the bulk before the model sees it. The threshold moves with the source-bulk voltage through a body term, and the pinch-off voltage V_P then follows from the source-referred gate drive. eq. 1.1 is inverted once for the source and once for the drain.
 
 | Quantity | Expression |
 |---|---|
-| Pinch-off voltage | V_P n(V_P) = V_G - V_T0 + sigma V_DS |
-| Slope factor | n(V_P) = 1 + gamma / (2 sqrt(phi_0 + V_P)) + k_n (T - T_nom) |
+| Threshold | V_T = V_T0 + gamma (sqrt(phi_0 + V_SB) - sqrt(phi_0)) |
+| Slope factor | n = n0 + (gamma / 2)(1 / sqrt(phi_0 + V_SB) - 1 / sqrt(phi_0)) + k_n (T - T_nom) |
+| Pinch-off voltage | V_P = V_S + (V_GS - V_T + sigma E(V_DS)) / n |
+| Barrier lowering | E(V_DS) = V_knee ln(1 + V_DS / V_knee) |
 | Inversion levels (eq. 1.1) | (V_P - V_S(D)) / phi_t = sqrt(1 + i_f(r)) - 2 + ln(sqrt(1 + i_f(r)) - 1) |
-| Drain current | I_D = I_S (i_f - i_r)(1 + V_DS / V_A), I_S = I_SQ W / L |
-| Source and drain transconductance (eq. 1.2a) | g_ms(d) = (2 I_S / phi_t)(sqrt(1 + i_f(r)) - 1)(1 + V_DS / V_A) |
+| Mobility term | D = 1 + theta phi_t (q_f + q_r), q = sqrt(1 + i) - 1 |
+| Drain current | I_D = I_S (i_f - i_r)(1 + V_DS / V_A) / D, I_S = I_SQ W / L |
+| Source and drain transconductance (eq. 1.2a) | g_ms(d) = (2 I_S / phi_t) q_f(r) (1 + V_DS / V_A) / D, less (more) the part of dD |
 | Gate transconductance (eq. 1.2b) | g_mg = (g_ms - g_md) / n |
-| gm/ID | 2 / (n phi_t (sqrt(1 + i_f) + sqrt(1 + i_r))) |
+| gm/ID | (2 / (phi_t (sqrt(1 + i_f) + sqrt(1 + i_r))) - theta (q_f / (1 + q_f) + q_r / (1 + q_r)) / D) / n |
 | Thermal voltage (eq. 5.3a) | phi_t = kT/q |
 
-The gm/ID line follows from the two above it, because i_f - i_r factors into (sqrt(1 + i_f) - sqrt(1 + i_r))(sqrt(1 + i_f) + sqrt(1 + i_r)). We use the closed form since it keeps its limit at V_DS = 0, where I_D and g_mg both vanish. In saturation it is the familiar 2 / (n phi_t (sqrt(1 + i_f) + 1)), which gives 1/(n phi_t) in weak inversion and 2/(3 n phi_t) at i_f = 3.
+With theta = 0 the gm/ID line is the thesis's 2 / (n phi_t (sqrt(1 + i_f) + sqrt(1 + i_r))), which follows from eq. 1.2a and 1.2b because i_f - i_r factors into (sqrt(1 + i_f) - sqrt(1 + i_r))(sqrt(1 + i_f) + sqrt(1 + i_r)). We use the closed form since it keeps its limit at V_DS = 0, where I_D and g_mg both vanish. In saturation it gives 1/(n phi_t) in weak inversion and 2/(3 n phi_t) at i_f = 3.
 
-Eq. 1.1 is inverted by Newton iteration on y = sqrt(1 + i) - 1. Working on y rather than on sqrt(1 + i) itself keeps the digits of a weak-inversion level, where y is near i/2 and 1 + y would round it away. The residual is concave in y, so once a step lands below the root the iteration climbs to it without overshooting. It converges in under 20 steps from i = 1e-6 to 1e4 (test level-roundtrip), and a run that does not converge in 50 steps is an error. V_P n(V_P) rises monotonically from minus infinity at V_P = -phi_0, so its Newton iteration is bracketed by bisection.
+Three terms go beyond the thesis's equations, each because the kit's devices need it. The figures below come from trial fits made while the model was built, with the term left out. They were not kept as runs.
+
+- The drain term. sigma V_DS alone bends too little. A 1/1 NMOS at tt, 27 °C and 0.1 I_S carries 10.1 nA at V_DS = 0.2 V and 20.4 nA at 1.2 V, and the slope of ln I_D falls from 1.09 /V to 0.44 /V over that range. E(V_DS) is sigma V_DS below the knee and bends over above it. On that device the worst error of the drain sweep at 0.1 I_S fell from 6.9 % to 1.0 % and that at 30 I_S from 3.0 % to 1.1 %. The sweep at 3 I_S keeps up to 5 % at V_DS = 0.2 V.
+- Two slope factors. The gate factor of the weak-inversion plateau 1/(n phi_t) is 1.22 on that device, while the common-drain trace moves V_S by 1/1.14 of V_G. In the thesis's model both are the same n. One n can't carry both here, so the slope factor n0 is read from the plateau and the body term from the trace. With a single n taken from the trace, gm/ID came out 7 to 9 % high at every level and I_D about 30 % low at 0.1 I_S (W/L = 2/2 um, tt, 27 °C).
+- The mobility term. It vanishes in weak inversion and is about theta (V_P - V_S) in strong inversion. Without it a PMOS at 100 I_S carried up to 24 % more current than ngspice and showed up to 19 % more gm/ID.
+
+Eq. 1.1 is inverted by Newton iteration on y = sqrt(1 + i) - 1. Working on y rather than on sqrt(1 + i) itself keeps the digits of a weak-inversion level, where y is near i/2 and 1 + y would round it away. The residual is concave in y, so once a step lands below the root the iteration climbs to it without overshooting. It converges in under 20 steps from i = 1e-6 to 1e4 (test level-roundtrip), and a run that does not converge in 50 steps is an error.
 
 A PMOS is evaluated as an NMOS with every bulk-referred voltage negated, and its drain current is negated back, so both devices share one code path. Where the drain lies below the source the two are swapped and the current reversed.
 
 ## Laws in temperature, length and width
 
-Temperature enters through phi_t and the coefficients below, never through a table per temperature. T_nom is the file's tnom (27 °C) and T in the power law is in kelvin.
+Temperature enters through phi_t and the coefficients below, never through a table per temperature. T_nom is the file's tnom (27 °C), T in the power law is in kelvin, and W is in um.
 
 | Parameter | Law |
 |---|---|
-| V_T0 | vt0 + dvt_w (1/W - 1) + kvt (T - T_nom) |
-| I_SQ | isq (1 + disq_w (1/W - 1)) (T / T_nom)^(2 - amu) |
-| n | 1 + gamma / (2 sqrt(phi0 + V_P)) + kn (T - T_nom) |
+| V_T0 | vt0 + dvt_w ln W + dvt_w2 (ln W)^2 + kvt (T - T_nom) + kvt2 (T - T_nom)^2 |
+| I_SQ | isq exp(disq_w ln W + disq_w2 (ln W)^2) (T / T_nom)^(2 - amu) |
+| n | n0 + body slope + kn (T - T_nom) |
 | sigma | sigma + ksigma (T - T_nom) |
+| V_knee | knee exp(kknee (T - T_nom)) |
 | V_A | va + kva (T - T_nom) |
+| theta | theta + ktheta (T - T_nom) |
 
-Each fitted length has its own record. Between two fitted lengths every parameter is interpolated linearly in ln L, except isq and va, which are positive and change by large factors over the range, so they are interpolated in ln isq and ln va. The width terms (W in um, referred to 1 um) carry the narrow-width effect, where at equal current density V_GS is 0.139 V at W = 1 um and 0.108 V at W = 10 um. A request outside the fitted range of L, W, T, V_DS or V_SB is refused with the range in the message, never extrapolated. A forward-biased source (V_SB below zero) is outside every fitted range.
+Each fitted length has its own record. Between the fitted lengths every parameter follows a shape-preserving cubic in ln L through all of them (Fritsch and Carlson's tangents, the end secants at the ends), taken in the logarithm for isq, va and knee. With a straight line between two neighbours, an NMOS at L = 0.5 um carried 20 to 28 % less current than ngspice in weak inversion in a trial fit, because V_T0 falls steeply from 0.13 to 0.3 um and flattens above 1 um. The width law is a quadratic in ln W because V_T0 is nearly flat from W = 0.5 to 1 um and falls by 35 mV from 1 to 10 um (L = 1 um NMOS at tt, first trial fit), which no law in 1/W follows. The quadratic in T of V_T0 takes the curvature between -40, 27 and 125 °C, where the same trial fit gave a slope of -0.58 mV/K below 27 °C and -0.71 mV/K above it.
+
+A request outside the fitted range of L, W, T, V_DS or V_SB is refused with the range in the message, never extrapolated. A forward-biased source (V_SB below zero) is outside every fitted range.
 
 ## Resistors
 
@@ -43,7 +56,7 @@ R = R_sh (L / W_eff)(1 + tc1 dT + tc2 dT^2) + R_end, with W_eff = W - dw and dT 
 
 ## Parameter files
 
-A parameter file is a Tcl script of four commands, read in a safe interpreter that knows only those four. Anything else in the file, a Tcl command included, is refused with its line number and never runs. Units are V, A, um and °C.
+A parameter file is a Tcl script of five commands, read in a safe interpreter that knows only those five. Anything else in the file, a Tcl command included, is refused with its line number and never runs. Units are V, A, um and °C.
 
 ```
 kit ihp-sg13g2
@@ -51,20 +64,23 @@ tnom 27
 mos sg13_lv_nmos mos_tt {
     range {l {0.13 10} w {0.5 10} temp {-40 125} vds {0 1.32} vsb {0 0.6}}
     lengths {
-        1 {vt0 0.35 kvt -1e-3 isq 4e-7 amu 1.5 gamma 0.4 phi0 0.8 kn 0 sigma 0 ksigma 0 va 1e6 kva 0 dvt_w 0.01 disq_w -0.05}
+        1 {vt0 0.35 kvt -1e-3 kvt2 0 isq 4e-7 amu 1.5 n0 1.2833 gamma 0.2 phi0 0.16 kn 0
+           sigma 0 ksigma 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0
+           dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
     }
 }
 resistor rppd res_typ {
     range {l {1 100} w {0.5 4} temp {-40 125}}
     rsh 260 dw -0.006 rend 70 tc1 170e-6 tc2 0.4e-6
 }
+mismatch sg13_lv_nmos {avt 0.0045 abeta 0.0074}
 ```
 
-The kit must be one that ketsi knows (ketsi/kit.tcl), and every device, resistor and corner must belong to it. A missing key, an unknown key, a value that is not a decimal number, a range that runs backwards, a non-positive isq, va or phi0, a negative gamma, or a device and corner given twice fails the whole file. The fitted file for the kit, model/sg13g2.tcl, is written by the extraction step and does not exist yet. The tests use tests/cases/model_hand.tcl, whose values are chosen for hand calculation and are not fitted to the kit.
+The kit must be one that ketsi knows (ketsi/kit.tcl), and every device, resistor and corner must belong to it. A missing key, an unknown key, a value that is not a decimal number, a range that runs backwards, a non-positive isq, n0, va, knee or phi0, a negative gamma or theta, or a device and corner given twice fails the whole file. `mismatch` gives the pair coefficients A_VT in V um and A_beta as a fraction times um, once per device. The fitted file for the kit is model/sg13g2.tcl, written by `ketsi fit`. The tests use tests/cases/model_hand.tcl, whose values are chosen for hand calculation and are not fitted to the kit.
 
 ## Hand checks
 
-tests/model.test holds the model against values worked out by hand from tests/cases/model_hand.tcl. At V_P = 0.2 V the file gives phi_0 + V_P = 1, so n = 1 + gamma/2 = 1.2 exactly, and a gate at V_T0 + 1.2 x 0.2 V with the source at 0.2 V puts the device at i_f = 3.
+tests/model.test holds the model against values worked out by hand from tests/cases/model_hand.tcl. At V_SB = 0.2 V the file gives sqrt(phi_0 + V_SB) = 0.6 against sqrt(phi_0) = 0.4, so the body term is 40 mV and n = n0 - 1/12 = 1.2, and a gate at V_S + V_T0 + 40 mV = 0.59 V puts the device at i_f = 3.
 
 | Test | Hand value |
 |---|---|
@@ -72,16 +88,20 @@ tests/model.test holds the model against values worked out by hand from tests/ca
 | eq11-if3, level-if3 | at i_f = 3 eq. 1.1 gives V_P = V_S, and back |
 | level-roundtrip | the inversion round-trips from i_f = 1e-6 to 1e4 within 1e-9, in under 20 steps |
 | device-if3 | i_f = 3, V_P = 0.2 V, n = 1.2 and I_D = 3 I_S = 1.2 uA |
+| body-term | 40 mV at V_SB = 0.2 V, and i_f = 3 at V_G = V_T0 with n = n0 at V_SB = 0 |
 | gmid-if3 | gm/ID = 2/(3 x 1.2 x 25.865 mV) = 21.479 /V |
 | gmid-weak | gm/ID = 1/(n phi_t) within 1e-4 at i_f = 2.5e-4 |
 | gmg-zero-vds | g_mg and I_D are zero at V_DS = 0, and gm/ID keeps its limit 1/(2 n phi_t) |
 | temperature-laws | at 125 °C, V_T0 = 0.252 V and I_S = 460.70 nA |
-| length-law, width-law | halfway in ln L, V_T0 halfway and I_SQ the geometric mean; at W = 0.5 um, V_T0 + 10 mV |
-| drain-terms | sigma V_DS shifts V_P and I_D scales by 1 + V_DS/V_A |
+| slope-temperature | at 125 °C, V_T0 = 0.211604 V with kvt2 and n = 1.2196 with kn |
+| length-law | halfway in ln L between 1 and 10 um, V_T0 = 0.3875 V and I_SQ = 4^(1/8) times the geometric mean |
+| width-law | at W = 0.5 um, V_T0 = 0.357892 V and I_SQ = 0.956699 x 400 nA |
+| drain-terms, drain-knee | sigma E(V_DS) shifts V_P, E(1.2 V) = ln 2.2 V at a knee of 1 V, and I_D scales by 1 + V_DS/V_A |
+| mobility, mobility-slope | at i_f = 3 and theta = 0.5 /V, I_D = 3 I_S / (1 + 0.5 phi_t), and g_mg is the slope of I_D |
 | pmos-mirror | an NMOS and its mirrored PMOS give equal and opposite currents and equal g_mg |
 | resistor-hand | rppd of 0.5/62.5 um at 125 °C is 32911.4 ohm |
 
-Each range limit has a case just inside that passes and one just past that fails. tests/cli.test runs bin/ketsi on bad input (an unknown device, a model file for the made-up kit nokit, a garbled file, values out of range, characterisation without PDK_ROOT) and checks that each prints one clear line, exits 1 and writes nothing.
+Each range limit has a case just inside that passes and one just past that fails. tests/cli.test runs bin/ketsi on bad input (an unknown device, a model file for the made-up kit nokit, a garbled file, values out of range, characterisation without PDK_ROOT, fit and check with wrong options or missing files) and checks that each prints one clear line, exits 1 and writes nothing.
 
 ## Characterisation
 
@@ -102,6 +122,8 @@ Step 1 reads the channel current of the device's own operating point (ich) and i
 
 Each run has its own folder under build/char/runs/ with a copy of the kit's .spiceinit, an include with the corner library and the run's values, and a driver deck that sets the seed with `setseed` before it sources the bench. That is the only order in which the kit's agauss mismatch repeats from run to run. ngspice ignores OMP_NUM_THREADS and starts two threads of its own, which stalled parallel runs for minutes, so the driver sets num_threads to 1. A run that exits non-zero, logs an error, writes a short or non-numeric output, or outlasts its guard of 300 s fails the whole command, which starts no more runs, waits for those under way and names the failed run's log.
 
+The common-drain bench sets `.nodeset v(s)` near the first point of its sweep (-0.3 V for the NMOS, 1.5 V for the PMOS). Without it the 27 °C sweep of a 1/0.13 NMOS at sf, which follows the -40 °C sweep in the same run, converged to a false solution with V_S at 755 kV and a drain current of 5e58 A, in an output that was otherwise well formed. The runner now fails any run whose table holds a voltage beyond 10 V or a current beyond 1 A (test char-failed-runaway).
+
 The results are plain tables under build/char/BENCH/, one for each geometry, temperature, drain mode, V_SB and seed. The first line says that `ketsi characterise` wrote the file, the header lines give the bench, kit, device, polarity, corner, W, L, temperature and whatever else applies, then the units and the column names. Voltages are absolute terminal voltages, so ketsi refers them to the bulk itself, and id is the current into the drain (negative for a PMOS). build/char/index.txt lists every table with its header.
 
 | Bench | Runs |
@@ -116,13 +138,152 @@ The results are plain tables under build/char/BENCH/, one for each geometry, tem
 
 `make char JOBS=8` on a clean clone at 3d74137 ran the 782 runs in 33.4 s and wrote 7080 tables. `make char JOBS=2` on the same 8-core machine took 100.5 s, and an earlier run at d6918cd took 133.2 s, so the figure moves by about a third with the load of the machine. A lookup table of the usual kind was estimated at about 12 min for two devices, five corners and three temperatures, so the grid takes between a fifth and a seventh of that on two workers, not the tenth that was aimed for. Every run holds one geometry, and most of its time goes into starting ngspice and loading the models. A run that holds every geometry of one device and corner would cut that, and is not built yet.
 
+## Extraction and fit
+
+`ketsi fit` (ketsi/fit.tcl, `make model`) reads the tables of build/char/ and writes model/sg13g2.tcl, whose first line names the command. Each device and corner is fitted in its own worker, and each length on its own over the four fit widths and three fit temperatures. The steps are those of the UICM procedure, with the two additions that the kit needs.
+
+1. I_S is I_D/3 where gm/ID has fallen to 2/3 of its plateau (i_f = 3), from the gm/ID sweep at V_DS = V_DD and V_SB = 0. The gate factor n0 and its temperature coefficient k_n are a straight line through 1/(phi_t x plateau) over the widths and temperatures.
+2. theta comes from gm/ID between 3 I_S and 300 I_S of the same sweep, by a golden-section search on the error in ln gm/ID at each temperature.
+3. The common-drain traces carry 3 I_S, so V_S = V_P there. The gate then follows V_G - V_S = V_T0 + gamma (sqrt(phi_0 + V_S) - sqrt(phi_0)) - sigma E(V_DS), which is linear in V_T0 and gamma for each phi_0. A golden-section search over phi_0 from 0.1 to 10 V takes the least squared error over V_S from -0.05 to 0.8 V, with one V_T0 for each width and temperature and one gamma for the length. The length modulation moves i_f a little off 3 as V_S rises, and that shift is put back through eq. 1.1.
+4. sigma, the knee and V_A come from I_D against V_DS from 4 phi_t to 1.32 V at 0.1, 3 and 30 I_S. The fit takes the ratio to the current at V_DS = V_DD, so V_T0 and I_S drop out, by Levenberg-Marquardt on the error in ln I_D with V_A between 0.5 V and 10 kV and the knee between 20 mV and 100 V.
+5. Steps 3 and 4 each need a little of the other and run three times in turn. Then every temperature coefficient is a straight line through the three fit temperatures (in ln V_knee for the knee), V_T0 is a least-squares quadratic in ln W and T over the twelve traces of the length, and ln I_SQ a quadratic in ln W plus (2 - amu) ln(T/T_nom).
+
+n and V_T0 come from a voltage slope and I_S from a ratio, as the plan wants, except for n0, which needs phi_t because the plateau is 1/(n phi_t). A frozen phi_t in the fit would therefore be absorbed into n0(T). CI catches that in two ways. The fresh fit must agree with the committed file, and a frozen phi_t would move n0 at -40 and 125 °C by up to a third. The proof also evaluates the committed file with the faulty code (below).
+
+The resistors are fitted at res_typ, res_bcs and res_wcs over W of 0.5 to 4 um, L of 2 to 50 um and -40 to 125 °C. For each trial dw, rsh, tc1, tc2 and rend follow by linear least squares on the relative error, and dw by a search from -0.2 to 0.2 um. A_VT and A_beta come from the maximum-slope extrapolation of sqrt(I_D) on each of the 40 samples of each gate area, as the pair figures sqrt(2) sigma, fitted through the origin against 1/sqrt(W L). A second figure, the spread of V_G at 1/1000 of the full-drive current, agrees with sigma(V_T) within 3 % at each area (tests/mismatch.test).
+
+`make model` fits again from the fresh tables and compares the result with the committed file number by number. It fails where any number differs by more than 1e-3 of its value, or where a word or the line count differs. Comments, which carry the quality of each fit, are not compared. After a change to the model or the grid, `bin/ketsi fit --out model/sg13g2.tcl` writes the file again and it is committed with the change.
+
+The quality of the fit, from the comments of model/sg13g2.tcl:
+
+| | sg13_lv_nmos | sg13_lv_pmos |
+|---|---|---|
+| common-drain traces, rms | 1.6 to 2.1 mV | 0.3 to 0.8 mV |
+| V_T0 law over W and T, rms | 0.3 to 1.1 mV | 0.1 to 0.9 mV |
+| I_SQ law over W and T, rms | 1.9 to 3.5 % | 0.6 to 1.9 % (12 to 15 % at L = 0.13 um) |
+| drain sweeps, rms | 1.0 to 4.1 % | 0.6 to 5.0 % (up to 22 % at L = 0.13 um) |
+| A_VT, A_beta | 4.45 mV um, 0.74 % um | 2.52 mV um, 0.60 % um |
+
+| | rppd | rhigh |
+|---|---|---|
+| rsh at res_typ, bcs, wcs | 260.0, 234.0, 286.0 ohm/sq | 1363.8, 1023.7, 1703.8 ohm/sq |
+| tc1, tc2 at res_typ | 1.22e-4 /K, 3.94e-7 /K^2 | -2.35e-3 /K, 2.14e-6 /K^2 |
+| fit error, rms and worst | 0.23 to 0.27 %, 0.76 % | 0.22 to 0.37 %, 1.14 % |
+
+The short PMOS (L = 0.13 um) is the weak spot. Its drain sweeps do not follow the drain term, and its I_S does not follow the width law, so the model is poor there. No held-out length lies between 0.13 and 0.3 um, so the proof does not look there, and a sizing should keep PMOS lengths at 0.3 um and above. The resistor model has no temperature coefficient of its own for the end resistance, so tc1 lumps the body and the contacts together, and the residual of the fit swings with length in opposite directions at the two ends of the temperature range. A_VT grows from 4.4 to 5.7 mV um (NMOS) between the smallest and the largest area, so the kit is not exactly Pelgrom, and the fit through the origin leans on the 1 um^2 devices. With 40 samples an area, each sigma carries about 11 % of statistical uncertainty.
+
+## The held-out proof
+
+`ketsi check model` (ketsi/proof.tcl, `make check-model`) evaluates the committed model at every held-out point and sets it beside ngspice. A point is one held-out table (device, corner, W, L, temperature, V_SB and drain mode) at one inversion level of 0.1, 1, 10 and 100, where the level takes ketsi's own I_S at that geometry and temperature. The held-out tables hold 11 geometries, four temperatures (-25, 27, 60 and 100 °C), three V_SB (0, 0.2 and 0.4 V), three drain modes (a diode, V_DS = V_DD/2 and V_DD) and five corners for two devices, so 15840 points. Every geometry has at least its W or its L outside the fit set.
+
+At each point ngspice gives the gate voltage where the channel current equals the level's current, interpolated in ln I_D, and gm/ID there. With the drain fixed, gm/ID is the slope of ln I_D between neighbouring rows, which leaves GIDL out. A diode moves its drain with the gate, so there the device's own g_m is used, and GIDL vanishes at V_DG = 0. ketsi's I_D is evaluated at ngspice's terminal voltages, and ketsi's gm/ID at the gate voltage where ketsi carries ngspice's current. A point lands when both are within 15 %. Errors are ketsi over ngspice, so a positive figure means that ketsi predicts more.
+
+Beside ketsi's errors the table gives those of a lookup table taken at 27 °C, mos_tt and V_SB = 0 alone, as a gm/ID tool of the usual kind would hold it. That table is the held-out sweep of the same geometry and drain mode at 27 °C, tt and V_SB = 0, so it knows the geometry exactly. It gives gm/ID at the same I_D, and I_D at the same V_GS and V_DS.
+
+The 24 held-out resistors (W of 0.8 and 3 um, L of 5 and 25 um, three corners) are set beside ngspice in the same run, each at its worst temperature, and land within 0.5 %.
+
+`make check-model` at 8a83d4f, on the tables of `make char` at the same commit, gave the table below (the full table of 15840 points is written to build/check/model.txt). 15617 points land and 223 miss. The largest gm/ID error of any point is 8.4 %, so every miss is an I_D miss in weak or moderate inversion.
+
+The columns give the largest error of each group, with its sign.
+
+| Device | Corner | T (°C) | Points | Land | ketsi gm/ID | ketsi I_D | 27 °C table gm/ID | 27 °C table I_D |
+|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | mos_ff | -25 | 396 | 390 | +5.6 % | +16.4 % | -19.1 % | +654.0 % |
+| sg13_lv_nmos | mos_ff | 27 | 396 | 396 | -6.6 % | +13.5 % | -2.7 % | -80.4 % |
+| sg13_lv_nmos | mos_ff | 60 | 396 | 394 | -6.0 % | +16.7 % | +12.6 % | -94.0 % |
+| sg13_lv_nmos | mos_ff | 100 | 396 | 385 | +5.3 % | +23.5 % | +32.0 % | -98.6 % |
+| sg13_lv_nmos | mos_fs | -25 | 396 | 385 | +5.7 % | +17.3 % | -19.0 % | +1112.6 % |
+| sg13_lv_nmos | mos_fs | 27 | 396 | 396 | -6.9 % | +13.4 % | -2.7 % | +185.3 % |
+| sg13_lv_nmos | mos_fs | 60 | 396 | 394 | -6.4 % | +16.9 % | +12.0 % | -86.4 % |
+| sg13_lv_nmos | mos_fs | 100 | 396 | 385 | +5.4 % | +24.1 % | +29.6 % | -97.0 % |
+| sg13_lv_nmos | mos_sf | -25 | 396 | 377 | +5.5 % | +20.0 % | -19.2 % | +3796.6 % |
+| sg13_lv_nmos | mos_sf | 27 | 396 | 396 | -7.8 % | +12.5 % | -3.5 % | +903.3 % |
+| sg13_lv_nmos | mos_sf | 60 | 396 | 394 | -7.4 % | +16.1 % | +12.9 % | +292.9 % |
+| sg13_lv_nmos | mos_sf | 100 | 396 | 383 | -5.4 % | +24.3 % | +27.0 % | -88.3 % |
+| sg13_lv_nmos | mos_ss | -25 | 396 | 377 | -5.6 % | +23.1 % | -20.2 % | +6777.8 % |
+| sg13_lv_nmos | mos_ss | 27 | 396 | 396 | -8.4 % | -13.4 % | -4.4 % | +1945.7 % |
+| sg13_lv_nmos | mos_ss | 60 | 396 | 394 | -8.1 % | +15.7 % | +13.7 % | +758.5 % |
+| sg13_lv_nmos | mos_ss | 100 | 396 | 384 | -6.1 % | +23.4 % | +27.9 % | +189.8 % |
+| sg13_lv_nmos | mos_tt | -25 | 396 | 381 | +5.7 % | +18.5 % | -19.0 % | +1916.3 % |
+| sg13_lv_nmos | mos_tt | 27 | 396 | 396 | -7.3 % | +12.9 % | -2.6 % | +395.3 % |
+| sg13_lv_nmos | mos_tt | 60 | 396 | 394 | -6.8 % | +16.7 % | +12.1 % | +88.3 % |
+| sg13_lv_nmos | mos_tt | 100 | 396 | 384 | +5.5 % | +24.2 % | +28.0 % | -93.3 % |
+| sg13_lv_pmos | mos_ff | -25 | 396 | 376 | +6.2 % | +23.4 % | -19.9 % | +657.6 % |
+| sg13_lv_pmos | mos_ff | 27 | 396 | 395 | +4.5 % | +15.0 % | -2.8 % | +94.1 % |
+| sg13_lv_pmos | mos_ff | 60 | 396 | 396 | +4.1 % | +14.7 % | +12.6 % | -93.6 % |
+| sg13_lv_pmos | mos_ff | 100 | 396 | 395 | +4.2 % | +15.5 % | +26.8 % | -98.4 % |
+| sg13_lv_pmos | mos_fs | -25 | 396 | 386 | +5.5 % | +21.5 % | -20.2 % | +4450.0 % |
+| sg13_lv_pmos | mos_fs | 27 | 396 | 395 | +3.8 % | +15.3 % | -3.5 % | +1432.0 % |
+| sg13_lv_pmos | mos_fs | 60 | 396 | 395 | +3.5 % | +15.6 % | +11.7 % | +559.4 % |
+| sg13_lv_pmos | mos_fs | 100 | 396 | 395 | +3.5 % | +16.2 % | +26.1 % | +153.0 % |
+| sg13_lv_pmos | mos_sf | -25 | 396 | 380 | +5.9 % | +21.9 % | -19.9 % | +1381.2 % |
+| sg13_lv_pmos | mos_sf | 27 | 396 | 394 | +4.3 % | +15.9 % | +2.8 % | +306.6 % |
+| sg13_lv_pmos | mos_sf | 60 | 396 | 395 | +3.9 % | +16.0 % | +12.0 % | -85.1 % |
+| sg13_lv_pmos | mos_sf | 100 | 396 | 395 | +4.0 % | +16.4 % | +26.2 % | -96.3 % |
+| sg13_lv_pmos | mos_ss | -25 | 396 | 387 | +5.2 % | +21.4 % | -20.7 % | +7197.3 % |
+| sg13_lv_pmos | mos_ss | 27 | 396 | 395 | +3.6 % | +15.5 % | -4.1 % | +2648.9 % |
+| sg13_lv_pmos | mos_ss | 60 | 396 | 395 | +3.2 % | +16.2 % | +11.7 % | +1178.0 % |
+| sg13_lv_pmos | mos_ss | 100 | 396 | 395 | -3.3 % | +17.0 % | +26.1 % | +323.8 % |
+| sg13_lv_pmos | mos_tt | -25 | 396 | 382 | +5.7 % | +21.9 % | -19.9 % | +2616.1 % |
+| sg13_lv_pmos | mos_tt | 27 | 396 | 395 | +4.1 % | +15.6 % | -2.9 % | +721.1 % |
+| sg13_lv_pmos | mos_tt | 60 | 396 | 395 | +3.8 % | +15.8 % | +11.6 % | +233.1 % |
+| sg13_lv_pmos | mos_tt | 100 | 396 | 395 | +3.8 % | +16.3 % | +26.1 % | -91.5 % |
+
+The misses gather in a few places. 203 are at i_f = 0.1 and the other 20 at i_f = 1, where 15 % of current is 4 to 6 mV of gate voltage, and 203 lie at -25 or 100 °C. Of the 139 NMOS misses, 63 are diodes at V_SB = 0.4 V and 60 or 100 °C, which run at V_DS = V_GS of 0.06 to 0.12 V, only 2 to 4 phi_t and below the range where the drain term was fitted (+16 to +24 %), and 70 are at -25 °C in every drain mode. Of the 84 PMOS misses, 69 are at -25 °C, most of them at V_SB = 0 and V_DS = V_DD (+15 to +19 %). Every miss is printed by the command, and each stands in signoff/pending as a row `ketsi:model:POINT` with its gm/ID and I_D errors.
+
+The check fails on an unlisted miss, on a listed point whose worst error has grown past its recorded figure (both rounded to 0.1 %), on a listed point that now lands, on a listed point that is not a held-out point, and on a row of the project's own with a wildcard or a garbled reason (ketsi/pending.tcl, tests/pending.test). The locked row `ketsi:model:*` is narrowed to the 223 named rows, and `make release` fails while any `ketsi:` row stands.
+
+## Against a table at 27 °C
+
+The table at 27 °C, tt and V_SB = 0 puts gm/ID about 17 % low at -25 °C and 25 % high at 100 °C in weak inversion, because phi_t moves by those fractions, and it misses I_D by factors where the threshold moves with temperature or V_SB. ketsi carries both. For W/L = 2/2 um at mos_tt and V_DS = V_DD, from the same run:
+
+| Device | T (°C) | V_SB (V) | i_f | ketsi gm/ID | ketsi I_D | 27 °C table gm/ID | 27 °C table I_D |
+|---|---|---|---|---|---|---|---|
+| nmos | -25 | 0 | 0.1 | -0.4 % | +8.5 % | -16.9 % | +453.7 % |
+| nmos | -25 | 0 | 1 | -1.6 % | +5.0 % | -16.8 % | +192.3 % |
+| nmos | -25 | 0 | 10 | +2.0 % | +2.8 % | -15.9 % | +42.8 % |
+| nmos | -25 | 0 | 100 | -0.8 % | +2.3 % | -15.1 % | -7.1 % |
+| nmos | -25 | 0.4 | 0.1 | -1.2 % | -2.6 % | -18.6 % | +1835.2 % |
+| nmos | -25 | 0.4 | 1 | -1.8 % | -5.5 % | -18.0 % | +606.3 % |
+| nmos | -25 | 0.4 | 10 | +4.2 % | -1.4 % | -15.2 % | +146.0 % |
+| nmos | -25 | 0.4 | 100 | +1.2 % | +3.9 % | -14.4 % | +22.2 % |
+| nmos | 100 | 0 | 0.1 | -1.0 % | -2.5 % | +24.6 % | -93.2 % |
+| nmos | 100 | 0 | 1 | -1.7 % | -5.3 % | +25.1 % | -85.7 % |
+| nmos | 100 | 0 | 10 | +1.4 % | -2.6 % | +25.0 % | -45.8 % |
+| nmos | 100 | 0 | 100 | -1.1 % | -1.4 % | +24.3 % | +14.4 % |
+| nmos | 100 | 0.4 | 0.1 | -2.8 % | +4.7 % | +20.9 % | -64.0 % |
+| nmos | 100 | 0.4 | 1 | -2.7 % | -2.4 % | +22.3 % | -35.8 % |
+| nmos | 100 | 0.4 | 10 | +3.3 % | +0.2 % | +25.7 % | +18.5 % |
+| nmos | 100 | 0.4 | 100 | +0.2 % | +1.7 % | +24.3 % | +47.7 % |
+| pmos | -25 | 0 | 0.1 | -0.8 % | +18.4 % | -17.9 % | +354.4 % |
+| pmos | -25 | 0 | 1 | -1.4 % | +12.6 % | -16.1 % | +151.2 % |
+| pmos | -25 | 0 | 10 | +0.5 % | +6.0 % | -11.9 % | +37.1 % |
+| pmos | -25 | 0 | 100 | -0.3 % | +2.6 % | -9.8 % | -2.3 % |
+| pmos | -25 | 0.4 | 0.1 | -0.7 % | -1.2 % | -19.8 % | +2576.6 % |
+| pmos | -25 | 0.4 | 1 | +0.0 % | -2.2 % | -16.9 % | +806.5 % |
+| pmos | -25 | 0.4 | 10 | +4.7 % | +3.0 % | -10.4 % | +201.8 % |
+| pmos | -25 | 0.4 | 100 | +5.3 % | +9.0 % | -7.0 % | +44.4 % |
+| pmos | 100 | 0 | 0.1 | -1.3 % | -2.1 % | +26.1 % | -91.4 % |
+| pmos | 100 | 0 | 1 | -1.5 % | -4.9 % | +22.1 % | -81.0 % |
+| pmos | 100 | 0 | 10 | -0.6 % | -4.2 % | +15.8 % | -41.0 % |
+| pmos | 100 | 0 | 100 | -0.9 % | -2.9 % | +13.5 % | +2.7 % |
+| pmos | 100 | 0.4 | 0.1 | -2.5 % | +9.1 % | +21.7 % | -4.0 % |
+| pmos | 100 | 0.4 | 1 | -1.0 % | +3.3 % | +20.0 % | +46.4 % |
+| pmos | 100 | 0.4 | 10 | +2.8 % | +3.8 % | +17.0 % | +57.8 % |
+| pmos | 100 | 0.4 | 100 | +3.6 % | +6.0 % | +16.0 % | +44.3 % |
+
+doc/model_gmid.svg, written by `ketsi check model --plot`, shows gm/ID against I_D for the NMOS at W/L = 2/2 um, mos_tt, V_SB = 0 and V_DS = V_DD at -25, 60 and 100 °C, with ketsi as lines and ngspice as markers. `make check-model` writes it again and compares it with the committed file byte for byte.
+
 ## Planted faults
 
-Two patches in tests/faults/ break the model on purpose. signoff's faults check applies each to a copy of the project and runs `tclsh tests/model.test`, which must fail and print the named test.
+Two patches in tests/faults/ break the model on purpose. signoff's faults check applies each to a copy of the project and its build, runs the command, which must pass on a clean copy and fail on the patched one, and looks for the named text in its output.
 
-| Fault | Patch | Caught by |
-|---|---|---|
-| gmid_denominator | (sqrt(1 + i_f) - 1) in the gm/ID denominator | gmid-if3, gmid-weak, gmid-strong, gmg-zero-vds |
-| phit_frozen | phi_t held at 300.15 K | phit-hot, phit-cold, temperature-laws |
+| Fault entry | Patch | Command | Says |
+|---|---|---|---|
+| gmid_denominator | (sqrt(1 + i_f) - 1) in the gm/ID denominator | `tclsh tests/model.test` | gm/ID at i_f = 3 is 2/(3 n phi_t) FAILED |
+| phit_frozen | phi_t held at 300.15 K | `tclsh tests/model.test` | phi_t at 125 C is 34.31 mV FAILED |
+| gmid_denominator_proof | the same as gmid_denominator | `bin/ketsi check model` | unlisted miss |
+| phit_frozen_proof | the same as phit_frozen | `bin/ketsi check model` | unlisted misses at -25 C |
+| phit_frozen_proof_hot | the same as phit_frozen | `bin/ketsi check model` | unlisted misses at 100 C |
 
-The held-out proof of the fitted model will add its own catch of both.
+Against the proof, at 8a83d4f, gmid_denominator left 46 of the 15840 points landing, and phit_frozen left 5770, with 3713 unlisted misses at -25 °C, 2238 at 60 °C, 3896 at 100 °C and none at 27 °C, where a frozen phi_t is right. The phi_t fault is caught at both held-out temperature extremes, which the two entries check apart because one entry names one text.
