@@ -48,9 +48,9 @@ in doc/iref_ptat.md.
        sigma E(V_DS) and (1 + V_DS/V_A), fitted per length from the drain
        sweeps, and carries a width law in ln W fitted at four widths. The
        proof looks at V_DS = V_GS, V_DD/2 and V_DD and at W = 1, 2 and 6 um,
-       and 15617 of its 15840 points land within 15 %. The 223 misses are
-       listed in signoff/pending, 114 of them diodes (V_DS = V_GS), mostly
-       NMOS at V_SB = 0.4 V and 60 or 100 °C.
+       and 15558 of its 15840 points land within 15 %. The 282 misses are
+       listed in signoff/pending, all in weak or moderate inversion, 127 of
+       them diodes (V_DS = V_GS) and 126 PMOS points at -25 °C.
    * - DR3
      - The weak-inversion CTAT loop collapses at ff, 125 °C (loop gain g_m R_C
        of 1.02), and the drift solved at tt reaches 409 to 945 ppm/°C at

@@ -136,32 +136,32 @@ The results are plain tables under build/char/BENCH/, one for each geometry, tem
 | vds | 200 |
 | Total | 782 |
 
-`make char JOBS=8` on a clean clone at 3d74137 ran the 782 runs in 33.4 s and wrote 7080 tables. `make char JOBS=2` on the same 8-core machine took 100.5 s, and an earlier run at d6918cd took 133.2 s, so the figure moves by about a third with the load of the machine. A lookup table of the usual kind was estimated at about 12 min for two devices, five corners and three temperatures, so the grid takes between a fifth and a seventh of that on two workers, not the tenth that was aimed for. Every run holds one geometry, and most of its time goes into starting ngspice and loading the models. A run that holds every geometry of one device and corner would cut that, and is not built yet.
+`make char JOBS=8` on a clean clone at 3d74137 ran the 782 runs in 33.4 s and wrote 7080 tables. `make char JOBS=2` on the same 8-core machine took 100.5 s, and an earlier run at d6918cd took 133.2 s, so the figure moves by about a third with the load of the machine. In the run of `.ci/run` on a clean clone at 8a83d4f, held to two cores of the same machine with taskset, the grid took 90.4 s. A lookup table of the usual kind was estimated at about 12 min for two devices, five corners and three temperatures, so the grid takes between a fifth and a seventh of that on two workers, not the tenth that was aimed for. Every run holds one geometry, and most of its time goes into starting ngspice and loading the models. A run that holds every geometry of one device and corner would cut that, and is not built yet.
 
 ## Extraction and fit
 
 `ketsi fit` (ketsi/fit.tcl, `make model`) reads the tables of build/char/ and writes model/sg13g2.tcl, whose first line names the command. Each device and corner is fitted in its own worker, and each length on its own over the four fit widths and three fit temperatures. The steps are those of the UICM procedure, with the two additions that the kit needs.
 
 1. I_S is I_D/3 where gm/ID has fallen to 2/3 of its plateau (i_f = 3), from the gm/ID sweep at V_DS = V_DD and V_SB = 0. The gate factor n0 and its temperature coefficient k_n are a straight line through 1/(phi_t x plateau) over the widths and temperatures.
-2. theta comes from gm/ID between 3 I_S and 300 I_S of the same sweep, by a golden-section search on the error in ln gm/ID at each temperature.
+2. theta comes from gm/ID between 3 I_S and 300 I_S of the same sweep, by a golden-section search on the error in ln gm/ID at each temperature. With theta the model's gm/ID reaches 2/3 of its plateau a little below i_f = 3 (near 2.9 at theta = 0.3 /V), because the mobility term adds to the fall, so every later step takes the current there as that level and not as exactly 3 I_S. A model written from known parameters and fitted again comes back within 0.1 % in every parameter (tests/fit.test).
 3. The common-drain traces carry 3 I_S, so V_S = V_P there. The gate then follows V_G - V_S = V_T0 + gamma (sqrt(phi_0 + V_S) - sqrt(phi_0)) - sigma E(V_DS), which is linear in V_T0 and gamma for each phi_0. A golden-section search over phi_0 from 0.1 to 10 V takes the least squared error over V_S from -0.05 to 0.8 V, with one V_T0 for each width and temperature and one gamma for the length. The length modulation moves i_f a little off 3 as V_S rises, and that shift is put back through eq. 1.1.
 4. sigma, the knee and V_A come from I_D against V_DS from 4 phi_t to 1.32 V at 0.1, 3 and 30 I_S. The fit takes the ratio to the current at V_DS = V_DD, so V_T0 and I_S drop out, by Levenberg-Marquardt on the error in ln I_D with V_A between 0.5 V and 10 kV and the knee between 20 mV and 100 V.
 5. Steps 3 and 4 each need a little of the other and run three times in turn. Then every temperature coefficient is a straight line through the three fit temperatures (in ln V_knee for the knee), V_T0 is a least-squares quadratic in ln W and T over the twelve traces of the length, and ln I_SQ a quadratic in ln W plus (2 - amu) ln(T/T_nom).
 
-n and V_T0 come from a voltage slope and I_S from a ratio, as the plan wants, except for n0, which needs phi_t because the plateau is 1/(n phi_t). A frozen phi_t in the fit would therefore be absorbed into n0(T). CI catches that in two ways. The fresh fit must agree with the committed file, and a frozen phi_t would move n0 at -40 and 125 °C by up to a third. The proof also evaluates the committed file with the faulty code (below).
+n and V_T0 come from a voltage slope and I_S from a ratio, as the plan wants, except for n0, which needs phi_t because the plateau is 1/(n phi_t). A frozen phi_t in the fit would therefore be absorbed into n0(T). CI catches that in two ways. The fresh fit must agree with the committed file, and a frozen phi_t would move the fitted n by a fifth at -40 °C and by a third at 125 °C. The proof also evaluates the committed file with the faulty code (below).
 
 The resistors are fitted at res_typ, res_bcs and res_wcs over W of 0.5 to 4 um, L of 2 to 50 um and -40 to 125 °C. For each trial dw, rsh, tc1, tc2 and rend follow by linear least squares on the relative error, and dw by a search from -0.2 to 0.2 um. A_VT and A_beta come from the maximum-slope extrapolation of sqrt(I_D) on each of the 40 samples of each gate area, as the pair figures sqrt(2) sigma, fitted through the origin against 1/sqrt(W L). A second figure, the spread of V_G at 1/1000 of the full-drive current, agrees with sigma(V_T) within 3 % at each area (tests/mismatch.test).
 
-`make model` fits again from the fresh tables and compares the result with the committed file number by number. It fails where any number differs by more than 1e-3 of its value, or where a word or the line count differs. Comments, which carry the quality of each fit, are not compared. After a change to the model or the grid, `bin/ketsi fit --out model/sg13g2.tcl` writes the file again and it is committed with the change.
+The fit takes 199 s on two workers held to two cores (`bin/ketsi fit --jobs 2` under taskset at 94cd859) and about 75 s on eight. `make model` fits again from the fresh tables and compares the result with the committed file number by number. It fails where any number differs by more than 1e-3 of its value, or where a word or the line count differs. Comments, which carry the quality of each fit, are not compared. After a change to the model or the grid, `bin/ketsi fit --out model/sg13g2.tcl` writes the file again and it is committed with the change.
 
 The quality of the fit, from the comments of model/sg13g2.tcl:
 
 | | sg13_lv_nmos | sg13_lv_pmos |
 |---|---|---|
-| common-drain traces, rms | 1.6 to 2.1 mV | 0.3 to 0.8 mV |
+| common-drain traces, rms | 1.6 to 2.2 mV | 1.3 to 2.8 mV |
 | V_T0 law over W and T, rms | 0.3 to 1.1 mV | 0.1 to 0.9 mV |
-| I_SQ law over W and T, rms | 1.9 to 3.5 % | 0.6 to 1.9 % (12 to 15 % at L = 0.13 um) |
-| drain sweeps, rms | 1.0 to 4.1 % | 0.6 to 5.0 % (up to 22 % at L = 0.13 um) |
+| I_SQ law over W and T, rms | 1.4 to 3.7 % | 0.5 to 1.7 % |
+| drain sweeps, rms, at one temperature | 1.4 % (L = 10 um) to 4.1 % (L = 0.13 um) | 0.3 % (L = 10 um) to 4.9 % (L = 0.13 um) |
 | A_VT, A_beta | 4.45 mV um, 0.74 % um | 2.52 mV um, 0.60 % um |
 
 | | rppd | rhigh |
@@ -170,7 +170,7 @@ The quality of the fit, from the comments of model/sg13g2.tcl:
 | tc1, tc2 at res_typ | 1.22e-4 /K, 3.94e-7 /K^2 | -2.35e-3 /K, 2.14e-6 /K^2 |
 | fit error, rms and worst | 0.23 to 0.27 %, 0.76 % | 0.22 to 0.37 %, 1.14 % |
 
-The short PMOS (L = 0.13 um) is the weak spot. Its drain sweeps do not follow the drain term, and its I_S does not follow the width law, so the model is poor there. No held-out length lies between 0.13 and 0.3 um, so the proof does not look there, and a sizing should keep PMOS lengths at 0.3 um and above. The resistor model has no temperature coefficient of its own for the end resistance, so tc1 lumps the body and the contacts together, and the residual of the fit swings with length in opposite directions at the two ends of the temperature range. A_VT grows from 4.4 to 5.7 mV um (NMOS) between the smallest and the largest area, so the kit is not exactly Pelgrom, and the fit through the origin leans on the 1 um^2 devices. With 40 samples an area, each sigma carries about 11 % of statistical uncertainty.
+The drain sweeps of the shortest devices are followed least well, at about 4 % rms, and no held-out length lies between 0.13 and 0.3 um, so the proof does not look there. The resistor model has no temperature coefficient of its own for the end resistance, so tc1 lumps the body and the contacts together, and the residual of the fit swings with length in opposite directions at the two ends of the temperature range. A_VT grows from 4.4 to 5.7 mV um (NMOS) between the smallest and the largest area, so the kit is not exactly Pelgrom, and the fit through the origin leans on the 1 um^2 devices. With 40 samples an area, each sigma carries about 11 % of statistical uncertainty.
 
 ## The held-out proof
 
@@ -180,58 +180,56 @@ At each point ngspice gives the gate voltage where the channel current equals th
 
 Beside ketsi's errors the table gives those of a lookup table taken at 27 °C, mos_tt and V_SB = 0 alone, as a gm/ID tool of the usual kind would hold it. That table is the held-out sweep of the same geometry and drain mode at 27 °C, tt and V_SB = 0, so it knows the geometry exactly. It gives gm/ID at the same I_D, and I_D at the same V_GS and V_DS.
 
-The 24 held-out resistors (W of 0.8 and 3 um, L of 5 and 25 um, three corners) are set beside ngspice in the same run, each at its worst temperature, and land within 0.5 %.
+One run of the check takes 23 to 29 s on one core of this machine. The 24 held-out resistors (W of 0.8 and 3 um, L of 5 and 25 um, three corners) are set beside ngspice in the same run, each at its worst temperature, and land within 0.5 %.
 
-`make check-model` at 8a83d4f, on the tables of `make char` at the same commit, gave the table below (the full table of 15840 points is written to build/check/model.txt). 15617 points land and 223 miss. The largest gm/ID error of any point is 8.4 %, so every miss is an I_D miss in weak or moderate inversion.
-
-The columns give the largest error of each group, with its sign.
+`make check-model` at 94cd859, on the tables of `make char` at the same commit, gave the table below (the full table of 15840 points is written to build/check/model.txt). 15558 points land and 282 miss. The largest gm/ID error of any point is 8.3 %, so every miss is an I_D miss in weak or moderate inversion, and in every one ketsi predicts more current than ngspice. The columns give the largest error of each group, with its sign.
 
 | Device | Corner | T (°C) | Points | Land | ketsi gm/ID | ketsi I_D | 27 °C table gm/ID | 27 °C table I_D |
 |---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | mos_ff | -25 | 396 | 390 | +5.6 % | +16.4 % | -19.1 % | +654.0 % |
-| sg13_lv_nmos | mos_ff | 27 | 396 | 396 | -6.6 % | +13.5 % | -2.7 % | -80.4 % |
-| sg13_lv_nmos | mos_ff | 60 | 396 | 394 | -6.0 % | +16.7 % | +12.6 % | -94.0 % |
-| sg13_lv_nmos | mos_ff | 100 | 396 | 385 | +5.3 % | +23.5 % | +32.0 % | -98.6 % |
-| sg13_lv_nmos | mos_fs | -25 | 396 | 385 | +5.7 % | +17.3 % | -19.0 % | +1112.6 % |
-| sg13_lv_nmos | mos_fs | 27 | 396 | 396 | -6.9 % | +13.4 % | -2.7 % | +185.3 % |
-| sg13_lv_nmos | mos_fs | 60 | 396 | 394 | -6.4 % | +16.9 % | +12.0 % | -86.4 % |
-| sg13_lv_nmos | mos_fs | 100 | 396 | 385 | +5.4 % | +24.1 % | +29.6 % | -97.0 % |
-| sg13_lv_nmos | mos_sf | -25 | 396 | 377 | +5.5 % | +20.0 % | -19.2 % | +3796.6 % |
-| sg13_lv_nmos | mos_sf | 27 | 396 | 396 | -7.8 % | +12.5 % | -3.5 % | +903.3 % |
-| sg13_lv_nmos | mos_sf | 60 | 396 | 394 | -7.4 % | +16.1 % | +12.9 % | +292.9 % |
-| sg13_lv_nmos | mos_sf | 100 | 396 | 383 | -5.4 % | +24.3 % | +27.0 % | -88.3 % |
-| sg13_lv_nmos | mos_ss | -25 | 396 | 377 | -5.6 % | +23.1 % | -20.2 % | +6777.8 % |
-| sg13_lv_nmos | mos_ss | 27 | 396 | 396 | -8.4 % | -13.4 % | -4.4 % | +1945.7 % |
-| sg13_lv_nmos | mos_ss | 60 | 396 | 394 | -8.1 % | +15.7 % | +13.7 % | +758.5 % |
-| sg13_lv_nmos | mos_ss | 100 | 396 | 384 | -6.1 % | +23.4 % | +27.9 % | +189.8 % |
-| sg13_lv_nmos | mos_tt | -25 | 396 | 381 | +5.7 % | +18.5 % | -19.0 % | +1916.3 % |
-| sg13_lv_nmos | mos_tt | 27 | 396 | 396 | -7.3 % | +12.9 % | -2.6 % | +395.3 % |
-| sg13_lv_nmos | mos_tt | 60 | 396 | 394 | -6.8 % | +16.7 % | +12.1 % | +88.3 % |
-| sg13_lv_nmos | mos_tt | 100 | 396 | 384 | +5.5 % | +24.2 % | +28.0 % | -93.3 % |
-| sg13_lv_pmos | mos_ff | -25 | 396 | 376 | +6.2 % | +23.4 % | -19.9 % | +657.6 % |
-| sg13_lv_pmos | mos_ff | 27 | 396 | 395 | +4.5 % | +15.0 % | -2.8 % | +94.1 % |
-| sg13_lv_pmos | mos_ff | 60 | 396 | 396 | +4.1 % | +14.7 % | +12.6 % | -93.6 % |
-| sg13_lv_pmos | mos_ff | 100 | 396 | 395 | +4.2 % | +15.5 % | +26.8 % | -98.4 % |
-| sg13_lv_pmos | mos_fs | -25 | 396 | 386 | +5.5 % | +21.5 % | -20.2 % | +4450.0 % |
-| sg13_lv_pmos | mos_fs | 27 | 396 | 395 | +3.8 % | +15.3 % | -3.5 % | +1432.0 % |
-| sg13_lv_pmos | mos_fs | 60 | 396 | 395 | +3.5 % | +15.6 % | +11.7 % | +559.4 % |
-| sg13_lv_pmos | mos_fs | 100 | 396 | 395 | +3.5 % | +16.2 % | +26.1 % | +153.0 % |
-| sg13_lv_pmos | mos_sf | -25 | 396 | 380 | +5.9 % | +21.9 % | -19.9 % | +1381.2 % |
-| sg13_lv_pmos | mos_sf | 27 | 396 | 394 | +4.3 % | +15.9 % | +2.8 % | +306.6 % |
-| sg13_lv_pmos | mos_sf | 60 | 396 | 395 | +3.9 % | +16.0 % | +12.0 % | -85.1 % |
-| sg13_lv_pmos | mos_sf | 100 | 396 | 395 | +4.0 % | +16.4 % | +26.2 % | -96.3 % |
-| sg13_lv_pmos | mos_ss | -25 | 396 | 387 | +5.2 % | +21.4 % | -20.7 % | +7197.3 % |
-| sg13_lv_pmos | mos_ss | 27 | 396 | 395 | +3.6 % | +15.5 % | -4.1 % | +2648.9 % |
-| sg13_lv_pmos | mos_ss | 60 | 396 | 395 | +3.2 % | +16.2 % | +11.7 % | +1178.0 % |
-| sg13_lv_pmos | mos_ss | 100 | 396 | 395 | -3.3 % | +17.0 % | +26.1 % | +323.8 % |
-| sg13_lv_pmos | mos_tt | -25 | 396 | 382 | +5.7 % | +21.9 % | -19.9 % | +2616.1 % |
-| sg13_lv_pmos | mos_tt | 27 | 396 | 395 | +4.1 % | +15.6 % | -2.9 % | +721.1 % |
-| sg13_lv_pmos | mos_tt | 60 | 396 | 395 | +3.8 % | +15.8 % | +11.6 % | +233.1 % |
-| sg13_lv_pmos | mos_tt | 100 | 396 | 395 | +3.8 % | +16.3 % | +26.1 % | -91.5 % |
+| sg13_lv_nmos | mos_ff | -25 | 396 | 393 | +6.5 % | +15.3 % | -19.0 % | +651.3 % |
+| sg13_lv_nmos | mos_ff | 27 | 396 | 396 | -6.3 % | -13.7 % | -2.7 % | -80.4 % |
+| sg13_lv_nmos | mos_ff | 60 | 396 | 395 | -5.8 % | +16.0 % | +12.5 % | -93.9 % |
+| sg13_lv_nmos | mos_ff | 100 | 396 | 385 | +5.9 % | +22.4 % | +32.0 % | -98.6 % |
+| sg13_lv_nmos | mos_fs | -25 | 396 | 391 | +6.6 % | +16.3 % | -19.0 % | +1107.8 % |
+| sg13_lv_nmos | mos_fs | 27 | 396 | 396 | -6.7 % | -13.3 % | -2.7 % | +185.1 % |
+| sg13_lv_nmos | mos_fs | 60 | 396 | 395 | -6.2 % | +16.3 % | +12.0 % | -86.4 % |
+| sg13_lv_nmos | mos_fs | 100 | 396 | 386 | +6.0 % | +23.0 % | +29.6 % | -96.9 % |
+| sg13_lv_nmos | mos_sf | -25 | 396 | 380 | +6.6 % | +18.6 % | -19.2 % | +3730.7 % |
+| sg13_lv_nmos | mos_sf | 27 | 396 | 396 | -7.7 % | -12.4 % | -3.4 % | +897.6 % |
+| sg13_lv_nmos | mos_sf | 60 | 396 | 395 | -7.3 % | +15.5 % | +12.9 % | +292.9 % |
+| sg13_lv_nmos | mos_sf | 100 | 396 | 384 | +6.0 % | +22.9 % | +26.9 % | -88.3 % |
+| sg13_lv_nmos | mos_ss | -25 | 396 | 378 | +6.7 % | +20.3 % | -20.2 % | +6616.2 % |
+| sg13_lv_nmos | mos_ss | 27 | 396 | 396 | -8.3 % | -14.2 % | -4.4 % | +1927.6 % |
+| sg13_lv_nmos | mos_ss | 60 | 396 | 395 | -8.1 % | +15.1 % | +13.7 % | +756.2 % |
+| sg13_lv_nmos | mos_ss | 100 | 396 | 385 | -6.2 % | +22.7 % | +27.9 % | +189.4 % |
+| sg13_lv_nmos | mos_tt | -25 | 396 | 385 | +6.6 % | +17.5 % | -19.0 % | +1892.8 % |
+| sg13_lv_nmos | mos_tt | 27 | 396 | 396 | -7.1 % | -12.8 % | -2.6 % | +394.8 % |
+| sg13_lv_nmos | mos_tt | 60 | 396 | 395 | -6.6 % | +16.1 % | +12.1 % | +88.2 % |
+| sg13_lv_nmos | mos_tt | 100 | 396 | 386 | +6.1 % | +23.1 % | +28.0 % | -93.3 % |
+| sg13_lv_pmos | mos_ff | -25 | 396 | 362 | +6.8 % | +26.4 % | -19.9 % | +652.3 % |
+| sg13_lv_pmos | mos_ff | 27 | 396 | 387 | +5.5 % | +19.0 % | +2.9 % | +93.8 % |
+| sg13_lv_pmos | mos_ff | 60 | 396 | 394 | +4.9 % | +15.8 % | +12.6 % | -93.5 % |
+| sg13_lv_pmos | mos_ff | 100 | 396 | 395 | +4.7 % | +15.2 % | +26.7 % | -98.4 % |
+| sg13_lv_pmos | mos_fs | -25 | 396 | 373 | +6.0 % | +24.9 % | -20.2 % | +4396.4 % |
+| sg13_lv_pmos | mos_fs | 27 | 396 | 392 | +4.9 % | +17.2 % | -3.5 % | +1422.1 % |
+| sg13_lv_pmos | mos_fs | 60 | 396 | 395 | +4.3 % | +15.7 % | +11.6 % | +558.6 % |
+| sg13_lv_pmos | mos_fs | 100 | 396 | 395 | +3.9 % | +15.5 % | +26.1 % | +152.8 % |
+| sg13_lv_pmos | mos_sf | -25 | 396 | 369 | +6.5 % | +26.1 % | -19.9 % | +1366.2 % |
+| sg13_lv_pmos | mos_sf | 27 | 396 | 388 | +5.2 % | +18.6 % | +2.8 % | +305.4 % |
+| sg13_lv_pmos | mos_sf | 60 | 396 | 394 | +4.6 % | +16.5 % | +12.0 % | -85.1 % |
+| sg13_lv_pmos | mos_sf | 100 | 396 | 395 | +4.4 % | +16.0 % | +26.2 % | -96.3 % |
+| sg13_lv_pmos | mos_ss | -25 | 396 | 380 | +5.8 % | +23.5 % | -20.7 % | +7119.3 % |
+| sg13_lv_pmos | mos_ss | 27 | 396 | 393 | +4.7 % | +15.9 % | -4.1 % | +2626.2 % |
+| sg13_lv_pmos | mos_ss | 60 | 396 | 395 | +4.2 % | +15.0 % | +11.7 % | +1173.8 % |
+| sg13_lv_pmos | mos_ss | 100 | 396 | 395 | +3.8 % | +15.0 % | +26.1 % | +325.5 % |
+| sg13_lv_pmos | mos_tt | -25 | 396 | 370 | +6.3 % | +25.9 % | -19.9 % | +2584.9 % |
+| sg13_lv_pmos | mos_tt | 27 | 396 | 389 | +5.0 % | +18.2 % | -2.9 % | +717.1 % |
+| sg13_lv_pmos | mos_tt | 60 | 396 | 394 | +4.5 % | +16.3 % | +11.6 % | +233.4 % |
+| sg13_lv_pmos | mos_tt | 100 | 396 | 395 | +4.2 % | +15.9 % | +26.1 % | -91.4 % |
 
-The misses gather in a few places. 203 are at i_f = 0.1 and the other 20 at i_f = 1, where 15 % of current is 4 to 6 mV of gate voltage, and 203 lie at -25 or 100 °C. Of the 139 NMOS misses, 63 are diodes at V_SB = 0.4 V and 60 or 100 °C, which run at V_DS = V_GS of 0.06 to 0.12 V, only 2 to 4 phi_t and below the range where the drain term was fitted (+16 to +24 %), and 70 are at -25 °C in every drain mode. Of the 84 PMOS misses, 69 are at -25 °C, most of them at V_SB = 0 and V_DS = V_DD (+15 to +19 %). Every miss is printed by the command, and each stands in signoff/pending as a row `ketsi:model:POINT` with its gm/ID and I_D errors.
+The misses gather in a few places. 263 are at i_f = 0.1 and the other 19 at i_f = 1, where 15 % of current is 4 to 6 mV of gate voltage, and 238 lie at -25 or 100 °C. Of the 112 NMOS misses, 55 are diodes at V_SB = 0.4 V and 60 or 100 °C (+15 to +23 %), which run at V_DS = V_GS of 0.06 to 0.12 V, only 2 to 4 phi_t and below the range where the drain term was fitted, and 53 are at -25 °C. Of the 170 PMOS misses, 126 are at -25 °C (+15 to +26 %) and 31 at 27 °C, 135 of them at V_SB = 0. Every miss is printed by the command, and each stands in signoff/pending as a row `ketsi:model:POINT` with its gm/ID and I_D errors.
 
-The check fails on an unlisted miss, on a listed point whose worst error has grown past its recorded figure (both rounded to 0.1 %), on a listed point that now lands, on a listed point that is not a held-out point, and on a row of the project's own with a wildcard or a garbled reason (ketsi/pending.tcl, tests/pending.test). The locked row `ketsi:model:*` is narrowed to the 223 named rows, and `make release` fails while any `ketsi:` row stands.
+The check fails on an unlisted miss, on a listed point whose worst error has grown past its recorded figure (both rounded to 0.1 %), on a listed point that now lands, on a listed point that is not a held-out point, and on a row of the project's own with a wildcard or a garbled reason (ketsi/pending.tcl, tests/pending.test). The locked row `ketsi:model:*` is narrowed to the 282 named rows, and `make release` fails while any `ketsi:` row stands.
 
 ## Against a table at 27 °C
 
@@ -239,38 +237,38 @@ The table at 27 °C, tt and V_SB = 0 puts gm/ID about 17 % low at -25 °C and 25
 
 | Device | T (°C) | V_SB (V) | i_f | ketsi gm/ID | ketsi I_D | 27 °C table gm/ID | 27 °C table I_D |
 |---|---|---|---|---|---|---|---|
-| nmos | -25 | 0 | 0.1 | -0.4 % | +8.5 % | -16.9 % | +453.7 % |
-| nmos | -25 | 0 | 1 | -1.6 % | +5.0 % | -16.8 % | +192.3 % |
-| nmos | -25 | 0 | 10 | +2.0 % | +2.8 % | -15.9 % | +42.8 % |
-| nmos | -25 | 0 | 100 | -0.8 % | +2.3 % | -15.1 % | -7.1 % |
-| nmos | -25 | 0.4 | 0.1 | -1.2 % | -2.6 % | -18.6 % | +1835.2 % |
-| nmos | -25 | 0.4 | 1 | -1.8 % | -5.5 % | -18.0 % | +606.3 % |
-| nmos | -25 | 0.4 | 10 | +4.2 % | -1.4 % | -15.2 % | +146.0 % |
-| nmos | -25 | 0.4 | 100 | +1.2 % | +3.9 % | -14.4 % | +22.2 % |
-| nmos | 100 | 0 | 0.1 | -1.0 % | -2.5 % | +24.6 % | -93.2 % |
-| nmos | 100 | 0 | 1 | -1.7 % | -5.3 % | +25.1 % | -85.7 % |
-| nmos | 100 | 0 | 10 | +1.4 % | -2.6 % | +25.0 % | -45.8 % |
-| nmos | 100 | 0 | 100 | -1.1 % | -1.4 % | +24.3 % | +14.4 % |
-| nmos | 100 | 0.4 | 0.1 | -2.8 % | +4.7 % | +20.9 % | -64.0 % |
-| nmos | 100 | 0.4 | 1 | -2.7 % | -2.4 % | +22.3 % | -35.8 % |
-| nmos | 100 | 0.4 | 10 | +3.3 % | +0.2 % | +25.7 % | +18.5 % |
-| nmos | 100 | 0.4 | 100 | +0.2 % | +1.7 % | +24.3 % | +47.7 % |
-| pmos | -25 | 0 | 0.1 | -0.8 % | +18.4 % | -17.9 % | +354.4 % |
-| pmos | -25 | 0 | 1 | -1.4 % | +12.6 % | -16.1 % | +151.2 % |
-| pmos | -25 | 0 | 10 | +0.5 % | +6.0 % | -11.9 % | +37.1 % |
-| pmos | -25 | 0 | 100 | -0.3 % | +2.6 % | -9.8 % | -2.3 % |
-| pmos | -25 | 0.4 | 0.1 | -0.7 % | -1.2 % | -19.8 % | +2576.6 % |
-| pmos | -25 | 0.4 | 1 | +0.0 % | -2.2 % | -16.9 % | +806.5 % |
-| pmos | -25 | 0.4 | 10 | +4.7 % | +3.0 % | -10.4 % | +201.8 % |
-| pmos | -25 | 0.4 | 100 | +5.3 % | +9.0 % | -7.0 % | +44.4 % |
-| pmos | 100 | 0 | 0.1 | -1.3 % | -2.1 % | +26.1 % | -91.4 % |
-| pmos | 100 | 0 | 1 | -1.5 % | -4.9 % | +22.1 % | -81.0 % |
-| pmos | 100 | 0 | 10 | -0.6 % | -4.2 % | +15.8 % | -41.0 % |
-| pmos | 100 | 0 | 100 | -0.9 % | -2.9 % | +13.5 % | +2.7 % |
-| pmos | 100 | 0.4 | 0.1 | -2.5 % | +9.1 % | +21.7 % | -4.0 % |
-| pmos | 100 | 0.4 | 1 | -1.0 % | +3.3 % | +20.0 % | +46.4 % |
-| pmos | 100 | 0.4 | 10 | +2.8 % | +3.8 % | +17.0 % | +57.8 % |
-| pmos | 100 | 0.4 | 100 | +3.6 % | +6.0 % | +16.0 % | +44.3 % |
+| nmos | -25 | 0 | 0.1 | -0.3 % | +7.7 % | -16.9 % | +451.5 % |
+| nmos | -25 | 0 | 1 | -1.4 % | +4.5 % | -16.8 % | +190.6 % |
+| nmos | -25 | 0 | 10 | +2.4 % | +3.1 % | -15.9 % | +42.1 % |
+| nmos | -25 | 0 | 100 | -0.7 % | +3.0 % | -15.1 % | -7.3 % |
+| nmos | -25 | 0.4 | 0.1 | -1.1 % | -3.4 % | -18.6 % | +1822.7 % |
+| nmos | -25 | 0.4 | 1 | -1.6 % | -6.0 % | -18.0 % | +600.1 % |
+| nmos | -25 | 0.4 | 10 | +4.6 % | -1.0 % | -15.1 % | +144.3 % |
+| nmos | -25 | 0.4 | 100 | +1.4 % | +4.5 % | -14.4 % | +21.7 % |
+| nmos | 100 | 0 | 0.1 | -1.0 % | -2.9 % | +24.6 % | -93.2 % |
+| nmos | 100 | 0 | 1 | -1.6 % | -5.5 % | +25.1 % | -85.7 % |
+| nmos | 100 | 0 | 10 | +1.7 % | -2.4 % | +25.0 % | -45.5 % |
+| nmos | 100 | 0 | 100 | -1.0 % | -1.1 % | +24.3 % | +14.6 % |
+| nmos | 100 | 0.4 | 0.1 | -2.8 % | +4.3 % | +20.9 % | -64.0 % |
+| nmos | 100 | 0.4 | 1 | -2.6 % | -2.6 % | +22.3 % | -35.7 % |
+| nmos | 100 | 0.4 | 10 | +3.5 % | +0.5 % | +25.6 % | +18.7 % |
+| nmos | 100 | 0.4 | 100 | +0.2 % | +2.1 % | +24.3 % | +47.8 % |
+| pmos | -25 | 0 | 0.1 | -0.7 % | +16.6 % | -17.9 % | +351.9 % |
+| pmos | -25 | 0 | 1 | -1.0 % | +11.6 % | -16.1 % | +149.4 % |
+| pmos | -25 | 0 | 10 | +1.5 % | +7.0 % | -11.9 % | +36.4 % |
+| pmos | -25 | 0 | 100 | +0.1 % | +4.0 % | -9.8 % | -2.5 % |
+| pmos | -25 | 0.4 | 0.1 | -0.7 % | -4.3 % | -19.8 % | +2549.1 % |
+| pmos | -25 | 0.4 | 1 | +0.5 % | -4.4 % | -16.8 % | +795.0 % |
+| pmos | -25 | 0.4 | 10 | +5.7 % | +3.2 % | -10.4 % | +198.7 % |
+| pmos | -25 | 0.4 | 100 | +5.7 % | +10.2 % | -7.0 % | +43.6 % |
+| pmos | 100 | 0 | 0.1 | -1.2 % | -4.1 % | +26.0 % | -91.3 % |
+| pmos | 100 | 0 | 1 | -1.0 % | -6.0 % | +22.0 % | -80.6 % |
+| pmos | 100 | 0 | 10 | +0.5 % | -3.3 % | +15.7 % | -40.0 % |
+| pmos | 100 | 0 | 100 | -0.6 % | -1.5 % | +13.5 % | +3.2 % |
+| pmos | 100 | 0.4 | 0.1 | -2.4 % | +5.6 % | +21.7 % | -3.1 % |
+| pmos | 100 | 0.4 | 1 | -0.4 % | +1.1 % | +20.0 % | +47.0 % |
+| pmos | 100 | 0.4 | 10 | +4.0 % | +4.4 % | +16.9 % | +57.7 % |
+| pmos | 100 | 0.4 | 100 | +3.9 % | +7.4 % | +16.0 % | +44.1 % |
 
 doc/model_gmid.svg, written by `ketsi check model --plot`, shows gm/ID against I_D for the NMOS at W/L = 2/2 um, mos_tt, V_SB = 0 and V_DS = V_DD at -25, 60 and 100 °C, with ketsi as lines and ngspice as markers. `make check-model` writes it again and compares it with the committed file byte for byte.
 
@@ -286,4 +284,4 @@ Two patches in tests/faults/ break the model on purpose. signoff's faults check 
 | phit_frozen_proof | the same as phit_frozen | `bin/ketsi check model` | unlisted misses at -25 C |
 | phit_frozen_proof_hot | the same as phit_frozen | `bin/ketsi check model` | unlisted misses at 100 C |
 
-Against the proof, at 8a83d4f, gmid_denominator left 46 of the 15840 points landing, and phit_frozen left 5770, with 3713 unlisted misses at -25 °C, 2238 at 60 °C, 3896 at 100 °C and none at 27 °C, where a frozen phi_t is right. The phi_t fault is caught at both held-out temperature extremes, which the two entries check apart because one entry names one text.
+Against the proof, at 94cd859, gmid_denominator left 42 of the 15840 points landing, and phit_frozen left 5730, with 3501 unlisted misses at -25 °C, 2426 at 60 °C, 3901 at 100 °C and none at 27 °C, where a frozen phi_t is right. The phi_t fault is caught at both held-out temperature extremes, which the two entries check apart because one entry names one text.
