@@ -1,9 +1,10 @@
-# ketsi fit: MOS parameters from the characterisation tables, by the three UICM steps
+# ketsi fit: the model parameters from the characterisation tables
 
 namespace eval ::ketsi::fit {
     variable passes 3
     variable phi0_range {0.1 10.0}
-    # cd window in bulk-referred V_P; the held-out V_SB of 0.4 V needs V_P to about 0.7 V
+    # window of the common-drain traces in bulk-referred V_S; the held-out V_SB of 0.4 V
+    # needs the body term to about 0.7 V
     variable pinch_window {-0.1 0.8}
     variable cd_stride 10
     variable vds_stride 10

@@ -121,8 +121,9 @@ proc ::ketsi::proof::key {device corner w l temp vsb mode} {
     list $device $corner {*}[lmap value [list $w $l $temp $vsb] {expr {double($value)}}] $mode
 }
 
-# Every held-out point of one characterisation folder
-proc ::ketsi::proof::points {model dir} {
+# Every held-out point of one characterisation folder; with a grid, every table of its
+# held-out set must be there
+proc ::ketsi::proof::points {model dir {grid {}}} {
     variable limit
     variable levels
     set entries [::ketsi::fit::index $dir]
@@ -135,6 +136,29 @@ proc ::ketsi::proof::points {model dir} {
     }
     if {![dict size $lookup]} {
         ::ketsi::fail "the characterisation in $dir holds no held-out tables"
+    }
+    if {[llength $grid]} {
+        set kit [dict get $model kit]
+        set missing {}
+        foreach device [dict keys [::ketsi::kit::get $kit mos]] {
+            foreach corner [::ketsi::kit::get $kit mos_corners] {
+                foreach geometry [dict get $grid holdout_geometries] {
+                    lassign $geometry w l
+                    foreach temp [dict get $grid holdout_temps] {
+                        foreach vsb [dict get $grid holdout_vsb] {
+                            foreach mode [dict get $grid holdout_modes] {
+                                if {![dict exists $lookup [key $device $corner $w $l $temp $vsb $mode]]} {
+                                    lappend missing "$device $corner W $w L $l $temp C V_SB $vsb $mode"
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        if {[llength $missing]} {
+            ::ketsi::fail "the characterisation in $dir lacks [llength $missing] held-out tables of the grid, the first: [lindex $missing 0]"
+        }
     }
 
     set points {}
@@ -328,11 +352,15 @@ proc ::ketsi::proof::plot {model dir path generator} {
 proc ::ketsi::proof::command {args} {
     variable limit
     set options [::ketsi::options "check model" [dict create --model model/sg13g2.tcl --char build/char \
-        --pending signoff/pending --table "" --plot ""] $args]
+        --grid char/grid.tcl --pending signoff/pending --table "" --plot ""] $args]
     dict with options {}
     set model [::ketsi::params::load ${--model}]
     set listed [::ketsi::pending::read ${--pending}]
-    set points [points $model ${--char}]
+    set grid {}
+    if {${--grid} ne ""} {
+        set grid [::ketsi::char::read_grid ${--grid}]
+    }
+    set points [points $model ${--char} $grid]
 
     set table [table_lines $points]
     if {${--table} ne ""} {

@@ -294,9 +294,10 @@ test points-no-reference {a held-out table whose 27 C tt V_SB = 0 table is only 
 
 # check model
 
+# The small folders hold a few tables, not the grid's held-out set, so the grid is left out.
 proc check {char pending args} {
     ::ketsi::proof::command --model $::handfile --char $char --pending [file join $::cases $pending] \
-        --table [file join $::work table.txt] {*}$args
+        --table [file join $::work table.txt] --grid "" {*}$args
 }
 
 test command-clean {every point lands and the list has no model rows, so the proof passes} -body {
@@ -318,6 +319,11 @@ test command-one-unlisted {one miss that the list lacks is counted alone} -body 
     set status [catch {check $doubled proof_pending_three} message]
     list $status [regexp -all {unlisted miss } $message] [lindex [split $message \n] end]
 } -match glob -output * -result {1 1 {unlisted misses at 60 C: 1}}
+
+test command-grid {a folder that lacks tables of the grid's held-out set fails} -body {
+    check $clean pending_unlisted --grid [file join $root char grid.tcl]
+} -returnCodes error -errorCode KETSI -match glob \
+    -result {the characterisation in * lacks * held-out tables of the grid, the first: sg13_lv_nmos mos_tt W 2 L 0.5 -25 C V_SB 0 diode}
 
 test command-no-model {a missing model file fails} -body {
     ::ketsi::proof::command --model [file join $work none.tcl] --char $clean --pending [file join $cases pending_unlisted]

@@ -144,7 +144,7 @@ The results are plain tables under build/char/BENCH/, one for each geometry, tem
 
 1. I_S is I_D/3 where gm/ID has fallen to 2/3 of its plateau (i_f = 3), from the gm/ID sweep at V_DS = V_DD and V_SB = 0. The gate factor n0 and its temperature coefficient k_n are a straight line through 1/(phi_t x plateau) over the widths and temperatures.
 2. theta comes from gm/ID between 3 I_S and 300 I_S of the same sweep, by a golden-section search on the error in ln gm/ID at each temperature. With theta the model's gm/ID reaches 2/3 of its plateau a little below i_f = 3 (near 2.9 at theta = 0.3 /V), because the mobility term adds to the fall, so every later step takes the current there as that level and not as exactly 3 I_S. A model written from known parameters and fitted again comes back within 0.1 % in every parameter (tests/fit.test).
-3. The common-drain traces carry 3 I_S, so V_S = V_P there. The gate then follows V_G - V_S = V_T0 + gamma (sqrt(phi_0 + V_S) - sqrt(phi_0)) - sigma E(V_DS), which is linear in V_T0 and gamma for each phi_0. A golden-section search over phi_0 from 0.1 to 10 V takes the least squared error over V_S from -0.05 to 0.8 V, with one V_T0 for each width and temperature and one gamma for the length. The length modulation moves i_f a little off 3 as V_S rises, and that shift is put back through eq. 1.1.
+3. The common-drain traces carry 3 I_S, so V_S = V_P there. The gate then follows V_G - V_S = V_T0 + gamma (sqrt(phi_0 + V_S) - sqrt(phi_0)) - sigma E(V_DS), which is linear in V_T0 and gamma for each phi_0. A golden-section search over phi_0 from 0.1 to 10 V takes the least squared error over V_S from -0.1 to 0.8 V, with one V_T0 for each width and temperature and one gamma for the length. The length modulation moves i_f a little off 3 as V_S rises, and that shift is put back through eq. 1.1.
 4. sigma, the knee and V_A come from I_D against V_DS from 4 phi_t to 1.32 V at 0.1, 3 and 30 I_S. The fit takes the ratio to the current at V_DS = V_DD, so V_T0 and I_S drop out, by Levenberg-Marquardt on the error in ln I_D with V_A between 0.5 V and 10 kV and the knee between 20 mV and 100 V.
 5. Steps 3 and 4 each need a little of the other and run three times in turn. Then every temperature coefficient is a straight line through the three fit temperatures (in ln V_knee for the knee), V_T0 is a least-squares quadratic in ln W and T over the twelve traces of the length, and ln I_SQ a quadratic in ln W plus (2 - amu) ln(T/T_nom).
 
@@ -174,7 +174,7 @@ The drain sweeps of the shortest devices are followed least well, at about 4 % r
 
 ## The held-out proof
 
-`ketsi check model` (ketsi/proof.tcl, `make check-model`) evaluates the committed model at every held-out point and sets it beside ngspice. A point is one held-out table (device, corner, W, L, temperature, V_SB and drain mode) at one inversion level of 0.1, 1, 10 and 100, where the level takes ketsi's own I_S at that geometry and temperature. The held-out tables hold 11 geometries, four temperatures (-25, 27, 60 and 100 °C), three V_SB (0, 0.2 and 0.4 V), three drain modes (a diode, V_DS = V_DD/2 and V_DD) and five corners for two devices, so 15840 points. Every geometry has at least its W or its L outside the fit set.
+`ketsi check model` (ketsi/proof.tcl, `make check-model`) evaluates the committed model at every held-out point and sets it beside ngspice. A point is one held-out table (device, corner, W, L, temperature, V_SB and drain mode) at one inversion level of 0.1, 1, 10 and 100, where the level takes ketsi's own I_S at that geometry and temperature. The held-out tables hold 11 geometries, four temperatures (-25, 27, 60 and 100 °C), three V_SB (0, 0.2 and 0.4 V), three drain modes (a diode, V_DS = V_DD/2 and V_DD) and five corners for two devices, so 15840 points. Every geometry has at least its W or its L outside the fit set. The check reads char/grid.tcl and fails when a table of its held-out set is missing, or when the current of a level lies outside its sweep.
 
 At each point ngspice gives the gate voltage where the channel current equals the level's current, interpolated in ln I_D, and gm/ID there. With the drain fixed, gm/ID is the slope of ln I_D between neighbouring rows, which leaves GIDL out. A diode moves its drain with the gate, so there the device's own g_m is used, and GIDL vanishes at V_DG = 0. ketsi's I_D is evaluated at ngspice's terminal voltages, and ketsi's gm/ID at the gate voltage where ketsi carries ngspice's current. A point lands when both are within 15 %. Errors are ketsi over ngspice, so a positive figure means that ketsi predicts more.
 
