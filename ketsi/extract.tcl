@@ -137,21 +137,28 @@ proc ::ketsi::extract::gate_at_current {table current} {
         ::ketsi::fail "[describe $table]: [format %.4g $current] A lies outside the sweep ([format %.4g $low] A to [format %.4g $high] A)"
     }
 
-    # last pair of samples that brackets the current, clear of a leakage floor at the start
+    set gate [log_crossing $gates $currents $current]
+    if {$gate eq ""} {
+        ::ketsi::fail "[describe $table]: no pair of positive currents brackets [format %.4g $current] A"
+    }
+    return $gate
+}
+
+# Drive (gate voltage) where a sweep carries a current, on a straight line in ln I
+# between the last pair of positive samples that brackets it, so clear of a leakage
+# floor at the start of the sweep; empty where no pair brackets the current
+proc ::ketsi::extract::log_crossing {drives currents current} {
     for {set k [expr {[llength $currents] - 1}]} {$k > 0} {incr k -1} {
         set i0 [lindex $currents $k-1]
         set i1 [lindex $currents $k]
-        if {($i0 - $current) * ($i1 - $current) <= 0.0 && $i0 > 0.0 && $i1 > 0.0} {
-            break
+        if {$i0 > 0.0 && $i1 > 0.0 && ($i0 - $current) * ($i1 - $current) <= 0.0} {
+            set x0 [lindex $drives $k-1]
+            set x1 [lindex $drives $k]
+            if {$i0 == $i1} {
+                return $x0
+            }
+            return [expr {$x0 + (log($current) - log($i0)) * ($x1 - $x0) / (log($i1) - log($i0))}]
         }
     }
-    if {$k == 0} {
-        ::ketsi::fail "[describe $table]: no pair of positive currents brackets [format %.4g $current] A"
-    }
-    set v0 [lindex $gates $k-1]
-    set v1 [lindex $gates $k]
-    if {$i0 == $i1} {
-        return $v0
-    }
-    expr {$v0 + (log($current) - log($i0)) * ($v1 - $v0) / (log($i1) - log($i0))}
+    return ""
 }

@@ -113,22 +113,9 @@ proc ::ketsi::mismatch::gate_spread {table current} {
     set gates {}
     foreach name $names {
         lassign [Sweep $table $name] sign drives currents
-        for {set k [expr {[llength $currents] - 1}]} {$k > 0} {incr k -1} {
-            set i0 [lindex $currents $k-1]
-            set i1 [lindex $currents $k]
-            if {$i0 > 0.0 && $i1 > 0.0 && ($i0 - $current) * ($i1 - $current) <= 0.0} {
-                break
-            }
-        }
-        if {$k == 0} {
+        set drive [::ketsi::extract::log_crossing $drives $currents $current]
+        if {$drive eq ""} {
             ::ketsi::fail "$what: the current of $name never passes [format %.4g $current] A"
-        }
-        set x0 [lindex $drives $k-1]
-        set x1 [lindex $drives $k]
-        if {$i0 == $i1} {
-            set drive $x0
-        } else {
-            set drive [expr {$x0 + (log($current) - log($i0)) * ($x1 - $x0) / (log($i1) - log($i0))}]
         }
         dict set gates $name [expr {$sign * $drive}]
     }

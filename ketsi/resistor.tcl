@@ -89,68 +89,6 @@ proc ::ketsi::resistor::Shared {tables key} {
     lindex $values 0
 }
 
-# Least squares of A p = b by Householder reflections; A is a list of rows.
-proc ::ketsi::resistor::Solve {matrix vector} {
-    set rows [llength $matrix]
-    set count [llength [lindex $matrix 0]]
-    for {set j 0} {$j < $count} {incr j} {
-        set norm 0.0
-        for {set i $j} {$i < $rows} {incr i} {
-            set norm [expr {$norm + [lindex $matrix $i $j] ** 2}]
-        }
-        set norm [expr {sqrt($norm)}]
-        if {$norm == 0.0} {
-            ::ketsi::fail "resistor fit is singular (column $j is empty)"
-        }
-        set pivot [lindex $matrix $j $j]
-        set alpha [expr {$pivot > 0 ? -$norm : $norm}]
-        set reflector [list [expr {$pivot - $alpha}]]
-        for {set i [expr {$j + 1}]} {$i < $rows} {incr i} {
-            lappend reflector [lindex $matrix $i $j]
-        }
-        set length [expr {$norm * $norm - $pivot * $pivot + ($pivot - $alpha) ** 2}]
-        if {$length == 0.0} {
-            continue
-        }
-
-        # apply to the remaining columns and the right-hand side
-        for {set k $j} {$k <= $count} {incr k} {
-            set dot 0.0
-            set i $j
-            foreach element $reflector {
-                set value [expr {$k < $count ? [lindex $matrix $i $k] : [lindex $vector $i]}]
-                set dot [expr {$dot + $element * $value}]
-                incr i
-            }
-            set factor [expr {2.0 * $dot / $length}]
-            set i $j
-            foreach element $reflector {
-                if {$k < $count} {
-                    lset matrix $i $k [expr {[lindex $matrix $i $k] - $factor * $element}]
-                } else {
-                    lset vector $i [expr {[lindex $vector $i] - $factor * $element}]
-                }
-                incr i
-            }
-        }
-    }
-
-    # back substitution
-    set solution [lrepeat $count 0.0]
-    for {set j [expr {$count - 1}]} {$j >= 0} {incr j -1} {
-        set sum [lindex $vector $j]
-        for {set k [expr {$j + 1}]} {$k < $count} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $j $k] * [lindex $solution $k]}]
-        }
-        set diagonal [lindex $matrix $j $j]
-        if {abs($diagonal) < 1e-12 * abs([lindex $matrix 0 0])} {
-            ::ketsi::fail "resistor fit is singular (the points do not fix every parameter)"
-        }
-        lset solution $j [expr {$sum / $diagonal}]
-    }
-    return $solution
-}
-
 # Best rsh, tc1, tc2 and rend for one dw. R W_eff = L rsh (1 + tc1 dT + tc2 dT^2) + rend
 # is linear in rsh, rsh tc1, rsh tc2 and rend, and dividing each row by the measured
 # R W_eff makes the residual the relative error of R. dT is scaled by 1/100 to keep
@@ -165,7 +103,7 @@ proc ::ketsi::resistor::Trial {points dw tnom} {
         lappend matrix [list [expr {$l * $scale}] [expr {$l * $u * $scale}] [expr {$l * $u * $u * $scale}] $scale]
         lappend vector 1.0
     }
-    lassign [Solve $matrix $vector] a b c rend
+    lassign [::ketsi::fit::solve $matrix $vector] a b c rend
     set errors {}
     set sum 0.0
     foreach row $matrix {
@@ -176,6 +114,10 @@ proc ::ketsi::resistor::Trial {points dw tnom} {
     }
     dict create cost $sum rsh $a tc1 [expr {$b / $a / 100.0}] tc2 [expr {$c / $a / 1e4}] \
         rend $rend errors $errors
+}
+
+proc ::ketsi::resistor::Cost {points tnom dw} {
+    dict get [Trial $points $dw $tnom] cost
 }
 
 # Fits rsh, dw, rend, tc1 and tc2 of one resistor at one corner to its fit tables
@@ -209,14 +151,14 @@ proc ::ketsi::resistor::fit {tables {tnom 27}} {
         ::ketsi::fail "resistor fit of $name at $corner needs three or more temperatures"
     }
 
-    # coarse scan of dw, then golden section inside the best bracket
+    # coarse scan of dw, then golden section (ketsi/fit.tcl) inside the best bracket
     set low -0.2
     set high [expr {min(0.2, 0.5 * [lindex [dict get $range w] 0])}]
     set steps 40
     set best {}
     for {set k 0} {$k <= $steps} {incr k} {
         set dw [expr {$low + ($high - $low) * $k / $steps}]
-        set cost [dict get [Trial $points $dw $tnom] cost]
+        set cost [Cost $points $tnom $dw]
         if {$best eq {} || $cost < $best} {
             set best $cost
             set found $k
@@ -225,29 +167,9 @@ proc ::ketsi::resistor::fit {tables {tnom 27}} {
     if {$found == 0 || $found == $steps} {
         ::ketsi::fail "resistor fit of $name at $corner puts dw at the end of the search interval ($low to $high um)"
     }
-    set a [expr {$low + ($high - $low) * ($found - 1) / $steps}]
-    set b [expr {$low + ($high - $low) * ($found + 1) / $steps}]
-    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    set c [expr {$b - $ratio * ($b - $a)}]
-    set d [expr {$a + $ratio * ($b - $a)}]
-    set fc [dict get [Trial $points $c $tnom] cost]
-    set fd [dict get [Trial $points $d $tnom] cost]
-    while {$b - $a > 1e-12} {
-        if {$fc <= $fd} {
-            set b $d
-            set d $c
-            set fd $fc
-            set c [expr {$b - $ratio * ($b - $a)}]
-            set fc [dict get [Trial $points $c $tnom] cost]
-        } else {
-            set a $c
-            set c $d
-            set fc $fd
-            set d [expr {$a + $ratio * ($b - $a)}]
-            set fd [dict get [Trial $points $d $tnom] cost]
-        }
-    }
-    set dw [expr {($a + $b) / 2.0}]
+    set dw [::ketsi::fit::golden [list ::ketsi::resistor::Cost $points $tnom] \
+        [expr {$low + ($high - $low) * ($found - 1) / $steps}] \
+        [expr {$low + ($high - $low) * ($found + 1) / $steps}] 1e-10]
     set result [Trial $points $dw $tnom]
     if {[dict get $result rsh] <= 0} {
         ::ketsi::fail "resistor fit of $name at $corner gives a sheet resistance of [dict get $result rsh], not positive"
