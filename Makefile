@@ -42,7 +42,7 @@ build/bench/%.spice: benches/iref/%.sch $(NETLISTS)
 	@bin/netlist-check $@
 
 # layouts
-build/gds/%.gds: layout/iref/%.tcl layout/iref/extblock.py design/iref/sizing.tcl
+build/gds/%.gds: layout/iref/%.tcl layout/lib.tcl layout/extblock.py design/iref/sizing.tcl
 	@mkdir -p $(dir $@)
 	$(MAGIC) $< </dev/null
 
