@@ -14,8 +14,11 @@ set figures {
     ptat_supply {line_pct_per_v i_nom_na}
     ptat_temp {drift_ppm_per_c tc_ppm_per_c rising i_cold_na i_hot_na}
     ptat_startup {settle_us i_end_na v_rpt_end_mv}
-    ptat_dc {i_out_na core_na v_rpt_mv margin_min_mv margin_mn1_mv margin_mn2_mv
-             margin_mn2c_mv margin_mp3_mv margin_mp3c_mv margin_mp7c_mv}
+    ptat_dc {i_out_na core_na v_rpt_mv margin_min_mv
+             margin_mn1_mv margin_mn2_mv margin_mn2c_mv margin_mn5_mv margin_mn6_mv
+             margin_mp3_mv margin_mp3c_mv margin_mp4_mv margin_mp5_mv margin_mp5c_mv
+             margin_mp6_mv margin_mp7_mv margin_mp7c_mv
+             v_ng_mv v_pg_mv v_vcn_mv v_vcp_mv v_n2_mv v_su_mv}
     ptat_leak {startup_na startup_pct}
 }
 
@@ -271,13 +274,27 @@ test dc-mn2-least {margins at 27 C with MN2 the least and MP7C next} -body {
         [within [dict get $result margin_mn1_mv] [marginMv 0.45 0 $t] 0.01] \
         [within [dict get $result margin_mn2_mv] [marginMv 0.20 0.05 $t] 0.01] \
         [within [dict get $result margin_mn2c_mv] [marginMv 0.60 0.20 $t] 0.01] \
+        [within [dict get $result margin_mn5_mv] [marginMv 0.50 0.05 $t] 0.01] \
+        [within [dict get $result margin_mn6_mv] [marginMv 0.55 0.05 $t] 0.01] \
         [within [dict get $result margin_mp3_mv] [marginMv 1.2 1.0 $t] 0.01] \
         [within [dict get $result margin_mp3c_mv] [marginMv 1.0 0.45 $t] 0.01] \
+        [within [dict get $result margin_mp4_mv] [marginMv 1.2 0.60 $t] 0.01] \
+        [within [dict get $result margin_mp5_mv] [marginMv 1.2 0.95 $t] 0.01] \
+        [within [dict get $result margin_mp5c_mv] [marginMv 0.95 0.50 $t] 0.01] \
+        [within [dict get $result margin_mp6_mv] [marginMv 1.2 0.55 $t] 0.01] \
+        [within [dict get $result margin_mp7_mv] [marginMv 1.2 0.76 $t] 0.01] \
         [within [dict get $result margin_mp7c_mv] [marginMv 0.76 0.6 $t] 0.01] \
         [within [dict get $result i_out_na] 1000.0 1e-3] \
         [within [dict get $result core_na] 2500.0 1e-3] \
         [within [dict get $result v_rpt_mv] 50.0 1e-6]
-} -result {ok ok ok ok ok ok ok ok ok ok}
+} -result {ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok}
+
+test dc-nodes {node voltages of the stand-in, in mV} -body {
+    set result [bench ptat_dc [standIn bench_ptat_bias]]
+    lmap {name expected} {ng 450 pg 600 vcn 500 vcp 550 n2 200 su 30} {
+        within [dict get $result v_${name}_mv] $expected 1e-6
+    }
+} -result {ok ok ok ok ok ok}
 
 test dc-mp7c-least {margins at 125 C with MP7C the least and MN2 next} -body {
     set params {output 1.5u core 3u vn2 0.22 vp7 0.74}
@@ -298,24 +315,28 @@ set leastCases {
     mn1  {vng 0.12}
     mn2  {vn2 0.17}
     mn2c {vpg 0.32}
-    mn6b {vx6 0.12}
-    mn6  {vvcp 0.42}
+    mn5  {vvcn 0.17}
+    mn6  {vvcp 0.17}
     mp3  {vp3 1.08}
     mp3c {vp3 0.57}
+    mp4  {vpg 1.08}
     mp5  {vp5 1.08}
     mp5c {vvcn 0.83}
+    mp6  {vvcp 1.08}
     mp7  {vp7 1.08}
     mp7c {vp7 0.72}
 }
 
-test dc-each-least {margin_min_mv follows each of the eleven devices in turn} -body {
+test dc-each-least {margin_min_mv and the device's own margin follow each of the thirteen devices in turn} -body {
     set outcome {}
+    set least [marginMv 0.12 0 27]
     foreach {device params} $leastCases {
         set result [bench ptat_dc [standIn bench_ptat_bias] -params $params]
-        lappend outcome $device [within [dict get $result margin_min_mv] [marginMv 0.12 0 27] 0.01]
+        lappend outcome $device [within [dict get $result margin_min_mv] $least 0.01] \
+            [within [dict get $result margin_${device}_mv] $least 0.01]
     }
     return $outcome
-} -result {mn1 ok mn2 ok mn2c ok mn6b ok mn6 ok mp3 ok mp3c ok mp5 ok mp5c ok mp7 ok mp7c ok}
+} -result {mn1 ok ok mn2 ok ok mn2c ok ok mn5 ok ok mn6 ok ok mp3 ok ok mp3c ok ok mp4 ok ok mp5 ok ok mp5c ok ok mp6 ok ok mp7 ok ok mp7c ok ok}
 
 # start-up branch current on the real cell
 proc drainProbes {netlist devices} {
@@ -335,14 +356,14 @@ proc drainCurrentNa {netlist corner} {
     set control {
         .control
         op
-        let drain_na = (i(v.xdut.vprobe_ms1) + i(v.xdut.vprobe_ms2)) * 1e9
+        let drain_na = (i(v.xdut.vprobe_ms1a) + i(v.xdut.vprobe_ms2a)) * 1e9
         echo "drain_na = $&drain_na"
         .endc
         .end
     }
     set body [circuitLines [benchLines ptat_leak]]
     lappend body {*}[lmap line [split [string trim $control] \n] {string trim $line}]
-    set deck [assemble "start-up drain currents" [drainProbes $netlist {MS1 MS2}] $body $corner]
+    set deck [assemble "start-up drain currents" [drainProbes $netlist {MS1A MS2A}] $body $corner]
     lassign [simulate $deck 1] log problems
     dict get [figuresOf $log $problems drain_na] drain_na
 }
@@ -354,7 +375,7 @@ proc leakCase {corner} {
     list [expr {$measured > 0}] [within $reported $measured [expr {0.01 * $measured}]]
 }
 
-test leak-tt {start-up current at tt and 27 C against 0 V probes on the MS1 and MS2 drains} -body {
+test leak-tt {start-up current at tt and 27 C against 0 V probes on the MS1A and MS2A drains} -body {
     leakCase {-kit {tt typ} -vdd 1.2 -temp 27}
 } -result {1 ok}
 

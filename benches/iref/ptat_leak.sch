@@ -42,9 +42,9 @@ C {devices/lab_pin.sym} 820 -230 3 0 {name=p12 sig_type=std_logic lab=HALF}
 C {devices/code_shown.sym} 1240 -600 0 0 {name=NGSPICE only_toplevel=true
 value="
 .control
-save all @n.xdut.xms1.nsg13_lv_nmos[ids] @n.xdut.xms2.nsg13_lv_nmos[ids]
+save all @n.xdut.xms1a.nsg13_lv_nmos[ids] @n.xdut.xms2a.nsg13_lv_nmos[ids]
 op
-let startup = @n.xdut.xms1.nsg13_lv_nmos[ids] + @n.xdut.xms2.nsg13_lv_nmos[ids]
+let startup = @n.xdut.xms1a.nsg13_lv_nmos[ids] + @n.xdut.xms2a.nsg13_lv_nmos[ids]
 let startup_na = startup * 1e9
 let startup_pct = startup / i(Vout) * 100
 echo \\"startup_na = $&startup_na\\"

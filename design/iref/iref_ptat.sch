@@ -4,147 +4,184 @@ K {}
 V {}
 S {}
 E {}
-T {cascode bias} 60 -860 0 0 0.4 0.4 {}
-T {PMOS mirror} 540 -860 0 0 0.4 0.4 {}
-T {output} 980 -860 0 0 0.4 0.4 {}
-T {start-up} 1200 -860 0 0 0.4 0.4 {}
+T {cascode bias} 60 -1000 0 0 0.4 0.4 {}
+T {PMOS mirror} 540 -1000 0 0 0.4 0.4 {}
+T {output} 980 -1000 0 0 0.4 0.4 {}
+T {start-up} 1200 -1000 0 0 0.4 0.4 {}
 T {PTAT pair} 600 -215 0 0 0.4 0.4 {}
 T {W, L, m and resistor lengths come from design/iref/sizing.tcl through tcleval().
 Source it before netlisting (design/iref/xschemrc does), or the values come out as ?.} 40 0 0 0 0.3 0.3 {}
-N 140 -700 180 -700 {lab=VDD}
-N 140 -580 180 -580 {lab=VDD}
-N 140 -420 180 -420 {lab=VSS}
-N 80 -700 100 -700 {lab=PG}
-N 80 -580 100 -580 {lab=VCP}
-N 140 -760 140 -730 {lab=VDD}
-N 140 -670 140 -610 {lab=P5}
-N 80 -420 100 -420 {lab=VCN}
-N 80 -480 80 -420 {lab=VCN}
-N 80 -480 140 -480 {lab=VCN}
-N 140 -550 140 -510 {lab=VCN}
-N 140 -510 140 -480 {lab=VCN}
-N 140 -480 140 -450 {lab=VCN}
-N 140 -510 180 -510 {lab=VCN}
-N 140 -390 140 -150 {lab=X5}
-N 140 -90 140 -60 {lab=VSS}
-N 340 -700 380 -700 {lab=VDD}
-N 340 -420 380 -420 {lab=VSS}
-N 340 -280 380 -280 {lab=VSS}
-N 280 -420 300 -420 {lab=VCN}
-N 280 -280 300 -280 {lab=NG}
-N 340 -760 340 -730 {lab=VDD}
-N 280 -700 300 -700 {lab=VCP}
-N 280 -700 280 -640 {lab=VCP}
-N 280 -640 340 -640 {lab=VCP}
-N 340 -670 340 -640 {lab=VCP}
-N 340 -640 340 -560 {lab=VCP}
-N 340 -560 340 -450 {lab=VCP}
-N 340 -560 380 -560 {lab=VCP}
-N 340 -390 340 -310 {lab=X6}
-N 340 -250 340 -60 {lab=VSS}
-N 580 -700 620 -700 {lab=VDD}
-N 580 -580 620 -580 {lab=VDD}
-N 580 -280 620 -280 {lab=VSS}
-N 520 -700 540 -700 {lab=PG}
-N 520 -580 540 -580 {lab=VCP}
-N 580 -760 580 -730 {lab=VDD}
-N 580 -670 580 -610 {lab=P3}
-N 520 -280 540 -280 {lab=NG}
-N 520 -340 520 -280 {lab=NG}
-N 520 -340 580 -340 {lab=NG}
-N 580 -550 580 -340 {lab=NG}
-N 580 -340 580 -310 {lab=NG}
-N 580 -250 580 -60 {lab=VSS}
-N 800 -700 840 -700 {lab=VDD}
-N 800 -420 840 -420 {lab=VSS}
-N 800 -280 840 -280 {lab=VSS}
-N 740 -420 760 -420 {lab=VCN}
-N 740 -280 760 -280 {lab=NG}
-N 800 -760 800 -730 {lab=VDD}
-N 740 -700 760 -700 {lab=PG}
-N 740 -700 740 -640 {lab=PG}
-N 740 -640 800 -640 {lab=PG}
-N 800 -670 800 -640 {lab=PG}
-N 800 -640 800 -540 {lab=PG}
-N 800 -540 800 -450 {lab=PG}
-N 800 -540 840 -540 {lab=PG}
-N 800 -390 800 -310 {lab=N2}
-N 800 -250 800 -220 {lab=RPT}
-N 800 -220 800 -200 {lab=RPT}
-N 800 -220 840 -220 {lab=RPT}
-N 800 -140 800 -60 {lab=VSS}
-N 1020 -700 1060 -700 {lab=VDD}
-N 1020 -580 1060 -580 {lab=VDD}
-N 960 -700 980 -700 {lab=PG}
-N 960 -580 980 -580 {lab=VCP}
-N 1020 -760 1020 -730 {lab=VDD}
-N 1020 -670 1020 -610 {lab=P7}
-N 1020 -550 1020 -500 {lab=IOUT}
-N 1020 -500 1060 -500 {lab=IOUT}
-N 1260 -700 1300 -700 {lab=VDD}
-N 1200 -700 1220 -700 {lab=VCN}
-N 1260 -600 1300 -600 {lab=VDD}
-N 1200 -600 1220 -600 {lab=VCN}
-N 1260 -500 1300 -500 {lab=VDD}
-N 1200 -500 1220 -500 {lab=VCN}
-N 1260 -400 1300 -400 {lab=VDD}
-N 1200 -400 1220 -400 {lab=VCN}
-N 1260 -760 1260 -730 {lab=VDD}
-N 1260 -670 1260 -630 {lab=S1}
-N 1260 -570 1260 -530 {lab=S2}
-N 1260 -470 1260 -430 {lab=S3}
-N 1260 -280 1300 -280 {lab=VSS}
-N 1460 -420 1500 -420 {lab=VSS}
-N 1460 -280 1500 -280 {lab=VSS}
-N 1660 -420 1700 -420 {lab=VSS}
-N 1660 -280 1700 -280 {lab=VSS}
-N 1200 -280 1220 -280 {lab=NG}
-N 1260 -370 1260 -340 {lab=SU}
-N 1260 -340 1260 -310 {lab=SU}
-N 1260 -340 1380 -340 {lab=SU}
-N 1380 -420 1380 -340 {lab=SU}
-N 1380 -420 1420 -420 {lab=SU}
-N 1380 -340 1380 -280 {lab=SU}
-N 1380 -280 1420 -280 {lab=SU}
-N 1600 -420 1620 -420 {lab=SU}
-N 1600 -280 1620 -280 {lab=SU}
-N 1260 -250 1260 -60 {lab=VSS}
-N 1460 -480 1460 -450 {lab=PG}
-N 1460 -390 1460 -310 {lab=T1}
-N 1460 -250 1460 -60 {lab=VSS}
-N 1660 -480 1660 -450 {lab=VCP}
-N 1660 -390 1660 -310 {lab=T2}
-N 1660 -250 1660 -60 {lab=VSS}
-N 1020 -760 1260 -760 {lab=VDD}
-N 1460 -60 1660 -60 {lab=VSS}
-N 40 -760 140 -760 {lab=VDD}
-N 40 -60 140 -60 {lab=VSS}
-N 140 -760 340 -760 {lab=VDD}
-N 140 -60 340 -60 {lab=VSS}
-N 340 -760 580 -760 {lab=VDD}
-N 340 -60 580 -60 {lab=VSS}
-N 580 -760 800 -760 {lab=VDD}
+N 40 -900 140 -900 {lab=VDD}
+N 140 -900 340 -900 {lab=VDD}
+N 340 -900 580 -900 {lab=VDD}
+N 580 -900 800 -900 {lab=VDD}
+N 800 -900 1020 -900 {lab=VDD}
+N 1020 -900 1260 -900 {lab=VDD}
+N 40 -60 580 -60 {lab=VSS}
 N 580 -60 800 -60 {lab=VSS}
-N 800 -760 1020 -760 {lab=VDD}
 N 800 -60 1260 -60 {lab=VSS}
 N 1260 -60 1460 -60 {lab=VSS}
-C {iopin.sym} 40 -760 0 1 {name=p1 lab=VDD}
+N 1460 -60 1660 -60 {lab=VSS}
+N 140 -840 180 -840 {lab=VDD}
+N 80 -840 100 -840 {lab=PG}
+N 140 -900 140 -870 {lab=VDD}
+N 140 -810 140 -750 {lab=P5}
+N 140 -720 180 -720 {lab=VDD}
+N 80 -720 100 -720 {lab=VCP}
+N 140 -690 140 -640 {lab=VCN}
+N 140 -640 140 -510 {lab=VCN}
+N 140 -640 180 -640 {lab=VCN}
+N 140 -480 180 -480 {lab=VSS}
+N 80 -480 100 -480 {lab=VCN}
+N 140 -400 180 -400 {lab=VSS}
+N 80 -400 100 -400 {lab=VCN}
+N 140 -320 180 -320 {lab=VSS}
+N 80 -320 100 -320 {lab=VCN}
+N 140 -240 180 -240 {lab=VSS}
+N 80 -240 100 -240 {lab=VCN}
+N 140 -450 140 -430 {lab=N5_1}
+N 140 -370 140 -350 {lab=N5_2}
+N 140 -290 140 -270 {lab=N5_3}
+N 140 -210 140 -180 {lab=RPT}
+N 340 -840 380 -840 {lab=VDD}
+N 280 -840 300 -840 {lab=VCP}
+N 340 -760 380 -760 {lab=VDD}
+N 280 -760 300 -760 {lab=VCP}
+N 340 -680 380 -680 {lab=VDD}
+N 280 -680 300 -680 {lab=VCP}
+N 340 -600 380 -600 {lab=VDD}
+N 280 -600 300 -600 {lab=VCP}
+N 340 -810 340 -790 {lab=P6_1}
+N 340 -730 340 -710 {lab=P6_2}
+N 340 -650 340 -630 {lab=P6_3}
+N 340 -900 340 -870 {lab=VDD}
+N 340 -570 340 -540 {lab=VCP}
+N 340 -540 340 -510 {lab=VCP}
+N 340 -540 380 -540 {lab=VCP}
+N 340 -480 380 -480 {lab=VSS}
+N 280 -480 300 -480 {lab=VCN}
+N 340 -400 380 -400 {lab=VSS}
+N 280 -400 300 -400 {lab=VCN}
+N 340 -320 380 -320 {lab=VSS}
+N 280 -320 300 -320 {lab=VCN}
+N 340 -240 380 -240 {lab=VSS}
+N 280 -240 300 -240 {lab=VCN}
+N 340 -450 340 -430 {lab=N6_1}
+N 340 -370 340 -350 {lab=N6_2}
+N 340 -290 340 -270 {lab=N6_3}
+N 340 -210 340 -180 {lab=RPT}
+N 580 -840 620 -840 {lab=VDD}
+N 520 -840 540 -840 {lab=PG}
+N 580 -900 580 -870 {lab=VDD}
+N 580 -810 580 -750 {lab=P3}
+N 580 -720 620 -720 {lab=VDD}
+N 520 -720 540 -720 {lab=VCP}
+N 580 -690 580 -360 {lab=NG}
+N 580 -360 580 -330 {lab=NG}
+N 520 -360 580 -360 {lab=NG}
+N 520 -360 520 -300 {lab=NG}
+N 580 -300 620 -300 {lab=VSS}
+N 520 -300 540 -300 {lab=NG}
+N 580 -270 580 -60 {lab=VSS}
+N 800 -840 840 -840 {lab=VDD}
+N 800 -900 800 -870 {lab=VDD}
+N 740 -840 760 -840 {lab=PG}
+N 740 -840 740 -780 {lab=PG}
+N 740 -780 800 -780 {lab=PG}
+N 800 -810 800 -780 {lab=PG}
+N 800 -780 800 -640 {lab=PG}
+N 800 -640 800 -450 {lab=PG}
+N 800 -640 840 -640 {lab=PG}
+N 800 -420 840 -420 {lab=VSS}
+N 740 -420 760 -420 {lab=VCN}
+N 800 -390 800 -330 {lab=N2}
+N 800 -300 840 -300 {lab=VSS}
+N 740 -300 760 -300 {lab=NG}
+N 800 -270 800 -230 {lab=RPT}
+N 800 -230 800 -200 {lab=RPT}
+N 800 -230 840 -230 {lab=RPT}
+N 800 -140 800 -60 {lab=VSS}
+N 1020 -840 1060 -840 {lab=VDD}
+N 960 -840 980 -840 {lab=PG}
+N 1020 -900 1020 -870 {lab=VDD}
+N 1020 -810 1020 -750 {lab=P7}
+N 1020 -720 1060 -720 {lab=VDD}
+N 960 -720 980 -720 {lab=VCP}
+N 1020 -690 1020 -640 {lab=IOUT}
+N 1020 -640 1060 -640 {lab=IOUT}
+N 1260 -840 1300 -840 {lab=VDD}
+N 1200 -840 1220 -840 {lab=VCN}
+N 1260 -760 1300 -760 {lab=VDD}
+N 1200 -760 1220 -760 {lab=VCN}
+N 1260 -680 1300 -680 {lab=VDD}
+N 1200 -680 1220 -680 {lab=VCN}
+N 1260 -600 1300 -600 {lab=VDD}
+N 1200 -600 1220 -600 {lab=VCN}
+N 1260 -520 1300 -520 {lab=VDD}
+N 1200 -520 1220 -520 {lab=VCN}
+N 1260 -440 1300 -440 {lab=VDD}
+N 1200 -440 1220 -440 {lab=VCN}
+N 1260 -360 1300 -360 {lab=VDD}
+N 1200 -360 1220 -360 {lab=VCN}
+N 1260 -280 1300 -280 {lab=VDD}
+N 1200 -280 1220 -280 {lab=VCN}
+N 1260 -810 1260 -790 {lab=S1}
+N 1260 -730 1260 -710 {lab=S2}
+N 1260 -650 1260 -630 {lab=S3}
+N 1260 -570 1260 -550 {lab=S4}
+N 1260 -490 1260 -470 {lab=S5}
+N 1260 -410 1260 -390 {lab=S6}
+N 1260 -330 1260 -310 {lab=S7}
+N 1260 -900 1260 -870 {lab=VDD}
+N 1260 -250 1260 -180 {lab=SU}
+N 1260 -150 1300 -150 {lab=VSS}
+N 1200 -150 1220 -150 {lab=NG}
+N 1260 -120 1260 -60 {lab=VSS}
+N 1460 -390 1500 -390 {lab=VSS}
+N 1400 -390 1420 -390 {lab=SU}
+N 1460 -310 1500 -310 {lab=VSS}
+N 1400 -310 1420 -310 {lab=SU}
+N 1460 -230 1500 -230 {lab=VSS}
+N 1400 -230 1420 -230 {lab=SU}
+N 1460 -150 1500 -150 {lab=VSS}
+N 1400 -150 1420 -150 {lab=SU}
+N 1460 -360 1460 -340 {lab=T1_1}
+N 1460 -280 1460 -260 {lab=T1_2}
+N 1460 -200 1460 -180 {lab=T1_3}
+N 1460 -450 1460 -420 {lab=PG}
+N 1460 -120 1460 -60 {lab=VSS}
+N 1660 -390 1700 -390 {lab=VSS}
+N 1600 -390 1620 -390 {lab=SU}
+N 1660 -310 1700 -310 {lab=VSS}
+N 1600 -310 1620 -310 {lab=SU}
+N 1660 -230 1700 -230 {lab=VSS}
+N 1600 -230 1620 -230 {lab=SU}
+N 1660 -150 1700 -150 {lab=VSS}
+N 1600 -150 1620 -150 {lab=SU}
+N 1660 -360 1660 -340 {lab=T2_1}
+N 1660 -280 1660 -260 {lab=T2_2}
+N 1660 -200 1660 -180 {lab=T2_3}
+N 1660 -450 1660 -420 {lab=VCP}
+N 1660 -120 1660 -60 {lab=VSS}
+C {iopin.sym} 40 -900 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 40 -60 0 1 {name=p2 lab=VSS}
-C {opin.sym} 1060 -500 0 0 {name=p3 lab=IOUT}
-C {opin.sym} 840 -540 0 0 {name=p4 lab=PG}
-C {opin.sym} 380 -560 0 0 {name=p5 lab=VCP}
-C {opin.sym} 180 -510 0 0 {name=p6 lab=VCN}
-C {opin.sym} 840 -220 0 0 {name=p7 lab=RPT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -700 0 0 {name=MP5
+C {opin.sym} 180 -640 0 0 {name=p3 lab=VCN}
+C {opin.sym} 380 -540 0 0 {name=p4 lab=VCP}
+C {opin.sym} 840 -640 0 0 {name=p5 lab=PG}
+C {opin.sym} 840 -230 0 0 {name=p6 lab=RPT}
+C {opin.sym} 1060 -640 0 0 {name=p7 lab=IOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -840 0 0 {name=MP5
 l=tcleval($\{::ptat_p_l\}u)
 w=tcleval($\{::ptat_p_w\}u)
 ng=1
-m=tcleval($\{::ptat_p_m\})
+m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 -700 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -580 0 0 {name=MP5C
+C {lab_pin.sym} 180 -840 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 -840 0 0 {name=l2 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 140 -780 0 1 {name=l3 sig_type=std_logic lab=P5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -720 0 0 {name=MP5C
 l=tcleval($\{::ptat_pc_l\}u)
 w=tcleval($\{::ptat_pc_w\}u)
 ng=1
@@ -152,30 +189,53 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 -580 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 -420 0 0 {name=MN5
-l=tcleval($\{::ptat_nc_l\}u)
-w=tcleval($\{::ptat_nc_w\}u)
+C {lab_pin.sym} 180 -720 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 -720 0 0 {name=l5 sig_type=std_logic lab=VCP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -480 0 0 {name=MN5A
+l=tcleval($\{::ptat_b_l\}u)
+w=tcleval($\{::ptat_b_w\}u)
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 -420 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 140 -120 0 0 {name=RX
-w=tcleval($\{::ptat_r_w\}u)
-l="tcleval([expr \{$::ptat_rx_n * $::ptat_rx_l\}]u)"
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
+C {lab_pin.sym} 180 -480 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 -480 0 0 {name=l7 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -400 0 0 {name=MN5B
+l=tcleval($\{::ptat_b_l\}u)
+w=tcleval($\{::ptat_b_w\}u)
+ng=1
 m=1
+model=sg13_lv_nmos
+spiceprefix=X
 }
-C {lab_pin.sym} 80 -700 0 0 {name=l4 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 80 -580 0 0 {name=l5 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 140 -640 0 1 {name=l6 sig_type=std_logic lab=P5}
-C {lab_pin.sym} 140 -360 0 1 {name=l7 sig_type=std_logic lab=X5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -700 0 0 {name=MP6
+C {lab_pin.sym} 180 -400 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 -400 0 0 {name=l9 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -320 0 0 {name=MN5C
+l=tcleval($\{::ptat_b_l\}u)
+w=tcleval($\{::ptat_b_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 180 -320 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 -320 0 0 {name=l11 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -240 0 0 {name=MN5D
+l=tcleval($\{::ptat_b_l\}u)
+w=tcleval($\{::ptat_b_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 180 -240 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 -240 0 0 {name=l13 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 140 -440 0 1 {name=l14 sig_type=std_logic lab=N5_1}
+C {lab_pin.sym} 140 -360 0 1 {name=l15 sig_type=std_logic lab=N5_2}
+C {lab_pin.sym} 140 -280 0 1 {name=l16 sig_type=std_logic lab=N5_3}
+C {lab_pin.sym} 140 -180 0 1 {name=l17 sig_type=std_logic lab=RPT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -840 0 0 {name=MP6A
 l=tcleval($\{::ptat_pb_l\}u)
 w=tcleval($\{::ptat_pb_w\}u)
 ng=1
@@ -183,29 +243,86 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -700 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -420 0 0 {name=MN6
-l=tcleval($\{::ptat_nc_l\}u)
-w=tcleval($\{::ptat_nc_w\}u)
+C {lab_pin.sym} 380 -840 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 -840 0 0 {name=l19 sig_type=std_logic lab=VCP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -760 0 0 {name=MP6B
+l=tcleval($\{::ptat_pb_l\}u)
+w=tcleval($\{::ptat_pb_w\}u)
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -760 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 -760 0 0 {name=l21 sig_type=std_logic lab=VCP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -680 0 0 {name=MP6C
+l=tcleval($\{::ptat_pb_l\}u)
+w=tcleval($\{::ptat_pb_w\}u)
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -680 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 -680 0 0 {name=l23 sig_type=std_logic lab=VCP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -600 0 0 {name=MP6D
+l=tcleval($\{::ptat_pb_l\}u)
+w=tcleval($\{::ptat_pb_w\}u)
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -600 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 -600 0 0 {name=l25 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 340 -800 0 1 {name=l26 sig_type=std_logic lab=P6_1}
+C {lab_pin.sym} 340 -720 0 1 {name=l27 sig_type=std_logic lab=P6_2}
+C {lab_pin.sym} 340 -640 0 1 {name=l28 sig_type=std_logic lab=P6_3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -480 0 0 {name=MN6A
+l=tcleval($\{::ptat_b_l\}u)
+w=tcleval($\{::ptat_b_w\}u)
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -420 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -280 0 0 {name=MN6B
-l=tcleval($\{::ptat_n_l\}u)
-w=tcleval($\{::ptat_n_w\}u)
+C {lab_pin.sym} 380 -480 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -480 0 0 {name=l30 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -400 0 0 {name=MN6B
+l=tcleval($\{::ptat_b_l\}u)
+w=tcleval($\{::ptat_b_w\}u)
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -280 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 -420 0 0 {name=l11 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 280 -280 0 0 {name=l12 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 340 -350 0 1 {name=l13 sig_type=std_logic lab=X6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -700 0 0 {name=MP3
+C {lab_pin.sym} 380 -400 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -400 0 0 {name=l32 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -320 0 0 {name=MN6C
+l=tcleval($\{::ptat_b_l\}u)
+w=tcleval($\{::ptat_b_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -320 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -320 0 0 {name=l34 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -240 0 0 {name=MN6D
+l=tcleval($\{::ptat_b_l\}u)
+w=tcleval($\{::ptat_b_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -240 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -240 0 0 {name=l36 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 340 -440 0 1 {name=l37 sig_type=std_logic lab=N6_1}
+C {lab_pin.sym} 340 -360 0 1 {name=l38 sig_type=std_logic lab=N6_2}
+C {lab_pin.sym} 340 -280 0 1 {name=l39 sig_type=std_logic lab=N6_3}
+C {lab_pin.sym} 340 -180 0 1 {name=l40 sig_type=std_logic lab=RPT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -840 0 0 {name=MP3
 l=tcleval($\{::ptat_p_l\}u)
 w=tcleval($\{::ptat_p_w\}u)
 ng=1
@@ -213,8 +330,10 @@ m=tcleval($\{::ptat_p_m\})
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -700 0 1 {name=l14 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -580 0 0 {name=MP3C
+C {lab_pin.sym} 620 -840 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 -840 0 0 {name=l42 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 580 -780 0 1 {name=l43 sig_type=std_logic lab=P3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -720 0 0 {name=MP3C
 l=tcleval($\{::ptat_pc_l\}u)
 w=tcleval($\{::ptat_pc_w\}u)
 ng=1
@@ -222,8 +341,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -580 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -280 0 0 {name=MN1
+C {lab_pin.sym} 620 -720 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 -720 0 0 {name=l45 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 580 -520 0 1 {name=l46 sig_type=std_logic lab=NG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MN1
 l=tcleval($\{::ptat_n_l\}u)
 w=tcleval($\{::ptat_n_w\}u)
 ng=1
@@ -231,12 +352,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -280 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 -700 0 0 {name=l17 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 520 -580 0 0 {name=l18 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 580 -640 0 1 {name=l19 sig_type=std_logic lab=P3}
-C {lab_pin.sym} 580 -460 0 1 {name=l20 sig_type=std_logic lab=NG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -700 0 0 {name=MP4
+C {lab_pin.sym} 620 -300 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -840 0 0 {name=MP4
 l=tcleval($\{::ptat_p_l\}u)
 w=tcleval($\{::ptat_p_w\}u)
 ng=1
@@ -244,7 +361,7 @@ m=tcleval($\{::ptat_p_m\})
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 840 -700 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 840 -840 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -420 0 0 {name=MN2C
 l=tcleval($\{::ptat_nc_l\}u)
 w=tcleval($\{::ptat_nc_w\}u)
@@ -253,8 +370,10 @@ m=tcleval($\{::ptat_nc_m\})
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 840 -420 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -280 0 0 {name=MN2
+C {lab_pin.sym} 840 -420 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 -420 0 0 {name=l50 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 800 -360 0 1 {name=l51 sig_type=std_logic lab=N2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -300 0 0 {name=MN2
 l=tcleval($\{::ptat_n_l\}u)
 w=tcleval($\{::ptat_n_w\}u)
 ng=1
@@ -262,20 +381,18 @@ m=tcleval($\{::ptat_k\})
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 840 -280 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 -300 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 -300 0 0 {name=l53 sig_type=std_logic lab=NG}
 C {sg13g2_pr/rppd.sym} 800 -170 0 0 {name=RP
 w=tcleval($\{::ptat_r_w\}u)
-l="tcleval([expr \{$::ptat_rp_n * $::ptat_rp_l\}]u)"
+l="tcleval([expr \{$::ptat_rp_n * $::ptat_r_l\}]u)"
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 740 -420 0 0 {name=l24 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 740 -280 0 0 {name=l25 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 800 -350 0 1 {name=l26 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MP7
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -840 0 0 {name=MP7
 l=tcleval($\{::ptat_p_l\}u)
 w=tcleval($\{::ptat_p_w\}u)
 ng=1
@@ -283,8 +400,10 @@ m=tcleval($\{::ptat_p_m\})
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -700 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -580 0 0 {name=MP7C
+C {lab_pin.sym} 1060 -840 0 1 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 960 -840 0 0 {name=l55 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1020 -780 0 1 {name=l56 sig_type=std_logic lab=P7}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -720 0 0 {name=MP7C
 l=tcleval($\{::ptat_pc_l\}u)
 w=tcleval($\{::ptat_pc_w\}u)
 ng=1
@@ -292,11 +411,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -580 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 960 -700 0 0 {name=l29 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 960 -580 0 0 {name=l30 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1020 -640 0 1 {name=l31 sig_type=std_logic lab=P7}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -700 0 0 {name=MPS1
+C {lab_pin.sym} 1060 -720 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 960 -720 0 0 {name=l58 sig_type=std_logic lab=VCP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -840 0 0 {name=MPS1
 l=tcleval($\{::ptat_pu_l\}u)
 w=tcleval($\{::ptat_pu_w\}u)
 ng=1
@@ -304,9 +421,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 -700 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 -700 0 0 {name=l33 sig_type=std_logic lab=VCN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -600 0 0 {name=MPS2
+C {lab_pin.sym} 1300 -840 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 -840 0 0 {name=l60 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -760 0 0 {name=MPS2
 l=tcleval($\{::ptat_pu_l\}u)
 w=tcleval($\{::ptat_pu_w\}u)
 ng=1
@@ -314,9 +431,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 -600 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 -600 0 0 {name=l35 sig_type=std_logic lab=VCN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -500 0 0 {name=MPS3
+C {lab_pin.sym} 1300 -760 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 -760 0 0 {name=l62 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -680 0 0 {name=MPS3
 l=tcleval($\{::ptat_pu_l\}u)
 w=tcleval($\{::ptat_pu_w\}u)
 ng=1
@@ -324,9 +441,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 -500 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 -500 0 0 {name=l37 sig_type=std_logic lab=VCN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -400 0 0 {name=MPS4
+C {lab_pin.sym} 1300 -680 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 -680 0 0 {name=l64 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -600 0 0 {name=MPS4
 l=tcleval($\{::ptat_pu_l\}u)
 w=tcleval($\{::ptat_pu_w\}u)
 ng=1
@@ -334,12 +451,57 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 -400 0 1 {name=l38 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 -400 0 0 {name=l39 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1260 -650 0 1 {name=l40 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 1260 -550 0 1 {name=l41 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1260 -450 0 1 {name=l42 sig_type=std_logic lab=S3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -280 0 0 {name=MND
+C {lab_pin.sym} 1300 -600 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 -600 0 0 {name=l66 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -520 0 0 {name=MPS5
+l=tcleval($\{::ptat_pu_l\}u)
+w=tcleval($\{::ptat_pu_w\}u)
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -520 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 -520 0 0 {name=l68 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -440 0 0 {name=MPS6
+l=tcleval($\{::ptat_pu_l\}u)
+w=tcleval($\{::ptat_pu_w\}u)
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -440 0 1 {name=l69 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 -440 0 0 {name=l70 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -360 0 0 {name=MPS7
+l=tcleval($\{::ptat_pu_l\}u)
+w=tcleval($\{::ptat_pu_w\}u)
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -360 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 -360 0 0 {name=l72 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -280 0 0 {name=MPS8
+l=tcleval($\{::ptat_pu_l\}u)
+w=tcleval($\{::ptat_pu_w\}u)
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -280 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 -280 0 0 {name=l74 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1260 -800 0 1 {name=l75 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 1260 -720 0 1 {name=l76 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1260 -640 0 1 {name=l77 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 1260 -560 0 1 {name=l78 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 1260 -480 0 1 {name=l79 sig_type=std_logic lab=S5}
+C {lab_pin.sym} 1260 -400 0 1 {name=l80 sig_type=std_logic lab=S6}
+C {lab_pin.sym} 1260 -320 0 1 {name=l81 sig_type=std_logic lab=S7}
+C {lab_pin.sym} 1260 -215 0 1 {name=l82 sig_type=std_logic lab=SU}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -150 0 0 {name=MND
 l=tcleval($\{::ptat_n_l\}u)
 w=tcleval($\{::ptat_n_w\}u)
 ng=1
@@ -347,8 +509,9 @@ m=tcleval($\{::ptat_su_det_m\})
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 -280 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -420 0 0 {name=MS1
+C {lab_pin.sym} 1300 -150 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 -150 0 0 {name=l84 sig_type=std_logic lab=NG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -390 0 0 {name=MS1A
 l=tcleval($\{::ptat_su_l\}u)
 w=tcleval($\{::ptat_su_w\}u)
 ng=1
@@ -356,8 +519,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 -420 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -280 0 0 {name=MS1B
+C {lab_pin.sym} 1500 -390 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 -390 0 0 {name=l86 sig_type=std_logic lab=SU}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -310 0 0 {name=MS1B
 l=tcleval($\{::ptat_su_l\}u)
 w=tcleval($\{::ptat_su_w\}u)
 ng=1
@@ -365,8 +529,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 -280 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -420 0 0 {name=MS2
+C {lab_pin.sym} 1500 -310 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 -310 0 0 {name=l88 sig_type=std_logic lab=SU}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -230 0 0 {name=MS1C
 l=tcleval($\{::ptat_su_l\}u)
 w=tcleval($\{::ptat_su_w\}u)
 ng=1
@@ -374,8 +539,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -420 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -280 0 0 {name=MS2B
+C {lab_pin.sym} 1500 -230 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 -230 0 0 {name=l90 sig_type=std_logic lab=SU}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -150 0 0 {name=MS1D
 l=tcleval($\{::ptat_su_l\}u)
 w=tcleval($\{::ptat_su_w\}u)
 ng=1
@@ -383,12 +549,53 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -280 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1200 -280 0 0 {name=l48 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 1260 -340 0 1 {name=l49 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 1600 -420 0 0 {name=l50 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 1600 -280 0 0 {name=l51 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 1460 -480 0 0 {name=l52 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1460 -340 0 1 {name=l53 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 1660 -480 0 0 {name=l54 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1660 -340 0 1 {name=l55 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 1500 -150 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 -150 0 0 {name=l92 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 1460 -350 0 1 {name=l93 sig_type=std_logic lab=T1_1}
+C {lab_pin.sym} 1460 -270 0 1 {name=l94 sig_type=std_logic lab=T1_2}
+C {lab_pin.sym} 1460 -190 0 1 {name=l95 sig_type=std_logic lab=T1_3}
+C {lab_pin.sym} 1460 -450 0 0 {name=l96 sig_type=std_logic lab=PG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -390 0 0 {name=MS2A
+l=tcleval($\{::ptat_su_l\}u)
+w=tcleval($\{::ptat_su_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -390 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 -390 0 0 {name=l98 sig_type=std_logic lab=SU}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -310 0 0 {name=MS2B
+l=tcleval($\{::ptat_su_l\}u)
+w=tcleval($\{::ptat_su_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -310 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 -310 0 0 {name=l100 sig_type=std_logic lab=SU}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -230 0 0 {name=MS2C
+l=tcleval($\{::ptat_su_l\}u)
+w=tcleval($\{::ptat_su_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -230 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 -230 0 0 {name=l102 sig_type=std_logic lab=SU}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -150 0 0 {name=MS2D
+l=tcleval($\{::ptat_su_l\}u)
+w=tcleval($\{::ptat_su_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -150 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 -150 0 0 {name=l104 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 1660 -350 0 1 {name=l105 sig_type=std_logic lab=T2_1}
+C {lab_pin.sym} 1660 -270 0 1 {name=l106 sig_type=std_logic lab=T2_2}
+C {lab_pin.sym} 1660 -190 0 1 {name=l107 sig_type=std_logic lab=T2_3}
+C {lab_pin.sym} 1660 -450 0 0 {name=l108 sig_type=std_logic lab=VCP}

@@ -3,7 +3,6 @@
 Iout VDD IOUT 1u
 Icore VDD VSS 2.5u
 Vn2 N2 VSS 0.2
-Vx6 X6 VSS 0.3
 Vp3 P3 VSS 1.0
 Vp5 P5 VSS 0.95
 Vp7 P7 VSS 0.76
@@ -11,4 +10,5 @@ Vpg PG VSS 0.6
 Vvcp VCP VSS 0.55
 Vvcn VCN VSS 0.5
 Vrpt RPT VSS 0.05
+Vsu SU VSS 0.03
 .ends
