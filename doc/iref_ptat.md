@@ -1,6 +1,6 @@
 # iref_ptat
 
-`iref_ptat` is the PTAT loop of `iref`. It is the constant-gm self-biased reference of the thesis's Figure 5.5 (section 5.2), with cascodes in place of the gain-boosting amplifier, and it delivers about 250 nA at tt, 27 °C. Its current is set by the pair MN1 (one unit, diode) and MN2 (K = 8 units) in weak inversion with R_P under MN2, so to first order I_P = n phi_t ln(K) / R_P. Because rppd has a small temperature coefficient, the current rises with temperature, which is the PTAT half that `iref_top` will later sum against the CTAT loop.
+`iref_ptat` is the PTAT loop of `iref`. It is the constant-gm self-biased reference of the thesis's Figure 5.5 (section 5.2), with cascodes in place of the gain-boosting amplifier, and it delivers about 250 nA at tt, 27 °C. Its current is set by the pair MN1 (one unit, diode) and MN2 (K = 8 units) in weak inversion with R_P under MN2. R_P also carries the two cascode-bias branches, each I_P / M, where M is the number of units in MP3, MP4 and MP7 (ptat_p_m), so to first order I_P = n phi_t ln(K) / ((1 + 2/M) R_P). Because rppd has a small temperature coefficient, the current rises with temperature, which is the PTAT half that `iref_top` will later sum against the CTAT loop.
 
 All sizes are in design/iref/sizing.tcl, which both the schematic (design/iref/iref_ptat.sch) and the layout generator (layout/iref/iref_ptat.tcl) read.
 
@@ -23,16 +23,16 @@ The plain loop fails the line row because the wide NMOS MN2 sees the supply thro
 | Group | Devices | Role |
 |---|---|---|
 | PTAT pair | MN1, MN2 (K units), R_P | sets I_P |
-| PMOS mirror | MP4 (diode), MP3, MP5, MP7 | equal copies of I_P |
+| PMOS mirror | MP4 (diode), MP3, MP7 (M units each), MP5 (one unit) | copies of I_P, and I_P / M for the VCN branch |
 | Cascodes | MN2C on MN2, MP3C on MP3, MP5C on MP5, MP7C on MP7 | hold the drains of the mirror and of MN2 |
-| NMOS cascode bias | MP5/MP5C, MN5 on R_X | VCN |
-| PMOS cascode bias | MN6B/MN6, MP6 | VCP |
-| Start-up | MPS1 to MPS4, MND, MS1/MS1B, MS2/MS2B | kicks the loop, then turns itself off |
+| NMOS cascode bias | MP5/MP5C, MN5A to MN5D (stack, diode) on RPT | VCN |
+| PMOS cascode bias | MN6A to MN6D (stack) on RPT, MP6A to MP6D (stack, diode) | VCP |
+| Start-up | MPS1 to MPS8, MND, MS1A to MS1D, MS2A to MS2D | kicks the loop, then turns itself off |
 | Output | MP7, MP7C | IOUT |
 
-The gate of MN2C is not a plain diode voltage. MN5 carries a copy of I_P at half the current density of MN2C and sits on R_X = 4 R_P, so the drain of MN2 rests near 4 I_P R_P plus n phi_t ln 2, a PTAT voltage of about 8 phi_t above its source. That tracks the 4 phi_t that weak-inversion saturation needs at every corner, where a gate voltage taken from a diode to VSS fell short at ss_cold and squeezed MN2C at ff_hot. The PMOS cascode gate VCP comes from the diode MP6 fed by a cascoded NMOS copy (MN6 on MN6B), so it stays a fixed distance below VDD. MP6 is narrower than the mirror devices (0.9/8 against 8/8), so VCP sits low enough that MP3, MP5 and MP7 keep 50 mV above 4 phi_t at ss_cold.
+The gate of MN2C is not a plain diode voltage. MP5 is one unit of the mirror, so the VCN branch carries I_P / M, and it flows through MN5A to MN5D, a stack of four NMOS devices with their gates on VCN that acts as one long diode. The stack returns to RPT, not VSS, so VCN sits one stack V_GS above RPT, and the drain of MN2 rests at that V_GS less the V_GS of MN2C above its source. The stack MN6A to MN6D has the same gate and source, so it copies the VCN branch current into MP6A to MP6D, a stack of four PMOS devices wired as one long diode, and VCP sits a fixed distance below VDD.
 
-The loop has a second, zero-current state. The start-up detects it with MND, a two-unit copy of MN1 that pulls the node SU low when the loop runs. When the loop is dead, the long PMOS stack MPS1 to MPS4 pulls SU high, and the injectors MS1 and MS2 pull the PMOS mirror gate PG and the cascode gate VCP low. Both gates need a kick: with MS1 alone the two cascode biases held each other off at ss_cold, and the loop stayed dead. The pull-up has its gate on VCN, which is near VSS in the dead state and about 0.4 V in the running state, so it draws little once the loop runs. The turn-off is a mirrored copy of the loop current, not a gate voltage. Each injector is a stack of two 0.5/40 devices, which keeps their off-state current at ff, 125 °C to about 0.3 % of the loop (the stack lowered the ff_hot line figure from 1.06 to 0.96 %/V, with MP6 at 1/8).
+The loop has a second, zero-current state. The start-up detects it with MND, a copy of MN1 (ptat_su_det_m units) that pulls the node SU low when the loop runs. When the loop is dead, the PMOS stack MPS1 to MPS8 pulls SU high, and two injector stacks pull the PMOS mirror gate PG (MS1A to MS1D) and the cascode gate VCP (MS2A to MS2D) low. Both gates are pulled because, in the earlier topology, an injector on PG alone left the two cascode biases holding each other off at ss_cold. The pull-up has its gate on VCN, which is near VSS in the dead state. The turn-off is a mirrored copy of the loop current, not a gate voltage. Each injector is a stack of four long devices, which keeps its off-state current at ff, 125 °C small against the loop.
 
 ## Benches
 
@@ -40,15 +40,15 @@ The benches are xschem schematics in benches/iref/, netlisted into build/bench/ 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| ptat_dc | operating point | i_out_na, core_na (current into VDD less the output), v_rpt_mv, the V_DS margin above 4 phi_t of each saturated device and the least of them |
+| ptat_dc | operating point | i_out_na, core_na (current into VDD less the output), v_rpt_mv, the V_DS margin above 4 phi_t of each saturated device and the least of them (a stack of four counts as one device), and the node voltages v_ng_mv, v_pg_mv, v_vcn_mv, v_vcp_mv, v_n2_mv and v_su_mv for comparison with the model |
 | ptat_supply | VDD from 0.9 V to 1.32 V | line_pct_per_v, (I_max - I_min) / I(1.2 V) / 0.42 V |
 | ptat_temp | -40 °C to 125 °C in 5 °C steps | drift_ppm_per_c (box), tc_ppm_per_c, rising (1 when every step rises) |
 | ptat_startup | VDD ramped from 0 V in tramp (1 us, 10 us, 100 us, 1 ms), then held 200 us | settle_us |
-| ptat_leak | operating point, schematic netlist only | startup_na and startup_pct, the current of MS1 and MS2 |
+| ptat_leak | operating point, schematic netlist only | startup_na and startup_pct, the current of MS1A and MS2A (top devices of the injector stacks) |
 
 Settling is measured against the operating point of the same corner and netlist, not against the value at the end of the run (review case R2.2). settle_us runs from the end of the ramp to the last time the output lies outside ±2 % of that point. A run reports 1000 us when V(RPT) ends below 20 mV, when the operating point itself has V(RPT) below 20 mV, or when the output ends outside the band. The floor lies more than twice below the smallest running value (47 mV at ss_cold) and far above the dead state. With MS1, MS1B, MS2 and MS2B taken out of the schematic netlist and a 10 us ramp, the loop stayed dead at ss_cold with V(RPT) at 0.04 mV (settle_us 1000), started on its own leakage in 33 us at tt, and in under 1 us at ff_hot.
 
-The start-up current is read from the device currents of MS1 and MS2, which only the schematic netlist names, so ptat_leak runs on the schematic alone. The tests in tests/benches.test run every bench's measurement on stand-in cells with known currents and compare each figure with a hand calculation, and compare startup_na with a second simulation that measures the same current through 0 V sources.
+The start-up current is read from the device currents of MS1A and MS2A, which only the schematic netlist names, so ptat_leak runs on the schematic alone. The tests in tests/benches.test run every bench's measurement on stand-in cells with known currents and compare each figure with a hand calculation, and compare startup_na with a second simulation that measures the same current through 0 V sources.
 
 ## Results
 
