@@ -21,7 +21,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists gds layout-check signoff test unit char model check-model sim release pending clean
+.PHONY: all netlists gds layout-check signoff test unit char model check-model sizing sim release pending clean
 
 all: signoff
 
@@ -71,6 +71,13 @@ check-model:
 	bin/ketsi check model --model model/sg13g2.tcl --char build/char --pending signoff/pending \
 		--table build/check/model.txt --plot build/check/model_gmid.svg
 	cmp build/check/model_gmid.svg doc/model_gmid.svg
+
+# the PTAT loop sized again from the committed model must give the committed sizing file
+sizing:
+	@mkdir -p build/sizing
+	bin/ketsi size iref --model model/sg13g2.tcl --keep design/iref/sizing.tcl --out build/sizing/sizing.tcl \
+		| tee build/sizing/table.txt
+	cmp build/sizing/sizing.tcl design/iref/sizing.tcl
 
 # A release needs signoff's release bars and no row of the project's own in the pending list.
 release: test

@@ -9,18 +9,19 @@ array set rule {
     ring      0.50
     ring_m1   0.36
     ring_cut  0.30
-    track     0.28
+    wire      0.28
+    leg       0.21
     pitch     0.50
-    spine     0.30
-    column    0.60
-    channel   0.60
-    well      0.50
-    well_gap  1.50
+    stub      0.60
     res_gap   0.20
-    res_split 0.45
-    row_gap   0.60
     res_clear 0.60
+    well      0.30
+    well_gap  0.40
 }
+
+# PMOS rows stand far enough apart that their pSD does not merge across the
+# gap and enclose the slots between units (pSD.l).
+set rule(row_gap) 0.80
 
 # Geometry
 
@@ -37,25 +38,29 @@ proc rect {type x1 y1 x2 y2} {
     paint $type
 }
 
-# Via1 whose Metal1 runs along dir (h or v); its Metal2 always runs along x
-proc via1 {x y {dir v}} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    if {$dir eq "v"} {
-        rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    } else {
-        rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+# Via from metal level to the next. Metal1 runs along dir (h or v), Metal3
+# along y and the others along x.
+proc via {level x y {dir v}} {
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    foreach metal [list $level [expr {$level + 1}]] {
+        switch $metal {
+            1 {lassign [expr {$dir eq "v" ? {0.105 0.15} : {0.15 0.105}}] hx hy}
+            3 {lassign {0.14 0.15} hx hy}
+            default {lassign {0.15 0.14} hx hy}
+        }
+        rect m$metal [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
     }
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.14}] [expr {$x + 0.15}] [expr {$y + 0.14}]
+    if {$level <= 2} {
+        lappend ::spots [list $x $y]
+    }
 }
 
-proc m2_track {y x1 x2} {
-    set half [expr {$::rule(track) / 2.0}]
-    rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
+# Labels are kept until write_gds places them in the flattened top cell,
+# because Magic moves a label off its layer when its own cell has no paint there.
+set pins {}
 
 proc pin {name layer x y} {
-    box values [um $x]um [um $y]um [um $x]um [um $y]um
-    label $name c $layer
+    lappend ::pins [list $name $layer $x $y]
 }
 
 proc tag {value} {
@@ -86,6 +91,11 @@ proc union {a b} {
 proc shifted {box x y} {
     lassign $box x1 y1 x2 y2
     list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+}
+
+proc grown {box d} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]
 }
 
 # Kit parameters: refuse any that the kit's check would change
@@ -136,6 +146,8 @@ proc unit {prefix kind w l} {
     set gy [expr {($gy1 + $gy2) / 2.0}]
 
     set geo($name,kind) $kind
+    set geo($name,w) $w
+    set geo($name,l) $l
     set geo($name,gx) $gx
     set geo($name,gy) $gy
     set geo($name,sd) [expr {$cx2 - $gx - $cut / 2.0}]
@@ -171,6 +183,7 @@ proc segment {prefix w l} {
     set cut [dict get $sg13g2::ruleset contact_size]
     set cx [expr {($bx1 + $bx2) / 2.0}]
     set cy [expr {($by1 + $by2) / 2.0}]
+    set geo($name,w) $w
     set geo($name,cx) $cx
     set geo($name,cy) $cy
     set geo($name,end) [expr {$ey2 - $cy - $cut / 2.0}]
@@ -179,189 +192,461 @@ proc segment {prefix w l} {
     return $name
 }
 
-# Devices
+# Columns
 
-# A placed device: its unit, gate centre x y, flip (drain to the east) and nets d g s
-proc place {unit x y flip d g s} {
+# Column of count units in series, turned so that the channel runs along y.
+# Each unit shares its upper strip with the next unit's lower one, and the gate
+# contacts on side e or w are joined into one bar. A single device is a column
+# of one, and y is the gate centre of its lowest unit. A single unit on side u
+# stands upright as the kit draws it, gate contact on top, with the top net on
+# its west strip and the bottom net on its east one.
+proc column {unit count x y side top gate bottom} {
     global geo
-    box values 0 0 0 0
-    set orient [expr {$flip ? "h" : ""}]
-    getcell $unit {*}$orient child $geo($unit,gx)um $geo($unit,gy)um parent [um $x]um [um $y]um
-    dict create unit $unit x $x y $y flip $flip d $d g $g s $s
-}
-
-proc core_of {unit flip} {
-    lassign $::geo($unit,core) x1 y1 x2 y2
-    if {$flip} {
-        return [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+    set x [um $x]
+    set y [um $y]
+    set orient [dict get {e 90 w 270 u 0} $side]
+    if {$side eq "u" && $count > 1} {
+        error "an upright column holds one unit"
     }
-    list $x1 $y1 $x2 $y2
+    set step [expr {2 * $geo($unit,sd)}]
+    for {set i 0} {$i < $count} {incr i} {
+        box values 0 0 0 0
+        getcell $unit $orient child $geo($unit,gx)um $geo($unit,gy)um \
+            parent ${x}um [um [expr {$y + $i * $step}]]um
+    }
+    set col [dict create unit $unit count $count x $x y $y side $side top $top gate $gate bottom $bottom]
+    if {$count > 1} {
+        lassign [bar_span $col] y1 y2
+        lassign [pad_x_span $col] x1 x2
+        rect m1 $x1 $y1 $x2 $y2
+    }
+    return $col
 }
 
-proc dev_box {devices} {
+# Core of a unit about its gate centre
+proc unit_core {unit side} {
+    lassign $::geo($unit,core) x1 y1 x2 y2
+    switch $side {
+        e {return [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]}
+        w {return [list [expr {-$y2}] $x1 [expr {-$y1}] $x2]}
+        u {return $::geo($unit,core)}
+    }
+}
+
+# Side for a single unit, upright when it is wider than long
+proc unit_side {unit} {
+    expr {$::geo($unit,w) > $::geo($unit,l) ? "u" : "e"}
+}
+
+proc column_box {col} {
+    set unit [dict get $col unit]
+    set core [unit_core $unit [dict get $col side]]
+    set rise [expr {2 * $::geo($unit,sd) * ([dict get $col count] - 1)}]
+    lassign [shifted $core [dict get $col x] [dict get $col y]] x1 y1 x2 y2
+    list $x1 $y1 $x2 [expr {$y2 + $rise}]
+}
+
+proc columns_box {columns} {
     set box {}
-    foreach dev $devices {
-        set core [core_of [dict get $dev unit] [dict get $dev flip]]
-        set box [union $box [shifted $core [dict get $dev x] [dict get $dev y]]]
+    foreach col $columns {
+        set box [union $box [column_box $col]]
     }
     return $box
 }
 
-# Strip centre of terminal d or s
-proc strip_x {dev which} {
-    set sd $::geo([dict get $dev unit],sd)
-    set west [expr {[dict get $dev flip] ? "s" : "d"}]
-    if {$which eq $west} {
-        return [expr {[dict get $dev x] - $sd}]
+proc column_width {unit} {
+    lassign [unit_core $unit e] x1 - x2
+    expr {$x2 - $x1}
+}
+
+# Centre y of the strip at the top or bottom end
+proc strip_y {col end} {
+    set unit [dict get $col unit]
+    set sd $::geo($unit,sd)
+    if {$end eq "bottom"} {
+        return [expr {[dict get $col y] - $sd}]
     }
-    expr {[dict get $dev x] + $sd}
+    expr {[dict get $col y] + $sd * (2 * [dict get $col count] - 1)}
 }
 
-proc pad_y {dev} {
-    expr {[dict get $dev y] + $::geo([dict get $dev unit],pady)}
+# Metal x span of the strips, and their centre
+proc strip_span {col} {
+    set unit [dict get $col unit]
+    set x [dict get $col x]
+    set a $::geo($unit,sy1)
+    set b $::geo($unit,sy2)
+    if {[dict get $col side] eq "e"} {
+        return [list [expr {$x + $a}] [expr {$x + $b}]]
+    }
+    list [expr {$x - $b}] [expr {$x - $a}]
 }
 
-# Gate height that puts the lowest core edge of a unit on y_floor
-proc gate_height {unit y_floor} {
-    expr {$y_floor - [lindex $::geo($unit,core) 1]}
+proc strip_x {col} {
+    lassign [strip_span $col] x1 x2
+    expr {($x1 + $x2) / 2.0}
 }
 
-# Slots {unit flip d g s} in a row from x_start, gates at height y
-proc row {slots x_start y} {
+# Metal x span of the gate contacts, and their centre
+proc pad_x_span {col} {
+    set unit [dict get $col unit]
+    set sign [expr {[dict get $col side] eq "e" ? 1 : -1}]
+    set x [expr {[dict get $col x] + $sign * $::geo($unit,pady)}]
+    set half $::geo($unit,pad_half)
+    list [expr {$x - $half}] [expr {$x + $half}]
+}
+
+proc pad_x {col} {
+    lassign [pad_x_span $col] x1 x2
+    expr {($x1 + $x2) / 2.0}
+}
+
+proc bar_span {col} {
+    set unit [dict get $col unit]
+    set padx $::geo($unit,padx)
+    set y [dict get $col y]
+    set rise [expr {2 * $::geo($unit,sd) * ([dict get $col count] - 1)}]
+    list [expr {$y - $padx}] [expr {$y + $rise + $padx}]
+}
+
+# Slots {unit count side top gate bottom} in a row from x_start, the cores
+# standing on y_floor
+proc row {slots x_start y_floor} {
     global rule
-    set devices {}
+    set columns {}
     set edge [expr {$x_start - $rule(gap)}]
     foreach slot $slots {
-        lassign $slot unit flip d g s
-        lassign [core_of $unit $flip] x1 - x2
+        lassign $slot unit count side top gate bottom
+        lassign [unit_core $unit $side] x1 y1 x2
         set x [expr {$edge + $rule(gap) - $x1}]
-        set edge [expr {$x + $x2}]
-        lappend devices [place $unit $x $y $flip $d $g $s]
+        set col [column $unit $count $x [expr {$y_floor - $y1}] $side $top $gate $bottom]
+        lappend columns $col
+        set edge [lindex [column_box $col] 2]
     }
-    return $devices
+    return $columns
 }
 
 # Wiring
 
-# Metal2 tracks that run east into the channel, as {net y x_from}
-set channel_tracks {}
+# Metal1 leg at the strip centre from the strip at end to height y
+proc leg {col end y} {
+    set x [strip_x $col]
+    set half [expr {$::rule(leg) / 2.0}]
+    set strip [strip_y $col $end]
+    set reach [expr {$y > $strip ? 0.15 : -0.15}]
+    rect m1 [expr {$x - $half}] $strip [expr {$x + $half}] [expr {$y + $reach}]
+}
 
-# Heights of tracks over a row, in the part of the strips a via can use,
-# packed to its low or high end or centred (mid)
-proc track_heights {unit y count {align mid}} {
-    global geo rule
-    set low [expr {$geo($unit,sy1) + 0.15}]
-    set high [expr {min($geo($unit,sy2) - 0.15, $geo($unit,pady) - $rule(pitch))}]
-    set span [expr {($count - 1) * $rule(pitch)}]
-    if {$span > $high - $low + 1e-6} {
-        error "$count tracks do not fit over $unit"
+# Terminals of a column onto Metal2 tracks or onto a ring side, both given as
+# net to height. Nets in local are left to the caller. A dummy (all nets one)
+# is tied by one sheet of Metal1, and the end of a stack on its own gate net
+# is tied to the bar.
+proc wire {col tracks {rails {}} {local {}}} {
+    global geo
+    if {[dict get $col side] eq "u"} {
+        wire_upright $col $tracks $rails
+        return
     }
-    set first [dict get [dict create low $low high [expr {$high - $span}] \
-        mid [expr {($low + $high - $span) / 2.0}]] $align]
-    set first [expr {$y + $first}]
+    set unit [dict get $col unit]
+    set count [dict get $col count]
+    set gate [dict get $col gate]
+    set x [strip_x $col]
+    lassign [bar_span $col] bar_y1 bar_y2
+    lassign [pad_x_span $col] pad_x1 pad_x2
+    lassign [strip_span $col] strip_x1 strip_x2
+    set half $geo($unit,strip)
+
+    if {[dict get $col top] eq $gate && [dict get $col bottom] eq $gate} {
+        set y1 [expr {[strip_y $col bottom] - $half}]
+        set y2 [expr {[strip_y $col top] + $half}]
+        rect m1 [expr {min($strip_x1, $pad_x1)}] $y1 [expr {max($strip_x2, $pad_x2)}] $y2
+        if {[dict exists $tracks $gate]} {
+            set y [dict get $tracks $gate]
+            if {$y < $y1 + 0.15 || $y > $y2 - 0.15} {
+                leg $col [expr {$y > $y2 ? "top" : "bottom"}] $y
+            }
+            via 1 $x $y
+        } elseif {[dict exists $rails $gate]} {
+            set y [dict get $rails $gate]
+            leg $col [expr {$y > $y2 ? "top" : "bottom"}] $y
+        } else {
+            error "dummy on $gate has no track or rail"
+        }
+        return
+    }
+
+    # Gate via, the bar drawn longer to a track beyond it
+    if {[dict exists $tracks $gate]} {
+        set y [dict get $tracks $gate]
+        if {$y < $bar_y1 + 0.15 || $y > $bar_y2 - 0.15} {
+            rect m1 $pad_x1 [expr {min($y - 0.15, $bar_y1)}] $pad_x2 [expr {max($y + 0.15, $bar_y2)}]
+        }
+        via 1 [pad_x $col] $y
+    } elseif {$gate ni $local} {
+        error "gate net $gate has no track"
+    }
+
+    set reach [dict create top [expr {[strip_y $col top] - $half}] bottom [expr {[strip_y $col bottom] + $half}]]
+    foreach end {top bottom} {
+        set net [dict get $col $end]
+        set strip [strip_y $col $end]
+        if {$count > 1 && $net eq $gate} {
+            set y1 [expr {$strip - $half}]
+            set y2 [expr {$strip + $half}]
+            rect m1 [expr {min($strip_x1, $pad_x1)}] $y1 [expr {max($strip_x2, $pad_x2)}] $y2
+            rect m1 $pad_x1 [expr {min($y1, $bar_y1)}] $pad_x2 [expr {max($y2, $bar_y2)}]
+            continue
+        }
+        if {[dict exists $tracks $net]} {
+            set y [dict get $tracks $net]
+            leg $col $end $y
+            via 1 $x $y
+        } elseif {[dict exists $rails $net]} {
+            set y [dict get $rails $net]
+            leg $col $end $y
+        } elseif {$net in $local} {
+            continue
+        } else {
+            error "net $net has no track or rail"
+        }
+        set inward [expr {$end eq "top" ? $y < $strip : $y > $strip}]
+        if {$inward && $count > 1} {
+            error "$net track at [um $y] runs over the stack of $unit"
+        }
+        if {$end eq "top"} {
+            dict set reach top [expr {min($y - 0.15, $strip - $half)}]
+        } else {
+            dict set reach bottom [expr {max($y + 0.15, $strip + $half)}]
+        }
+    }
+    if {[dict get $reach top] - [dict get $reach bottom] < 0.18 - 1e-6} {
+        error "the legs of $unit at x [um $x] meet"
+    }
+}
+
+# Terminals of an upright unit. A strip takes a track within its reach or
+# below it, drawn longer down, and the gate contact takes one at any height
+# through a leg.
+proc wire_upright {col tracks rails} {
+    global geo
+    set unit [dict get $col unit]
+    set x [dict get $col x]
+    set y [dict get $col y]
+    set half $geo($unit,strip)
+    set low [expr {$y + $geo($unit,sy1)}]
+    set high [expr {$y + $geo($unit,sy2)}]
+    foreach end {top bottom} sign {-1 1} {
+        set net [dict get $col $end]
+        set strip [expr {$x + $sign * $geo($unit,sd)}]
+        if {[dict exists $tracks $net]} {
+            set y_track [dict get $tracks $net]
+        } elseif {[dict exists $rails $net]} {
+            set y_track [dict get $rails $net]
+        } else {
+            error "net $net has no track or rail"
+        }
+        if {$y_track > $high - 0.15 + 1e-6} {
+            error "$net track at [um $y_track] lies above the strips of $unit"
+        }
+        if {$y_track < $low + 0.15} {
+            rect m1 [expr {$strip - $half}] [expr {$y_track - 0.15}] [expr {$strip + $half}] $low
+        }
+        if {[dict exists $tracks $net]} {
+            via 1 $strip $y_track
+        }
+    }
+
+    set gate [dict get $col gate]
+    if {![dict exists $tracks $gate]} {
+        error "gate net $gate has no track"
+    }
+    set y_track [dict get $tracks $gate]
+    set pad [expr {$y + $geo($unit,pady)}]
+    if {abs($y_track - $pad) < 1e-6} {
+        via 1 $x $y_track h
+    } else {
+        set leg [expr {$::rule(leg) / 2.0}]
+        rect m1 [expr {$x - $leg}] $pad [expr {$x + $leg}] [expr {$y_track + ($y_track > $pad ? 0.15 : -0.15)}]
+        via 1 $x $y_track
+    }
+}
+
+# Gate centre height for a single unit beside a row whose tracks centre on y.
+# A turned unit centres on its gate track. An upright one centres its strips
+# on y, raised when a strip's track lies above their reach.
+proc aside_y {unit side y tracks top gate bottom} {
+    global geo
+    if {$side ne "u"} {
+        return [dict get $tracks $gate]
+    }
+    set y [expr {$y - ($geo($unit,sy1) + $geo($unit,sy2)) / 2.0}]
+    set need [expr {max([dict get $tracks $top], [dict get $tracks $bottom])}]
+    set reach [expr {$y + $geo($unit,sy2) - 0.15}]
+    expr {$y + max(0.0, $need - $reach)}
+}
+
+# Row of upright units with tracks across their strips, the gate nets highest,
+# nearest the gate contacts; returns the columns and the tracks
+proc upright_row {slots x_start y_floor} {
+    set columns [row $slots $x_start $y_floor]
+    set names {}
+    foreach col $columns {
+        foreach end {top bottom} {
+            if {[dict get $col $end] ni $names} {
+                lappend names [dict get $col $end]
+            }
+        }
+    }
+    foreach col $columns {
+        if {[dict get $col gate] ni $names} {
+            lappend names [dict get $col gate]
+        }
+    }
+    set col [lindex $columns 0]
+    set unit [dict get $col unit]
+    set centre [expr {[dict get $col y] + ($::geo($unit,sy1) + $::geo($unit,sy2)) / 2.0}]
+    set tracks [dict create]
+    foreach net $names y [track_heights $centre [llength $names]] {
+        dict set tracks $net $y
+    }
+    list $columns $tracks
+}
+
+# Metal1 joining the end strips of two neighbouring columns. The lower strip
+# rises on a leg when the ends are not level. No gate bar may lie between.
+proc link {west east end} {
+    if {[dict get $west side] ne "w" || [dict get $east side] ne "e"} {
+        error "a gate bar lies between the columns to be linked"
+    }
+    set half $::geo([dict get $west unit],strip)
+    set ya [strip_y $west $end]
+    set yb [strip_y $east $end]
+    set y [expr {$end eq "top" ? max($ya, $yb) : min($ya, $yb)}]
+    foreach col [list $west $east] strip [list $ya $yb] {
+        if {abs($strip - $y) > 1e-6} {
+            leg $col $end [expr {$y + ($y > $strip ? -0.15 : 0.15)}]
+        }
+    }
+    rect m1 [lindex [strip_span $west] 0] [expr {$y - $half}] [lindex [strip_span $east] 1] [expr {$y + $half}]
+}
+
+# Links between neighbouring columns whose ends share a local net
+proc link_local {columns local} {
+    foreach west [lrange $columns 0 end-1] east [lrange $columns 1 end] {
+        foreach end {top bottom} {
+            if {[dict get $west $end] in $local && [dict get $west $end] eq [dict get $east $end]} {
+                link $west $east $end
+            }
+        }
+    }
+}
+
+# Stacks
+
+# Slots for a stack of count units from net first, at its lower end, to net
+# last. A stack taller than height folds into two columns joined at the top
+# by the local net inner, and last then leaves at the lower end too.
+proc stack {unit count height first gate last inner} {
+    set step [expr {2 * $::geo($unit,sd)}]
+    lassign [unit_core $unit e] - y1 - y2
+    set fits [expr {int(floor(($height - ($y2 - $y1)) / $step + 1e-6)) + 1}]
+    if {$count <= $fits} {
+        return [list [list $unit $count w $last $gate $first]]
+    }
+    set west [expr {($count + 1) / 2}]
+    if {$west > $fits} {
+        error "a stack of $count $unit does not fold into two columns of [um $height] um"
+    }
+    list [list $unit $west w $inner $gate $first] [list $unit [expr {$count - $west}] e $inner $gate $last]
+}
+
+# Height of a column of count units
+proc stack_height {unit count} {
+    lassign [unit_core $unit e] - y1 - y2
+    expr {$y2 - $y1 + 2 * $::geo($unit,sd) * ($count - 1)}
+}
+
+# Tracks for a row of stacks: nets at the upper ends above the highest
+# column, nets at the lower ends below, and gate nets across the middle of
+# the shortest column. Supplies, local nets, dummies and ends tied to their
+# own gate need none.
+proc stack_tracks {columns skip} {
+    set above {}
+    set below {}
+    set gates {}
+    foreach col $columns {
+        set gate [dict get $col gate]
+        if {[dict get $col top] eq $gate && [dict get $col bottom] eq $gate} {
+            continue
+        }
+        if {$gate ni $skip && $gate ni $gates} {
+            lappend gates $gate
+        }
+        foreach end {top bottom} {
+            set net [dict get $col $end]
+            if {$net in $skip || $net eq $gate} {
+                continue
+            }
+            set list [expr {$end eq "top" ? "above" : "below"}]
+            if {$net ni [set $list]} {
+                lappend $list $net
+            }
+        }
+    }
+
+    set pitch $::rule(pitch)
+    set bottom [strip_y [lindex $columns 0] bottom]
+    set tops [lmap col $columns {strip_y $col top}]
+    set top [tcl::mathfunc::max {*}$tops]
+    set middle [expr {($bottom + [tcl::mathfunc::min {*}$tops]) / 2.0}]
+    set tracks [dict create]
+    set k 0
+    foreach net $below {
+        dict set tracks $net [expr {$bottom - [incr k] * $pitch}]
+    }
+    set k 0
+    foreach net $above {
+        dict set tracks $net [expr {$top + [incr k] * $pitch}]
+    }
+    foreach net $gates y [track_heights $middle [llength $gates]] {
+        if {[dict exists $tracks $net]} {
+            error "$net is both a gate and an end of the stacks"
+        }
+        dict set tracks $net $y
+    }
+    return $tracks
+}
+
+# Box that the vias on a set of tracks take over a row
+proc track_band {columns tracks} {
+    lassign [columns_box $columns] x1 - x2
+    set heights [dict values $tracks]
+    list $x1 [expr {[tcl::mathfunc::min {*}$heights] - 0.15}] $x2 [expr {[tcl::mathfunc::max {*}$heights] + 0.15}]
+}
+
+# Heights of count tracks at the pitch, centred on y
+proc track_heights {y count} {
     set heights {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend heights [expr {$first + $i * $rule(pitch)}]
+        lappend heights [expr {$y + ($i - ($count - 1) / 2.0) * $::rule(pitch)}]
     }
     return $heights
 }
 
-# Via each terminal on net onto height y; returns the via positions
-proc tap {devices net y} {
-    set xs {}
-    foreach dev $devices {
-        foreach which {d s} {
-            if {[dict get $dev $which] eq $net} {
-                set x [strip_x $dev $which]
-                via1 $x $y v
-                lappend xs $x
-            }
-        }
-    }
-    if {$xs eq {}} {
-        error "no terminal on $net in its row"
-    }
-    return $xs
+# Metal2 track, kept in taps for the router
+proc track {net y x1 x2} {
+    set half [expr {$::rule(wire) / 2.0}]
+    rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    lappend ::taps [list $net $y $x1 $x2]
 }
 
-proc signal_track {devices net y} {
-    set xs [tap $devices $net $y]
-    lappend ::channel_tracks [list $net $y [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]]
-}
-
-proc gate_track {devices net} {
-    set xs {}
-    foreach dev $devices {
-        if {[dict get $dev g] eq $net} {
-            set x [dict get $dev x]
-            set y [pad_y $dev]
-            via1 $x $y h
-            lappend xs $x
-        }
-    }
-    lappend ::channel_tracks [list $net $y [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]]
-}
-
-# Supply rail in Metal2 from the ring's west side to the last terminal on net
-proc rail_track {devices net y {ring_x {}}} {
-    if {$ring_x eq ""} {
-        set ring_x [expr {$::rule(ring) / 2.0}]
-    }
-    set xs [tap $devices $net $y]
-    via1 $ring_x $y v
-    m2_track $y [expr {$ring_x - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-}
-
-# Dummy: drain, gate contact and source joined in Metal1 across the unit's top
-proc tie_dummy {dev} {
-    global geo
-    set unit [dict get $dev unit]
-    set x [dict get $dev x]
-    set y [dict get $dev y]
-    set reach [expr {$geo($unit,sd) + $geo($unit,strip)}]
-    rect m1 [expr {$x - $reach}] [expr {$y + $geo($unit,sy2) - 0.3}] \
-        [expr {$x + $reach}] [expr {$y + $geo($unit,pady) + $geo($unit,pad_half)}]
-}
-
-# Row whose first and last slots are dummies, each tied off
-proc dummied_row {slots x_start y} {
-    set devices [row $slots $x_start $y]
-    foreach dev [list [lindex $devices 0] [lindex $devices end]] {
-        tie_dummy $dev
-    }
-    return $devices
-}
-
-# Diode: drain strip joined to the near end of its own gate contact
-proc tie_drain_gate {dev} {
-    global geo
-    set unit [dict get $dev unit]
-    set x [dict get $dev x]
-    set y [dict get $dev y]
-    set drain [strip_x $dev d]
-    set side [expr {$drain > $x ? 1 : -1}]
-    rect m1 [expr {$x + $side * ($geo($unit,padx) - 0.3)}] [expr {$y + $geo($unit,sy2) - 0.2}] \
-        [expr {$drain + $side * $geo($unit,strip)}] [expr {$y + $geo($unit,pady) + $geo($unit,pad_half)}]
-}
-
-# Series devices in a row: each east strip joined to the next west strip
-proc chain_links {devices} {
-    global geo
-    foreach west [lrange $devices 0 end-1] east [lrange $devices 1 end] {
-        set unit [dict get $west unit]
-        set half $geo($unit,strip)
-        set y [dict get $west y]
-        set xa [expr {max([strip_x $west d], [strip_x $west s])}]
-        set xb [expr {min([strip_x $east d], [strip_x $east s])}]
-        rect m1 [expr {$xa - $half}] [expr {$y + $geo($unit,sy1)}] [expr {$xb + $half}] [expr {$y + $geo($unit,sy2)}]
-    }
-}
-
-# Terminal strip joined to the ring's west side in Metal1
-proc stub_west {dev which} {
-    set ring_x [expr {$::rule(ring) / 2.0}]
-    set y [dict get $dev y]
-    rect m1 [expr {$ring_x - $::rule(ring_m1) / 2.0}] [expr {$y - 0.13}] [strip_x $dev $which] [expr {$y + 0.13}]
+# Supply track in Metal2 between the west and east sides of a ring
+proc rail {y outer} {
+    lassign $outer x1 - x2
+    set w [expr {$::rule(ring) / 2.0}]
+    via 1 [expr {$x1 + $w}] $y
+    via 1 [expr {$x2 - $w}] $y
+    set half [expr {$::rule(wire) / 2.0}]
+    rect m2 [expr {$x1 + $w - 0.15}] [expr {$y - $half}] [expr {$x2 - $w + 0.15}] [expr {$y + $half}]
 }
 
 # Rings
@@ -403,115 +688,282 @@ proc ring {kind x1 y1 x2 y2} {
     list $X1 $Y1 $X2 $Y2
 }
 
-# Ring around one band. Its bottom side is the top side of the band below,
-# so the rings of a stack form one ladder.
-proc band {kind core y_floor} {
-    global rule band_right
-    lassign $core x1 y1 x2 y2
-    if {$y1 < $y_floor - 1e-6} {
-        error "band core at [um $y1] is below its floor [um $y_floor]"
-    }
-    set c $rule(clear)
-    set outer [ring $kind [expr {$x1 - $c}] [expr {$y_floor - $c}] [expr {$x2 + $c}] [expr {$y2 + $c}]]
-    set band_right [expr {max($band_right, [lindex $outer 2])}]
-    return $outer
+# Ring around a box of contents, drawn wider by east to meet a neighbour;
+# returns its outer edge
+proc enclose {kind box {east 0}} {
+    lassign [grown $box $::rule(clear)] x1 y1 x2 y2
+    ring $kind $x1 $y1 [expr {$x2 + $east}] $y2
 }
 
-# Slots of a row: one centre device between two groups of units, with a dummy
-# at each end when dummy nets are given; units east of the centre are mirrored
-proc centred {unit count outer centre {dummy {}}} {
-    set half [expr {$count / 2}]
-    set slots {}
-    if {$dummy ne ""} {
-        lappend slots [list $unit 0 $dummy $dummy $dummy]
-    }
-    for {set i 0} {$i < $half} {incr i} {
-        lappend slots [list $unit 0 {*}$outer]
-    }
-    lappend slots [list $unit 0 {*}$centre]
-    for {set i $half} {$i < $count} {incr i} {
-        lappend slots [list $unit 1 {*}$outer]
-    }
-    if {$dummy ne ""} {
-        lappend slots [list $unit 1 $dummy $dummy $dummy]
-    }
-    return $slots
+# Centre of the Metal1 on a ring side
+proc side_y {outer end} {
+    set w [expr {$::rule(ring) / 2.0}]
+    expr {$end eq "top" ? [lindex $outer 3] - $w : [lindex $outer 1] + $w}
 }
 
-# Inner edge of the west ring side, where the rows start
-proc west_edge {} {
-    expr {$::rule(ring) + $::rule(clear)}
+# Span for tracks across a ring. They stop 0.15 um inside it to clear the rail
+# vias of a neighbour that shares the side.
+proc inner_x {outer} {
+    lassign $outer x1 - x2
+    set inset [expr {$::rule(ring) + 0.15}]
+    list [expr {$x1 + $inset}] [expr {$x2 - $inset}]
 }
 
+# Orders
 
-# Channel
-
-# Metal1 spines from x_west on, one for each net with several tracks, packed
-# into columns. Extra {net y} points join a spine from the east. Returns the
-# spine x of each net, the track heights of each net and the channel's east edge.
-proc channel_spines {x_west {extra {}}} {
-    global rule channel_tracks
-    set points [dict create]
-    foreach entry $channel_tracks {
-        lassign $entry net y
-        dict lappend points $net $y
-    }
-    foreach point $extra {
-        dict lappend points {*}$point
-    }
-
-    set spans {}
-    dict for {net heights} $points {
-        if {[llength $heights] > 1} {
-            lappend spans [list $net [tcl::mathfunc::min {*}$heights] [tcl::mathfunc::max {*}$heights]]
+# Common-centroid order, with the units of each name in pairs about the middle
+# and the names alternating direction each round. A name with an odd count
+# leaves one unit in the middle.
+proc centroid_order {counts} {
+    set names [dict keys $counts]
+    set half {}
+    for {set round 0} {1} {incr round} {
+        set pass [expr {$round % 2 ? [lreverse $names] : $names}]
+        set added 0
+        foreach name $pass {
+            if {[dict get $counts $name] >= 2 * ($round + 1)} {
+                lappend half $name
+                set added 1
+            }
+        }
+        if {!$added} {
+            break
         }
     }
-    set column_ends {}
-    set column_of [dict create]
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net low high
-        set k 0
-        while {$k < [llength $column_ends] && [lindex $column_ends $k] + $rule(column) > $low} {
-            incr k
-        }
-        if {$k == [llength $column_ends]} {
-            lappend column_ends $high
-        } else {
-            lset column_ends $k $high
-        }
-        dict set column_of $net $k
-    }
-
-    set x_channel [expr {$x_west + $rule(spine) / 2.0}]
-    set spine_x [dict create]
-    set half [expr {$rule(spine) / 2.0}]
-    foreach span $spans {
-        lassign $span net low high
-        set x [expr {$x_channel + [dict get $column_of $net] * $rule(column)}]
-        dict set spine_x $net $x
-        rect m1 [expr {$x - $half}] [expr {$low - 0.15}] [expr {$x + $half}] [expr {$high + 0.15}]
-        foreach y [dict get $points $net] {
-            via1 $x $y v
+    set middle {}
+    dict for {name count} $counts {
+        if {$count % 2} {
+            lappend middle $name
         }
     }
-    set east [expr {$x_channel + ([llength $column_ends] - 1) * $rule(column) + $half}]
-    list $spine_x $points $east
+    concat $half $middle [lreverse $half]
 }
 
-# Tracks east into the channel: onto the net's spine, else to the x that ends
-# gives for the net, else to x_end
-proc channel_wires {spine_x x_end {ends {}}} {
-    foreach entry $::channel_tracks {
-        lassign $entry net y x_from
-        if {[dict exists $spine_x $net]} {
-            set x_to [expr {[dict get $spine_x $net] + 0.15}]
-        } elseif {[dict exists $ends $net]} {
-            set x_to [dict get $ends $net]
-        } else {
-            set x_to $x_end
-        }
-        m2_track $y $x_from $x_to
+# Row lengths for folding count units into rows. Rows that mirror each other
+# about the middle row get equal lengths, so a centroid order filled in row by
+# row keeps its centre. Empty when the count does not allow it.
+proc fold_lengths {count rows} {
+    set base [expr {$count / $rows}]
+    set extra [expr {$count % $rows}]
+    if {$base == 0 || ($extra % 2 && $rows % 2 == 0)} {
+        return {}
     }
+    set lengths [lrepeat $rows $base]
+    if {$extra % 2} {
+        lset lengths [expr {$rows / 2}] [expr {$base + 1}]
+        incr extra -1
+    }
+    for {set k 0} {$k < $extra / 2} {incr k} {
+        lset lengths $k [expr {$base + 1}]
+        lset lengths end-$k [expr {$base + 1}]
+    }
+    return $lengths
+}
+
+# Resistors
+
+# Chain of count segments from x_west, lower ends at y_end, joined at
+# alternate ends; returns the body box and the first and last ends as {x y}
+proc resistor_chain {unit count x_west y_end} {
+    global geo rule
+    set w $geo($unit,w)
+    set step [expr {$w + $rule(res_gap)}]
+    set x [expr {$x_west - [lindex $geo($unit,core) 0]}]
+    set yc [expr {$y_end + $geo($unit,end)}]
+    set box {}
+    set xs {}
+    for {set i 0} {$i < $count} {incr i} {
+        box values 0 0 0 0
+        getcell $unit child $geo($unit,cx)um $geo($unit,cy)um parent [um $x]um [um $yc]um
+        set box [union $box [shifted $geo($unit,core) $x $yc]]
+        lappend xs $x
+        set x [expr {$x + $step}]
+    }
+
+    set half $geo($unit,end_half)
+    set low [expr {$yc - $geo($unit,end)}]
+    set high [expr {$yc + $geo($unit,end)}]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set y [expr {$i % 2 ? $low : $high}]
+        rect m1 [expr {[lindex $xs $i] - $half}] [expr {$y - 0.15}] [expr {[lindex $xs [expr {$i + 1}]] + $half}] [expr {$y + 0.15}]
+    }
+    set last [expr {$count % 2 ? $high : $low}]
+    list $box [list [lindex $xs 0] $low] [list [lindex $xs end] $last]
+}
+
+# Groups
+
+# A group is drawn in its own cell inside its own ring. Its taps and via
+# spots are kept with its outer box and move with it.
+proc group_begin {cell} {
+    load $cell -silent
+    box values 0 0 0 0
+    set ::taps {}
+    set ::spots {}
+}
+
+proc group_end {cell outer} {
+    dict create cell $cell outer $outer taps $::taps spots $::spots
+}
+
+proc group_size {group} {
+    lassign [dict get $group outer] x1 y1 x2 y2
+    list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+}
+
+# Group placed with its ring's lower left corner at x y; returns the outer box
+proc group_place {group x y} {
+    global all_taps all_spots
+    lassign [dict get $group outer] x1 y1
+    set dx [expr {$x - $x1}]
+    set dy [expr {$y - $y1}]
+    box values 0 0 0 0
+    getcell [dict get $group cell] child [um $x1]um [um $y1]um parent [um $x]um [um $y]um
+    foreach tap [dict get $group taps] {
+        lassign $tap net ty tx1 tx2
+        lappend all_taps [list $net [expr {$ty + $dy}] [expr {$tx1 + $dx}] [expr {$tx2 + $dx}]]
+    }
+    foreach spot [dict get $group spots] {
+        lassign $spot sx sy
+        lappend all_spots [list [expr {$sx + $dx}] [expr {$sy + $dy}]]
+    }
+    shifted [dict get $group outer] $dx $dy
+}
+
+# Router
+
+# Nets with several taps: a Metal3 spine from each tap to one Metal4 line for
+# the net. A line sits near the middle of its taps and a spine near the middle
+# of its net, each clear of the others. Spines of one net share an x or keep
+# the pitch, and short pieces are drawn stub long for the area rules.
+proc route {taps} {
+    global rule
+    set pitch $rule(pitch)
+    set half [expr {$rule(wire) / 2.0}]
+    set by_net [dict create]
+    foreach tap $taps {
+        dict lappend by_net [lindex $tap 0] [lrange $tap 1 end]
+    }
+
+    set wanted {}
+    dict for {net list} $by_net {
+        if {[llength $list] < 2} {
+            continue
+        }
+        set ys [lmap tap $list {lindex $tap 0}]
+        set x1s [lmap tap $list {lindex $tap 1}]
+        set x2s [lmap tap $list {lindex $tap 2}]
+        set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+        lappend wanted [list $net $y [tcl::mathfunc::min {*}$x1s] [tcl::mathfunc::max {*}$x2s]]
+    }
+
+    # Lines
+    set lines {}
+    set line_y [dict create]
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item net want x1 x2
+        for {set k 0} {1} {incr k} {
+            set y [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $pitch}]
+            set free 1
+            foreach line $lines {
+                lassign $line - ly lx1 lx2
+                if {$lx1 < $x2 + $pitch && $x1 < $lx2 + $pitch && abs($ly - $y) < $pitch - 1e-6} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                break
+            }
+        }
+        set y [um $y]
+        lappend lines [list $net $y $x1 $x2]
+        dict set line_y $net $y
+    }
+
+    # Spines
+    set spines {}
+    dict for {net y_line} $line_y {
+        set list [dict get $by_net $net]
+        set sum 0.0
+        foreach tap $list {
+            set sum [expr {$sum + [lindex $tap 1] + [lindex $tap 2]}]
+        }
+        set centre [expr {$sum / (2.0 * [llength $list])}]
+        set xs {}
+        foreach tap $list {
+            lassign $tap y x1 x2
+            set low [expr {min($y, $y_line) - 0.15}]
+            set high [expr {max($y, $y_line) + 0.15}]
+            if {$high - $low < $rule(stub)} {
+                set low [expr {($low + $high - $rule(stub)) / 2.0}]
+                set high [expr {$low + $rule(stub)}]
+            }
+            set candidates {}
+            for {set x [expr {$x1 + 0.2}]} {$x <= $x2 - 0.2} {set x [expr {$x + 0.05}]} {
+                lappend candidates [list $x [expr {abs($x - $centre)}]]
+            }
+            set found {}
+            foreach candidate [lsort -real -index 1 $candidates] {
+                set x [lindex $candidate 0]
+                set free 1
+                foreach spine $spines {
+                    lassign $spine other sx slow shigh
+                    set dx [expr {abs($sx - $x)}]
+                    if {$dx < $pitch - 1e-6 && ($other ne $net || $dx > 1e-6) \
+                            && $slow < $high + 0.21 && $low < $shigh + 0.21} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} {
+                    set found [um $x]
+                    break
+                }
+            }
+            if {$found eq ""} {
+                error "no room for a spine of $net at height [um $y]"
+            }
+            lappend spines [list $net $found $low $high]
+            via 2 $found $y
+            rect m3 [expr {$found - $half}] $low [expr {$found + $half}] $high
+            via 3 $found $y_line
+            lappend xs $found
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        if {$x2 - $x1 < $rule(stub)} {
+            set x1 [expr {($x1 + $x2 - $rule(stub)) / 2.0}]
+            set x2 [expr {$x1 + $rule(stub)}]
+        }
+        rect m4 $x1 [expr {$y_line - $half}] $x2 [expr {$y_line + $half}]
+    }
+}
+
+# Label on a net's first tap, clear of every via onto Metal2, because Magic
+# moves a label that lands on a via onto the via
+proc label_tap {net taps spots} {
+    foreach tap $taps {
+        lassign $tap name y x1 x2
+        if {$name ne $net} {
+            continue
+        }
+        for {set x [expr {$x1 + 0.2}]} {$x < $x2 - 0.2} {set x [expr {$x + 0.05}]} {
+            set clear 1
+            foreach spot $spots {
+                lassign $spot sx sy
+                if {abs($sx - $x) < 0.3 && abs($sy - $y) < 0.3} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {
+                pin $net m2 $x $y
+                return
+            }
+        }
+    }
+    error "no clear place for the $net label"
 }
 
 # Output
@@ -522,6 +974,11 @@ proc write_gds {top parts path} {
     select top cell
     flatten $top
     load $top -silent
+    foreach entry $::pins {
+        lassign $entry name layer x y
+        box values [um $x]um [um $y]um [um $x]um [um $y]um
+        label $name c $layer
+    }
     select top cell
     lassign [box values] x1 y1 x2 y2
     puts "$top: [um [expr {$x2 - $x1}]] x [um [expr {$y2 - $y1}]] um, [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]] um2"

@@ -15,10 +15,10 @@ set figures {
     ptat_temp {drift_ppm_per_c tc_ppm_per_c rising i_cold_na i_hot_na}
     ptat_startup {settle_us i_end_na v_rpt_end_mv}
     ptat_dc {i_out_na core_na v_rpt_mv margin_min_mv
-             margin_mn1_mv margin_mn2_mv margin_mn2c_mv margin_mn5_mv margin_mn6_mv
+             margin_mn1_mv margin_mn2_mv margin_mn2c_mv margin_mn5_mv margin_mn6_mv margin_mn6c_mv
              margin_mp3_mv margin_mp3c_mv margin_mp4_mv margin_mp5_mv margin_mp5c_mv
              margin_mp6_mv margin_mp7_mv margin_mp7c_mv
-             v_ng_mv v_pg_mv v_vcn_mv v_vcp_mv v_n2_mv v_su_mv}
+             v_ng_mv v_pg_mv v_vcn_mv v_vcp_mv v_n2_mv v_x6_mv v_su_mv}
     ptat_leak {startup_na startup_pct}
 }
 
@@ -275,7 +275,8 @@ test dc-mn2-least {margins at 27 C with MN2 the least and MP7C next} -body {
         [within [dict get $result margin_mn2_mv] [marginMv 0.20 0.05 $t] 0.01] \
         [within [dict get $result margin_mn2c_mv] [marginMv 0.60 0.20 $t] 0.01] \
         [within [dict get $result margin_mn5_mv] [marginMv 0.50 0.05 $t] 0.01] \
-        [within [dict get $result margin_mn6_mv] [marginMv 0.55 0.05 $t] 0.01] \
+        [within [dict get $result margin_mn6_mv] [marginMv 0.20 0 $t] 0.01] \
+        [within [dict get $result margin_mn6c_mv] [marginMv 0.55 0.20 $t] 0.01] \
         [within [dict get $result margin_mp3_mv] [marginMv 1.2 1.0 $t] 0.01] \
         [within [dict get $result margin_mp3c_mv] [marginMv 1.0 0.45 $t] 0.01] \
         [within [dict get $result margin_mp4_mv] [marginMv 1.2 0.60 $t] 0.01] \
@@ -287,14 +288,14 @@ test dc-mn2-least {margins at 27 C with MN2 the least and MP7C next} -body {
         [within [dict get $result i_out_na] 1000.0 1e-3] \
         [within [dict get $result core_na] 2500.0 1e-3] \
         [within [dict get $result v_rpt_mv] 50.0 1e-6]
-} -result {ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok}
+} -result {ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok}
 
 test dc-nodes {node voltages of the stand-in, in mV} -body {
     set result [bench ptat_dc [standIn bench_ptat_bias]]
-    lmap {name expected} {ng 450 pg 600 vcn 500 vcp 550 n2 200 su 30} {
+    lmap {name expected} {ng 450 pg 600 vcn 500 vcp 550 n2 200 x6 200 su 30} {
         within [dict get $result v_${name}_mv] $expected 1e-6
     }
-} -result {ok ok ok ok ok ok}
+} -result {ok ok ok ok ok ok ok}
 
 test dc-mp7c-least {margins at 125 C with MP7C the least and MN2 next} -body {
     set params {output 1.5u core 3u vn2 0.22 vp7 0.74}
@@ -316,7 +317,8 @@ set leastCases {
     mn2  {vn2 0.17}
     mn2c {vpg 0.32}
     mn5  {vvcn 0.17}
-    mn6  {vvcp 0.17}
+    mn6  {vx6 0.12}
+    mn6c {vx6 0.43}
     mp3  {vp3 1.08}
     mp3c {vp3 0.57}
     mp4  {vpg 1.08}
@@ -327,7 +329,7 @@ set leastCases {
     mp7c {vp7 0.72}
 }
 
-test dc-each-least {margin_min_mv and the device's own margin follow each of the thirteen devices in turn} -body {
+test dc-each-least {margin_min_mv and the device's own margin follow each of the fourteen devices in turn} -body {
     set outcome {}
     set least [marginMv 0.12 0 27]
     foreach {device params} $leastCases {
@@ -336,7 +338,7 @@ test dc-each-least {margin_min_mv and the device's own margin follow each of the
             [within [dict get $result margin_${device}_mv] $least 0.01]
     }
     return $outcome
-} -result {mn1 ok ok mn2 ok ok mn2c ok ok mn5 ok ok mn6 ok ok mp3 ok ok mp3c ok ok mp4 ok ok mp5 ok ok mp5c ok ok mp6 ok ok mp7 ok ok mp7c ok ok}
+} -result {mn1 ok ok mn2 ok ok mn2c ok ok mn5 ok ok mn6 ok ok mn6c ok ok mp3 ok ok mp3c ok ok mp4 ok ok mp5 ok ok mp5c ok ok mp6 ok ok mp7 ok ok mp7c ok ok}
 
 # start-up branch current on the real cell
 proc drainProbes {netlist devices} {

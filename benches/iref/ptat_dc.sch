@@ -55,13 +55,14 @@ let vrpt_mv = v(RPT) * 1e3
 let phit = 8.617333e-5 * (v(TEMP) + 273.15)
 
 * drain-source headroom of each saturated device above 4 phi_t
-* The MN5, MN6 and MP6 stacks are taken across all four devices, as one long device.
+* The MN5 and MP6 stacks of four and the MN6 stack of five each count as one long device.
 let need = 4 * phit
 let m_mn1 = v(xdut.ng) - need
 let m_mn2 = v(xdut.n2) - v(RPT) - need
 let m_mn2c = v(PG) - v(xdut.n2) - need
 let m_mn5 = v(VCN) - v(RPT) - need
-let m_mn6 = v(VCP) - v(RPT) - need
+let m_mn6 = v(xdut.x6) - need
+let m_mn6c = v(VCP) - v(xdut.x6) - need
 let m_mp3 = v(VDD) - v(xdut.p3) - need
 let m_mp3c = v(xdut.p3) - v(xdut.ng) - need
 let m_mp4 = v(VDD) - v(PG) - need
@@ -70,26 +71,28 @@ let m_mp5c = v(xdut.p5) - v(VCN) - need
 let m_mp6 = v(VDD) - v(VCP) - need
 let m_mp7 = v(VDD) - v(xdut.p7) - need
 let m_mp7c = v(xdut.p7) - v(IOUT) - need
-let margins = vector(13)
+let margins = vector(14)
 let margins[0] = m_mn1
 let margins[1] = m_mn2
 let margins[2] = m_mn2c
 let margins[3] = m_mn5
 let margins[4] = m_mn6
-let margins[5] = m_mp3
-let margins[6] = m_mp3c
-let margins[7] = m_mp4
-let margins[8] = m_mp5
-let margins[9] = m_mp5c
-let margins[10] = m_mp6
-let margins[11] = m_mp7
-let margins[12] = m_mp7c
+let margins[5] = m_mn6c
+let margins[6] = m_mp3
+let margins[7] = m_mp3c
+let margins[8] = m_mp4
+let margins[9] = m_mp5
+let margins[10] = m_mp5c
+let margins[11] = m_mp6
+let margins[12] = m_mp7
+let margins[13] = m_mp7c
 let margin_min_mv = vecmin(margins) * 1e3
 let m_mn1_mv = m_mn1 * 1e3
 let m_mn2_mv = m_mn2 * 1e3
 let m_mn2c_mv = m_mn2c * 1e3
 let m_mn5_mv = m_mn5 * 1e3
 let m_mn6_mv = m_mn6 * 1e3
+let m_mn6c_mv = m_mn6c * 1e3
 let m_mp3_mv = m_mp3 * 1e3
 let m_mp3c_mv = m_mp3c * 1e3
 let m_mp4_mv = m_mp4 * 1e3
@@ -105,6 +108,7 @@ let pg_mv = v(PG) * 1e3
 let vcn_mv = v(VCN) * 1e3
 let vcp_mv = v(VCP) * 1e3
 let n2_mv = v(xdut.n2) * 1e3
+let x6_mv = v(xdut.x6) * 1e3
 let su_mv = v(xdut.su) * 1e3
 
 echo \\"i_out_na = $&iout_na\\"
@@ -116,6 +120,7 @@ echo \\"margin_mn2_mv = $&m_mn2_mv\\"
 echo \\"margin_mn2c_mv = $&m_mn2c_mv\\"
 echo \\"margin_mn5_mv = $&m_mn5_mv\\"
 echo \\"margin_mn6_mv = $&m_mn6_mv\\"
+echo \\"margin_mn6c_mv = $&m_mn6c_mv\\"
 echo \\"margin_mp3_mv = $&m_mp3_mv\\"
 echo \\"margin_mp3c_mv = $&m_mp3c_mv\\"
 echo \\"margin_mp4_mv = $&m_mp4_mv\\"
@@ -129,6 +134,7 @@ echo \\"v_pg_mv = $&pg_mv\\"
 echo \\"v_vcn_mv = $&vcn_mv\\"
 echo \\"v_vcp_mv = $&vcp_mv\\"
 echo \\"v_n2_mv = $&n2_mv\\"
+echo \\"v_x6_mv = $&x6_mv\\"
 echo \\"v_su_mv = $&su_mv\\"
 .endc
 "}

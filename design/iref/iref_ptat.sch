@@ -17,7 +17,8 @@ N 340 -900 580 -900 {lab=VDD}
 N 580 -900 800 -900 {lab=VDD}
 N 800 -900 1020 -900 {lab=VDD}
 N 1020 -900 1260 -900 {lab=VDD}
-N 40 -60 580 -60 {lab=VSS}
+N 40 -60 340 -60 {lab=VSS}
+N 340 -60 580 -60 {lab=VSS}
 N 580 -60 800 -60 {lab=VSS}
 N 800 -60 1260 -60 {lab=VSS}
 N 1260 -60 1460 -60 {lab=VSS}
@@ -55,21 +56,27 @@ N 340 -810 340 -790 {lab=P6_1}
 N 340 -730 340 -710 {lab=P6_2}
 N 340 -650 340 -630 {lab=P6_3}
 N 340 -900 340 -870 {lab=VDD}
-N 340 -570 340 -540 {lab=VCP}
-N 340 -540 340 -510 {lab=VCP}
-N 340 -540 380 -540 {lab=VCP}
-N 340 -480 380 -480 {lab=VSS}
-N 280 -480 300 -480 {lab=VCN}
-N 340 -400 380 -400 {lab=VSS}
-N 280 -400 300 -400 {lab=VCN}
-N 340 -320 380 -320 {lab=VSS}
-N 280 -320 300 -320 {lab=VCN}
-N 340 -240 380 -240 {lab=VSS}
-N 280 -240 300 -240 {lab=VCN}
-N 340 -450 340 -430 {lab=N6_1}
-N 340 -370 340 -350 {lab=N6_2}
-N 340 -290 340 -270 {lab=N6_3}
-N 340 -210 340 -180 {lab=RPT}
+N 340 -570 340 -560 {lab=VCP}
+N 340 -560 340 -550 {lab=VCP}
+N 340 -560 380 -560 {lab=VCP}
+N 340 -520 380 -520 {lab=VSS}
+N 280 -520 300 -520 {lab=VCN}
+N 340 -490 340 -470 {lab=X6}
+N 340 -440 380 -440 {lab=VSS}
+N 280 -440 300 -440 {lab=NG}
+N 340 -360 380 -360 {lab=VSS}
+N 280 -360 300 -360 {lab=NG}
+N 340 -280 380 -280 {lab=VSS}
+N 280 -280 300 -280 {lab=NG}
+N 340 -200 380 -200 {lab=VSS}
+N 280 -200 300 -200 {lab=NG}
+N 340 -120 380 -120 {lab=VSS}
+N 280 -120 300 -120 {lab=NG}
+N 340 -410 340 -390 {lab=N6_1}
+N 340 -330 340 -310 {lab=N6_2}
+N 340 -250 340 -230 {lab=N6_3}
+N 340 -170 340 -150 {lab=N6_4}
+N 340 -90 340 -60 {lab=VSS}
 N 580 -840 620 -840 {lab=VDD}
 N 520 -840 540 -840 {lab=PG}
 N 580 -900 580 -870 {lab=VDD}
@@ -166,7 +173,7 @@ N 1660 -120 1660 -60 {lab=VSS}
 C {iopin.sym} 40 -900 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 40 -60 0 1 {name=p2 lab=VSS}
 C {opin.sym} 180 -640 0 0 {name=p3 lab=VCN}
-C {opin.sym} 380 -540 0 0 {name=p4 lab=VCP}
+C {opin.sym} 380 -560 0 0 {name=p4 lab=VCP}
 C {opin.sym} 840 -640 0 0 {name=p5 lab=PG}
 C {opin.sym} 840 -230 0 0 {name=p6 lab=RPT}
 C {opin.sym} 1060 -640 0 0 {name=p7 lab=IOUT}
@@ -278,50 +285,71 @@ C {lab_pin.sym} 280 -600 0 0 {name=l25 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 340 -800 0 1 {name=l26 sig_type=std_logic lab=P6_1}
 C {lab_pin.sym} 340 -720 0 1 {name=l27 sig_type=std_logic lab=P6_2}
 C {lab_pin.sym} 340 -640 0 1 {name=l28 sig_type=std_logic lab=P6_3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -480 0 0 {name=MN6A
-l=tcleval($\{::ptat_b_l\}u)
-w=tcleval($\{::ptat_b_w\}u)
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -520 0 0 {name=MN6C
+l=tcleval($\{::ptat_nc_l\}u)
+w=tcleval($\{::ptat_nc_w\}u)
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -480 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 -480 0 0 {name=l30 sig_type=std_logic lab=VCN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -400 0 0 {name=MN6B
-l=tcleval($\{::ptat_b_l\}u)
-w=tcleval($\{::ptat_b_w\}u)
+C {lab_pin.sym} 380 -520 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -520 0 0 {name=l30 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -440 0 0 {name=MN6A
+l=tcleval($\{::ptat_n_l\}u)
+w=tcleval($\{::ptat_n_w\}u)
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -400 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 -400 0 0 {name=l32 sig_type=std_logic lab=VCN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -320 0 0 {name=MN6C
-l=tcleval($\{::ptat_b_l\}u)
-w=tcleval($\{::ptat_b_w\}u)
+C {lab_pin.sym} 380 -440 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -440 0 0 {name=l32 sig_type=std_logic lab=NG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -360 0 0 {name=MN6B
+l=tcleval($\{::ptat_n_l\}u)
+w=tcleval($\{::ptat_n_w\}u)
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -320 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 -320 0 0 {name=l34 sig_type=std_logic lab=VCN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -240 0 0 {name=MN6D
-l=tcleval($\{::ptat_b_l\}u)
-w=tcleval($\{::ptat_b_w\}u)
+C {lab_pin.sym} 380 -360 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -360 0 0 {name=l34 sig_type=std_logic lab=NG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -280 0 0 {name=MN6D
+l=tcleval($\{::ptat_n_l\}u)
+w=tcleval($\{::ptat_n_w\}u)
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -240 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 -240 0 0 {name=l36 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 340 -440 0 1 {name=l37 sig_type=std_logic lab=N6_1}
-C {lab_pin.sym} 340 -360 0 1 {name=l38 sig_type=std_logic lab=N6_2}
-C {lab_pin.sym} 340 -280 0 1 {name=l39 sig_type=std_logic lab=N6_3}
-C {lab_pin.sym} 340 -180 0 1 {name=l40 sig_type=std_logic lab=RPT}
+C {lab_pin.sym} 380 -280 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -280 0 0 {name=l36 sig_type=std_logic lab=NG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=MN6E
+l=tcleval($\{::ptat_n_l\}u)
+w=tcleval($\{::ptat_n_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -200 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -200 0 0 {name=l38 sig_type=std_logic lab=NG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -120 0 0 {name=MN6F
+l=tcleval($\{::ptat_n_l\}u)
+w=tcleval($\{::ptat_n_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -120 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -120 0 0 {name=l40 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 340 -480 0 1 {name=l109 sig_type=std_logic lab=X6}
+C {lab_pin.sym} 340 -400 0 1 {name=l110 sig_type=std_logic lab=N6_1}
+C {lab_pin.sym} 340 -320 0 1 {name=l111 sig_type=std_logic lab=N6_2}
+C {lab_pin.sym} 340 -240 0 1 {name=l112 sig_type=std_logic lab=N6_3}
+C {lab_pin.sym} 340 -160 0 1 {name=l113 sig_type=std_logic lab=N6_4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -840 0 0 {name=MP3
 l=tcleval($\{::ptat_p_l\}u)
 w=tcleval($\{::ptat_p_w\}u)

@@ -1,40 +1,41 @@
-# Interim sizing of iref_ptat for the new topology; `ketsi size iref` will write this file.
+# Hand sizing of iref_ptat: a `ketsi size iref` result with MN2C lengthened to 5 um for the line row.
 # Lengths and widths in um, resistor lengths per segment in um.
 
 # PTAT pair: MN1 (one unit, diode) against MN2 (K units), unit W/L
-set ptat_k         8
-set ptat_n_w       1
-set ptat_n_l       8
+set ptat_k         4
+set ptat_n_w       0.5
+set ptat_n_l       5
 
 # NMOS cascode MN2C
-set ptat_nc_w      4
-set ptat_nc_l      2
-set ptat_nc_m      1
+set ptat_nc_w      8
+set ptat_nc_l      5
+set ptat_nc_m      4
 
 # PMOS mirror MP3, MP4, MP7: each ptat_p_m units; MP5 is one unit
-set ptat_p_w       2
-set ptat_p_l       8
-set ptat_p_m       6
+set ptat_p_w       1
+set ptat_p_l       5
+set ptat_p_m       5
 
 # PMOS cascodes MP3C, MP5C, MP7C
 set ptat_pc_w      4
-set ptat_pc_l      2
+set ptat_pc_l      1
 
 # cascode gate bias: MN5 (diode) and MN6 stacks of four on RPT, MP6 stack of four (diode)
 set ptat_b_w       0.5
-set ptat_b_l       8
+set ptat_b_l       6
 set ptat_pb_w      0.5
-set ptat_pb_l      10
+set ptat_pb_l      8
 
 # R_P: straight rppd segments in series
 set ptat_r_w       0.5
 set ptat_r_l       50
-set ptat_rp_n      14
+set ptat_rp_n      10
 
 # start-up: MPS1 to MPS8 pull-up stack, MND detector (ptat_su_det_m pair units),
 # MS1 and MS2 injector stacks of four
 set ptat_pu_w      0.5
 set ptat_pu_l      10
-set ptat_su_det_m  1
+set ptat_su_det_m  2
 set ptat_su_w      0.5
-set ptat_su_l      10
+set ptat_su_l      5
+

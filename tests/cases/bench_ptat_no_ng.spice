@@ -3,6 +3,7 @@
 Iout VDD IOUT 1u
 Icore VDD VSS 2.5u
 Vn2 N2 VSS 0.2
+Vx6 X6 VSS 0.2
 Vp3 P3 VSS 1.0
 Vp5 P5 VSS 0.95
 Vp7 P7 VSS 0.76

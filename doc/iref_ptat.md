@@ -26,11 +26,13 @@ The plain loop fails the line row because the wide NMOS MN2 sees the supply thro
 | PMOS mirror | MP4 (diode), MP3, MP7 (M units each), MP5 (one unit) | copies of I_P, and I_P / M for the VCN branch |
 | Cascodes | MN2C on MN2, MP3C on MP3, MP5C on MP5, MP7C on MP7 | hold the drains of the mirror and of MN2 |
 | NMOS cascode bias | MP5/MP5C, MN5A to MN5D (stack, diode) on RPT | VCN |
-| PMOS cascode bias | MN6A to MN6D (stack) on RPT, MP6A to MP6D (stack, diode) | VCP |
+| PMOS cascode bias | MN6A to MN6F (stack of five, gates on NG) under MN6C, MP6A to MP6D (stack, diode) | VCP |
 | Start-up | MPS1 to MPS8, MND, MS1A to MS1D, MS2A to MS2D | kicks the loop, then turns itself off |
 | Output | MP7, MP7C | IOUT |
 
-The gate of MN2C is not a plain diode voltage. MP5 is one unit of the mirror, so the VCN branch carries I_P / M, and it flows through MN5A to MN5D, a stack of four NMOS devices with their gates on VCN that acts as one long diode. The stack returns to RPT, not VSS, so VCN sits one stack V_GS above RPT, and the drain of MN2 rests at that V_GS less the V_GS of MN2C above its source. The stack MN6A to MN6D has the same gate and source, so it copies the VCN branch current into MP6A to MP6D, a stack of four PMOS devices wired as one long diode, and VCP sits a fixed distance below VDD.
+The gate of MN2C is not a plain diode voltage. MP5 is one unit of the mirror, so the VCN branch carries I_P / M, and it flows through MN5A to MN5D, a stack of four NMOS devices with their gates on VCN that acts as one long diode. The stack returns to RPT, not VSS, so VCN sits one stack V_GS above RPT, and the drain of MN2 rests at that V_GS less the V_GS of MN2C above its source.
+
+The VCP branch returns to VSS. MN6A to MN6F (the letter C is taken by the cascode) are five pair units in series with their gates on NG, which act as one device of five times the length of MN1 and carry one fifth of its current. MN6C, one unit of MN2C with its gate on VCN, holds the drain of the stack (X6) near the drain of MN2, so the branch current does not move with VDD. The current is drawn from MP6A to MP6D, a stack of four PMOS devices wired as one long diode, and VCP sits a fixed distance below VDD. Only the VCN branch joins the loop current in R_P, so to first order I_P = n phi_t ln(K) / ((1 + 1/M) R_P). In the earlier form the VCP branch was fed by a copy of the MN5 stack on RPT, and barrier lowering at its drain, which follows VDD, moved the loop current with the supply (-1.7 %/V at tt and -2.4 %/V at ff_hot).
 
 The loop has a second, zero-current state. The start-up detects it with MND, a copy of MN1 (ptat_su_det_m units) that pulls the node SU low when the loop runs. When the loop is dead, the PMOS stack MPS1 to MPS8 pulls SU high, and two injector stacks pull the PMOS mirror gate PG (MS1A to MS1D) and the cascode gate VCP (MS2A to MS2D) low. Both gates are pulled because, in the earlier topology, an injector on PG alone left the two cascode biases holding each other off at ss_cold. The pull-up has its gate on VCN, which is near VSS in the dead state. The turn-off is a mirrored copy of the loop current, not a gate voltage. Each injector is a stack of four long devices, which keeps its off-state current at ff, 125 °C small against the loop.
 
@@ -40,7 +42,7 @@ The benches are xschem schematics in benches/iref/, netlisted into build/bench/ 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| ptat_dc | operating point | i_out_na, core_na (current into VDD less the output), v_rpt_mv, the V_DS margin above 4 phi_t of each saturated device and the least of them (a stack of four counts as one device), and the node voltages v_ng_mv, v_pg_mv, v_vcn_mv, v_vcp_mv, v_n2_mv and v_su_mv for comparison with the model |
+| ptat_dc | operating point | i_out_na, core_na (current into VDD less the output), v_rpt_mv, the V_DS margin above 4 phi_t of each saturated device and the least of them (a stack counts as one device, so margin_mn6_mv is taken on V(X6) and margin_mn6c_mv on V(VCP) - V(X6)), and the node voltages v_ng_mv, v_pg_mv, v_vcn_mv, v_vcp_mv, v_n2_mv, v_x6_mv and v_su_mv for comparison with the model |
 | ptat_supply | VDD from 0.9 V to 1.32 V | line_pct_per_v, (I_max - I_min) / I(1.2 V) / 0.42 V |
 | ptat_temp | -40 °C to 125 °C in 5 °C steps | drift_ppm_per_c (box), tc_ppm_per_c, rising (1 when every step rises) |
 | ptat_startup | VDD ramped from 0 V in tramp (1 us, 10 us, 100 us, 1 ms), then held 200 us | settle_us |
