@@ -155,3 +155,19 @@ in doc/iref_ptat.md.
        schematic before the ``iref_top`` layout and again after extraction.
      - Not run yet. Under ``ketsi:crossings:iref``, brought forward to
        step 5.
+   * - R3.5
+     - The core-current budget left out the PTAT start-up detector branch
+       (44 to 49 nA, 19 % of the loop at tt) and took the bias branches at
+       their tt ratio (the VCP branch carried 533 nA against a 426 nA loop
+       at ff_hot).
+     - medium
+     - Each line item at its own worst corner, the detector counted in its
+       cell, bias branches at most a quarter of the loop at the worst corner.
+     - Partly. ``ketsi size iref`` counts the detector and both bias branches
+       in the core current at 1.2 V at every corner and refuses a bias branch
+       above a quarter of the loop (tests/size.test, cases just past and
+       inside each limit). In the resized ``iref_ptat`` the VCN branch is one
+       unit of a five-unit mirror and the VCP branch a five-unit stack copy
+       of MN1. The schematic run at commit bbf9ffa (MN2C at 1 um) drew
+       1057 nA at ff_hot with 1.32 V, over the cell's 1.0 uA; the figure at
+       1.2 V and the extracted run are not made yet (``ketsi:sizing:iref``).

@@ -6,9 +6,9 @@ The tool proves itself on blocks it sizes. The first is `iref`, a 1 uA reference
 
 ## State
 
-Only the PTAT loop of `iref` exists so far, as the cell `iref_ptat`. It is sized by hand in design/iref/sizing.tcl, drawn in xschem (design/iref/iref_ptat.sch) and laid out by a Magic Tcl generator (layout/iref/iref_ptat.tcl) that reads the same sizing file. doc/iref_ptat.md describes the cell and its results.
+Only the PTAT loop of `iref` exists so far, as the cell `iref_ptat`. `ketsi size iref` (ketsi/size.tcl) sizes it with the fitted model against the cell's limits at the locked corners and the crossings; design/iref/sizing.tcl holds one of its results with one length changed by hand, because no sizing of its grid holds every margin at the 0.9 V crossings yet. The cell is drawn in xschem (design/iref/iref_ptat.sch) and laid out by a Magic Tcl generator (layout/iref/iref_ptat.tcl) that reads the same sizing file. doc/iref_ptat.md describes the cell and its results.
 
-The tool itself has its model: the UICM with a drain term, a mobility term and temperature laws, the resistor model and the mismatch coefficients (ketsi/), fitted by `ketsi fit` to the characterisation runs of char/ into model/sg13g2.tcl. `ketsi check model` proves the fitted model against ngspice at every held-out point, and the points that miss stand in signoff/pending with their errors. doc/model.md describes the model, its extraction and the proof. ketsi does not size `iref` yet, so the cell is still sized by hand. Everything that is not built or not met yet stands in signoff/pending.
+The tool itself has its model: the UICM with a drain term, a mobility term and temperature laws, the resistor model and the mismatch coefficients (ketsi/), fitted by `ketsi fit` to the characterisation runs of char/ into model/sg13g2.tcl. `ketsi check model` proves the fitted model against ngspice at every held-out point, and the points that miss stand in signoff/pending with their errors. doc/model.md describes the model, its extraction and the proof. Everything that is not built or not met yet stands in signoff/pending.
 
 ## Use
 
@@ -23,6 +23,7 @@ The tool itself has its model: the UICM with a drain term, a mobility term and t
 | `make model` | fits the model again from build/char/ and compares it with model/sg13g2.tcl (`bin/ketsi fit`) |
 | `make check-model` | the held-out proof of model/sg13g2.tcl (`bin/ketsi check model`), table in build/check/model.txt |
 | `make release` | `make test`, then `signoff run --release`; fails while signoff/pending holds a `ketsi:` row |
+| `make sizing` | `bin/ketsi size iref` from model/sg13g2.tcl into build/sizing/, compared with design/iref/sizing.tcl (not part of `make test` while the sizing is a hand edit) |
 | `bin/ketsi fit --out model/sg13g2.tcl` | writes the fitted model after a change to the model or the grid |
 | `bin/ketsi device MODEL DEVICE CORNER --w W --l L --temp T --vg V --vd V --vs V --vb V` | one operating point from a parameter file |
 | `bin/ketsi resistor MODEL NAME CORNER --w W --l L --temp T` | one resistor value from a parameter file |

@@ -1,6 +1,6 @@
 # iref_ptat
 
-`iref_ptat` is the PTAT loop of `iref`. It is the constant-gm self-biased reference of the thesis's Figure 5.5 (section 5.2), with cascodes in place of the gain-boosting amplifier, and it delivers about 250 nA at tt, 27 °C. Its current is set by the pair MN1 (one unit, diode) and MN2 (K = 8 units) in weak inversion with R_P under MN2. R_P also carries the two cascode-bias branches, each I_P / M, where M is the number of units in MP3, MP4 and MP7 (ptat_p_m), so to first order I_P = n phi_t ln(K) / ((1 + 2/M) R_P). Because rppd has a small temperature coefficient, the current rises with temperature, which is the PTAT half that `iref_top` will later sum against the CTAT loop.
+`iref_ptat` is the PTAT loop of `iref`. It is the constant-gm self-biased reference of the thesis's Figure 5.5 (section 5.2), with cascodes in place of the gain-boosting amplifier, and it delivers about 220 nA at tt, 27 °C. Its current is set by the pair MN1 (one unit, diode) and MN2 (K = 4 units) with R_P under MN2. R_P also carries the VCN bias branch, I_P / M, where M is the number of units in MP3, MP4 and MP7 (ptat_p_m), so to first order I_P = n phi_t ln(K) / ((1 + 1/M) R_P). Because rppd has a small temperature coefficient, the current rises with temperature, which is the PTAT half that `iref_top` will later sum against the CTAT loop.
 
 All sizes are in design/iref/sizing.tcl, which both the schematic (design/iref/iref_ptat.sch) and the layout generator (layout/iref/iref_ptat.tcl) read.
 
@@ -54,7 +54,9 @@ The start-up current is read from the device currents of MS1A and MS2A, which on
 
 ## Results
 
-The tables below hold the figures at tt, ss_cold and ff_hot on both netlists, with the command and commit that made them. The cell's own targets are line at most 1 %/V at all three corners, a current that rises with temperature, no run stuck at zero, and a start-up current at ff, 125 °C below 2 % of the loop. All four are met at the commit the tables name. The line, rising and settling targets are also rows of signoff/iref.toml (ptat_line, ptat_rising, ptat_settle), so `signoff run` holds them on the extracted netlist in CI. The start-up current is a schematic figure only (see Benches).
+The cell was resized at commit bbf9ffa from a `ketsi size iref` result (ketsi/size.tcl), with MN2C lengthened from 1 um to 5 um by hand. `signoff run signoff/iref.toml` in the work tree at that commit gave, on the extracted netlist, a worst line figure of 0.80 %/V (ss_cold; 0.37 to 0.80 over the three corners), a current rising at every step, and a worst settling time of 10.0 us (ss_cold, 1 us ramp), with DRC, LVS and extraction passing and a drawn area of 3077 um2 (8977 um2 before). The schematic netlist at tt gave 217 nA out and 592 nA of core current (1057 nA at ff_hot with its 1.32 V, over the 1.0 uA budget of the cell; the core figure at 1.2 V and ff, 125 °C was not simulated); these schematic figures are of the same topology with MN2C at 1 um, run before the lengthening.
+
+The tables below were made on the hand-sized cell before the resize and have not been made again; the prediction table of ketsi against the extracted netlist and the crossing table of the resized cell are not made yet (signoff/pending, ketsi:crossings:iref and ketsi:sizing:iref).
 
 <!-- Results: written by bin/cell-results from here to the end marker; do not edit. -->
 
