@@ -20,7 +20,8 @@ set ptat_p_m       5
 set ptat_pc_w      4
 set ptat_pc_l      1
 
-# cascode gate bias: MN5 (diode) and MN6 stacks of four on RPT, MP6 stack of four (diode)
+# cascode gate bias: MN5 stack of four (diode) on RPT, MP6 stack of four (diode)
+# fed by MN6C on MN6, a stack of five pair units
 set ptat_b_w       0.5
 set ptat_b_l       6
 set ptat_pb_w      0.5
