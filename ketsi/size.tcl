@@ -47,10 +47,7 @@ namespace eval ::ketsi::size {
 # are diodes, sit under a cascode or are switched off, so that error stays at a few mV on
 # VCN and VCP; an uncascoded stack whose drain follows VDD would need its nodes solved.
 proc ::ketsi::size::Current {context device w l count vg vd vs} {
-    dict with context {}
-    set result [::ketsi::model::evaluate $model $device $mos -w $w -l $l -temp $temp \
-        -vg $vg -vd $vd -vs $vs -vb [expr {$device eq $::ketsi::size::pmos ? $vdd : 0.0}]]
-    set id [dict get $result id]
+    set id [dict get [Point $context $device $w $l $count $vg $vd $vs] id]
     if {$device eq $::ketsi::size::pmos} {
         set id [expr {-$id}]
     }
@@ -60,9 +57,10 @@ proc ::ketsi::size::Current {context device w l count vg vd vs} {
     expr {$id * $count}
 }
 
+# Operating point of one unit of a device group, its bulk on its rail
 proc ::ketsi::size::Point {context device w l count vg vd vs} {
     dict with context {}
-    ::ketsi::model::evaluate $model $device $mos -w $w -l [expr {$count < 0 ? $l : $l}] -temp $temp \
+    ::ketsi::model::evaluate $model $device $mos -w $w -l $l -temp $temp \
         -vg $vg -vd $vd -vs $vs -vb [expr {$device eq $::ketsi::size::pmos ? $vdd : 0.0}]
 }
 
@@ -97,7 +95,6 @@ proc ::ketsi::size::Solve {command low high target {guess {}}} {
             return [expr {abs($fa) < abs($fb) ? $a : $b}]
         }
     }
-    set side 0
     for {set k 0} {$k < 60} {incr k} {
         if {abs($b - $a) < 1e-6} {
             break
@@ -112,7 +109,6 @@ proc ::ketsi::size::Solve {command low high target {guess {}}} {
             set fa $fb
             set b $x
             set fb $fx
-            set side 0
         } else {
             set b $x
             set fb $fx
@@ -330,7 +326,7 @@ proc ::ketsi::size::Finish {context devices rp vdd current corner} {
         margins $margins edges $edges
 }
 
-# ln of the ratio of two device currents that share the node @, for a node solve
+# Ratio of two device currents that share the node @, for a node solve
 proc ::ketsi::size::Ratio {context devices first g1 d1 s1 second g2 d2 s2} {
     set a [I $context $devices $first $g1 $d1 $s1]
     set b [I $context $devices $second $g2 $d2 $s2]
