@@ -7,6 +7,9 @@ namespace eval ::ketsi::model {
     variable iterations 50
     variable cache
     array set cache {}
+    variable records
+    array set records {}
+    variable issued 0
 }
 
 proc ::ketsi::model::thermal_voltage {celsius} {
@@ -39,30 +42,37 @@ proc ::ketsi::model::level {potential} {
     } else {
         set y [expr {min(exp($u + 1.0), 1.0)}]
     }
+    # The step is one expression and the test has no abs(), because a function in expr
+    # costs a command call and every drain current runs this loop twice.
     for {set step 1} {$step <= $iterations} {incr step} {
-        set residual [expr {$y - 1.0 + log($y) - $u}]
-        set next [expr {$y - $residual / (1.0 + 1.0 / $y)}]
+        set next [expr {$y - ($y - 1.0 + log($y) - $u) / (1.0 + 1.0 / $y)}]
         if {$next <= 0} {
             set next [expr {$y / 10.0}]
         }
-        set change [expr {abs($next - $y)}]
+        set change [expr {$next - $y}]
         set y $next
-        if {$change <= 1e-13 * $y} {
+        if {$change <= 1e-13 * $y && $change >= -1e-13 * $y} {
             return [list [expr {$y * ($y + 2.0)}] $step]
         }
     }
     ::ketsi::fail "inversion level did not converge in $iterations steps at (V_P - V_S)/phi_t = $u"
 }
 
-# Threshold shift of the body effect, gamma (sqrt(phi_0 + V_SB) - sqrt(phi_0))
+# Threshold shift of the body effect, gamma (sqrt(phi_0 + V_SB) - sqrt(phi_0)).
+# body and slope read their few values with dict get, because dict with would set every
+# parameter of the corner and costs more than the arithmetic.
 proc ::ketsi::model::body {params vsb} {
-    dict with params {}
+    set gamma [dict get $params gamma]
+    set phi0 [dict get $params phi0]
     expr {$gamma * (sqrt($phi0 + $vsb) - sqrt($phi0))}
 }
 
 # Slope factor: n0 at V_SB = 0, falling with V_SB as the slope of the body term does
 proc ::ketsi::model::slope {params vsb delta} {
-    dict with params {}
+    set n0 [dict get $params n0]
+    set gamma [dict get $params gamma]
+    set phi0 [dict get $params phi0]
+    set kn [dict get $params kn]
     expr {$n0 + $gamma / 2.0 * (1.0 / sqrt($phi0 + $vsb) - 1.0 / sqrt($phi0)) + $kn * $delta}
 }
 
@@ -105,11 +115,40 @@ proc ::ketsi::model::pchip {xs ys x} {
         + (-2*$t**3 + 3*$t**2) * $y1 + ($t**3 - $t**2) * $m1}
 }
 
+# The record of a device at a corner, as params::mos gives it, and a tag that stands for the
+# record in the cache key. The kit's table is fixed, so params::mos, which gives every
+# failure its message, is asked once for each kit, device and corner. Records are matched by
+# value, so two records that differ never share a tag, even from two model files loaded in
+# one process. The last eight records of a device and corner are kept, and a record that was
+# dropped gets a new tag.
+proc ::ketsi::model::record {model device corner} {
+    variable records
+    variable issued
+    set slot [list [dict get $model kit] $device $corner]
+    if {[info exists records($slot)] && [dict exists $model mos $device $corner]} {
+        set record [dict get $model mos $device $corner]
+        foreach {known tag} $records($slot) {
+            # usually the same object, matched without building its string
+            if {$known eq $record} {
+                return [list $record $tag]
+            }
+        }
+    } else {
+        set record [::ketsi::params::mos $model $device $corner]
+        if {![info exists records($slot)]} {
+            set records($slot) {}
+        }
+    }
+    set tag [incr issued]
+    set records($slot) [lrange [linsert $records($slot) 0 $record $tag] 0 15]
+    list $record $tag
+}
+
 # Parameters of one corner at a geometry and temperature, kept because the sizing and the
 # proof ask for the same few geometries many times
-proc ::ketsi::model::local {corner width length celsius} {
+proc ::ketsi::model::local {tag corner width length celsius} {
     variable cache
-    set key [list $corner $width $length $celsius]
+    set key [list $tag $width $length $celsius]
     if {[info exists cache($key)]} {
         return $cache($key)
     }
@@ -145,6 +184,7 @@ proc ::ketsi::model::Local {corner width length celsius} {
     set ratio [expr {($celsius + $::ketsi::model::kelvin) / ($reference + $::ketsi::model::kelvin)}]
     set x [expr {log($width)}]
     dict set params delta $delta
+    dict set params phit [thermal_voltage $celsius]
     dict set params vt0 [expr {$vt0 + $dvt_w * $x + $dvt_w2 * $x * $x + $kvt * $delta + $kvt2 * $delta * $delta}]
     dict set params isq [expr {$isq * exp($disq_w * $x + $disq_w2 * $x * $x) * pow($ratio, 2.0 - $amu)}]
     dict set params sigma [expr {$sigma + $ksigma * $delta}]
@@ -160,17 +200,77 @@ proc ::ketsi::model::lowering {sigma knee vds} {
     expr {$sigma * $knee * log(1.0 + $vds / $knee)}
 }
 
-proc ::ketsi::model::check_range {device corner name value} {
-    lassign [dict get $corner range $name] low high
-    if {$value < $low || $value > $high} {
-        ::ketsi::fail "$name = $value is outside the fitted range $low to $high of $device at [dict get $corner name]"
+# The fitted ranges, checked in this order so that the first value outside its range is named
+proc ::ketsi::model::check_ranges {device corner w l temp vds vsb} {
+    set ranges [dict get $corner range]
+    foreach name {w l temp vds vsb} {
+        lassign [dict get $ranges $name] low high
+        set value [set $name]
+        if {$value < $low || $value > $high} {
+            ::ketsi::fail "$name = $value is outside the fitted range $low to $high of $device at [dict get $corner name]"
+        }
     }
 }
 
-# Operating point of one device. Terminal voltages are absolute; they are referred to the
-# bulk here. A PMOS is evaluated as an NMOS with every bulk-referred voltage negated, and
-# its drain current is negated back. Where the drain lies below the source the terminals
-# are swapped and the current reversed. W and L are in um, the temperature in degrees C.
+# Drain current of one device. Terminal voltages are absolute; they are referred to the bulk
+# here. A PMOS is evaluated as an NMOS with every bulk-referred voltage negated, and its drain
+# current is negated back. Where the drain lies below the source the terminals are swapped
+# and the current reversed. W and L are in um, the temperature in degrees C. A variable
+# named in terms receives the values that evaluate builds the conductances from.
+proc ::ketsi::model::current {model device corner w l temp vg vd vs vb {terms {}}} {
+    foreach name {w l temp vg vd vs vb} {
+        if {![string is double -strict [set $name]]} {
+            ::ketsi::fail "$name must be a number, not '[set $name]'"
+        }
+    }
+
+    lassign [record $model $device $corner] record tag
+    set sign [expr {[dict get $record polarity] eq "p" ? -1.0 : 1.0}]
+    set gate [expr {$sign * ($vg - $vb)}]
+    set source [expr {$sign * ($vs - $vb)}]
+    set drain [expr {$sign * ($vd - $vb)}]
+    set reversed [expr {$drain < $source}]
+    if {$reversed} {
+        lassign [list $drain $source] source drain
+    }
+    set vds [expr {$drain - $source}]
+    check_ranges $device $record $w $l $temp $vds $source
+
+    set params [local $tag $record $w $l $temp]
+    set phit [dict get $params phit]
+    set threshold [expr {[dict get $params vt0] + [body $params $source]}]
+    set n [slope $params $source [dict get $params delta]]
+    set drive [expr {$gate - $source - $threshold + [lowering [dict get $params sigma] [dict get $params knee] $vds]}]
+    set pinch [expr {$source + $drive / $n}]
+    lassign [level [expr {($pinch - $source) / $phit}]] forward steps_f
+    lassign [level [expr {($pinch - $drain) / $phit}]] reverse steps_r
+
+    # Mobility falls with the inversion charge: I_D = I_S (i_f - i_r)(1 + V_DS/V_A) / D with
+    # D = 1 + theta phi_t (q_f + q_r), q = sqrt(1 + i) - 1, which is theta (V_P - V_S) in
+    # strong inversion and vanishes in weak inversion. Every conductance carries dD too.
+    set specific [expr {[dict get $params isq] * $w / $l}]
+    set modulation [expr {1.0 + $vds / [dict get $params va]}]
+    set theta [dict get $params theta]
+    set root_f [expr {sqrt(1.0 + $forward)}]
+    set root_r [expr {sqrt(1.0 + $reverse)}]
+    set degradation [expr {1.0 + $theta * $phit * ($root_f + $root_r - 2.0)}]
+    set channel [expr {$specific * ($forward - $reverse)}]
+    set scale [expr {$modulation / $degradation}]
+    set current [expr {$channel * $scale}]
+    if {$reversed} {
+        set current [expr {-$current}]
+    }
+
+    if {$terms ne ""} {
+        upvar 1 $terms named
+        set named [list $reversed $params $phit $n $pinch $forward $reverse \
+            [expr {max($steps_f, $steps_r)}] $specific $theta $root_f $root_r $degradation \
+            $channel $scale $vds $source]
+    }
+    expr {$sign * $current}
+}
+
+# Operating point of one device, given as option and value pairs
 proc ::ketsi::model::evaluate {model device corner args} {
     set terminals [dict create]
     foreach {option value} $args {
@@ -190,46 +290,13 @@ proc ::ketsi::model::evaluate {model device corner args} {
     }
     dict with terminals {}
 
-    set record [::ketsi::params::mos $model $device $corner]
-    set sign [expr {[dict get $record polarity] eq "p" ? -1.0 : 1.0}]
-    set gate [expr {$sign * ($vg - $vb)}]
-    set source [expr {$sign * ($vs - $vb)}]
-    set drain [expr {$sign * ($vd - $vb)}]
-    set reversed [expr {$drain < $source}]
-    if {$reversed} {
-        lassign [list $drain $source] source drain
-    }
-    set vds [expr {$drain - $source}]
+    set id [current $model $device $corner $w $l $temp $vg $vd $vs $vb terms]
+    lassign $terms reversed params phit n pinch forward reverse steps specific theta \
+        root_f root_r degradation channel scale vds source
 
-    check_range $device $record w $w
-    check_range $device $record l $l
-    check_range $device $record temp $temp
-    check_range $device $record vds $vds
-    check_range $device $record vsb $source
-
-    set params [local $record $w $l $temp]
-    set phit [thermal_voltage $temp]
-    set threshold [expr {[dict get $params vt0] + [body $params $source]}]
-    set n [slope $params $source [dict get $params delta]]
-    set drive [expr {$gate - $source - $threshold + [lowering [dict get $params sigma] [dict get $params knee] $vds]}]
-    set pinch [expr {$source + $drive / $n}]
-    lassign [level [expr {($pinch - $source) / $phit}]] forward steps_f
-    lassign [level [expr {($pinch - $drain) / $phit}]] reverse steps_r
-
-    # Mobility falls with the inversion charge: I_D = I_S (i_f - i_r)(1 + V_DS/V_A) / D with
-    # D = 1 + theta phi_t (q_f + q_r), q = sqrt(1 + i) - 1, which is theta (V_P - V_S) in
-    # strong inversion and vanishes in weak inversion. Every conductance carries dD too.
-    set specific [expr {[dict get $params isq] * $w / $l}]
-    set modulation [expr {1.0 + $vds / [dict get $params va]}]
-    set theta [dict get $params theta]
-    set root_f [expr {sqrt(1.0 + $forward)}]
-    set root_r [expr {sqrt(1.0 + $reverse)}]
+    # conductances
     set share_f [expr {($root_f - 1.0) / $root_f}]
     set share_r [expr {($root_r - 1.0) / $root_r}]
-    set degradation [expr {1.0 + $theta * $phit * ($root_f + $root_r - 2.0)}]
-    set channel [expr {$specific * ($forward - $reverse)}]
-    set scale [expr {$modulation / $degradation}]
-    set current [expr {$channel * $scale}]
     set gms [expr {$scale * (2.0 * $specific / $phit * ($root_f - 1.0) - $channel * $theta * $share_f / $degradation)}]
     set gmd [expr {$scale * (2.0 * $specific / $phit * ($root_r - 1.0) + $channel * $theta * $share_r / $degradation)}]
     set gmg [expr {($gms - $gmd) / $n}]
@@ -239,10 +306,9 @@ proc ::ketsi::model::evaluate {model device corner args} {
     set gm_id [expr {(2.0 / ($phit * ($root_f + $root_r)) - $theta * ($share_f + $share_r) / $degradation) / $n}]
 
     if {$reversed} {
-        set current [expr {-$current}]
         lassign [list $gmd $gms] gms gmd
     }
-    dict create id [expr {$sign * $current}] if $forward ir $reverse vp $pinch n $n phit $phit \
+    dict create id $id if $forward ir $reverse vp $pinch n $n phit $phit \
         is $specific vt0 [dict get $params vt0] gms $gms gmd $gmd gmg $gmg gm_id $gm_id \
-        vds $vds vsb $source steps [expr {max($steps_f, $steps_r)}]
+        vds $vds vsb $source steps $steps
 }

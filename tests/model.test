@@ -305,6 +305,154 @@ test missing-voltage {an operating point without a gate voltage fails} -body {
     ::ketsi::model::evaluate $model sg13_lv_nmos mos_tt w 1 l 1 temp 27 vd 1.2 vs 0 vb 0
 } -returnCodes error -result {operating point lacks vg}
 
+# drain current alone
+
+# current and evaluate at one point, named model, device, corner, W, L, T and terminals
+proc both {model device corner w l temp vg vd vs vb} {
+    set point [::ketsi::model::evaluate $model $device $corner w $w l $l temp $temp vg $vg vd $vd vs $vs vb $vb]
+    list [::ketsi::model::current $model $device $corner $w $l $temp $vg $vd $vs $vb] $point
+}
+
+test current-spread {current gives evaluate's id bit for bit over the regions, both polarities, a reversed drain and a bulk off its rail} -body {
+    set degraded [::ketsi::params::load [variant current-theta "kva 0 theta 0 ktheta 0" "kva 0 theta 0.5 ktheta 0"]]
+    set hand $model
+    set problems {}
+    # region by i_f: weak below 0.1, strong above 10; sign of id: + or -
+    foreach {name file device corner w l temp vg vd vs vb region sign} {
+        nmos-weak         hand     sg13_lv_nmos mos_tt 1   1    27  0.1  1.2  0    0    weak     +
+        nmos-moderate     hand     sg13_lv_nmos mos_tt 1   1    27  0.59 1.2  0.2  0    moderate +
+        nmos-strong       hand     sg13_lv_nmos mos_tt 10  0.13 125 0.9  1.2  0    0    strong   +
+        nmos-triode       hand     sg13_lv_nmos mos_tt 1   1    27  0.9  0.25 0.2  0    strong   +
+        nmos-reversed     hand     sg13_lv_nmos mos_tt 1   1    27  0.59 0.2  0.5  0    moderate -
+        nmos-zero-vds     hand     sg13_lv_nmos mos_tt 1   1    27  0.59 0.2  0.2  0    moderate 0
+        nmos-bulk-below   hand     sg13_lv_nmos mos_tt 0.5 10   -40 0.5  1.0  0    -0.3 moderate +
+        nmos-drain-terms  hand     sg13_lv_nmos mos_ff 2   1.2  125 0.7  1.3  0    0    strong   +
+        nmos-mobility     degraded sg13_lv_nmos mos_tt 1   1    27  0.8  1.2  0.2  0    strong   +
+        pmos-weak         hand     sg13_lv_pmos mos_tt 1   1    27  1.1  0    1.2  1.2  weak     -
+        pmos-moderate     hand     sg13_lv_pmos mos_tt 1   1    27  0.61 0.2  1.0  1.2  moderate -
+        pmos-reversed     hand     sg13_lv_pmos mos_tt 1   1    27  0.2  1.0  0.8  1.2  strong   +
+        pmos-bulk-above   hand     sg13_lv_pmos mos_tt 4   2    60  0.3  0.1  1.0  1.4  strong   -
+        pmos-mobility     degraded sg13_lv_pmos mos_tt 1   1    27  0.3  0.2  1.2  1.2  strong   -
+    } {
+        lassign [both [set $file] $device $corner $w $l $temp $vg $vd $vs $vb] id point
+        if {$id ne [dict get $point id]} {
+            lappend problems "$name: current $id, evaluate [dict get $point id]"
+        }
+        set level [dict get $point if]
+        set found [expr {$level < 0.1 ? "weak" : $level > 10 ? "strong" : "moderate"}]
+        set signed [expr {$id > 0 ? "+" : $id < 0 ? "-" : "0"}]
+        if {$found ne $region || $signed ne $sign} {
+            lappend problems "$name: $found and $signed, not $region and $sign"
+        }
+    }
+    return $problems
+} -result {}
+
+test current-length-high {current fails at L = 10.01 um with evaluate's message} -body {
+    catch {nmos vg 0.6 vs 0 l 10.01} expected
+    list [catch {::ketsi::model::current $model sg13_lv_nmos mos_tt 1 10.01 27 0.6 1.2 0 0} message] \
+        $message [expr {$message eq $expected}]
+} -result {1 {l = 10.01 is outside the fitted range 0.13 to 10.0 of sg13_lv_nmos at mos_tt} 1}
+
+test current-length-low {current fails at L = 0.1299 um with evaluate's message} -body {
+    catch {nmos vg 0.6 vs 0 l 0.1299} expected
+    list [catch {::ketsi::model::current $model sg13_lv_nmos mos_tt 1 0.1299 27 0.6 1.2 0 0} message] \
+        $message [expr {$message eq $expected}]
+} -result {1 {l = 0.1299 is outside the fitted range 0.13 to 10.0 of sg13_lv_nmos at mos_tt} 1}
+
+test current-length-edges {current passes at both ends of the fitted length range} -body {
+    list [expr {[::ketsi::model::current $model sg13_lv_nmos mos_tt 1 0.13 27 0.6 1.2 0 0] > 0}] \
+        [expr {[::ketsi::model::current $model sg13_lv_nmos mos_tt 1 10 27 0.6 1.2 0 0] > 0}]
+} -result {1 1}
+
+test current-vds-high {current fails at V_DS = 1.3201 V with evaluate's message} -body {
+    catch {nmos vg 0.6 vs 0 vd 1.3201} expected
+    list [catch {::ketsi::model::current $model sg13_lv_nmos mos_tt 1 1 27 0.6 1.3201 0 0} message] \
+        $message [expr {$message eq $expected}]
+} -result {1 {vds = 1.3201 is outside the fitted range 0.0 to 1.32 of sg13_lv_nmos at mos_tt} 1}
+
+test current-vds-reversed {a reversed drain 1.3201 V below the source fails as V_DS = 1.3201 V} -body {
+    catch {nmos vg 0.6 vs 1.3201 vd 0} expected
+    list [catch {::ketsi::model::current $model sg13_lv_nmos mos_tt 1 1 27 0.6 0 1.3201 0} message] \
+        $message [expr {$message eq $expected}]
+} -result {1 {vds = 1.3201 is outside the fitted range 0.0 to 1.32 of sg13_lv_nmos at mos_tt} 1}
+
+test current-vds-edge {current passes at V_DS = 1.32 V} -body {
+    expr {[::ketsi::model::current $model sg13_lv_nmos mos_tt 1 1 27 0.6 1.32 0 0] > 0}
+} -result 1
+
+test current-garbled-voltage {current fails on a gate voltage that is not a number} -body {
+    ::ketsi::model::current $model sg13_lv_nmos mos_tt 1 1 27 0.6x 1.2 0 0
+} -returnCodes error -result {vg must be a number, not '0.6x'}
+
+test current-garbled-width {current fails on a width that is not a number} -body {
+    ::ketsi::model::current $model sg13_lv_nmos mos_tt 0.7um 1 27 0.6 1.2 0 0
+} -returnCodes error -result {w must be a number, not '0.7um'}
+
+test current-empty-bulk {current fails on an empty bulk voltage} -body {
+    ::ketsi::model::current $model sg13_lv_nmos mos_tt 1 1 27 0.6 1.2 0 {}
+} -returnCodes error -result {vb must be a number, not ''}
+
+test current-missing {current without a bulk voltage fails} -body {
+    ::ketsi::model::current $model sg13_lv_nmos mos_tt 1 1 27 0.6 1.2 0
+} -returnCodes error -match glob -result {wrong # args*}
+
+test current-unknown-device {current fails on an unknown device with evaluate's message} -body {
+    ::ketsi::model::current $model sg13_lv_xmos mos_tt 1 1 27 0.6 1.2 0 0
+} -returnCodes error -match glob -result {unknown device 'sg13_lv_xmos' in kit ihp-sg13g2*}
+
+test current-absent-corner {current fails on a corner the file does not hold} -body {
+    ::ketsi::model::current $model sg13_lv_pmos mos_ss 1 1 27 0.6 1.2 0 0
+} -returnCodes error -match glob -result {model file * has no sg13_lv_pmos at mos_ss}
+
+test current-absent-later {a device that one file holds is still absent from a second file without it} -body {
+    ::ketsi::model::current $model sg13_lv_pmos mos_tt 1 1 27 0.61 0.2 1.0 1.2
+    set nmos_only [::ketsi::params::load [variant nmos-only "mos sg13_lv_pmos mos_tt" "mos sg13_lv_nmos mos_ss"]]
+    ::ketsi::model::current $nmos_only sg13_lv_pmos mos_tt 1 1 27 0.61 0.2 1.0 1.2
+} -returnCodes error -match glob -result {model file *nmos-only.tcl has no sg13_lv_pmos at mos_tt}
+
+# cached parameters of two or more records of one device and corner
+
+# V_T0 at W = L = 1 um and 27 C is the file's vt0 exactly, so it shows which record was used
+proc threshold_of {model} {
+    dict get [::ketsi::model::evaluate $model sg13_lv_nmos mos_tt w 1 l 1 temp 27 vg 0.59 vd 1.2 vs 0.2 vb 0] vt0
+}
+
+test cache-two-files {two files loaded in one process keep their own parameters, in both orders} -body {
+    set shifted [::ketsi::params::load [variant shifted "vt0 0.35 kvt" "vt0 0.40 kvt"]]
+    set ids {}
+    foreach first [list $model $shifted $model $shifted] {
+        lappend ids [::ketsi::model::current $first sg13_lv_nmos mos_tt 1 1 27 0.59 1.2 0.2 0]
+    }
+    list [threshold_of $model] [threshold_of $shifted] [threshold_of $model] \
+        [expr {[lindex $ids 0] eq [lindex $ids 2]}] [expr {[lindex $ids 1] eq [lindex $ids 3]}] \
+        [expr {[lindex $ids 0] > [lindex $ids 1]}]
+} -result {0.35 0.4 0.35 1 1 1}
+
+test cache-same-path {a file loaded again from the same path after it changed gives its new parameters} -body {
+    set first [::ketsi::params::load [variant rewritten "vt0 0.35 kvt" "vt0 0.36 kvt"]]
+    set second [::ketsi::params::load [variant rewritten "vt0 0.35 kvt" "vt0 0.37 kvt"]]
+    list [threshold_of $first] [threshold_of $second] [threshold_of $first]
+} -result {0.36 0.37 0.36}
+
+# eight records of a device and corner are kept; the ninth drops the oldest
+foreach count {8 9} {
+    test cache-records-$count "$count files of one path, asked in turn twice, each keep their own parameters" -body {
+        set models {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend models [::ketsi::params::load [variant turn "vt0 0.35 kvt" "vt0 0.3$k kvt"]]
+        }
+        set seen {}
+        foreach round {1 2} {
+            foreach each $models {
+                lappend seen [threshold_of $each]
+            }
+        }
+        set expected [lmap k [lsearch -all [lrepeat $count x] x] {expr {"0.3$k" + 0.0}}]
+        expr {$seen eq [concat $expected $expected]}
+    } -result 1
+}
+
 # resistor model
 
 test resistor-hand {rppd of 0.5/62.5 at 125 C matches the hand value} -body {
