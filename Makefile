@@ -21,7 +21,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists gds layout-check signoff test unit char model check-model sizing sim release pending clean
+.PHONY: all netlists gds layout-check signoff test unit char model check-model sizing bench-size sim release pending clean
 
 all: signoff
 
@@ -49,7 +49,8 @@ build/gds/%.gds: layout/iref/%.tcl layout/lib.tcl layout/extblock.py design/iref
 layout-check: $(GDS)
 	@for gds in $(GDS); do $(PYTHON_EXE) layout/ringcheck.py $$gds; done
 
-signoff: netlists gds layout-check
+# the model faults run the held-out proof, which reads the characterisation
+signoff: netlists gds layout-check build/char/index.txt
 	@for config in $(CONFIGS); do signoff run $$config; done
 
 sim: netlists
@@ -62,6 +63,9 @@ unit: netlists
 char:
 	bin/ketsi characterise --jobs $(JOBS) --out build/char
 
+build/char/index.txt: char/grid.tcl $(wildcard char/*.sch) ketsi/char.tcl
+	bin/ketsi characterise --jobs $(JOBS) --out build/char
+
 # the model fitted again from the fresh tables must agree with the committed one
 model:
 	bin/ketsi fit --jobs $(JOBS) --char build/char --out build/model/sg13g2.tcl --compare model/sg13g2.tcl
@@ -72,12 +76,19 @@ check-model:
 		--table build/check/model.txt --plot build/check/model_gmid.svg
 	cmp build/check/model_gmid.svg doc/model_gmid.svg
 
-# the PTAT loop sized again from the committed model must give the committed sizing file
+# The sizing written again from the committed model must equal the committed file, and every
+# shortfall of it must stand in signoff/pending with its figure.
 sizing:
 	@mkdir -p build/sizing
 	bin/ketsi size iref --model model/sg13g2.tcl --keep design/iref/sizing.tcl --out build/sizing/sizing.tcl \
-		| tee build/sizing/table.txt
+		--pending signoff/pending | tee build/sizing/table.txt
 	cmp build/sizing/sizing.tcl design/iref/sizing.tcl
+
+# wall time, model evaluations and candidates of the search on one core
+bench-size:
+	@mkdir -p build/sizing
+	taskset -c 0 bin/ketsi size iref --model model/sg13g2.tcl --keep design/iref/sizing.tcl \
+		--out build/sizing/bench.tcl --bench 1 | tail -n 1
 
 # A release needs signoff's release bars and no row of the project's own in the pending list.
 release: test
@@ -89,7 +100,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: unit char model check-model signoff
+test: unit char model check-model sizing signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -42,7 +42,7 @@ proc ::ketsi::write_text {path text} {
     }
 }
 
-foreach part {kit model resistor params extract mismatch char fit pending plot proof size} {
+foreach part {kit model resistor params extract mismatch char fit pending plot proof size/common size/ptat} {
     set path [file join $::ketsi::home $part.tcl]
     if {[file exists $path]} {
         source $path

@@ -1,4 +1,4 @@
-# ketsi size iref: constraints at their limits, worst corners, sizing files and bad inputs
+# ketsi size iref: constraints at their limits, ranking, search, sizing files and bad inputs
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
@@ -10,6 +10,8 @@ package require ketsi
 
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ketsi-size-[pid]]
 file mkdir $work
+set model [::ketsi::params::load [file join $root model sg13g2.tcl]]
+set ::ketsi::size::ptat::quiet 1
 
 proc write {name text} {
     set path [file join $::work $name]
@@ -20,7 +22,7 @@ proc write {name text} {
 # An operating point that holds every constraint by a wide margin, and one changed figure
 proc point {args} {
     set margins [dict create]
-    foreach device {MN1 MN2 MN2C MN5 MN6 MN6C MP3 MP3C MP4 MP5 MP5C MP6 MP7 MP7C} {
+    foreach device $::ketsi::size::ptat::saturated {
         dict set margins $device 0.100
     }
     set point [dict create running 1 vdd 1.2 loop 200e-9 i5 30e-9 i6 30e-9 leak 1e-9 dead_su 1.1 margins $margins]
@@ -34,119 +36,221 @@ proc point {args} {
     return $point
 }
 
-proc judge {corner args} {
-    set core 500e-9
-    set line 0.5
-    foreach name {core line} {
-        if {[dict exists $args $name]} {
-            set $name [dict get $args $name]
-            dict unset args $name
-        }
-    }
-    lindex [::ketsi::size::Judge [point {*}$args] $corner $core $line] 0
+# names of the hard shortfalls of one point
+proc shortfalls {corner args} {
+    lmap item [::ketsi::size::ptat::Shortfalls [point {*}$args] $corner] {lindex $item 0}
 }
 
-# limits
+# limits of one operating point
 
-test judge-good {a point inside every limit holds} {
-    judge tt
+test point-good {a point inside every limit has no shortfall} {
+    shortfalls tt
 } {}
 
-test margin-past {a V_DS margin of 49.9 mV is refused} {
-    judge ss_cold margin:MN2 0.0499
-} margin:MN2
-
-test margin-inside {a V_DS margin of 50.1 mV holds} {
-    judge ss_cold margin:MN2 0.0501
-} {}
-
-test margin-diode-past {the diode MN1 is held to the same margin} {
-    judge ff_hot margin:MN1 0.0499
-} margin:MN1
-
-test loop-low-past {149.9 nA at tt is refused} {
-    judge tt loop 149.9e-9 i5 20e-9 i6 20e-9
+test loop-low-past {149.9 nA at tt falls short} {
+    shortfalls tt loop 149.9e-9 i5 20e-9 i6 20e-9
 } loop_low
 
 test loop-low-inside {150.1 nA at tt holds} {
-    judge tt loop 150.1e-9 i5 20e-9 i6 20e-9
+    shortfalls tt loop 150.1e-9 i5 20e-9 i6 20e-9
 } {}
 
-test loop-high-past {300.1 nA at tt is refused} {
-    judge tt loop 300.1e-9
+test loop-high-past {300.1 nA at tt falls short} {
+    shortfalls tt loop 300.1e-9
 } loop_high
 
 test loop-high-inside {299.9 nA at tt holds} {
-    judge tt loop 299.9e-9
+    shortfalls tt loop 299.9e-9
 } {}
 
 test loop-range-tt-only {the loop current range holds at tt alone} {
-    judge ff_hot loop 340e-9
+    shortfalls ff_hot loop 340e-9
 } {}
 
-test core-past {1.001 uA of core current at 1.2 V is refused} {
-    judge ff_hot core 1.001e-6
-} core
-
-test core-inside {0.999 uA of core current holds} {
-    judge ff_hot core 0.999e-6
-} {}
-
-test line-past {a line figure of 1.001 %/V is refused} {
-    judge sf_hot line 1.001
-} line
-
-test line-inside {a line figure of 0.999 %/V holds} {
-    judge sf_hot line 0.999
-} {}
-
-test vcn-share-past {a VCN branch of 0.2501 of the loop is refused} {
-    judge ff_hot i5 [expr {0.2501 * 200e-9}]
+test vcn-share-past {a VCN branch of 0.2501 of the loop falls short} {
+    shortfalls ff_hot i5 [expr {0.2501 * 200e-9}]
 } vcn_share
 
 test vcn-share-inside {a VCN branch of 0.2499 of the loop holds} {
-    judge ff_hot i5 [expr {0.2499 * 200e-9}]
+    shortfalls ff_hot i5 [expr {0.2499 * 200e-9}]
 } {}
 
-test vcp-share-past {a VCP branch of 0.2501 of the loop is refused} {
-    judge ss_cold i6 [expr {0.2501 * 200e-9}]
+test vcp-share-past {a VCP branch of 0.2501 of the loop falls short} {
+    shortfalls ss_cold i6 [expr {0.2501 * 200e-9}]
 } vcp_share
 
 test vcp-share-inside {a VCP branch of 0.2499 of the loop holds} {
-    judge ss_cold i6 [expr {0.2499 * 200e-9}]
+    shortfalls ss_cold i6 [expr {0.2499 * 200e-9}]
 } {}
 
-test leak-past {a start-up current of 2.01 % of the loop is refused} {
-    judge ff_hot leak [expr {0.0201 * 200e-9}]
+test leak-past {a start-up current of 2.01 % of the loop falls short} {
+    shortfalls ff_hot leak [expr {0.0201 * 200e-9}]
 } leak_share
 
 test leak-inside {a start-up current of 1.99 % of the loop holds} {
-    judge ff_hot leak [expr {0.0199 * 200e-9}]
+    shortfalls ff_hot leak [expr {0.0199 * 200e-9}]
 } {}
 
-test dead-past {a dead-state SU just under VDD/2 is refused} {
-    judge tt dead_su 0.599
+test dead-past {a dead-state SU just under VDD/2 falls short} {
+    shortfalls tt dead_su 0.599
 } startup_dead
 
 test dead-inside {a dead-state SU just over VDD/2 holds} {
-    judge tt dead_su 0.601
+    shortfalls tt dead_su 0.601
 } {}
 
-test not-running {a corner without a running point is refused} {
-    judge tt running 0
+test not-running {a corner without a running point falls short} {
+    shortfalls tt running 0
 } running
 
-test area-past {an area over 4500 um2 is refused before any operating point} {
+test excess-relative {each shortfall is summed relative to its limit, a margin not at all} {
+    lmap item {
+        {core {} ff_hot 1.1e-6 1.0e-6}
+        {loop_low {} tt 120e-9 150e-9}
+        {line {} sf_hot 1.5 1.0}
+        {margin MN2 ss_cold 0.02 0.05}
+        {running {} tt 0 1}
+    } {format %.3f [::ketsi::size::ptat::excess $item]}
+} {0.100 0.200 0.500 0.000 1.000}
+
+test area-past {an area over 4500 um2 is a shortfall before any operating point} {
     set sizing [::ketsi::size::read_sizing [file join $cases sizing_hand.tcl]]
     dict set sizing ptat_rp_n 180
-    set result [::ketsi::size::check {} $sizing]
-    list [lindex [dict get $result failed] 0] [expr {[dict get $result area] > 4500}]
-} {area 1}
+    set result [::ketsi::size::ptat::judge {} $sizing [::ketsi::size::ptat::Score 0.0 {} 3000.0]]
+    list [lindex [dict get $result shortfalls] 0 0] [dict get $result complete]
+} {area 0}
 
 test area-inside {a hand sizing of about 3000 um2 is within the area limit} {
     set sizing [::ketsi::size::read_sizing [file join $cases sizing_hand.tcl]]
-    expr {[::ketsi::size::area $sizing] <= 4500}
+    expr {[::ketsi::size::ptat::area $sizing] <= 4500}
 } 1
+
+# whole judgements with the fitted model
+
+set hand [::ketsi::size::read_sizing [file join $cases sizing_hand.tcl]]
+set judged [::ketsi::size::ptat::judge $model $hand]
+
+test judge-complete {an unbounded judgement runs every corner at its own supply and at 1.2 V} {
+    list [dict get $judged complete] [dict size [dict get $judged points]] [dict size [dict get $judged core]] [dict size [dict get $judged line]]
+} {1 9 9 9}
+
+test judge-margin-listed {a margin under 50 mV is listed, but is not a hard shortfall} {
+    set result [::ketsi::size::ptat::judge $model [dict replace $hand ptat_rp_n 18]]
+    set margins [lsearch -all -inline -index 0 [dict get $result shortfalls] margin]
+    list [expr {[llength $margins] > 0}] [expr {[lindex [dict get $result score] 1 0] < 50}]
+} {1 1}
+
+test judge-cut {a bound that the candidate cannot beat stops the judgement early} {
+    set result [::ketsi::size::ptat::judge $model $hand [::ketsi::size::ptat::Score 0.0 {} 100.0]]
+    list [dict get $result complete] [expr {[dict size [dict get $result points]] < 9}]
+} {0 1}
+
+test judge-seeded {a judgement seeded with a neighbour's points gives the same figures} {
+    set seeded [::ketsi::size::ptat::judge $model $hand {} $judged]
+    set differences {}
+    foreach corner {tt ss_cold ff_hot_lv_rwcs} {
+        lappend differences [expr {abs([dict get $seeded points $corner loop] / [dict get $judged points $corner loop] - 1.0) < 1e-4}]
+        lappend differences [expr {abs([dict get $seeded points $corner margins MN2] - [dict get $judged points $corner margins MN2]) < 1e-4}]
+    }
+    set differences
+} {1 1 1 1 1 1}
+
+# ranking
+
+test ahead-margin-first {the larger least margin ranks ahead when it comes first} {
+    ::ketsi::size::ahead {0.0 {31 50} 3000.0} {0.0 {22 50} 2500.0}
+} 1
+
+test ahead-margin-second {the larger least margin ranks ahead when it comes second} {
+    ::ketsi::size::ahead {0.0 {22 50} 2500.0} {0.0 {31 50} 3000.0}
+} 0
+
+test ahead-next-margin {with equal least margins, the larger next margin ranks ahead in both orders} {
+    list [::ketsi::size::ahead {0.0 {22 40 50} 3000.0} {0.0 {22 35 50} 2500.0}] \
+        [::ketsi::size::ahead {0.0 {22 35 50} 2500.0} {0.0 {22 40 50} 3000.0}]
+} {1 0}
+
+test ahead-shortfall {a smaller summed shortfall ranks ahead of any margin and area} {
+    list [::ketsi::size::ahead {0.01 {-200 50} 4000.0} {0.02 {50 50} 1000.0}] [::ketsi::size::ahead {0.02 {50 50} 1000.0} {0.01 {-200 50} 4000.0}]
+} {1 0}
+
+test ahead-area {with the margin target kept, the smaller area ranks ahead in both orders} {
+    set a [::ketsi::size::score 0.0 {0.080 0.120} 2900.0 0.05 2]
+    set b [::ketsi::size::score 0.0 {0.060 0.051} 2800.0 0.05 2]
+    list [::ketsi::size::ahead $b $a] [::ketsi::size::ahead $a $b]
+} {1 0}
+
+test score-whole-mv {margins are counted in whole mV up to the target, sorted, and filled to the count} {
+    ::ketsi::size::score 0.0 {0.0731 -0.0104 0.0336} 3000.0 0.05 5
+} {0.0 {-10 34 50 50 50} 3000.0}
+
+test ahead-tie {equal scores rank neither ahead} {
+    ::ketsi::size::ahead {0.0 {50 50} 3000.0} {0.0 {50 50} 3000.0}
+} 0
+
+test ahead-garbled {a score that is not a number fails} -body {
+    ::ketsi::size::ahead {0.0 {n/a 50} 3000.0} {0.0 {50 50} 3000.0}
+} -returnCodes error -result {score: margins is not a number ('n/a')}
+
+test ahead-lengths {margin lists of unequal length fail} -body {
+    ::ketsi::size::ahead {0.0 {50 50} 3000.0} {0.0 {50} 3000.0}
+} -returnCodes error -result {score: margin lists of 2 and 1 values}
+
+# search on stand-in judges
+
+# A stand-in judge: the margin and area of each candidate from a table keyed by its values
+proc stand_in {table sizing bound} {
+    set key [lmap name [lsort [dict keys $sizing]] {dict get $sizing $name}]
+    lassign [dict get $table $key] shortfall margin area
+    set score [::ketsi::size::score $shortfall [list $margin] $area 0.05 1]
+    dict create score $score complete 1 sizing $sizing
+}
+
+test exhaustive-unequal-first {of two candidates, the one of larger margin wins when it comes first} {
+    set table {{1} {0.0 0.040 3000.0} {2} {0.0 0.030 2000.0}}
+    lassign [::ketsi::size::exhaustive {x {1 2}} {} [list stand_in $table]] best winner count
+    list $winner $count
+} {{x 0} 2}
+
+test exhaustive-unequal-second {of two candidates, the one of larger margin wins when it comes second} {
+    set table {{1} {0.0 0.030 2000.0} {2} {0.0 0.040 3000.0}}
+    lassign [::ketsi::size::exhaustive {x {1 2}} {} [list stand_in $table]] best winner count
+    list $winner $count
+} {{x 1} 2}
+
+test local-climbs {the local search climbs to the best of a single-peaked stand-in} {
+    set table {}
+    foreach x {1 2 3 4 5} {
+        foreach y {1 2 3} {
+            dict set table [list $x $y] [list 0.0 [expr {0.04 - 0.005 * abs($x - 4) - 0.004 * abs($y - 2)}] 1000.0]
+        }
+    }
+    lassign [::ketsi::size::local {x {1 2 3 4 5} y {1 2 3}} {} {x 0 y 0} [list stand_in $table] {{x y}}] best centre checked steps
+    list $centre [expr {$checked < 15}]
+} {{x 3 y 1} 1}
+
+test nearest-log {the start takes the nearest value of each variable in ln} {
+    ::ketsi::size::nearest {w {0.5 1 2} m {4 5 6 8}} {w 0.8 m 7.1}
+} {w 1 m 3}
+
+test nearest-missing {a start that lacks a variable fails} -body {
+    ::ketsi::size::nearest {w {0.5 1 2}} {l 5}
+} -returnCodes error -result {start of the search lacks w}
+
+# local against exhaustive on a small grid of the fitted model
+
+set small [source [file join $cases size_small_grid.tcl]]
+
+test local-equals-exhaustive {the local search finds the winner of the exhaustive search on a small grid} {
+    lassign $small space fixed begin
+    lassign [::ketsi::size::ptat::search $model local $space $fixed $begin] local_sizing
+    lassign [::ketsi::size::ptat::search $model exhaustive $space $fixed] full_sizing - count
+    set size 1
+    dict for {name values} $space {
+        set size [expr {$size * [llength $values]}]
+    }
+    list [expr {$local_sizing eq $full_sizing}] [expr {$count == $size}]
+} {1 1}
 
 # worst corner
 
@@ -174,15 +278,69 @@ test worst-empty {no values fail} -body {
     ::ketsi::size::worst {} min
 } -returnCodes error -result {worst of no values}
 
+# shortfall rows and the pending list
+
+set rows_hand [::ketsi::size::ptat::rows $judged]
+
+test rows-form {each shortfall is a named row with its figure} {
+    set row [::ketsi::size::row ptat {margin MN6C ff_hot_lv_rwcs -0.1059 0.05} ::ketsi::size::ptat::describe]
+    set row
+} {ketsi:miss:size_ptat_margin_mn6c_ff_hot_lv_rwcs V_DS margin of MN6C above 4 phi_t at ff_hot_lv_rwcs, -105.9 mV against 50 mV}
+
+test rows-order {rows come in the order of the corner table, then constraint, then device} {
+    set row_names [lmap line $rows_hand {lindex $line 0}]
+    set places [lmap name $row_names {
+        set best -1
+        foreach corner [dict keys $::ketsi::size::corners] index [lsearch -all [dict keys $::ketsi::size::corners] *] {
+            if {[string match *_$corner $name]} {set best $index}
+        }
+        set best
+    }]
+    expr {$places eq [lsort -integer $places] && [llength $rows_hand] > 0}
+} 1
+
+test pending-agrees {a pending list that holds every row exactly agrees} {
+    set path [write pending_good "# rows\nketsi:cell:iref_top not built yet\n[join $rows_hand \n]\n"]
+    ::ketsi::size::compare_pending $path ptat $rows_hand
+} {}
+
+test pending-unlisted {a shortfall that the pending list lacks is found} {
+    set path [write pending_short "[join [lrange $rows_hand 1 end] \n]\n"]
+    string match "unlisted shortfall; list it as: [lindex $rows_hand 0]" [lindex [::ketsi::size::compare_pending $path ptat $rows_hand] 0]
+} 1
+
+test pending-stale {a listed size row that is no longer a shortfall is found} {
+    set path [write pending_stale "[join $rows_hand \n]\nketsi:miss:size_ptat_leak_share_tt start-up off current at tt, 2.10 % of the loop against 2 %\n"]
+    ::ketsi::size::compare_pending $path ptat $rows_hand
+} [list "ketsi:miss:size_ptat_leak_share_tt is listed in [file join $work pending_stale] but is no longer a shortfall; remove its row"]
+
+test pending-figure {a listed row whose figure differs is found} {
+    set changed "[lindex $rows_hand 0 0] [string map {against {well inside}} [lrange [lindex $rows_hand 0] 1 end]]"
+    set path [write pending_figure "$changed\n[join [lrange $rows_hand 1 end] \n]\n"]
+    llength [::ketsi::size::compare_pending $path ptat $rows_hand]
+} 1
+
+test pending-wildcard {a wildcard size row fails} -body {
+    ::ketsi::size::compare_pending [write pending_wild "ketsi:miss:size_ptat_* anything\n"] ptat $rows_hand
+} -returnCodes error -match glob -result {*wildcards are not allowed*}
+
+test pending-twice {a size row listed twice fails} -body {
+    set line [lindex $rows_hand 0]
+    ::ketsi::size::compare_pending [write pending_twice "$line\n$line\n"] ptat $rows_hand
+} -returnCodes error -match glob -result {*is listed twice}
+
+test pending-missing {a missing pending list fails} -body {
+    ::ketsi::size::compare_pending [file join $work none] ptat $rows_hand
+} -returnCodes error -match glob -result {no pending list *}
+
 # sizing files
 
 test sizing-written {the file names its command first and keeps the other variables} {
     set old [write old.tcl "set ptat_k 8\nset ctat_r_n 12\n"]
-    set sizing [::ketsi::size::read_sizing [file join $cases sizing_hand.tcl]]
-    set text [::ketsi::size::write_sizing $sizing "ketsi size iref --model M --out O" [::ketsi::size::read_sizing $old]]
+    set text [::ketsi::size::write_sizing $hand "ketsi size iref --model M --out O" [::ketsi::size::read_sizing $old] $::ketsi::size::ptat::layout ptat_]
     set path [write new.tcl $text]
     set back [::ketsi::size::read_sizing $path]
-    list [lindex [split $text \n] 0] [dict get $back ctat_r_n] [expr {[dict remove $back ctat_r_n] eq [dict remove $sizing]}]
+    list [lindex [split $text \n] 0] [dict get $back ctat_r_n] [expr {[dict remove $back ctat_r_n] eq $hand}]
 } {{# written by ketsi size iref --model M --out O} 12 1}
 
 test sizing-garbled {a sizing file that runs another command fails} -body {
@@ -193,20 +351,42 @@ test sizing-missing {a missing sizing file fails} -body {
     ::ketsi::size::read_sizing [file join $work none.tcl]
 } -returnCodes error -match glob -result {no sizing file *}
 
-test sizing-checked-refused {a checked sizing that misses names the constraint and corner} -body {
-    set sizing [::ketsi::size::read_sizing [file join $cases sizing_hand.tcl]]
-    dict set sizing ptat_rp_n 18
-    set path [write slow.tcl [::ketsi::size::write_sizing $sizing test {}]]
-    ::ketsi::size::command iref --model [file join $root model sg13g2.tcl] --out [file join $work unused.tcl] --check $path
-} -returnCodes error -match glob -result {*slow.tcl: the V_DS margin of MN2 at ff_hot, 38.4 mV against 50 mV}
+test sizing-lacks {a checked sizing that lacks a variable of the cell is refused} -body {
+    ::ketsi::size::ptat::given [dict remove $hand ptat_nc_m]
+} -returnCodes error -result {sizing lacks ptat_nc_m}
 
-# model files
+test sizing-not-number {a checked sizing with a value that is not a positive number is refused} -body {
+    ::ketsi::size::ptat::given [dict replace $hand ptat_k four]
+} -returnCodes error -result {sizing: ptat_k must be a positive number, not 'four'}
+
+# command line
 
 proc ketsi {args} {
     set status [catch {exec tclsh [file join $::root bin ketsi] {*}$args 2>@1} output]
     set lines [lsearch -all -inline -not [split $output \n] "child process exited abnormally"]
     list $status [lindex $lines end]
 }
+
+test check-hard-fails {a checked sizing with a hard shortfall prints its table and exits non-zero} {
+    set path [write slow.tcl [::ketsi::size::write_sizing [dict replace $hand ptat_rp_n 6] test {} $::ketsi::size::ptat::layout ptat_]]
+    set status [catch {exec tclsh [file join $root bin ketsi] size iref --check $path 2>@1} output]
+    list $status [string match "*least V_DS - 4 phi_t*shortfalls*fails * hard constraints, first the * at tt, *" $output]
+} {1 1}
+
+test check-margin-only {a checked sizing whose shortfalls are margins only exits zero} {
+    set path [file join $cases sizing_margins.tcl]
+    set rows [lmap item [dict get [::ketsi::size::ptat::judge $model [::ketsi::size::read_sizing $path]] shortfalls] {lindex $item 0}]
+    list [expr {[lsort -unique $rows] eq "margin"}] [lindex [ketsi size iref --check $path] 0]
+} {1 0}
+
+test check-figures {--figures writes every figure of each corner, headed by its command} {
+    set path [write hand_check.tcl [::ketsi::size::write_sizing $hand test {} $::ketsi::size::ptat::layout ptat_]]
+    set figures [file join $work figures.txt]
+    ketsi size iref --check $path --figures $figures
+    set lines [split [string trim [::ketsi::read_text $figures]] \n]
+    list [string match "# written by ketsi size iref --check*" [lindex $lines 0]] [expr {[llength $lines] - 1}] \
+        [llength [lsearch -all -inline -index 1 [lrange $lines 1 end] margin_min_mv]]
+} {1 234 9}
 
 test model-missing {a missing model file fails and writes nothing} {
     set out [file join $work missing_out.tcl]
@@ -227,18 +407,26 @@ test block-unknown {only iref is sized} {
     ketsi size ring
 } {1 {ketsi: size knows only 'iref', not 'ring'}}
 
-# no sizing holds
+test search-unknown {a search other than local or exhaustive is refused} {
+    ketsi size iref --search random --out [file join $work random_out.tcl]
+} {1 {ketsi: size iref: --search takes local or exhaustive, not 'random'}}
 
-test none-holds {a grid with no usable loop exits non-zero, names the constraint and writes nothing} -setup {
-    set saved $::ketsi::size::grid
-    set ::ketsi::size::grid {pair {{2 5}} k {4} mirror {{4 10}} count {8} rp_n {6 6}}
+# nothing holds
+
+test none-holds-written {a space where no candidate holds every hard constraint still writes the least summed shortfall and lists each one} -setup {
+    set saved [list $::ketsi::size::ptat::space $::ketsi::size::ptat::fixed]
+    set ::ketsi::size::ptat::space {ptat_rp_n {4 6}}
+    set ::ketsi::size::ptat::fixed [dict remove $hand ptat_rp_n]
 } -body {
     set out [file join $work none_out.tcl]
     set status [catch {::ketsi::size::command iref --model [file join $root model sg13g2.tcl] --out $out} message]
-    list $status [file exists $out] [string match "no sizing of the PTAT loop holds every constraint*nothing written" $message]
+    set written [::ketsi::size::read_sizing $out]
+    set sums [lmap n {4 6} {lindex [dict get [::ketsi::size::ptat::judge $model [dict replace $hand ptat_rp_n $n]] score] 0}]
+    list $status [dict get $written ptat_rp_n] [expr {[lindex $sums 0] < [lindex $sums 1] ? 4 : 6}] [expr {min(
+        [lindex $sums 0], [lindex $sums 1]) > 0}]
 } -cleanup {
-    set ::ketsi::size::grid $saved
-} -result {1 0 1}
+    lassign $saved ::ketsi::size::ptat::space ::ketsi::size::ptat::fixed
+} -output {*ketsi:miss:size_ptat_loop_high_tt*size: wrote*} -match glob -result {0 [46] [46] 1}
 
 file delete -force $work
 cleanupTests

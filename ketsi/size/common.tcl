@@ -1,0 +1,542 @@
+# ketsi size: corners, node solver, ranking, search and sizing files shared by the cell sizers
+
+namespace eval ::ketsi::size {
+    # corner: MOS library corner, resistor corner, supply, temperature
+    variable corners {
+        tt             {mos mos_tt res res_typ vdd 1.2  temp 27}
+        ss_cold        {mos mos_ss res res_wcs vdd 0.9  temp -40}
+        ff_hot         {mos mos_ff res res_bcs vdd 1.32 temp 125}
+        ss_cold_rbcs   {mos mos_ss res res_bcs vdd 0.9  temp -40}
+        ff_hot_lv_rwcs {mos mos_ff res res_wcs vdd 0.9  temp 125}
+        sf_cold_lv     {mos mos_sf res res_typ vdd 0.9  temp -40}
+        fs_cold_lv     {mos mos_fs res res_typ vdd 0.9  temp -40}
+        sf_hot         {mos mos_sf res res_typ vdd 1.32 temp 125}
+        fs_hot         {mos mos_fs res res_typ vdd 1.32 temp 125}
+    }
+    variable locked {tt ss_cold ff_hot}
+
+    variable nmos sg13_lv_nmos
+    variable pmos sg13_lv_pmos
+
+    # device points of the current run, and counts for the benchmark
+    variable points
+    array set points {}
+    variable evaluations 0
+    variable stored 0
+    variable clamped 0
+}
+
+# Device currents
+
+# Current of m parallel devices, or of a stack of s series devices with a common gate (a
+# negative count), positive in the conducting sense. A stack is taken as one device of s times
+# the length: one device's current at the stack's terminals divided by s. Barrier lowering
+# then sees the whole stack's V_DS, several times what its top device sees. The stacks here
+# are diodes, sit under a cascode or are switched off, so that error stays at a few mV on
+# the bias nodes; an uncascoded stack whose drain follows VDD would need its nodes solved.
+proc ::ketsi::size::Current {context device w l count vg vd vs} {
+    variable points
+    set key [list [dict get $context key] $device $w $l $vg $vd $vs]
+    if {[info exists points($key)]} {
+        set id $points($key)
+    } else {
+        # array size counts the elements one by one, so the misses are counted instead
+        variable evaluations
+        variable stored
+        if {[incr stored] > 200000} {
+            array unset points
+            set stored 1
+        }
+        incr evaluations
+        variable pmos
+        set vb [expr {$device eq $pmos ? [dict get $context vdd] : 0.0}]
+        set id [::ketsi::model::current [dict get $context model] $device [dict get $context mos] \
+            $w $l [dict get $context temp] $vg $vd $vs $vb]
+        if {$device eq $pmos} {
+            set id [expr {-$id}]
+        }
+        set points($key) $id
+    }
+    if {$count < 0} {
+        return [expr {$id / -$count}]
+    }
+    expr {$id * $count}
+}
+
+# Operating point of one unit of a device group, its bulk on its rail
+proc ::ketsi::size::Point {context device w l vg vd vs} {
+    variable pmos
+    dict with context {}
+    ::ketsi::model::evaluate $model $device $mos -w $w -l $l -temp $temp \
+        -vg $vg -vd $vd -vs $vs -vb [expr {$device eq $pmos ? $vdd : 0.0}]
+}
+
+# Simulation context of one corner at a supply: the model, MOS corner, supply and temperature,
+# with a key for the device points
+proc ::ketsi::size::context {model corner {supply {}}} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        ::ketsi::fail "unknown corner '$corner' (corners: [join [dict keys $corners] {, }])"
+    }
+    set spec [dict get $corners $corner]
+    set vdd [expr {$supply eq "" ? [dict get $spec vdd] : $supply}]
+    set temp [dict get $spec temp]
+    set mos [dict get $spec mos]
+    dict create model $model mos $mos res [dict get $spec res] temp $temp vdd $vdd \
+        key [list [dict get $model path] $mos $temp $vdd]
+}
+
+# Runs a command with every @ word replaced by x
+proc ::ketsi::size::At {command x} {
+    {*}[lmap word $command {expr {$word eq "@" ? $x : $word}}]
+}
+
+# The x in [low, high] at which a monotonic command (with @ for x) reaches target, by regula
+# falsi (Illinois) on ln(value / target). Where the target lies outside the bracket, the node
+# sits at the nearer end, as a node driven to its rail does.
+proc ::ketsi::size::Solve {command low high target {guess {}}} {
+    set tiny 1e-30
+    if {$guess ne "" && $guess > $low && $guess < $high} {
+        foreach step {0.01 0.05 0.2} {
+            set a [expr {max($low, $guess - $step)}]
+            set b [expr {min($high, $guess + $step)}]
+            set fa [expr {log(max([At $command $a], $tiny) / $target)}]
+            set fb [expr {log(max([At $command $b], $tiny) / $target)}]
+            if {$fa * $fb <= 0} {
+                break
+            }
+        }
+    }
+    if {![info exists fa] || $fa * $fb > 0} {
+        set a $low
+        set b $high
+        set fa [expr {log(max([At $command $a], $tiny) / $target)}]
+        set fb [expr {log(max([At $command $b], $tiny) / $target)}]
+        if {$fa * $fb > 0} {
+            incr ::ketsi::size::clamped
+            return [expr {abs($fa) < abs($fb) ? $a : $b}]
+        }
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        if {abs($b - $a) < 1e-5} {
+            break
+        }
+        set x [expr {$b - $fb * ($b - $a) / ($fb - $fa)}]
+        set fx [expr {log(max([At $command $x], $tiny) / $target)}]
+        if {abs($fx) < 1e-5} {
+            return $x
+        }
+        if {$fx * $fb < 0} {
+            set a $b
+            set fa $fb
+            set b $x
+            set fb $fx
+        } else {
+            set b $x
+            set fb $fx
+            set fa [expr {$fa / 2.0}]
+        }
+    }
+    expr {abs($fa) < abs($fb) ? $a : $b}
+}
+
+# Saturation edge phi_t (sqrt(1 + i_f) + 3), which is 4 phi_t in weak inversion and grows with
+# the pinch-off voltage above it, as the thesis (section 1.3) asks of a saturated device
+proc ::ketsi::size::edge {point} {
+    expr {[dict get $point phit] * (sqrt(1.0 + [dict get $point if]) + 3.0)}
+}
+
+# The key of a dict whose value is least (min) or greatest (max); the first such key on a tie
+proc ::ketsi::size::worst {values sense} {
+    if {$sense ni {min max}} {
+        ::ketsi::fail "worst takes min or max, not '$sense'"
+    }
+    if {[dict size $values] == 0} {
+        ::ketsi::fail "worst of no values"
+    }
+    set best {}
+    dict for {key value} $values {
+        if {![string is double -strict $value]} {
+            ::ketsi::fail "worst: $key is not a number ('$value')"
+        }
+        if {$best eq "" || ($sense eq "min" ? $value < [lindex $best 1] : $value > [lindex $best 1])} {
+            set best [list $key $value]
+        }
+    }
+    return $best
+}
+
+# Ranking
+
+# A candidate's score is {shortfall margins area}: the summed shortfall of the hard
+# constraints, each relative to its limit; every V_DS margin above 4 phi_t in whole mV,
+# counted only up to the margin target and sorted from the least; and the area. A lower
+# shortfall ranks ahead, then the larger least margin, then the larger next margin and so on,
+# then the smaller area. So every candidate that keeps the target everywhere ties on the
+# margins, and a move that leaves the least margin within 1 mV but lifts the next one is a
+# step up, not a plateau. A partial list is filled up to count with the target, which no
+# margin still to come can exceed.
+proc ::ketsi::size::score {shortfall margins area target count} {
+    set cap [expr {round($target * 1e3)}]
+    set whole [lmap value $margins {expr {min(round($value * 1e3), $cap)}}]
+    while {[llength $whole] < $count} {
+        lappend whole $cap
+    }
+    list $shortfall [lsort -integer $whole] $area
+}
+
+# 1 when score a ranks strictly ahead of score b
+proc ::ketsi::size::ahead {a b} {
+    foreach {name sense} {shortfall min margins max area min} x $a y $b {
+        foreach list [list $x $y] {
+            foreach value $list {
+                if {![string is double -strict $value]} {
+                    ::ketsi::fail "score: $name is not a number ('$value')"
+                }
+            }
+        }
+        if {$name eq "margins"} {
+            if {[llength $x] != [llength $y]} {
+                ::ketsi::fail "score: margin lists of [llength $x] and [llength $y] values"
+            }
+            foreach p $x q $y {
+                if {$p != $q} {
+                    return [expr {$p > $q}]
+                }
+            }
+            continue
+        }
+        if {$x != $y} {
+            return [expr {$sense eq "min" ? $x < $y : $x > $y}]
+        }
+    }
+    return 0
+}
+
+# Search
+
+# A space is a dict of variable names, each with its values in ascending order; a candidate
+# is a dict of the same names with an index each. The judge command is called as
+# {*}judge SIZING BOUND and returns a result dict with score and complete: complete is 0 when
+# the judge stopped early because the candidate cannot rank ahead of the bound.
+proc ::ketsi::size::sizing_of {space fixed candidate} {
+    set sizing $fixed
+    dict for {name index} $candidate {
+        dict set sizing $name [lindex [dict get $space $name] $index]
+    }
+    return $sizing
+}
+
+# Local search: from the start, every neighbour one step away in one variable is judged
+# against the best of the step so far, the best neighbour becomes the next centre, and the
+# search ends where no neighbour ranks ahead. Where no single step helps, the pairs (two
+# variables of one device, such as its W and L) are stepped together, which changes a
+# device's shape or count while one of its figures holds. A candidate is judged once; one
+# that lost to a bound loses to every later bound, because the bound only improves.
+proc ::ketsi::size::local {space fixed start judge {pairs {}} {progress {}}} {
+    set seen [dict create]
+    set centre $start
+    set best [{*}$judge [sizing_of $space $fixed $centre] {}]
+    dict set seen $centre 1
+    set checked 1
+    set steps 0
+    while 1 {
+        set next $centre
+        foreach moves [list [Singles $space] [Pairs $space $pairs]] {
+            foreach move $moves {
+                set candidate $centre
+                set inside 1
+                foreach {name step} $move {
+                    set index [expr {[dict get $centre $name] + $step}]
+                    if {$index < 0 || $index >= [llength [dict get $space $name]]} {
+                        set inside 0
+                        break
+                    }
+                    dict set candidate $name $index
+                }
+                if {!$inside || [dict exists $seen $candidate]} continue
+                dict set seen $candidate 1
+                incr checked
+                set result [{*}$judge [sizing_of $space $fixed $candidate] [dict get $best score]]
+                if {[dict get $result complete] && [ahead [dict get $result score] [dict get $best score]]} {
+                    set best $result
+                    set next $candidate
+                }
+            }
+            if {$next ne $centre} break
+        }
+        if {$next eq $centre} {
+            break
+        }
+        set centre $next
+        incr steps
+        if {$progress ne ""} {
+            {*}$progress $steps $checked $best
+        }
+    }
+    list $best $centre $checked $steps
+}
+
+# Moves of one variable by one step, as {name step}
+proc ::ketsi::size::Singles {space} {
+    set moves {}
+    foreach name [dict keys $space] {
+        lappend moves [list $name -1] [list $name 1]
+    }
+    return $moves
+}
+
+# Moves of two variables by one step each, in all four senses
+proc ::ketsi::size::Pairs {space pairs} {
+    set moves {}
+    foreach pair $pairs {
+        lassign $pair first second
+        if {![dict exists $space $first] || ![dict exists $space $second]} continue
+        foreach a {-1 1} {
+            foreach b {-1 1} {
+                lappend moves [list $first $a $second $b]
+            }
+        }
+    }
+    return $moves
+}
+
+# Exhaustive search of a small space, each candidate judged against the best so far
+proc ::ketsi::size::exhaustive {space fixed judge} {
+    set candidates [list {}]
+    dict for {name values} $space {
+        set next {}
+        foreach partial $candidates {
+            for {set index 0} {$index < [llength $values]} {incr index} {
+                lappend next [dict replace $partial $name $index]
+            }
+        }
+        set candidates $next
+    }
+    set best {}
+    set winner {}
+    foreach candidate $candidates {
+        set bound [expr {$best eq "" ? {} : [dict get $best score]}]
+        set result [{*}$judge [sizing_of $space $fixed $candidate] $bound]
+        if {[dict get $result complete] && ($best eq "" || [ahead [dict get $result score] [dict get $best score]])} {
+            set best $result
+            set winner $candidate
+        }
+    }
+    list $best $winner [llength $candidates]
+}
+
+# Indices of the values of a space nearest to a sizing, in ln for positive values
+proc ::ketsi::size::nearest {space sizing} {
+    set candidate [dict create]
+    dict for {name values} $space {
+        if {![dict exists $sizing $name]} {
+            ::ketsi::fail "start of the search lacks $name"
+        }
+        set target [dict get $sizing $name]
+        set best 0
+        set distance Inf
+        for {set index 0} {$index < [llength $values]} {incr index} {
+            set value [lindex $values $index]
+            set gap [expr {$value > 0 && $target > 0 ? abs(log($value / $target)) : abs($value - $target)}]
+            if {$gap < $distance} {
+                set distance $gap
+                set best $index
+            }
+        }
+        dict set candidate $name $best
+    }
+    return $candidate
+}
+
+# Shortfalls
+
+# A shortfall is {constraint device corner figure limit unit}; device and corner may be "".
+# Its pending row is ketsi:miss:size_CELL_CONSTRAINT[_DEVICE][_CORNER].
+proc ::ketsi::size::row_name {cell shortfall} {
+    lassign $shortfall constraint device corner
+    set name size_${cell}_$constraint
+    foreach part [list $device $corner] {
+        if {$part ne ""} {
+            append name _[string tolower $part]
+        }
+    }
+    return ketsi:miss:$name
+}
+
+proc ::ketsi::size::row {cell shortfall describe} {
+    format "%-40s %s" [row_name $cell $shortfall] [{*}$describe $shortfall]
+}
+
+# The sizer's shortfalls against the project's pending list: every shortfall must stand there
+# with exactly the reason that the sizer prints, and a listed size_CELL row that is no longer a
+# shortfall must go. Returns the findings, empty when the two agree.
+proc ::ketsi::size::compare_pending {path cell rows} {
+    if {![file isfile $path]} {
+        ::ketsi::fail "no pending list $path"
+    }
+    set prefix ketsi:miss:size_${cell}_
+    set listed [dict create]
+    set number 0
+    foreach line [split [::ketsi::read_text $path] \n] {
+        incr number
+        if {![regexp {^(\S+)\s*(.*)$} [string trim $line] -> key reason]} continue
+        if {![string match $prefix* $key]} continue
+        if {[regexp {[][*?]} $key]} {
+            ::ketsi::fail "$path line $number: wildcards are not allowed in the project's own rows ('$key')"
+        }
+        if {[dict exists $listed $key]} {
+            ::ketsi::fail "$path line $number: $key is listed twice"
+        }
+        dict set listed $key $reason
+    }
+    set findings {}
+    set wanted [dict create]
+    foreach line $rows {
+        regexp {^(\S+)\s+(.*)$} $line -> key reason
+        dict set wanted $key $reason
+        if {![dict exists $listed $key]} {
+            lappend findings "unlisted shortfall; list it as: $line"
+        } elseif {[dict get $listed $key] ne $reason} {
+            lappend findings "$key reads '[dict get $listed $key]' in $path, but the sizing gives '$reason'"
+        }
+    }
+    dict for {key reason} $listed {
+        if {![dict exists $wanted $key]} {
+            lappend findings "$key is listed in $path but is no longer a shortfall; remove its row"
+        }
+    }
+    return $findings
+}
+
+# Sizing files
+
+# Variables of a sizing file, read by a safe interpreter that knows only 'set'
+proc ::ketsi::size::read_sizing {path} {
+    if {![file isfile $path]} {
+        ::ketsi::fail "no sizing file $path"
+    }
+    set child [interp create -safe]
+    try {
+        foreach command [$child eval {info commands}] {
+            if {$command ne "set"} {
+                $child hide $command
+            }
+        }
+        if {[catch {$child eval [::ketsi::read_text $path]} message]} {
+            ::ketsi::fail "sizing file $path: $message"
+        }
+        set values [dict create]
+        foreach name [lsort [$child invokehidden info globals]] {
+            if {$name in {tcl_platform tcl_version tcl_patchLevel tcl_interactive}} continue
+            dict set values $name [$child eval [list set $name]]
+        }
+    } finally {
+        interp delete $child
+    }
+    return $values
+}
+
+# Text of a sizing file: the cell's groups as sized (layout is a list of comment lines and
+# variable names), then every variable of the old file that belongs to another cell
+proc ::ketsi::size::write_sizing {sizing command kept layout prefix} {
+    set lines [list "# written by $command" "# Lengths and widths in um, resistor lengths per segment in um." ""]
+    foreach {comment names} $layout {
+        foreach line $comment {
+            lappend lines "# $line"
+        }
+        foreach name $names {
+            lappend lines [format "set %-14s %s" $name [dict get $sizing $name]]
+        }
+        lappend lines ""
+    }
+    set others [dict filter $kept script {name value} {expr {![string match $prefix* $name]}}]
+    if {[dict size $others]} {
+        lappend lines "# kept from the previous file"
+        dict for {name value} $others {
+            lappend lines [format "set %-14s %s" $name [list $value]]
+        }
+        lappend lines ""
+    }
+    join $lines \n
+}
+
+# Command line
+
+proc ::ketsi::size::command {args} {
+    set arguments [lassign $args block]
+    if {$block ne "iref"} {
+        ::ketsi::fail "size knows only 'iref', not '$block'"
+    }
+    set options [::ketsi::options "size iref" {--model model/sg13g2.tcl --out design/iref/sizing.tcl --keep {}
+        --check {} --figures {} --pending {} --search local --bench 0} $arguments]
+    set model_path [dict get $options --model]
+    set out [dict get $options --out]
+    set search [dict get $options --search]
+    if {$search ni {local exhaustive}} {
+        ::ketsi::fail "size iref: --search takes local or exhaustive, not '$search'"
+    }
+    set model [::ketsi::params::load $model_path]
+    if {[dict get $model kit] ne "ihp-sg13g2"} {
+        ::ketsi::fail "model file $model_path is for [dict get $model kit]; iref is sized for ihp-sg13g2"
+    }
+
+    # the variables of the other cells come from --keep, or else from the file being replaced
+    set keep [dict get $options --keep]
+    if {$keep eq "" && [dict get $options --check] eq "" && [file exists $out]} {
+        set keep $out
+    }
+    set kept [expr {$keep eq "" ? {} : [read_sizing $keep]}]
+
+    variable evaluations 0
+    set started [clock milliseconds]
+    if {[dict get $options --check] ne ""} {
+        set path [dict get $options --check]
+        set sizing [::ketsi::size::ptat::given [read_sizing $path]]
+        set result [::ketsi::size::ptat::judge $model $sizing]
+        set note "checked $path"
+    } else {
+        lassign [::ketsi::size::ptat::search $model $search] sizing result checked steps
+        set note "[expr {$search eq "local" ? "$steps steps, " : ""}]$checked candidates checked"
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    puts [::ketsi::size::ptat::table $result]
+    set rows [::ketsi::size::ptat::rows $result]
+    puts ""
+    if {[llength $rows]} {
+        puts "shortfalls ([llength $rows]), each a row of signoff/pending:"
+        foreach line $rows {
+            puts $line
+        }
+    } else {
+        puts "shortfalls: none"
+    }
+    if {[dict get $options --bench]} {
+        puts [format "bench-size ptat: %.1f s wall, %d model evaluations, %s" $seconds $evaluations $note]
+    }
+
+    if {[dict get $options --figures] ne ""} {
+        set text "# written by ketsi size iref [join $arguments { }]\n[::ketsi::size::ptat::figures_text $result]"
+        ::ketsi::write_text [dict get $options --figures] $text
+    }
+
+    if {[dict get $options --check] eq ""} {
+        set command "ketsi size iref --model $model_path"
+        ::ketsi::write_text $out [write_sizing $sizing $command $kept $::ketsi::size::ptat::layout ptat_]\n
+        puts "size: wrote $out ($note)"
+    }
+
+    if {[dict get $options --pending] ne ""} {
+        set findings [compare_pending [dict get $options --pending] ptat $rows]
+        if {[llength $findings]} {
+            ::ketsi::fail "the shortfalls of the sizing and [dict get $options --pending] differ:\n[join $findings \n]"
+        }
+        puts "size: every shortfall stands in [dict get $options --pending] with its figure"
+    }
+
+    set hard [::ketsi::size::ptat::hard $result]
+    if {[dict get $options --check] ne "" && [llength $hard]} {
+        ::ketsi::fail "[dict get $options --check] fails [llength $hard] hard constraints, first the [lindex $hard 0]"
+    }
+}

@@ -1,0 +1,774 @@
+# ketsi size: the PTAT loop of iref (iref_ptat)
+
+namespace eval ::ketsi::size::ptat {
+    namespace path ::ketsi::size
+
+    # limits of the cell: hard constraints, then the margin target that ranks the candidates
+    variable limits {
+        margin      0.050
+        core        1.0e-6
+        core_vdd    1.2
+        bias_share  0.25
+        leak_share  0.02
+        loop_low    150e-9
+        loop_high   300e-9
+        area        4500.0
+        line        1.0
+        line_low    0.9
+        line_high   1.32
+    }
+
+    # fixed counts of the drawn stacks
+    variable stacks {bias 4 vcp 5 pullup 8 injector 4}
+    variable resistor rppd
+
+    # Search space: each variable with its values in ascending order. The pair and mirror
+    # units are at least 5 um long, because the layout generator runs up to nine tracks over
+    # them, and a 2 um mirror unit leaves room for fewer than four.
+    variable space {
+        ptat_n_w      {0.5 1 2}
+        ptat_n_l      {5 10}
+        ptat_k        {4 8}
+        ptat_p_w      {1 2 4}
+        ptat_p_l      {5 10}
+        ptat_p_m      {4 5 6 8}
+        ptat_rp_n     {6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 22 24 26 28 30}
+        ptat_nc_w     {4 8 16}
+        ptat_nc_l     {1 2 5}
+        ptat_nc_m     {2 4}
+        ptat_b_w      {0.5 1}
+        ptat_b_l      {4 6 8 10 14 20}
+        ptat_pb_w     {0.5 0.75 1 1.5 2}
+        ptat_pb_l     {4 6 8 10 14 20}
+        ptat_pc_w     {4 6 10 15 20}
+        ptat_pc_l     {1 2}
+        ptat_su_l     {5 10}
+        ptat_su_det_m {1 2}
+    }
+    # variables stepped together where no single step helps: the shape of each device, the
+    # mirror count against its unit, and R_P against K and M, which together set the loop
+    # current
+    variable pairs {
+        {ptat_n_w ptat_n_l} {ptat_p_w ptat_p_l} {ptat_p_w ptat_p_m} {ptat_nc_w ptat_nc_l}
+        {ptat_nc_w ptat_nc_m} {ptat_b_w ptat_b_l} {ptat_pb_w ptat_pb_l} {ptat_pc_w ptat_pc_l}
+        {ptat_rp_n ptat_k} {ptat_rp_n ptat_p_m} {ptat_rp_n ptat_n_w}
+    }
+    variable fixed {
+        ptat_r_w 0.5 ptat_r_l 50
+        ptat_pu_w 0.5 ptat_pu_l 10
+        ptat_su_w 0.5
+    }
+
+    # corners in the order that cuts a losing candidate soonest: the 0.9 V corners hold the
+    # least margins
+    variable order {ff_hot_lv_rwcs ss_cold_rbcs fs_cold_lv sf_cold_lv ss_cold ff_hot tt sf_hot fs_hot}
+
+    # groups of the sizing file: comment, then variables
+    variable layout {
+        {"PTAT pair: MN1 (one unit, diode) against MN2 (K units), unit W/L"} {ptat_k ptat_n_w ptat_n_l}
+        {"NMOS cascode MN2C"} {ptat_nc_w ptat_nc_l ptat_nc_m}
+        {"PMOS mirror MP3, MP4, MP7: each ptat_p_m units; MP5 is one unit"} {ptat_p_w ptat_p_l ptat_p_m}
+        {"PMOS cascodes MP3C, MP5C, MP7C"} {ptat_pc_w ptat_pc_l}
+        {"cascode gate bias: MN5 stack of four (diode) on RPT, MP6 stack of four (diode)" "fed by MN6C on MN6, a stack of five pair units"} {ptat_b_w ptat_b_l ptat_pb_w ptat_pb_l}
+        {"R_P: straight rppd segments in series"} {ptat_r_w ptat_r_l ptat_rp_n}
+        {"start-up: MPS1 to MPS8 pull-up stack, MND detector (ptat_su_det_m pair units)," "MS1 and MS2 injector stacks of four"} {ptat_pu_w ptat_pu_l ptat_su_det_m ptat_su_w ptat_su_l}
+    }
+
+    # the saturated devices whose V_DS margin is held, with their unit and terminals
+    variable saturated {MN1 MN2 MN2C MN5 MN6 MN6C MP3 MP3C MP4 MP5 MP5C MP6 MP7 MP7C}
+
+    variable state
+}
+
+# Devices
+
+# Devices of the cell from the sizing: type, unit W and L, and count (parallel units, or a
+# negative count for a stack)
+proc ::ketsi::size::ptat::Devices {sizing} {
+    variable stacks
+    set nmos $::ketsi::size::nmos
+    set pmos $::ketsi::size::pmos
+    dict with sizing {}
+    dict create \
+        mn1  [list $nmos $ptat_n_w $ptat_n_l 1] \
+        mn2  [list $nmos $ptat_n_w $ptat_n_l $ptat_k] \
+        mnd  [list $nmos $ptat_n_w $ptat_n_l $ptat_su_det_m] \
+        mn2c [list $nmos $ptat_nc_w $ptat_nc_l $ptat_nc_m] \
+        mp   [list $pmos $ptat_p_w $ptat_p_l $ptat_p_m] \
+        mp5  [list $pmos $ptat_p_w $ptat_p_l 1] \
+        mpc  [list $pmos $ptat_pc_w $ptat_pc_l 1] \
+        mb   [list $nmos $ptat_b_w $ptat_b_l -[dict get $stacks bias]] \
+        m6   [list $nmos $ptat_n_w $ptat_n_l -[dict get $stacks vcp]] \
+        m6c  [list $nmos $ptat_nc_w $ptat_nc_l 1] \
+        mp6  [list $pmos $ptat_pb_w $ptat_pb_l -[dict get $stacks bias]] \
+        mpu  [list $pmos $ptat_pu_w $ptat_pu_l -[dict get $stacks pullup]] \
+        ms   [list $nmos $ptat_su_w $ptat_su_l -[dict get $stacks injector]]
+}
+
+proc ::ketsi::size::ptat::I {context devices name vg vd vs} {
+    lassign [dict get $devices $name] device w l count
+    Current $context $device $w $l $count $vg $vd $vs
+}
+
+# Ratio of two device currents that share the node @, for a node solve
+proc ::ketsi::size::ptat::Ratio {context devices first g1 d1 s1 second g2 d2 s2} {
+    set a [I $context $devices $first $g1 $d1 $s1]
+    set b [I $context $devices $second $g2 $d2 $s2]
+    expr {max($a, 1e-30) / max($b, 1e-30)}
+}
+
+# Context of one corner with the devices and R_P
+proc ::ketsi::size::ptat::Setup {model sizing corner supply} {
+    variable resistor
+    set context [context $model $corner $supply]
+    set segment [::ketsi::resistor::evaluate $model $resistor [dict get $context res] \
+        -w [dict get $sizing ptat_r_w] -l [dict get $sizing ptat_r_l] -temp [dict get $context temp]]
+    set rp [expr {[dict get $sizing ptat_rp_n] * [dict get $segment r]}]
+    list $context [Devices $sizing] $rp [dict get $context vdd]
+}
+
+# Operating point
+
+# Operating point of the running loop at one corner. The loop current I (MN2, MP4) is found
+# where MN2 carries what the mirror feeds it; every other node follows from I by solving one
+# device at a time, with the bias and MN1 branch currents carried from the previous step.
+# A seed, the point of a neighbouring sizing at the same corner and supply, gives the first
+# guesses.
+proc ::ketsi::size::ptat::operate {model sizing corner {supply {}} {seed {}}} {
+    variable state
+    lassign [Setup $model $sizing $corner $supply] context devices rp vdd
+    set share [expr {1.0 / [dict get $sizing ptat_p_m]}]
+    set nodes {PG VCN VCP P5 NG P3 N2 X6}
+    if {$seed ne "" && [dict get $seed running]} {
+        set current [dict get $seed loop]
+        set state [dict create i5 [expr {[dict get $seed i5] / $current}] i6 [expr {[dict get $seed i6] / $current}] \
+            i1 [expr {[dict get $seed i1] / $current}]]
+        foreach node $nodes {
+            dict set state $node [dict get $seed $node]
+        }
+        set guess $current
+    } else {
+        set state [dict create i5 $share i6 $share i1 1.0]
+        foreach node $nodes {
+            dict set state $node {}
+        }
+        # first guess n phi_t ln(K) / R_P, with the bias branches in R_P
+        set phit [::ketsi::model::thermal_voltage [dict get $context temp]]
+        set guess [expr {1.3 * $phit * log([dict get $sizing ptat_k]) / ($rp * (1.0 + 2.0 * $share))}]
+    }
+
+    # The branch currents inside a step lag the loop current, so the loop is solved again from
+    # the settled branches until MN2 carries the loop current.
+    set loop [list ::ketsi::size::ptat::Loop $context $devices $rp $vdd @ log]
+    set x [expr {log($guess)}]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set x [Solve $loop [expr {log(5e-9)}] [expr {log(5e-6)}] 1.0 $x]
+        set current [expr {exp($x)}]
+        set ::ketsi::size::clamped 0
+        for {set k 0} {$k < 3} {incr k} {
+            set ratio [Loop $context $devices $rp $vdd $current]
+        }
+        if {abs(log($ratio)) <= 1e-3} {
+            break
+        }
+    }
+
+    # a node left at the end of its range means that no device there carries its current
+    if {abs(log($ratio)) > 1e-3 || $::ketsi::size::clamped} {
+        return [dict create running 0 corner $corner vdd $vdd]
+    }
+    Finish $context $devices $rp $vdd $current $corner
+}
+
+# One step of the loop at current I: returns I(MN2) / I
+proc ::ketsi::size::ptat::Loop {context devices rp vdd current {scale linear}} {
+    variable state
+    if {$scale eq "log"} {
+        set current [expr {exp($current)}]
+    }
+    set fail 1e-9
+    dict with state {}
+    set i5 [expr {$i5 * $current}]
+    set i6 [expr {$i6 * $current}]
+    set i1 [expr {$i1 * $current}]
+    set low_p [expr {$vdd - 0.6}]
+    set I [list ::ketsi::size::ptat::I $context $devices]
+    set Ratio [list ::ketsi::size::ptat::Ratio $context $devices]
+    try {
+        set PG [Solve [list {*}$I mp @ @ $vdd] 0.0 $vdd $current $PG]
+        set NG [Solve [list {*}$I mn1 @ @ 0.0] 0.0 $vdd $i1 $NG]
+        set rpt [expr {($current + $i5) * $rp}]
+        if {$rpt >= $PG} {
+            return $fail
+        }
+        set VCN [Solve [list {*}$I mb @ @ $rpt] $rpt $vdd $i5 $VCN]
+        set VCP [Solve [list {*}$I mp6 @ @ $vdd] 0.0 $vdd $i6 $VCP]
+        set X6 [Solve [list {*}$Ratio m6c $VCN $VCP @ m6 $NG @ 0.0] 0.0 [expr {min($VCP, 0.6)}] 1.0 $X6]
+        set i6 [I $context $devices m6 $NG $X6 0.0]
+        set P5 [Solve [list {*}$I mpc $VCP $VCN @] [expr {max($VCN, $low_p)}] $vdd $i5 $P5]
+        set i5 [I $context $devices mp5 $PG $P5 $vdd]
+        set P3 [Solve [list {*}$I mpc $VCP $NG @] [expr {max($NG, $low_p)}] $vdd $i1 $P3]
+        set i1 [I $context $devices mp $PG $P3 $vdd]
+        set N2 [Solve [list {*}$I mn2c $VCN $PG @] $rpt [expr {min($PG, 0.6)}] $current $N2]
+        set mn2 [I $context $devices mn2 $NG $N2 $rpt]
+    } trap KETSI {} {
+        return $fail
+    }
+    set state [dict create i5 [expr {$i5 / $current}] i6 [expr {$i6 / $current}] i1 [expr {$i1 / $current}] \
+        PG $PG VCN $VCN VCP $VCP P5 $P5 NG $NG P3 $P3 N2 $N2 X6 $X6 RPT $rpt]
+    expr {$mn2 / $current}
+}
+
+# Everything that the constraints and the prediction table need, once the loop has settled
+proc ::ketsi::size::ptat::Finish {context devices rp vdd current corner} {
+    variable state
+    dict with state {}
+    set i5 [expr {$i5 * $current}]
+    set i6 [expr {$i6 * $current}]
+    set i1 [expr {$i1 * $current}]
+    set half [expr {$vdd / 2.0}]
+    set low_p [expr {$vdd - 0.6}]
+
+    # output copy into VDD/2
+    set P7 [Solve [list ::ketsi::size::ptat::Ratio $context $devices mp $PG @ $vdd mpc $VCP $half @] \
+        [expr {max($half, $low_p)}] $vdd 1.0]
+    set i7 [I $context $devices mp $PG $P7 $vdd]
+
+    # start-up: SU where the pull-up meets the detector, then the injectors' current
+    set SU [Solve [list ::ketsi::size::ptat::Ratio $context $devices mpu $VCN @ $vdd mnd $NG @ 0.0] 0.0 $vdd 1.0]
+    set pullup [I $context $devices mpu $VCN $SU $vdd]
+    set leak [expr {[I $context $devices ms $SU $PG 0.0] + [I $context $devices ms $SU $VCP 0.0]}]
+
+    # dead state: VCN and NG at VSS, the pull-up against the detector's leakage
+    set dead [Solve [list ::ketsi::size::ptat::Ratio $context $devices mpu 0.0 @ $vdd mnd 0.0 @ 0.0] 0.0 $vdd 1.0]
+
+    # drain-source margins above 4 phi_t, as the dc bench takes them, and above the saturation
+    # edge of eq. 1.1, phi_t (sqrt(1 + i_f) + 3), which is larger in moderate inversion
+    set phit [::ketsi::model::thermal_voltage [dict get $context temp]]
+    set margins [dict create]
+    set edges [dict create]
+    foreach {name unit vg vd vs} [list \
+            MN1 mn1 $NG $NG 0.0 \
+            MN2 mn2 $NG $N2 $RPT \
+            MN2C mn2c $VCN $PG $N2 \
+            MN5 mb $VCN $VCN $RPT \
+            MN6 m6 $NG $X6 0.0 \
+            MN6C m6c $VCN $VCP $X6 \
+            MP3 mp $PG $P3 $vdd \
+            MP3C mpc $VCP $NG $P3 \
+            MP4 mp $PG $PG $vdd \
+            MP5 mp5 $PG $P5 $vdd \
+            MP5C mpc $VCP $VCN $P5 \
+            MP6 mp6 $VCP $VCP $vdd \
+            MP7 mp $PG $P7 $vdd \
+            MP7C mpc $VCP $half $P7] {
+        lassign [dict get $devices $unit] device w l
+        set point [Point $context $device $w $l $vg $vd $vs]
+        set vds [expr {abs($vd - $vs)}]
+        dict set margins $name [expr {$vds - 4.0 * $phit}]
+        dict set edges $name [expr {$vds - [edge $point]}]
+    }
+
+    set core [expr {$current + $i1 + $i5 + $i6 + $pullup + $leak}]
+    dict create running 1 corner $corner vdd $vdd temp [dict get $context temp] phit $phit \
+        loop $current i1 $i1 i5 $i5 i6 $i6 i7 $i7 pullup $pullup leak $leak core $core \
+        PG $PG VCN $VCN VCP $VCP P5 $P5 NG $NG P3 $P3 N2 $N2 X6 $X6 RPT $RPT P7 $P7 SU $SU dead_su $dead rp $rp \
+        margins $margins edges $edges
+}
+
+# Area
+
+# The drawn cell is about a fixed part (the rings, their shared sides and the channel) plus a
+# multiple of the gate area, dummies counted, and the resistor body area. The two numbers were
+# fitted to four cells drawn by layout/iref/iref_ptat.tcl across the grid (1918 to 5405 um2),
+# which they meet within 3.4 %.
+namespace eval ::ketsi::size::ptat {
+    variable footprint {fixed 1200.0 scale 1.75}
+}
+
+proc ::ketsi::size::ptat::area {sizing} {
+    variable footprint
+    lassign [gate_area $sizing] gates resistors
+    expr {[dict get $footprint fixed] + [dict get $footprint scale] * ($gates + $resistors)}
+}
+
+# Gate area of every device with two dummies a group, and resistor body area
+proc ::ketsi::size::ptat::gate_area {sizing} {
+    variable stacks
+    dict with sizing {}
+    set gates [expr {$ptat_n_w * $ptat_n_l * (1 + $ptat_k + $ptat_su_det_m + [dict get $stacks vcp] + 2)
+        + $ptat_nc_w * $ptat_nc_l * ($ptat_nc_m + 1 + 2)
+        + $ptat_b_w * $ptat_b_l * ([dict get $stacks bias] + 2)
+        + $ptat_su_w * $ptat_su_l * (2 * [dict get $stacks injector] + 2)
+        + $ptat_p_w * $ptat_p_l * (3 * $ptat_p_m + 1 + 2)
+        + $ptat_pc_w * $ptat_pc_l * (3 + 2)
+        + $ptat_pb_w * $ptat_pb_l * ([dict get $stacks bias] + 2)
+        + $ptat_pu_w * $ptat_pu_l * ([dict get $stacks pullup] + 2)}]
+    list $gates [expr {$ptat_rp_n * $ptat_r_w * $ptat_r_l}]
+}
+
+# Constraints
+
+# Hard shortfalls of one operating point at its own supply, each {constraint device corner
+# figure limit}; the loop current window holds at tt alone
+proc ::ketsi::size::ptat::Shortfalls {point corner} {
+    variable limits
+    dict with limits {}
+    if {![dict get $point running]} {
+        return [list [list running "" $corner 0 1]]
+    }
+    set found {}
+    set loop_current [dict get $point loop]
+    if {$corner eq "tt"} {
+        if {$loop_current < $loop_low} {
+            lappend found [list loop_low "" $corner $loop_current $loop_low]
+        }
+        if {$loop_current > $loop_high} {
+            lappend found [list loop_high "" $corner $loop_current $loop_high]
+        }
+    }
+    foreach branch {i5 i6} name {vcn_share vcp_share} {
+        set share [expr {[dict get $point $branch] / $loop_current}]
+        if {$share > $bias_share} {
+            lappend found [list $name "" $corner $share $bias_share]
+        }
+    }
+    set share [expr {[dict get $point leak] / $loop_current}]
+    if {$share > $leak_share} {
+        lappend found [list leak_share "" $corner $share $leak_share]
+    }
+    set half [expr {[dict get $point vdd] / 2.0}]
+    if {[dict get $point dead_su] < $half} {
+        lappend found [list startup_dead "" $corner [dict get $point dead_su] $half]
+    }
+    return $found
+}
+
+# Shortfall relative to its limit, the measure that the ranking sums
+proc ::ketsi::size::ptat::excess {shortfall} {
+    lassign $shortfall constraint device corner figure limit
+    switch -- $constraint {
+        running {return 1.0}
+        loop_low - startup_dead {return [expr {($limit - $figure) / $limit}]}
+        margin {return 0.0}
+        default {return [expr {($figure - $limit) / $limit}]}
+    }
+}
+
+# Every constraint at every corner. Each corner is run at its own supply for the margins,
+# shares and start-up, at 1.2 V for the core current, and at both ends of the supply range
+# for the line figure of the output, (I_max - I_min) / I(1.2 V) / 0.42 V, as the supply
+# bench has it. With a bound, the judge stops as soon as the candidate cannot rank ahead of
+# it, and returns complete 0. Seeds are the points of a neighbouring result.
+proc ::ketsi::size::ptat::judge {model sizing {bound {}} {seeds {}}} {
+    variable limits
+    variable order
+    dict with limits {}
+    set area_figure [area $sizing]
+    set result [dict create sizing $sizing area $area_figure points {} supplies {} core {} line {} \
+        shortfalls {} complete 0]
+    set shortfall 0.0
+    set margins {}
+    if {$area_figure > $area} {
+        set item [list area "" "" $area_figure $area]
+        dict lappend result shortfalls $item
+        set shortfall [expr {$shortfall + [excess $item]}]
+    }
+    if {[Cut $bound $shortfall $margins $area_figure]} {
+        return [dict replace $result score [Score $shortfall $margins $area_figure]]
+    }
+
+    # own supply first: margins, shares and start-up, which cut most candidates
+    set order [Order $seeds]
+    foreach corner $order {
+        set seed [expr {[dict exists $seeds points $corner] ? [dict get $seeds points $corner] : {}}]
+        set point [operate $model $sizing $corner {} $seed]
+        dict set result points $corner $point
+        set items [Shortfalls $point $corner]
+        if {[dict get $point running]} {
+            dict for {device value} [dict get $point margins] {
+                lappend margins $value
+                if {$value < $margin} {
+                    lappend items [list margin $device $corner $value $margin]
+                }
+            }
+        }
+        foreach item $items {
+            set shortfall [expr {$shortfall + [excess $item]}]
+        }
+        dict set result shortfalls [concat [dict get $result shortfalls] $items]
+        if {[Cut $bound $shortfall $margins $area_figure]} {
+            return [dict replace $result score [Score $shortfall $margins $area_figure]]
+        }
+    }
+
+    # then the core current at 1.2 V and the output over the supply range
+    foreach corner $order {
+        set point [dict get $result points $corner]
+        if {![dict get $point running]} continue
+        set items {}
+        set outputs [dict create [dict get $point vdd] [dict get $point i7]]
+        set core_figure Inf
+        foreach supply [list $core_vdd $line_low $line_high] {
+            if {[dict exists $outputs $supply]} {
+                if {$supply == $core_vdd} {
+                    set core_figure [dict get $point core]
+                }
+                continue
+            }
+            set key [list $corner $supply]
+            set seed [expr {[dict exists $seeds supplies $key] ? [dict get $seeds supplies $key] : $point}]
+            set at [operate $model $sizing $corner $supply $seed]
+            dict set result supplies $key $at
+            if {![dict get $at running]} {
+                lappend items [list running "" $corner@$supply 0 1]
+                dict set outputs $supply Inf
+                continue
+            }
+            dict set outputs $supply [dict get $at i7]
+            if {$supply == $core_vdd} {
+                set core_figure [dict get $at core]
+            }
+        }
+        if {$core_figure == Inf} {
+            # no point at 1.2 V: its running shortfall stands for the core current
+        } elseif {$core_figure > $core} {
+            lappend items [list core "" $corner $core_figure $core]
+        }
+        if {$core_figure != Inf} {
+            dict set result core $corner $core_figure
+        }
+        set values [dict values $outputs]
+        if {Inf ni $values} {
+            set line_figure [expr {100.0 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values])
+                / [dict get $outputs $core_vdd] / ($line_high - $line_low)}]
+            dict set result line $corner $line_figure
+            if {$line_figure > $line} {
+                lappend items [list line "" $corner $line_figure $line]
+            }
+        }
+        foreach item $items {
+            set shortfall [expr {$shortfall + [excess $item]}]
+        }
+        dict set result shortfalls [concat [dict get $result shortfalls] $items]
+        if {[Cut $bound $shortfall $margins $area_figure]} {
+            return [dict replace $result score [Score $shortfall $margins $area_figure]]
+        }
+    }
+    dict replace $result complete 1 score [Score $shortfall $margins $area_figure]
+}
+
+# 1 when a partial score already ranks behind the bound. The summed shortfall only grows and
+# each margin still to come can only push the sorted list down, so the partial score bounds
+# the final one.
+proc ::ketsi::size::ptat::Cut {bound shortfall margins area_figure} {
+    if {$bound eq ""} {
+        return 0
+    }
+    ahead $bound [Score $shortfall $margins $area_figure]
+}
+
+proc ::ketsi::size::ptat::Score {shortfall margins area_figure} {
+    variable limits
+    variable saturated
+    score $shortfall $margins $area_figure [dict get $limits margin] \
+        [expr {[llength $saturated] * [dict size $::ketsi::size::corners]}]
+}
+
+# Corners in the fixed order, or with a neighbour's points, those where it had its least
+# margin or a shortfall first
+proc ::ketsi::size::ptat::Order {seeds} {
+    variable order
+    if {$seeds eq "" || ![dict exists $seeds points]} {
+        return $order
+    }
+    set ranked {}
+    foreach corner $order {
+        set key 1.0
+        if {[dict exists $seeds points $corner]} {
+            set point [dict get $seeds points $corner]
+            set key [expr {[dict get $point running] ? [tcl::mathfunc::min {*}[dict values [dict get $point margins]]] : -Inf}]
+        }
+        lappend ranked [list $corner $key]
+    }
+    lmap entry [lsort -real -index 1 $ranked] {lindex $entry 0}
+}
+
+# The hard shortfalls of a result in words, in the order of the rows
+proc ::ketsi::size::ptat::hard {result} {
+    lmap item [Sorted [dict get $result shortfalls]] {
+        if {[lindex $item 0] eq "margin"} continue
+        describe $item
+    }
+}
+
+# Shortfalls in the order of the corner table, then constraint, then device
+proc ::ketsi::size::ptat::Sorted {items} {
+    variable saturated
+    set corners [dict keys $::ketsi::size::corners]
+    set ranked {}
+    foreach item $items {
+        lassign $item constraint device corner
+        set place [lsearch -exact $corners [lindex [split $corner @] 0]]
+        lappend ranked [list $place $constraint [lsearch -exact $saturated $device] $item]
+    }
+    lmap entry [lsort -integer -index 0 [lsort -integer -index 2 [lsort -index 1 $ranked]]] {lindex $entry 3}
+}
+
+# Search
+
+# Start from the design equations: the loop current at tt sets R_P through
+# I_P = n phi_t ln(K) / ((1 + 1/M) R_P), aimed where the core current at ff_hot keeps some
+# room, and the pair unit is the least gate area that holds MN1's margin at ff_hot, where its
+# V_GS is least. Every other variable of the space starts in the middle of its values.
+proc ::ketsi::size::ptat::start {model space fixed} {
+    variable limits
+    variable resistor
+    set sizing $fixed
+    dict for {name values} $space {
+        dict set sizing $name [lindex $values [expr {[llength $values] / 2}]]
+    }
+
+    # the loop current that fills about 85 % of the core budget at ff, 125 C: four branches
+    # of about I_P each, and the loop about 1.8 times its tt value there
+    set m [dict get $sizing ptat_p_m]
+    set target [expr {min(0.85 * [dict get $limits core] / (2.0 + 1.0 / $m + 0.2) / 1.8, [dict get $limits loop_high])}]
+    set target [expr {max($target, 1.1 * [dict get $limits loop_low])}]
+
+    # pair unit: MN1 at the ff_hot loop current, least gate area with V_GS above 4 phi_t + margin
+    if {[dict exists $space ptat_n_w] && [dict exists $space ptat_n_l]} {
+        set hot [context $model ff_hot]
+        set phit [::ketsi::model::thermal_voltage [dict get $hot temp]]
+        set need [expr {4.0 * $phit + [dict get $limits margin]}]
+        set chosen {}
+        foreach w [dict get $space ptat_n_w] {
+            foreach l [dict get $space ptat_n_l] {
+                set vgs [Solve [list ::ketsi::size::Current $hot $::ketsi::size::nmos $w $l 1 @ @ 0.0] \
+                    0.0 [dict get $hot vdd] [expr {1.8 * $target}]]
+                set gate [expr {$w * $l}]
+                if {$vgs >= $need && ($chosen eq "" || $gate < [lindex $chosen 2])} {
+                    set chosen [list $w $l $gate]
+                }
+            }
+        }
+        if {$chosen ne ""} {
+            dict set sizing ptat_n_w [lindex $chosen 0]
+            dict set sizing ptat_n_l [lindex $chosen 1]
+        }
+    }
+
+    # R_P at tt from the first-order loop equation
+    if {[dict exists $space ptat_rp_n]} {
+        set typical [context $model tt]
+        set phit [::ketsi::model::thermal_voltage [dict get $typical temp]]
+        set segment [::ketsi::resistor::evaluate $model $resistor res_typ -w [dict get $sizing ptat_r_w] \
+            -l [dict get $sizing ptat_r_l] -temp [dict get $typical temp]]
+        set rp [expr {1.3 * $phit * log([dict get $sizing ptat_k]) / ((1.0 + 1.0 / $m) * $target)}]
+        dict set sizing ptat_rp_n [expr {max(1, round($rp / [dict get $segment r]))}]
+
+        # The slope factor and the bias branches are only guessed above, so R_P is scaled once
+        # more by the core current that the model gives at ff, 125 C and 1.2 V, where the loop
+        # current scales nearly as 1/R_P.
+        set sizing [sizing_of $space $sizing [nearest $space $sizing]]
+        set hot [operate $model $sizing ff_hot [dict get $limits core_vdd]]
+        if {[dict get $hot running]} {
+            set scale [expr {[dict get $hot core] / (0.85 * [dict get $limits core])}]
+            dict set sizing ptat_rp_n [expr {[dict get $sizing ptat_rp_n] * $scale}]
+        }
+    }
+    return $sizing
+}
+
+# Best sizing of a space: the local search from the design equations (or from a given start),
+# or every candidate of the space. Each candidate is judged against the best so far, seeded
+# with the points of the best, and the winner is judged again from scratch for the table and
+# the file. The space and the fixed values default to the cell's own.
+proc ::ketsi::size::ptat::search {model {how local} {space {}} {fixed {}} {begin {}}} {
+    if {$space eq ""} {
+        set space $::ketsi::size::ptat::space
+        set fixed $::ketsi::size::ptat::fixed
+    }
+    set judge [list ::ketsi::size::ptat::Seeded $model]
+    variable best {}
+    if {$how eq "local"} {
+        if {$begin eq ""} {
+            set begin [start $model $space $fixed]
+        }
+        lassign [local $space $fixed [nearest $space $begin] $judge $::ketsi::size::ptat::pairs ::ketsi::size::ptat::Progress] result winner checked steps
+    } else {
+        lassign [exhaustive $space $fixed $judge] result winner checked
+        set steps 0
+    }
+    set sizing [sizing_of $space $fixed $winner]
+    list $sizing [judge $model $sizing] $checked $steps
+}
+
+# Judge with the points of the best complete result so far as seeds
+proc ::ketsi::size::ptat::Seeded {model sizing bound} {
+    variable best
+    set result [judge $model $sizing $bound $best]
+    if {[dict get $result complete] && ($best eq "" || [ahead [dict get $result score] [dict get $best score]])} {
+        set best $result
+    }
+    return $result
+}
+
+proc ::ketsi::size::ptat::Progress {steps checked best} {
+    variable quiet
+    if {[info exists quiet] && $quiet} {
+        return
+    }
+    lassign [dict get $best score] shortfall margins area
+    puts stderr [format "size: step %d, %d candidates, shortfall %.4f, least margin %d mV, %.0f um2" \
+        $steps $checked $shortfall [lindex $margins 0] $area]
+}
+
+# A given sizing file must hold every variable of the cell
+proc ::ketsi::size::ptat::given {sizing} {
+    variable space
+    variable fixed
+    foreach name [concat [dict keys $space] [dict keys $fixed]] {
+        if {![dict exists $sizing $name]} {
+            ::ketsi::fail "sizing lacks $name"
+        }
+        if {![string is double -strict [dict get $sizing $name]] || [dict get $sizing $name] <= 0} {
+            ::ketsi::fail "sizing: $name must be a positive number, not '[dict get $sizing $name]'"
+        }
+    }
+    return $sizing
+}
+
+# Reports
+
+# A shortfall in words
+proc ::ketsi::size::ptat::describe {shortfall} {
+    lassign $shortfall constraint device corner figure limit
+    switch -- $constraint {
+        margin {return [format "V_DS margin of %s above 4 phi_t at %s, %.1f mV against %.0f mV" $device $corner [expr {$figure * 1e3}] [expr {$limit * 1e3}]]}
+        line {return [format "line of the output at %s, %.3f %%/V against %.2f %%/V" $corner $figure $limit]}
+        core {return [format "core current at 1.2 V at %s, %.1f nA against %.0f nA" $corner [expr {$figure * 1e9}] [expr {$limit * 1e9}]]}
+        loop_low - loop_high {return [format "loop current at %s, %.1f nA against %.0f nA" $corner [expr {$figure * 1e9}] [expr {$limit * 1e9}]]}
+        vcn_share - vcp_share {return [format "%s branch at %s, %.3f of the loop against %.2f" [string toupper [string range $constraint 0 2]] $corner $figure $limit]}
+        leak_share {return [format "start-up off current at %s, %.2f %% of the loop against %.0f %%" $corner [expr {$figure * 100}] [expr {$limit * 100}]]}
+        area {return [format "area %.0f um2 against %.0f um2" $figure $limit]}
+        startup_dead {return [format "start-up node SU in the dead state at %s, %.3f V against %.3f V" $corner $figure $limit]}
+        running {return "no running operating point at $corner"}
+    }
+    ::ketsi::fail "unknown constraint '$constraint'"
+}
+
+# Pending rows of a result's shortfalls
+proc ::ketsi::size::ptat::rows {result} {
+    lmap item [Sorted [dict get $result shortfalls]] {
+        row ptat $item ::ketsi::size::ptat::describe
+    }
+}
+
+# Figures of a judged sizing per corner, for the table and the comparison with the benches
+proc ::ketsi::size::ptat::figures {result} {
+    set table [dict create]
+    dict for {corner point} [dict get $result points] {
+        if {![dict get $point running]} continue
+        set loop_current [dict get $point loop]
+        set row [dict create \
+            loop_na [expr {$loop_current * 1e9}] \
+            i_out_na [expr {[dict get $point i7] * 1e9}] \
+            core_na [expr {[dict get $point core] * 1e9}] \
+            core_1v2_na [expr {[dict exists $result core $corner] ? [dict get $result core $corner] * 1e9 : "n/a"}] \
+            line_pct_per_v [expr {[dict exists $result line $corner] ? [dict get $result line $corner] : "n/a"}] \
+            v_rpt_mv [expr {[dict get $point RPT] * 1e3}] \
+            v_ng_mv [expr {[dict get $point NG] * 1e3}] \
+            v_pg_mv [expr {[dict get $point PG] * 1e3}] \
+            v_vcn_mv [expr {[dict get $point VCN] * 1e3}] \
+            v_vcp_mv [expr {[dict get $point VCP] * 1e3}] \
+            v_n2_mv [expr {[dict get $point N2] * 1e3}] \
+            v_x6_mv [expr {[dict get $point X6] * 1e3}] \
+            vcn_share [expr {[dict get $point i5] / $loop_current}] \
+            vcp_share [expr {[dict get $point i6] / $loop_current}] \
+            startup_pct [expr {100.0 * [dict get $point leak] / $loop_current}] \
+            margin_min_mv [expr {1e3 * [tcl::mathfunc::min {*}[dict values [dict get $point margins]]]}] \
+            edge_min_mv [expr {1e3 * [tcl::mathfunc::min {*}[dict values [dict get $point edges]]]}]]
+        dict for {device value} [dict get $point margins] {
+            dict set row margin_[string tolower $device]_mv [expr {$value * 1e3}]
+        }
+        dict set table $corner $row
+    }
+    return $table
+}
+
+# The figures file: one line a corner and figure
+proc ::ketsi::size::ptat::figures_text {result} {
+    set lines {}
+    dict for {corner row} [figures $result] {
+        dict for {name value} $row {
+            if {$name in {vcn_share vcp_share startup_pct edge_min_mv line_pct_per_v}} continue
+            lappend lines [format "%s %s %.6g" $corner $name $value]
+        }
+    }
+    return [join $lines \n]\n
+}
+
+proc ::ketsi::size::ptat::table {result} {
+    variable saturated
+    set table [figures $result]
+    set order [dict keys $::ketsi::size::corners]
+    set rows {
+        loop_na        "loop current (nA)"
+        i_out_na       "output at VDD/2 (nA)"
+        core_1v2_na    "core current at 1.2 V (nA)"
+        line_pct_per_v "line, 0.9 V to 1.32 V (%/V)"
+        v_rpt_mv       "V(RPT) (mV)"
+        v_vcn_mv       "V(VCN) (mV)"
+        v_vcp_mv       "V(VCP) (mV)"
+        vcn_share      "VCN branch / loop"
+        vcp_share      "VCP branch / loop"
+        startup_pct    "start-up current (% of loop)"
+        margin_min_mv  "least V_DS - 4 phi_t (mV)"
+        edge_min_mv    "least V_DS - V_DSsat (mV)"
+    }
+    foreach device $saturated {
+        lappend rows margin_[string tolower $device]_mv "margin $device (mV)"
+    }
+    set lines [list [format "%-30s" figure][join [lmap corner $order {format %15s $corner}] ""]]
+    foreach {key label} $rows {
+        set line [format "%-30s" $label]
+        foreach corner $order {
+            if {![dict exists $table $corner]} {
+                append line [format %15s "not running"]
+            } elseif {![string is double -strict [dict get $table $corner $key]]} {
+                append line [format %15s [dict get $table $corner $key]]
+            } else {
+                append line [format %15.4g [dict get $table $corner $key]]
+            }
+        }
+        lappend lines $line
+    }
+    lassign [dict get $result score] shortfall margins area
+    set short [llength [lsearch -all -exact -not $margins [expr {round([dict get $::ketsi::size::ptat::limits margin] * 1e3)}]]]
+    lappend lines [format "%-30s%15.0f" "area (um2)" [dict get $result area]]
+    lappend lines [format "score: shortfall %.4f, least margins %s mV (%d under the %.0f mV target), area %.0f um2" \
+        $shortfall [join [lrange $margins 0 4] ", "] $short [expr {[dict get $::ketsi::size::ptat::limits margin] * 1e3}] $area]
+
+    # each figure at its own worst corner
+    set running [dict filter $table script {corner row} {expr 1}]
+    if {[dict size $running]} {
+        set least {}
+        dict for {corner row} $running {
+            foreach device $saturated {
+                dict set least "$device at $corner" [dict get $row margin_[string tolower $device]_mv]
+            }
+        }
+        lassign [worst $least min] where value
+        lappend lines "least margin: [format %.1f $value] mV ($where)"
+        foreach {key label} {core_1v2_na "highest core current at 1.2 V" line_pct_per_v "highest line sensitivity"
+                vcn_share "highest VCN share" vcp_share "highest VCP share" startup_pct "highest start-up current"} {
+            set values [dict filter [dict map {corner row} $running {dict get $row $key}] value *]
+            set values [dict filter $values script {corner value} {string is double -strict $value}]
+            if {[dict size $values]} {
+                lassign [worst $values max] corner value
+                lappend lines "$label: [format %.4g $value] at $corner"
+            }
+        }
+    }
+    join $lines \n
+}
