@@ -103,6 +103,16 @@ Extracted netlist (Magic, as signoff simulates it):
 
 One figure falls short of the margin that ketsi will enforce once it sizes the block (design review DR6). The diode MN1 sits at V_DS = V_GS of about 94 mV at ff_hot, 44 mV below 4 phi_t (137 mV), because the pair runs in weak inversion at W/L = 1. A narrower pair raises V_GS but moves the loop into moderate inversion and changes the ff_hot line figure, so the choice is left to the ketsi sizing. The PMOS mirror had 49.4 mV to 49.7 mV above 4 phi_t at ss_cold with MP6 at 1/8; MP6 at 0.9/8 lowers VCP and gives 56 mV, at the cost of a ff_hot line figure of 0.97 %/V on the schematic (0.96 on the extracted netlist) against 0.96 before. The cell also draws about 1.1 uA at tt and 1.9 uA at ff_hot, where the plan budgets 0.5 uA for the PTAT loop. Four branches carry the loop current (the two loop branches, the VCN branch and the VCP branch), and the core-current row of `iref_top` will need the loop current or the bias branches scaled down.
 
+## Predictions
+
+`ketsi size iref` predicts the operating point of the cell at the nine corners with its own transistor model. The tables below set those predictions beside ptat_dc in ngspice, on the schematic netlist at all nine corners and on the extracted netlist at tt, ss_cold and ff_hot, for the output and core currents, the node voltages and the V_DS margin of each device.
+
+<!-- Predictions: written by bin/cell-results from here to the end marker; do not edit. -->
+
+The tables are not made yet. They wait for the figures file that `bin/ketsi size iref --check design/iref/sizing.tcl --figures FILE` writes.
+
+<!-- End of the predictions written by bin/cell-results. -->
+
 ## Layout
 
 The layout generator draws the NMOS pair as one common-centroid row with a dummy at each end, the PMOS mirror likewise, a p+ ring tied to VSS around every NMOS group and an n+ ring in the n-well tied to VDD around every PMOS group, and R_P and R_X as straight rppd segments joined in metal. The GDS step adds the EXTBlock layer (111/0) over the resistors, which Magic leaves out. layout/ringcheck.py confirms that every MOS active lies inside a closed ring of the right type.
