@@ -116,3 +116,10 @@ The tables are not made yet. They wait for the figures file that `bin/ketsi size
 ## Layout
 
 The layout generator draws the NMOS pair as one common-centroid row with a dummy at each end, the PMOS mirror likewise, a p+ ring tied to VSS around every NMOS group and an n+ ring in the n-well tied to VDD around every PMOS group, and R_P and R_X as straight rppd segments joined in metal. The GDS step adds the EXTBlock layer (111/0) over the resistors, which Magic leaves out. layout/ringcheck.py confirms that every MOS active lies inside a closed ring of the right type.
+
+## Crossings
+
+The crossings of the specification's ranges are run on the schematic netlist with ptat_dc, ptat_supply, ptat_temp and ptat_startup (all four ramps), against the cell targets of the results table and the V_DS margin that ketsi holds.
+
+<!-- Crossings: written by bin/cell-results from here to the end marker; do not edit. -->
+<!-- End of the crossings written by bin/cell-results. -->
