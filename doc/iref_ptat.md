@@ -182,4 +182,22 @@ The layout generator draws the NMOS pair as one common-centroid row with a dummy
 The crossings of the specification's ranges are run on the schematic netlist with ptat_dc, ptat_supply, ptat_temp and ptat_startup (all four ramps), against the cell targets of the results table and the V_DS margin that ketsi holds.
 
 <!-- Crossings: written by bin/cell-results from here to the end marker; do not edit. -->
+
+Made by `bin/cell-results --crossings signoff/iref_crossings.toml doc/iref_ptat.md ss_cold_rbcs ff_hot_lv_rwcs sf_cold_lv fs_cold_lv sf_hot fs_hot` at commit 340a3cb, through `signoff sim` on the schematic netlist at each corner.
+
+| Figure | Bench | ss_cold_rbcs | ff_hot_lv_rwcs | sf_cold_lv | fs_cold_lv | sf_hot | fs_hot | Target |
+|---|---|---|---|---|---|---|---|---|
+| Output current (nA) | ptat_dc | 123 | 189 | 107 | 107 | 214 | 214 |  |
+| Core current (nA) | ptat_dc | 296 | 484 | 271 | 269 | 616 | 610 |  |
+| V(RPT), R_P drop (mV) | ptat_dc | 62.7 | 119 | 60.9 | 60.9 | 124 | 123 |  |
+| Least V_DS margin above 4 phi_t (mV) | ptat_dc | 34.9 | 38.5 | 29.2 | 28 | 63.4 | 56.6 | at least 50 |
+| Line, 0.9 V to 1.32 V (%/V) | ptat_supply | 0.292 | 0.841 | 0.866 | 0.202 | 0.491 | 0.689 | at most 1 |
+| Drift, box (ppm/°C) | ptat_temp | 4522 | 4417 | 4453 | 4425 | 4470 | 4454 |  |
+| Rising with temperature (1 = yes) | ptat_temp | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| Settling, 1 us ramp (us) | ptat_startup | 12.4 | 9.57 | 9.42 | 10.2 | 5.95 | 6.36 | at most 20 |
+| Settling, 10 us ramp (us) | ptat_startup | 11.2 | 3.44 | 7.85 | 8.85 | 5.43 | 2.49 | at most 20 |
+| Settling, 100 us ramp (us) | ptat_startup | 0 | 0 | 1.09 | 1.01 | 0.338 | 0.263 | at most 20 |
+| Settling, 1 ms ramp (us) | ptat_startup | 0 | 0 | 0 | 0 | 0 | 0 | at most 20 |
+| Targets missed | | margin | margin | margin | margin | none | none | |
+
 <!-- End of the crossings written by bin/cell-results. -->
