@@ -60,43 +60,43 @@ The tables below were made on the hand-sized cell before the resize and have not
 
 <!-- Results: written by bin/cell-results from here to the end marker; do not edit. -->
 
-Made by `bin/cell-results signoff/iref.toml doc/iref_ptat.md` at commit 907f5b2, through `signoff sim` at each corner.
+Made by `bin/cell-results signoff/iref.toml doc/iref_ptat.md` at commit bdfd43e, through `signoff sim` at each corner.
 
 Schematic netlist:
 
 | Figure | Bench | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|---|
-| Output current (nA) | ptat_dc | 253 | 168 | 428 | about 250 at tt |
-| Core current (nA) | ptat_dc | 1076 | 672 | 1886 |  |
-| V(RPT), R_P drop (mV) | ptat_dc | 64.7 | 47.3 | 99.4 | above 20 mV floor |
-| Least V_DS margin above 4 phi_t (mV) | ptat_dc | 66.3 | 56.3 | -43.9 | 50 |
-| Line, 0.9 V to 1.32 V (%/V) | ptat_supply | 0.627 | 0.582 | 0.972 | at most 1 |
-| Drift, box (ppm/°C) | ptat_temp | 4224 | 4073 | 4500 |  |
+| Output current (nA) | ptat_dc | 146 | 94.6 | 247 | about 250 at tt |
+| Core current (nA) | ptat_dc | 428 | 229 | 717 |  |
+| V(RPT), R_P drop (mV) | ptat_dc | 83 | 59 | 128 | above 20 mV floor |
+| Least V_DS margin above 4 phi_t (mV) | ptat_dc | 41.1 | 29.2 | 62.5 | 50 |
+| Line, 0.9 V to 1.32 V (%/V) | ptat_supply | 0.425 | 0.225 | 0.746 | at most 1 |
+| Drift, box (ppm/°C) | ptat_temp | 4448 | 4400 | 4540 |  |
 | Rising with temperature (1 = yes) | ptat_temp | 1 | 1 | 1 | 1 |
-| Current at -40 °C (nA) | ptat_temp | 189 | 168 | 215 |  |
-| Current at 125 °C (nA) | ptat_temp | 366 | 319 | 428 |  |
-| Settling, 1 us ramp (us) | ptat_startup | 9.12 | 14.4 | 4.2 | at most 20 |
-| Settling, 10 us ramp (us) | ptat_startup | 6.53 | 13 | 0.499 | at most 20 |
-| Settling, 100 us ramp (us) | ptat_startup | 0 | 0 | 0 | at most 20 |
+| Current at -40 °C (nA) | ptat_temp | 107 | 94.6 | 123 |  |
+| Current at 125 °C (nA) | ptat_temp | 214 | 188 | 247 |  |
+| Settling, 1 us ramp (us) | ptat_startup | 5.25 | 13 | 6.36 | at most 20 |
+| Settling, 10 us ramp (us) | ptat_startup | 2.6 | 11.8 | 3.07 | at most 20 |
+| Settling, 100 us ramp (us) | ptat_startup | 1.09 | 1.16 | 0 | at most 20 |
 | Settling, 1 ms ramp (us) | ptat_startup | 0 | 0 | 0 | at most 20 |
-| Start-up current (% of loop) | ptat_leak | 0.00924 | 8.25e-05 | 0.329 | below 2 |
+| Start-up current (% of loop) | ptat_leak | 0.0237 | 8.76e-05 | 1.2 | below 2 |
 
 Extracted netlist (Magic, as signoff simulates it):
 
 | Figure | Bench | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|---|
-| Output current (nA) | ptat_dc | 252 | 167 | 426 | about 250 at tt |
-| Core current (nA) | ptat_dc | 1072 | 669 | 1879 |  |
-| V(RPT), R_P drop (mV) | ptat_dc | 64.7 | 47.2 | 99.4 | above 20 mV floor |
-| Least V_DS margin above 4 phi_t (mV) | ptat_dc | 66.1 | 56.1 | -44.1 | 50 |
-| Line, 0.9 V to 1.32 V (%/V) | ptat_supply | 0.625 | 0.582 | 0.962 | at most 1 |
-| Drift, box (ppm/°C) | ptat_temp | 4230 | 4077 | 4507 |  |
+| Output current (nA) | ptat_dc | 145 | 94 | 246 | about 250 at tt |
+| Core current (nA) | ptat_dc | 425 | 228 | 713 |  |
+| V(RPT), R_P drop (mV) | ptat_dc | 82.8 | 58.9 | 128 | above 20 mV floor |
+| Least V_DS margin above 4 phi_t (mV) | ptat_dc | 41 | 29 | 62.3 | 50 |
+| Line, 0.9 V to 1.32 V (%/V) | ptat_supply | 0.433 | 0.274 | 0.751 | at most 1 |
+| Drift, box (ppm/°C) | ptat_temp | 4455 | 4406 | 4548 |  |
 | Rising with temperature (1 = yes) | ptat_temp | 1 | 1 | 1 | 1 |
-| Current at -40 °C (nA) | ptat_temp | 189 | 167 | 214 |  |
-| Current at 125 °C (nA) | ptat_temp | 364 | 318 | 426 |  |
-| Settling, 1 us ramp (us) | ptat_startup | 9.72 | 16.3 | 3.99 | at most 20 |
-| Settling, 10 us ramp (us) | ptat_startup | 7.06 | 14.8 | 0.919 | at most 20 |
-| Settling, 100 us ramp (us) | ptat_startup | 0 | 0 | 0 | at most 20 |
+| Current at -40 °C (nA) | ptat_temp | 107 | 94 | 122 |  |
+| Current at 125 °C (nA) | ptat_temp | 213 | 187 | 246 |  |
+| Settling, 1 us ramp (us) | ptat_startup | 5.55 | 15.2 | 7.96 | at most 20 |
+| Settling, 10 us ramp (us) | ptat_startup | 3.02 | 14 | 3.54 | at most 20 |
+| Settling, 100 us ramp (us) | ptat_startup | 1.54 | 1.54 | 0 | at most 20 |
 | Settling, 1 ms ramp (us) | ptat_startup | 0 | 0 | 0 | at most 20 |
 
 <!-- End of the results written by bin/cell-results. -->
