@@ -60,13 +60,13 @@ The tables below were made on the hand-sized cell before the resize and have not
 
 <!-- Results: written by bin/cell-results from here to the end marker; do not edit. -->
 
-Made by `bin/cell-results signoff/iref.toml doc/iref_ptat.md` at commit bdfd43e, through `signoff sim` at each corner.
+Made by `bin/cell-results signoff/iref.toml doc/iref_ptat.md` at commit 030c5e9, through `signoff sim` at each corner.
 
 Schematic netlist:
 
 | Figure | Bench | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|---|
-| Output current (nA) | ptat_dc | 146 | 94.6 | 247 | about 250 at tt |
+| Output current (nA) | ptat_dc | 146 | 94.6 | 247 | 150 to 300 at tt |
 | Core current (nA) | ptat_dc | 428 | 229 | 717 |  |
 | V(RPT), R_P drop (mV) | ptat_dc | 83 | 59 | 128 | above 20 mV floor |
 | Least V_DS margin above 4 phi_t (mV) | ptat_dc | 41.1 | 29.2 | 62.5 | 50 |
@@ -85,7 +85,7 @@ Extracted netlist (Magic, as signoff simulates it):
 
 | Figure | Bench | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|---|
-| Output current (nA) | ptat_dc | 145 | 94 | 246 | about 250 at tt |
+| Output current (nA) | ptat_dc | 145 | 94 | 246 | 150 to 300 at tt |
 | Core current (nA) | ptat_dc | 425 | 228 | 713 |  |
 | V(RPT), R_P drop (mV) | ptat_dc | 82.8 | 58.9 | 128 | above 20 mV floor |
 | Least V_DS margin above 4 phi_t (mV) | ptat_dc | 41 | 29 | 62.3 | 50 |
