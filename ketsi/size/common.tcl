@@ -512,9 +512,6 @@ proc ::ketsi::size::command {args} {
     } else {
         puts "shortfalls: none"
     }
-    if {[dict get $options --bench]} {
-        puts [format "bench-size ptat: %.1f s wall, %d model evaluations, %s" $seconds $evaluations $note]
-    }
 
     if {[dict get $options --figures] ne ""} {
         set text "# written by ketsi size iref [join $arguments { }]\n[::ketsi::size::ptat::figures_text $result]"
@@ -533,6 +530,10 @@ proc ::ketsi::size::command {args} {
             ::ketsi::fail "the shortfalls of the sizing and [dict get $options --pending] differ:\n[join $findings \n]"
         }
         puts "size: every shortfall stands in [dict get $options --pending] with its figure"
+    }
+
+    if {[dict get $options --bench]} {
+        puts [format "bench-size ptat: %.1f s wall, %d model evaluations, %s" $seconds $evaluations $note]
     }
 
     set hard [::ketsi::size::ptat::hard $result]
