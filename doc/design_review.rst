@@ -85,11 +85,18 @@ in doc/iref_ptat.md.
      - high
      - A PMOS output of the loop feeds R_C (no follower), and ketsi refuses a
        saturated device below 4 phi_t + 50 mV at any corner or crossing.
-     - Partly. ``ptat_dc`` prints the V_DS margin above 4 phi_t of each
-       saturated device of the PTAT loop. The diode MN1 is 44 mV below
-       4 phi_t at ff_hot; every other device keeps at least 56 mV at every
-       corner (doc/iref_ptat.md, commit 907f5b2). The
-       refusal in ketsi comes with step 4, under ``ketsi:sizing:iref``.
+     - Partly. ``ketsi size iref`` ranks its candidates by the V_DS margins
+       above 4 phi_t of the 14 saturated devices of the PTAT loop at the nine
+       corners, after the hard constraints, and lists each margin under
+       50 mV as a ``ketsi:miss:size_ptat_margin`` row in place of refusing
+       the sizing. The margin table of doc/iref_ptat.md (the prediction
+       table, commit 340a3cb) sets each predicted margin beside ``ptat_dc``
+       at the nine corners on the schematic and at the three locked corners
+       on the extracted netlist, all within 15 mV. Every device keeps
+       4 phi_t, but the least margin is 28 mV (MN2 at fs_cold_lv) on the
+       schematic, and the four 0.9 V crossings stand as
+       ``ketsi:crossing:ptat_margin`` rows. The CTAT branch of the finding
+       comes with ``iref_ctat``.
    * - DR7
      - An lv NMOS of 1/1 leaks 38.5 nA at ff, 125 °C, as much as the CTAT
        current, and a turn-off keyed on a gate voltage fails across corners.
@@ -153,8 +160,13 @@ in doc/iref_ptat.md.
      - Held for the plan. At each crossing the startup, temp and supply
        benches run against the locked settle, drift and line limits, on the
        schematic before the ``iref_top`` layout and again after extraction.
-     - Not run yet. Under ``ketsi:crossings:iref``, brought forward to
-       step 5.
+     - For the PTAT cell on the schematic. ``ptat_dc``, ``ptat_supply``,
+       ``ptat_temp`` and ``ptat_startup`` with all four ramps ran at the six
+       crossings (crossing table of doc/iref_ptat.md, commit bdfd43e). Every
+       run started and settled within 12.4 us and the line figure stayed at
+       or below 0.87 %/V. The margins at the four 0.9 V crossings stand as
+       ``ketsi:crossing`` rows. The runs on ``iref_top`` and on the extracted
+       netlist come with steps 5 and 6.
    * - R3.5
      - The core-current budget left out the PTAT start-up detector branch
        (44 to 49 nA, 19 % of the loop at tt) and took the bias branches at
@@ -163,11 +175,13 @@ in doc/iref_ptat.md.
      - medium
      - Each line item at its own worst corner, the detector counted in its
        cell, bias branches at most a quarter of the loop at the worst corner.
-     - Partly. ``ketsi size iref`` counts the detector and both bias branches
-       in the core current at 1.2 V at every corner and refuses a bias branch
-       above a quarter of the loop (tests/size.test, cases just past and
-       inside each limit). In the resized ``iref_ptat`` the VCN branch is one
-       unit of a five-unit mirror and the VCP branch a five-unit stack copy
-       of MN1. The schematic run at commit bbf9ffa (MN2C at 1 um) drew
-       1057 nA at ff_hot with 1.32 V, over the cell's 1.0 uA; the figure at
-       1.2 V and the extracted run are not made yet (``ketsi:sizing:iref``).
+     - For the PTAT cell. ``ketsi size iref`` counts the detector and both
+       bias branches in the core current at 1.2 V at every corner and holds
+       each bias branch to a quarter of the loop as hard constraints
+       (tests/size.test, cases just past and inside each limit). The sizing
+       written at commit de0b6b6 draws 679 nA at ff_hot with 1.2 V on the
+       extracted netlist (683 nA on the schematic, 695 nA predicted;
+       prediction table of doc/iref_ptat.md, commit 340a3cb), inside the
+       cell's 1.0 uA. ketsi predicts the VCN branch at 0.17 and the VCP
+       branch at 0.21 of the loop at their worst corners. The CTAT cell and
+       the summing diode follow with their own cells.

@@ -1,8 +1,8 @@
 # iref_ptat
 
-`iref_ptat` is the PTAT loop of `iref`. It is the constant-gm self-biased reference of the thesis's Figure 5.5 (section 5.2), with cascodes in place of the gain-boosting amplifier, and it delivers about 220 nA at tt, 27 °C. Its current is set by the pair MN1 (one unit, diode) and MN2 (K = 4 units) with R_P under MN2. R_P also carries the VCN bias branch, I_P / M, where M is the number of units in MP3, MP4 and MP7 (ptat_p_m), so to first order I_P = n phi_t ln(K) / ((1 + 1/M) R_P). Because rppd has a small temperature coefficient, the current rises with temperature, which is the PTAT half that `iref_top` will later sum against the CTAT loop.
+`iref_ptat` is the PTAT loop of `iref`. It is the constant-gm self-biased reference of the thesis's Figure 5.5 (section 5.2), with cascodes in place of the gain-boosting amplifier, and it delivers about 150 nA at tt, 27 °C. Its current is set by the pair MN1 (one unit, diode) and MN2 (K = 8 units) with R_P under MN2. R_P also carries the VCN bias branch, I_P / M, where M is the number of units in MP3, MP4 and MP7 (ptat_p_m), so to first order I_P = n phi_t ln(K) / ((1 + 1/M) R_P). Because rppd has a small temperature coefficient, the current rises with temperature, which is the PTAT half that `iref_top` will later sum against the CTAT loop.
 
-All sizes are in design/iref/sizing.tcl, which both the schematic (design/iref/iref_ptat.sch) and the layout generator (layout/iref/iref_ptat.tcl) read.
+All sizes are in design/iref/sizing.tcl, which `ketsi size iref` writes and both the schematic (design/iref/iref_ptat.sch) and the layout generator (layout/iref/iref_ptat.tcl) read. CI writes the file again and fails on a difference, so no number in it is set by hand.
 
 ## Ports
 
@@ -54,9 +54,9 @@ The start-up current is read from the device currents of MS1A and MS2A, which on
 
 ## Results
 
-The cell was resized at commit bbf9ffa from a `ketsi size iref` result (ketsi/size.tcl), with MN2C lengthened from 1 um to 5 um by hand. `signoff run signoff/iref.toml` in the work tree at that commit gave, on the extracted netlist, a worst line figure of 0.80 %/V (ss_cold; 0.37 to 0.80 over the three corners), a current rising at every step, and a worst settling time of 10.0 us (ss_cold, 1 us ramp), with DRC, LVS and extraction passing and a drawn area of 3077 um2 (8977 um2 before). The schematic netlist at tt gave 217 nA out and 592 nA of core current (1057 nA at ff_hot with its 1.32 V, over the 1.0 uA budget of the cell; the core figure at 1.2 V and ff, 125 °C was not simulated); these schematic figures are of the same topology with MN2C at 1 um, run before the lengthening.
+The tables below are of the sizing that `ketsi size iref` wrote at commit de0b6b6 (K = 8, pair unit 1/10, mirror unit 2/5 with M = 6, R_P of 19 segments), drawn in 3639 um2. `signoff run signoff/iref.toml` in the work tree at that commit passed DRC, LVS and extraction and the three rows of the cell (line, rising current, settling) on the extracted netlist, and ended SIGNOFF OPEN on the rows of `iref_top` that are not built yet.
 
-The tables below were made on the hand-sized cell before the resize and have not been made again; the prediction table of ketsi against the extracted netlist and the crossing table of the resized cell are not made yet (signoff/pending, ketsi:crossings:iref and ketsi:sizing:iref).
+The cell now draws 428 nA of core current at tt and 683 nA at ff_hot with 1.2 V on the schematic (679 nA on the extracted netlist, from the prediction table below), inside its 1.0 uA budget. The output at tt is 146 nA on the schematic, 3 % under the 150 nA floor of the loop window, because ketsi predicts 150.2 nA and the search drives the loop current down to that floor, where every V_DS is least. This is listed as ketsi:miss:ptat_loop_tt.
 
 <!-- Results: written by bin/cell-results from here to the end marker; do not edit. -->
 
@@ -101,7 +101,31 @@ Extracted netlist (Magic, as signoff simulates it):
 
 <!-- End of the results written by bin/cell-results. -->
 
-One figure falls short of the margin that ketsi will enforce once it sizes the block (design review DR6). The diode MN1 sits at V_DS = V_GS of about 94 mV at ff_hot, 44 mV below 4 phi_t (137 mV), because the pair runs in weak inversion at W/L = 1. A narrower pair raises V_GS but moves the loop into moderate inversion and changes the ff_hot line figure, so the choice is left to the ketsi sizing. The PMOS mirror had 49.4 mV to 49.7 mV above 4 phi_t at ss_cold with MP6 at 1/8; MP6 at 0.9/8 lowers VCP and gives 56 mV, at the cost of a ff_hot line figure of 0.97 %/V on the schematic (0.96 on the extracted netlist) against 0.96 before. The cell also draws about 1.1 uA at tt and 1.9 uA at ff_hot, where the plan budgets 0.5 uA for the PTAT loop. Four branches carry the loop current (the two loop branches, the VCN branch and the VCP branch), and the core-current row of `iref_top` will need the loop current or the bias branches scaled down.
+Every device holds more than 4 phi_t, but not every one holds the 50 mV above it that ketsi aims for (design review DR6). The least margins fall at the 0.9 V corners, on MN2, MP3 and MP7 at -40 °C and on MN6C at ff, 125 °C with res_wcs, where 4 phi_t alone is 137 mV. Each shortfall that ketsi predicts stands in signoff/pending as a ketsi:miss:size_ptat_margin row, and the simulated margins at the crossings stand as ketsi:crossing rows.
+
+## Sizing
+
+`ketsi size iref` (ketsi/size/ptat.tcl, with the corners, node solver, ranking and search in ketsi/size/common.tcl) sizes the cell with the fitted model at the three locked corners and the six crossings. Each device is evaluated at its own terminal voltages, and the loop is solved for the current at which MN2 carries what the mirror feeds it.
+
+A candidate is ranked in three steps. The hard constraints come first, and their shortfalls, each relative to its limit, are summed. Then come the V_DS margins above 4 phi_t of the 14 saturated devices at the nine corners, in whole mV and counted up to the 50 mV target, compared from the least upwards. Last comes the area. So every candidate that keeps the target everywhere ties on the margins, and the least area wins among those.
+
+| Hard constraint | Limit |
+|---|---|
+| Loop current at tt | 150 to 300 nA |
+| Core current at 1.2 V, start-up detector included | at most 1.0 uA at every corner |
+| VCN and VCP branches | at most a quarter of the loop at every corner |
+| Start-up off current | below 2 % of the loop at every corner |
+| Start-up node SU in the dead state | above VDD/2 at every corner |
+| Line of the output, 0.9 V to 1.32 V | at most 1 %/V at every corner |
+| Area (1200 um2 plus 1.75 times gate and resistor area) | at most 4500 um2 |
+
+The search starts from the design equations. The loop current is aimed at 85 % of the core budget at ff, 125 °C, R_P follows from I_P = n phi_t ln(K) / ((1 + 1/M) R_P) and is scaled once by the core current that the model gives there, and the pair unit is the smallest one whose diode keeps 4 phi_t + 50 mV at ff_hot. From there every neighbour one step away in one variable is judged, the best becomes the next centre, and where no single step helps, the two variables of one device (or R_P against K, M or the pair width) are stepped together. A judgement stops as soon as the candidate can no longer rank ahead of the best, and starts its node solves from the best's operating points, so most neighbours cost one or two operating points. The sizer always writes its best candidate and prints every shortfall as a pending row. It refuses only bad input (a missing or garbled model or sizing file, the made-up kit nokit, an unknown option).
+
+tests/size.test runs the local search and the exhaustive search on a small grid of the fitted model (tests/cases/size_small_grid.tcl, 18 candidates) and requires the same winner, which it finds.
+
+`make bench-size` runs the search on one core (taskset -c 0). At commit b72998d it took 19.6 s of wall time for 638385 model evaluations and 257 candidates in 6 steps, on this project's 8-core development machine. The first search of the plan walked 1444 loops in 61.7 min and wrote nothing.
+
+The search is local, so it can stop short of the best sizing of its space. The same search started from another point (pair unit 1/5, mirror unit 4/5 with M = 5, R_P of 14 segments) ended at a least margin of 28 mV, where the design-equation start ends at 25 mV.
 
 ## Predictions
 
@@ -173,6 +197,8 @@ The loop current is compared through the output copy (MP7 into VDD/2 at the corn
 
 <!-- End of the predictions written by bin/cell-results. -->
 
+No figure misses. The currents land within 4 %, the node voltages within 13 mV and the margins within 15 mV, and the largest errors are on MN6C and the PMOS cascodes at the hot corners, where ketsi takes the MN6 and MP6 stacks as one long device. ketsi is pessimistic about the line figure, which the table does not compare. It predicts 0.77 %/V at ss_cold and 0.74 %/V at ss_cold_rbcs, where the schematic gives 0.23 %/V and 0.29 %/V, so its line constraint holds with room to spare.
+
 ## Layout
 
 The layout generator draws the NMOS pair as one common-centroid row with a dummy at each end, the PMOS mirror likewise, a p+ ring tied to VSS around every NMOS group and an n+ ring in the n-well tied to VDD around every PMOS group, and R_P and R_X as straight rppd segments joined in metal. The GDS step adds the EXTBlock layer (111/0) over the resistors, which Magic leaves out. layout/ringcheck.py confirms that every MOS active lies inside a closed ring of the right type.
@@ -201,3 +227,5 @@ Made by `bin/cell-results --crossings signoff/iref_crossings.toml doc/iref_ptat.
 | Targets missed | | margin | margin | margin | margin | none | none | |
 
 <!-- End of the crossings written by bin/cell-results. -->
+
+Every crossing starts and settles within 12.4 us at every ramp, and the line figure stays at or below 0.87 %/V. The least margin falls short of 50 mV at the four 0.9 V crossings (MN2 at ss_cold_rbcs and fs_cold_lv, MN6C at ff_hot_lv_rwcs, MP7 at sf_cold_lv, as the prediction table names them), and each stands as a ketsi:crossing row.
