@@ -218,6 +218,16 @@ test exhaustive-unequal-second {of two candidates, the one of larger margin wins
     list $winner $count
 } {{x 1} 2}
 
+test exhaustive-too-large {an exhaustive search past its candidate count is refused before any judgement} -body {
+    ::ketsi::size::exhaustive {x {1 2 3} y {1 2 3 4}} {} {error "no judgement expected"} 11
+} -returnCodes error -result {an exhaustive search of 12 candidates is refused (at most 11); search locally}
+
+test exhaustive-at-count {an exhaustive search of exactly its candidate count runs} {
+    set table {}
+    foreach x {1 2 3} {foreach y {1 2 3 4} {dict set table [list $x $y] [list 0.0 [expr {0.01 * $x + 0.001 * $y}] 1000.0]}}
+    lindex [::ketsi::size::exhaustive {x {1 2 3} y {1 2 3 4}} {} [list stand_in $table] 12] 1
+} {x 2 y 3}
+
 test local-climbs {the local search climbs to the best of a single-peaked stand-in} {
     set table {}
     foreach x {1 2 3 4 5} {

@@ -301,8 +301,16 @@ proc ::ketsi::size::Pairs {space pairs} {
     return $moves
 }
 
-# Exhaustive search of a small space, each candidate judged against the best so far
-proc ::ketsi::size::exhaustive {space fixed judge} {
+# Exhaustive search of a small space, each candidate judged against the best so far. A space
+# of more than most candidates is refused before any is judged.
+proc ::ketsi::size::exhaustive {space fixed judge {most 10000}} {
+    set count 1
+    dict for {name values} $space {
+        set count [expr {$count * [llength $values]}]
+    }
+    if {$count > $most} {
+        ::ketsi::fail "an exhaustive search of $count candidates is refused (at most $most); search locally"
+    }
     set candidates [list {}]
     dict for {name values} $space {
         set next {}
