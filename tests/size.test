@@ -421,6 +421,10 @@ test search-unknown {a search other than local or exhaustive is refused} {
     ketsi size iref --search random --out [file join $work random_out.tcl]
 } {1 {ketsi: size iref: --search takes local or exhaustive, not 'random'}}
 
+test bench-garbled {a --bench value other than 0 or 1 is refused} {
+    ketsi size iref --bench yes --out [file join $work bench_out.tcl]
+} {1 {ketsi: size iref: --bench takes 0 or 1, not 'yes'}}
+
 # nothing holds
 
 test none-holds-written {a space where no candidate holds every hard constraint still writes the least summed shortfall and lists each one} -setup {

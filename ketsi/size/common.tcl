@@ -484,6 +484,9 @@ proc ::ketsi::size::command {args} {
     if {$search ni {local exhaustive}} {
         ::ketsi::fail "size iref: --search takes local or exhaustive, not '$search'"
     }
+    if {[dict get $options --bench] ni {0 1}} {
+        ::ketsi::fail "size iref: --bench takes 0 or 1, not '[dict get $options --bench]'"
+    }
     set model [::ketsi::params::load $model_path]
     if {[dict get $model kit] ne "ihp-sg13g2"} {
         ::ketsi::fail "model file $model_path is for [dict get $model kit]; iref is sized for ihp-sg13g2"
