@@ -60,11 +60,13 @@ unit: netlists
 	@tests/run.sh
 
 # characterisation grid on the kit, one ngspice run a worker
+CHARACTERISE := bin/ketsi characterise --jobs $(JOBS) --out build/char
+
 char:
-	bin/ketsi characterise --jobs $(JOBS) --out build/char
+	$(CHARACTERISE)
 
 build/char/index.txt: char/grid.tcl $(wildcard char/*.sch) ketsi/char.tcl
-	bin/ketsi characterise --jobs $(JOBS) --out build/char
+	$(CHARACTERISE)
 
 # the model fitted again from the fresh tables must agree with the committed one
 model:

@@ -749,11 +749,10 @@ proc ::ketsi::size::ptat::table {result} {
     lappend lines [format "score: shortfall %.4f, least margins %s mV (%d under the %.0f mV target), area %.0f um2" \
         $shortfall [join [lrange $margins 0 4] ", "] $short [expr {[dict get $::ketsi::size::ptat::limits margin] * 1e3}] $area]
 
-    # each figure at its own worst corner
-    set running [dict filter $table script {corner row} {expr 1}]
-    if {[dict size $running]} {
+    # each figure at its own worst corner; the table holds only running corners
+    if {[dict size $table]} {
         set least {}
-        dict for {corner row} $running {
+        dict for {corner row} $table {
             foreach device $saturated {
                 dict set least "$device at $corner" [dict get $row margin_[string tolower $device]_mv]
             }
@@ -762,7 +761,7 @@ proc ::ketsi::size::ptat::table {result} {
         lappend lines "least margin: [format %.1f $value] mV ($where)"
         foreach {key label} {core_1v2_na "highest core current at 1.2 V" line_pct_per_v "highest line sensitivity"
                 vcn_share "highest VCN share" vcp_share "highest VCP share" startup_pct "highest start-up current"} {
-            set values [dict filter [dict map {corner row} $running {dict get $row $key}] value *]
+            set values [dict map {corner row} $table {dict get $row $key}]
             set values [dict filter $values script {corner value} {string is double -strict $value}]
             if {[dict size $values]} {
                 lassign [worst $values max] corner value
