@@ -11,13 +11,14 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 XSCHEM := xschem --rcfile design/iref/xschemrc -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
-CELLS := iref_ptat
+CELLS := iref_ptat iref_ctat
+LAID_OUT := iref_ptat
 BENCHES := ptat_dc ptat_supply ptat_temp ptat_startup ptat_leak
 CONFIGS := signoff/iref.toml
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCH_DECKS := $(BENCHES:%=build/bench/%.spice)
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(LAID_OUT:%=build/gds/%.gds)
 
 JOBS ?= $(shell nproc)
 
