@@ -3,11 +3,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-set cases [file join $root tests cases]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ketsi-benches-[pid]]
-set pdkRoot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set runs 0
+source [file join [file dirname [info script]] bench_helpers.tcl]
 
 # figures each deck must print
 set figures {
@@ -20,140 +16,6 @@ set figures {
              margin_mp6_mv margin_mp7_mv margin_mp7c_mv
              v_ng_mv v_pg_mv v_vcn_mv v_vcp_mv v_n2_mv v_x6_mv v_su_mv}
     ptat_leak {startup_na startup_pct}
-}
-
-proc readText {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc standIn {name} {
-    readText [file join $::cases $name.spice]
-}
-
-proc benchLines {bench} {
-    lrange [split [readText [file join $::root build bench $bench.spice]] \n] 1 end
-}
-
-# bench body without its control block
-proc circuitLines {lines} {
-    set kept {}
-    set inside 0
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.control} $line]} {
-            set inside 1
-        } elseif {[regexp -nocase {^\s*\.endc} $line]} {
-            set inside 0
-        } elseif {!$inside && ![regexp -nocase {^\s*\.end\s*$} $line]} {
-            lappend kept $line
-        }
-    }
-    return $kept
-}
-
-# deck assembly
-proc assemble {title cell body options} {
-    set options [dict merge {-vdd 1.2 -temp 27 -kit {} -params {}} $options]
-    set lines [list "* $title" ".param vdd=[dict get $options -vdd]" ".temp [dict get $options -temp]"]
-    if {[llength [dict get $options -kit]]} {
-        lassign [dict get $options -kit] process resistor
-        lappend lines ".lib cornerMOSlv.lib mos_$process" ".lib cornerRES.lib res_$resistor"
-    }
-    lappend lines {*}[split [string trimright $cell \n] \n]
-
-    # ngspice keeps the last .param of a name, so the overrides go just before .end,
-    # after the deck's own defaults and the stand-in's
-    set overrides {}
-    dict for {name value} [dict get $options -params] {
-        lappend overrides ".param $name=$value"
-    }
-    set ends [lsearch -all -regexp -nocase $body {^\s*\.end\s*$}]
-    if {[llength $ends]} {
-        set body [linsert $body [lindex $ends end] {*}$overrides]
-    } else {
-        lappend body {*}$overrides .end
-    }
-    lappend lines {*}$body
-    return [join $lines \n]\n
-}
-
-# one ngspice run in a fresh folder
-proc simulate {deck kit} {
-    global env
-    set folder [file join $::scratch run[incr ::runs]]
-    file mkdir $folder
-    set channel [open [file join $folder deck.spice] w]
-    puts -nonewline $channel $deck
-    close $channel
-
-    set saved [array get env PDK*]
-    if {$kit} {
-        file copy [file join $::pdkRoot ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-        set env(PDK) ihp-sg13g2
-        set env(PDK_ROOT) $::pdkRoot
-    }
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec timeout 120 ngspice -b deck.spice 2>@1} log options]
-    } finally {
-        cd $here
-        unset -nocomplain env(PDK) env(PDK_ROOT)
-        array set env $saved
-    }
-
-    set problems {}
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            lappend problems "ngspice exited with status [lindex $code 2]"
-        } else {
-            lappend problems "ngspice did not finish ([lrange $code 0 2])"
-        }
-    }
-    return [list $log $problems]
-}
-
-# figures of a run, or an error naming what went wrong
-proc figuresOf {log problems names} {
-    set found {}
-    foreach line [split $log \n] {
-        if {[regexp {Error|error:} $line]} {
-            lappend problems "ngspice: [string trim $line]"
-        }
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            dict set found $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            lappend problems "no figure $name"
-        }
-    }
-    if {[llength $problems]} {
-        error "failed run: [join $problems {; }]"
-    }
-    return [dict filter $found script {name value} {expr {$name in $names}}]
-}
-
-proc bench {bench cell args} {
-    set deck [assemble "$bench on a test cell" $cell [benchLines $bench] $args]
-    set kit [expr {[dict exists $args -kit] && [llength [dict get $args -kit]]}]
-    lassign [simulate $deck $kit] log problems
-    figuresOf $log $problems [dict get $::figures $bench]
-}
-
-proc within {value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} {
-        return ok
-    }
-    return "$value, expected $expected within $tolerance"
-}
-
-proc phit {celsius} {
-    expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}
 }
 
 # supply sweep
@@ -341,19 +203,6 @@ test dc-each-least {margin_min_mv and the device's own margin follow each of the
 } -result {mn1 ok ok mn2 ok ok mn2c ok ok mn5 ok ok mn6 ok ok mn6c ok ok mp3 ok ok mp3c ok ok mp4 ok ok mp5 ok ok mp5c ok ok mp6 ok ok mp7 ok ok mp7c ok ok}
 
 # start-up branch current on the real cell
-proc drainProbes {netlist devices} {
-    set probes {}
-    foreach device $devices {
-        if {![regexp -line -nocase "^X$device\\s+(\\S+)" $netlist -> drain]} {
-            error "netlist has no X$device"
-        }
-        regsub -line -nocase "^(X$device\\s+)\\S+" $netlist "\\1${device}_drain" netlist
-        append probes "Vprobe_$device $drain ${device}_drain 0\n"
-    }
-    regsub -line -nocase {^\.ends} $netlist "$probes.ends" netlist
-    return $netlist
-}
-
 proc drainCurrentNa {netlist corner} {
     set control {
         .control
