@@ -91,7 +91,7 @@ sizing:
 bench-size:
 	@mkdir -p build/sizing
 	taskset -c 0 bin/ketsi size iref --model model/sg13g2.tcl --keep design/iref/sizing.tcl \
-		--out build/sizing/bench.tcl --bench 1 | tail -n 1
+		--out build/sizing/bench.tcl --bench 1 | grep '^bench-size'
 
 # A release needs signoff's release bars and no row of the project's own in the pending list.
 release: test

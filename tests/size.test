@@ -350,7 +350,7 @@ test sizing-written {the file names its command first and keeps the other variab
     set text [::ketsi::size::write_sizing $hand "ketsi size iref --model M --out O" [::ketsi::size::read_sizing $old] $::ketsi::size::ptat::layout ptat_]
     set path [write new.tcl $text]
     set back [::ketsi::size::read_sizing $path]
-    list [lindex [split $text \n] 0] [dict get $back ctat_r_n] [expr {[dict remove $back ctat_r_n] eq $hand}]
+    list [lindex [split $text \n] 0] [dict get $back ctat_r_n] [expr {[dict remove $back ctat_r_n] eq [dict filter $hand key ptat_*]}]
 } {{# written by ketsi size iref --model M --out O} 12 1}
 
 test sizing-garbled {a sizing file that runs another command fails} -body {
@@ -371,6 +371,8 @@ test sizing-not-number {a checked sizing with a value that is not a positive num
 
 # command line
 
+set both [concat $::ketsi::size::ptat::layout $::ketsi::size::ctat::layout]
+
 proc ketsi {args} {
     set status [catch {exec tclsh [file join $::root bin ketsi] {*}$args 2>@1} output]
     set lines [lsearch -all -inline -not [split $output \n] "child process exited abnormally"]
@@ -378,19 +380,28 @@ proc ketsi {args} {
 }
 
 test check-hard-fails {a checked sizing with a hard shortfall prints its table and exits non-zero} {
-    set path [write slow.tcl [::ketsi::size::write_sizing [dict replace $hand ptat_rp_n 6] test {} $::ketsi::size::ptat::layout ptat_]]
+    set path [write slow.tcl [::ketsi::size::write_sizing [dict replace $hand ptat_rp_n 6] test {} $both {ptat_ ctat_}]]
     set status [catch {exec tclsh [file join $root bin ketsi] size iref --check $path 2>@1} output]
     list $status [string match "*least V_DS - 4 phi_t*shortfalls*fails * hard constraints, first the * at tt, *" $output]
 } {1 1}
 
-test check-margin-only {a checked sizing whose shortfalls are margins only exits zero} {
+test check-margin-only {a checked sizing whose shortfalls are margins only exits zero} -setup {
+    # the hand CTAT values fall short of the CTAT limits, which are opened here so that only
+    # the PTAT margins remain
+    set saved $::ketsi::size::ctat::limits
+    set ::ketsi::size::ctat::limits [dict merge $saved {core 1 loop_low 0 loop_high 1 gain 0 phase 0 latch 0
+        leak_share 1 start_time 1 rct_floor 0 rct_ceiling 2 area 1e9 line 1e9 margin 0}]
+} -body {
     set path [file join $cases sizing_margins.tcl]
     set rows [lmap item [dict get [::ketsi::size::ptat::judge $model [::ketsi::size::read_sizing $path]] shortfalls] {lindex $item 0}]
-    list [expr {[lsort -unique $rows] eq "margin"}] [lindex [ketsi size iref --check $path] 0]
-} {1 0}
+    set status [catch {::ketsi::size::command iref --check $path} message]
+    list [expr {[lsort -unique $rows] eq "margin"}] $status
+} -cleanup {
+    set ::ketsi::size::ctat::limits $saved
+} -match glob -output * -result {1 0}
 
 test check-figures {--figures writes every figure of each corner, headed by its command} {
-    set path [write hand_check.tcl [::ketsi::size::write_sizing $hand test {} $::ketsi::size::ptat::layout ptat_]]
+    set path [write hand_check.tcl [::ketsi::size::write_sizing $hand test {} $both {ptat_ ctat_}]]
     set figures [file join $work figures.txt]
     ketsi size iref --check $path --figures $figures
     set lines [split [string trim [::ketsi::read_text $figures]] \n]
@@ -428,9 +439,12 @@ test bench-garbled {a --bench value other than 0 or 1 is refused} {
 # nothing holds
 
 test none-holds-written {a space where no candidate holds every hard constraint still writes the least summed shortfall and lists each one} -setup {
-    set saved [list $::ketsi::size::ptat::space $::ketsi::size::ptat::fixed]
+    set saved [list $::ketsi::size::ptat::space $::ketsi::size::ptat::fixed $::ketsi::size::ctat::space $::ketsi::size::ctat::fixed]
     set ::ketsi::size::ptat::space {ptat_rp_n {4 6}}
     set ::ketsi::size::ptat::fixed [dict remove $hand ptat_rp_n]
+    set ::ketsi::size::ctat::space {ctat_rc_n {62}}
+    set ::ketsi::size::ctat::fixed [dict remove [dict filter $hand key ctat_*] ctat_rc_n]
+    set ::ketsi::size::ctat::quiet 1
 } -body {
     set out [file join $work none_out.tcl]
     set status [catch {::ketsi::size::command iref --model [file join $root model sg13g2.tcl] --out $out} message]
@@ -439,7 +453,7 @@ test none-holds-written {a space where no candidate holds every hard constraint 
     list $status [dict get $written ptat_rp_n] [expr {[lindex $sums 0] < [lindex $sums 1] ? 4 : 6}] [expr {min(
         [lindex $sums 0], [lindex $sums 1]) > 0}]
 } -cleanup {
-    lassign $saved ::ketsi::size::ptat::space ::ketsi::size::ptat::fixed
+    lassign $saved ::ketsi::size::ptat::space ::ketsi::size::ptat::fixed ::ketsi::size::ctat::space ::ketsi::size::ctat::fixed
 } -output {*ketsi:miss:size_ptat_loop_high_tt*size: wrote*} -match glob -result {0 [46] [46] 1}
 
 file delete -force $work

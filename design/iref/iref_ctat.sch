@@ -7,7 +7,7 @@ E {}
 T {CTAT loop} 60 -1000 0 0 0.4 0.4 {}
 T {output} 980 -1000 0 0 0.4 0.4 {}
 T {start-up} 1520 -1000 0 0 0.4 0.4 {}
-T {CTAT loop of iref. MN1 and the PMOS mirror hold the V_GS of MNS across R_C, which sets I_C = V_GS / R_C.
+T {CTAT loop of iref. MN1 (a stack of four) and the PMOS mirror hold the V_GS of MNS across R_C, which sets I_C = V_GS / R_C.
 SD and CG are joined by the parent cell or the bench, which can break the loop at the gate of MN1.} 40 0 0 0 0.3 0.3 {}
 T {W, L, m and resistor lengths come from design/iref/sizing.tcl through tcleval().
 Source it before netlisting (design/iref/xschemrc does), or the values come out as ?.} 40 70 0 0 0.3 0.3 {}
@@ -40,7 +40,14 @@ N 460 -740 760 -740 {lab=PGC}
 N 760 -740 1000 -740 {lab=PGC}
 N 140 -790 140 -740 {lab=PGC}
 N 140 -740 140 -640 {lab=PGC}
-N 140 -640 140 -330 {lab=PGC}
+N 140 -640 140 -570 {lab=PGC}
+N 140 -510 140 -490 {lab=N1_1}
+N 140 -430 140 -410 {lab=N1_2}
+N 140 -350 140 -330 {lab=N1_3}
+N 140 -540 180 -540 {lab=VSS}
+N 140 -460 180 -460 {lab=VSS}
+N 140 -380 180 -380 {lab=VSS}
+N 100 -540 100 -300 {lab=CG}
 N 140 -640 180 -640 {lab=PGC}
 N 140 -300 180 -300 {lab=VSS}
 N 60 -300 100 -300 {lab=CG}
@@ -112,7 +119,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 180 -820 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 -300 0 0 {name=MN1
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -540 0 0 {name=MN1A
 l=tcleval($\{::ctat_cs_l\}u)
 w=tcleval($\{::ctat_cs_w\}u)
 ng=1
@@ -120,6 +127,36 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {lab_pin.sym} 180 -540 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -460 0 0 {name=MN1B
+l=tcleval($\{::ctat_cs_l\}u)
+w=tcleval($\{::ctat_cs_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 180 -460 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -380 0 0 {name=MN1C
+l=tcleval($\{::ctat_cs_l\}u)
+w=tcleval($\{::ctat_cs_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 180 -380 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -300 0 0 {name=MN1D
+l=tcleval($\{::ctat_cs_l\}u)
+w=tcleval($\{::ctat_cs_w\}u)
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 140 -500 0 1 {name=l40 sig_type=std_logic lab=N1_1}
+C {lab_pin.sym} 140 -420 0 1 {name=l41 sig_type=std_logic lab=N1_2}
+C {lab_pin.sym} 140 -340 0 1 {name=l42 sig_type=std_logic lab=N1_3}
 C {lab_pin.sym} 180 -300 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -820 0 0 {name=MP2
 l=tcleval($\{::ctat_p_l\}u)

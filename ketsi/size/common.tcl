@@ -71,16 +71,16 @@ proc ::ketsi::size::Point {context device w l vg vd vs} {
         -vg $vg -vd $vd -vs $vs -vb [expr {$device eq $pmos ? $vdd : 0.0}]
 }
 
-# Simulation context of one corner at a supply: the model, MOS corner, supply and temperature,
-# with a key for the device points
-proc ::ketsi::size::context {model corner {supply {}}} {
+# Simulation context of one corner at a supply and temperature (the corner's own where not
+# given): the model, MOS corner, supply and temperature, with a key for the device points
+proc ::ketsi::size::context {model corner {supply {}} {temp {}}} {
     variable corners
     if {![dict exists $corners $corner]} {
         ::ketsi::fail "unknown corner '$corner' (corners: [join [dict keys $corners] {, }])"
     }
     set spec [dict get $corners $corner]
     set vdd [expr {$supply eq "" ? [dict get $spec vdd] : $supply}]
-    set temp [dict get $spec temp]
+    set temp [expr {$temp eq "" ? [dict get $spec temp] : $temp}]
     set mos [dict get $spec mos]
     dict create model $model mos $mos res [dict get $spec res] temp $temp vdd $vdd \
         key [list [dict get $model path] $mos $temp $vdd]
@@ -92,9 +92,10 @@ proc ::ketsi::size::At {command x} {
 }
 
 # The x in [low, high] at which a monotonic command (with @ for x) reaches target, by regula
-# falsi (Illinois) on ln(value / target). Where the target lies outside the bracket, the node
-# sits at the nearer end, as a node driven to its rail does.
-proc ::ketsi::size::Solve {command low high target {guess {}}} {
+# falsi (Illinois) on ln(value / target), to within the tolerance in ln or 10 uV in x. Where
+# the target lies outside the bracket, the node sits at the nearer end, as a node driven to
+# its rail does.
+proc ::ketsi::size::Solve {command low high target {guess {}} {tolerance 1e-5}} {
     set tiny 1e-30
     if {$guess ne "" && $guess > $low && $guess < $high} {
         foreach step {0.01 0.05 0.2} {
@@ -123,7 +124,7 @@ proc ::ketsi::size::Solve {command low high target {guess {}}} {
         }
         set x [expr {$b - $fb * ($b - $a) / ($fb - $fa)}]
         set fx [expr {log(max([At $command $x], $tiny) / $target)}]
-        if {abs($fx) < 1e-5} {
+        if {abs($fx) < $tolerance} {
             return $x
         }
         if {$fx * $fb < 0} {
@@ -357,6 +358,181 @@ proc ::ketsi::size::nearest {space sizing} {
     return $candidate
 }
 
+# Shared parts of the cell judges
+
+# The core current at 1.2 V and the output over the supply range of one corner, from the
+# point at the corner's own supply: operate is the cell's operating-point command, output the
+# point's key of its output copy. Returns {at items}: at holds the new points under supplies
+# (keyed by {corner supply}), the core current and the line figure, (I_max - I_min) / I(1.2 V)
+# / 0.42 V as the supply bench has it; items are the shortfalls.
+proc ::ketsi::size::supplies {operate model sizing corner point seeds limits output} {
+    dict with limits {}
+    set items {}
+    set at [dict create supplies {}]
+    set outputs [dict create [dict get $point vdd] [dict get $point $output]]
+    set core_figure Inf
+    foreach supply [list $core_vdd $line_low $line_high] {
+        if {[dict exists $outputs $supply]} {
+            if {$supply == $core_vdd} {
+                set core_figure [dict get $point core]
+            }
+            continue
+        }
+        set key [list $corner $supply]
+        set seed [expr {[dict exists $seeds supplies $key] ? [dict get $seeds supplies $key] : $point}]
+        set other [{*}$operate $model $sizing $corner $supply $seed]
+        dict set at supplies $key $other
+        if {![dict get $other running]} {
+            lappend items [list running "" $corner@$supply 0 1]
+            dict set outputs $supply Inf
+            continue
+        }
+        dict set outputs $supply [dict get $other $output]
+        if {$supply == $core_vdd} {
+            set core_figure [dict get $other core]
+        }
+    }
+    if {$core_figure == Inf} {
+        # no point at 1.2 V: its running shortfall stands for the core current
+    } else {
+        dict set at core $core_figure
+        if {$core_figure > $core} {
+            lappend items [list core "" $corner $core_figure $core]
+        }
+    }
+    set values [dict values $outputs]
+    if {Inf ni $values} {
+        set line_figure [expr {100.0 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values])
+            / [dict get $outputs $core_vdd] / ($line_high - $line_low)}]
+        dict set at line $line_figure
+        if {$line_figure > $line} {
+            lappend items [list line "" $corner $line_figure $line]
+        }
+    }
+    list $at $items
+}
+
+# Corners in the fixed order, or with a neighbour's points, those where it had its least
+# margin or no running point first
+proc ::ketsi::size::ranked_corners {order seeds} {
+    if {$seeds eq "" || ![dict exists $seeds points]} {
+        return $order
+    }
+    set ranked {}
+    foreach corner $order {
+        set key 1.0
+        if {[dict exists $seeds points $corner]} {
+            set point [dict get $seeds points $corner]
+            set key [expr {[dict get $point running] ? [tcl::mathfunc::min {*}[dict values [dict get $point margins]]] : -Inf}]
+        }
+        lappend ranked [list $corner $key]
+    }
+    lmap entry [lsort -real -index 1 $ranked] {lindex $entry 0}
+}
+
+# Shortfalls in the order of the corner table, then constraint, then device
+proc ::ketsi::size::sorted_shortfalls {items saturated} {
+    variable corners
+    set names [dict keys $corners]
+    set ranked {}
+    foreach item $items {
+        lassign $item constraint device corner
+        set place [lsearch -exact $names [lindex [split $corner @] 0]]
+        lappend ranked [list $place $constraint [lsearch -exact $saturated $device] $item]
+    }
+    lmap entry [lsort -integer -index 0 [lsort -integer -index 2 [lsort -index 1 $ranked]]] {lindex $entry 3}
+}
+
+# A given sizing file must hold every variable of the cell, each a positive number
+proc ::ketsi::size::given_values {sizing names} {
+    foreach name $names {
+        if {![dict exists $sizing $name]} {
+            ::ketsi::fail "sizing lacks $name"
+        }
+        if {![string is double -strict [dict get $sizing $name]] || [dict get $sizing $name] <= 0} {
+            ::ketsi::fail "sizing: $name must be a positive number, not '[dict get $sizing $name]'"
+        }
+    }
+    return $sizing
+}
+
+# Progress line of a local search, unless the cell's quiet variable is set
+proc ::ketsi::size::progress {cell steps checked best} {
+    if {[info exists ::ketsi::size::${cell}::quiet] && [set ::ketsi::size::${cell}::quiet]} {
+        return
+    }
+    lassign [dict get $best score] shortfall margins area
+    puts stderr [format "size %s: step %d, %d candidates, shortfall %.4f, least margin %d mV, %.0f um2" \
+        $cell $steps $checked $shortfall [lindex $margins 0] $area]
+}
+
+# The figures file of a cell: one line a corner and figure, less the skipped figures
+proc ::ketsi::size::figure_lines {table skip} {
+    set lines {}
+    dict for {corner row} $table {
+        dict for {name value} $row {
+            if {$name in $skip} continue
+            lappend lines [format "%s %s %.6g" $corner $name $value]
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# Lines of a table of figures (rows of key and label) across the corners
+proc ::ketsi::size::corner_table {table rows} {
+    set order [dict keys $::ketsi::size::corners]
+    set lines [list [format "%-30s" figure][join [lmap corner $order {format %15s $corner}] ""]]
+    foreach {key label} $rows {
+        set line [format "%-30s" $label]
+        foreach corner $order {
+            if {![dict exists $table $corner]} {
+                append line [format %15s "not running"]
+            } elseif {![string is double -strict [dict get $table $corner $key]]} {
+                append line [format %15s [dict get $table $corner $key]]
+            } else {
+                append line [format %15.4g [dict get $table $corner $key]]
+            }
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Each figure at its own worst corner: the least margin of the saturated devices, the
+# highest of each figure in highest and the least of each in lowest (key and label pairs).
+# The table holds only running corners.
+proc ::ketsi::size::worst_lines {table saturated highest {lowest {}}} {
+    if {![dict size $table]} {
+        return {}
+    }
+    set lines {}
+    set least {}
+    dict for {corner row} $table {
+        foreach device $saturated {
+            dict set least "$device at $corner" [dict get $row margin_[string tolower $device]_mv]
+        }
+    }
+    lassign [worst $least min] where value
+    lappend lines "least margin: [format %.1f $value] mV ($where)"
+    foreach {list sense word} [list $highest max highest $lowest min least] {
+        foreach {key label} $list {
+            set values [dict map {corner row} $table {dict get $row $key}]
+            set values [dict filter $values script {corner value} {string is double -strict $value}]
+            if {[dict size $values]} {
+                lassign [worst $values $sense] corner value
+                lappend lines "$word $label: [format %.4g $value] at $corner"
+            }
+        }
+    }
+    return $lines
+}
+
+proc ::ketsi::size::score_line {shortfall margins area target} {
+    set short [llength [lsearch -all -exact -not $margins [expr {round($target * 1e3)}]]]
+    format "score: shortfall %.4f, least margins %s mV (%d under the %.0f mV target), area %.0f um2" \
+        $shortfall [join [lrange $margins 0 4] ", "] $short [expr {$target * 1e3}] $area
+}
+
 # Shortfalls
 
 # A shortfall is {constraint device corner figure limit unit}; device and corner may be "".
@@ -377,19 +553,21 @@ proc ::ketsi::size::row {cell shortfall describe} {
 }
 
 # The sizer's shortfalls against the project's pending list: every shortfall must stand there
-# with exactly the reason that the sizer prints, and a listed size_CELL row that is no longer a
-# shortfall must go. Returns the findings, empty when the two agree.
+# with exactly the reason that the sizer prints, and a listed size_CELL row of one of the
+# cells (or the doubled-mirror row, with the summing) that is no longer a shortfall must go.
+# Returns the findings, empty when the two agree.
 proc ::ketsi::size::compare_pending {path cell rows} {
     if {![file isfile $path]} {
         ::ketsi::fail "no pending list $path"
     }
-    set prefix ketsi:miss:size_${cell}_
+    set prefixes [lmap name $cell {string cat ketsi:miss:size_ ${name} _}]
+    set owned [expr {"summing" in $cell ? {ketsi:miss:ctat_doubled_escapes} : {}}]
     set listed [dict create]
     set number 0
     foreach line [split [::ketsi::read_text $path] \n] {
         incr number
         if {![regexp {^(\S+)\s*(.*)$} [string trim $line] -> key reason]} continue
-        if {![string match $prefix* $key]} continue
+        if {$key ni $owned && ![Owned $key $prefixes]} continue
         if {[regexp {[][*?]} $key]} {
             ::ketsi::fail "$path line $number: wildcards are not allowed in the project's own rows ('$key')"
         }
@@ -415,6 +593,15 @@ proc ::ketsi::size::compare_pending {path cell rows} {
         }
     }
     return $findings
+}
+
+proc ::ketsi::size::Owned {key prefixes} {
+    foreach prefix $prefixes {
+        if {[string match $prefix* $key]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Sizing files
@@ -445,8 +632,8 @@ proc ::ketsi::size::read_sizing {path} {
     return $values
 }
 
-# Text of a sizing file: the cell's groups as sized (layout is a list of comment lines and
-# variable names), then every variable of the old file that belongs to another cell
+# Text of a sizing file: the groups as sized (layout is a list of comment lines and variable
+# names), then every variable of the old file that no prefix of the sized cells takes
 proc ::ketsi::size::write_sizing {sizing command kept layout prefix} {
     set lines [list "# written by $command" "# Lengths and widths in um, resistor lengths per segment in um." ""]
     foreach {comment names} $layout {
@@ -458,7 +645,7 @@ proc ::ketsi::size::write_sizing {sizing command kept layout prefix} {
         }
         lappend lines ""
     }
-    set others [dict filter $kept script {name value} {expr {![string match $prefix* $name]}}]
+    set others [dict filter $kept script {name value} {expr {![Owned $name $prefix]}}]
     if {[dict size $others]} {
         lappend lines "# kept from the previous file"
         dict for {name value} $others {
@@ -471,13 +658,16 @@ proc ::ketsi::size::write_sizing {sizing command kept layout prefix} {
 
 # Command line
 
+# Sizes (or with --check judges) the PTAT loop, the CTAT loop and the summing ratios. The CTAT
+# capacitor sees the summing copies on its gate, which the summing solve sets, so the CTAT
+# search runs again from its winner when the solved copies differ from those it assumed.
 proc ::ketsi::size::command {args} {
     set arguments [lassign $args block]
     if {$block ne "iref"} {
         ::ketsi::fail "size knows only 'iref', not '$block'"
     }
     set options [::ketsi::options "size iref" {--model model/sg13g2.tcl --out design/iref/sizing.tcl --keep {}
-        --check {} --figures {} --pending {} --search local --bench 0} $arguments]
+        --check {} --figures {} --figures-ctat {} --pending {} --search local --bench 0} $arguments]
     set model_path [dict get $options --model]
     set out [dict get $options --out]
     set search [dict get $options --search]
@@ -499,21 +689,45 @@ proc ::ketsi::size::command {args} {
     }
     set kept [expr {$keep eq "" ? {} : [read_sizing $keep]}]
 
-    variable evaluations 0
-    set started [clock milliseconds]
+    variable evaluations
+    set benches {}
     if {[dict get $options --check] ne ""} {
         set path [dict get $options --check]
-        set sizing [::ketsi::size::ptat::given [read_sizing $path]]
-        set result [::ketsi::size::ptat::judge $model $sizing]
+        set given [read_sizing $path]
+        set ptat_sizing [::ketsi::size::ptat::given $given]
+        set ctat_sizing [::ketsi::size::ctat::given $given]
+        set ptat [::ketsi::size::ptat::judge $model $ptat_sizing]
+        set summing [::ketsi::size::summing::result $model $ptat_sizing $ctat_sizing]
+        set ctat [::ketsi::size::ctat::judge $model $ctat_sizing {} {} [Copies $summing]]
         set note "checked $path"
     } else {
-        lassign [::ketsi::size::ptat::search $model $search] sizing result checked steps
-        set note "[expr {$search eq "local" ? "$steps steps, " : ""}]$checked candidates checked"
-    }
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+        set evaluations 0
+        set started [clock milliseconds]
+        lassign [::ketsi::size::ptat::search $model $search] ptat_sizing ptat checked steps
+        lappend benches ptat [Benched $started $checked $steps $search]
 
-    puts [::ketsi::size::ptat::table $result]
-    set rows [::ketsi::size::ptat::rows $result]
+        set evaluations 0
+        set started [clock milliseconds]
+        lassign [::ketsi::size::ctat::search $model $search] ctat_sizing ctat checked steps
+        set summing [::ketsi::size::summing::result $model $ptat_sizing $ctat_sizing]
+        set copies [Copies $summing]
+        if {$copies != [dict get $ctat copies]} {
+            lassign [::ketsi::size::ctat::search $model $search {} {} $ctat_sizing $copies] ctat_sizing ctat more again
+            incr checked $more
+            incr steps $again
+            set summing [::ketsi::size::summing::result $model $ptat_sizing $ctat_sizing]
+        }
+        lappend benches ctat [Benched $started $checked $steps $search]
+        set note "[dict size $benches] cells sized"
+    }
+
+    puts [::ketsi::size::ptat::table $ptat]
+    puts ""
+    puts [::ketsi::size::ctat::table $ctat]
+    puts ""
+    puts [::ketsi::size::summing::table $summing]
+    set rows [concat [::ketsi::size::ptat::rows $ptat] [::ketsi::size::ctat::rows $ctat] \
+        [::ketsi::size::summing::falling_rows $summing] [::ketsi::size::summing::rows $summing]]
     puts ""
     if {[llength $rows]} {
         puts "shortfalls ([llength $rows]), each a row of signoff/pending:"
@@ -524,19 +738,23 @@ proc ::ketsi::size::command {args} {
         puts "shortfalls: none"
     }
 
-    if {[dict get $options --figures] ne ""} {
-        set text "# written by ketsi size iref [join $arguments { }]\n[::ketsi::size::ptat::figures_text $result]"
-        ::ketsi::write_text [dict get $options --figures] $text
+    foreach option {--figures --figures-ctat} cell {ptat ctat} result [list $ptat $ctat] {
+        if {[dict get $options $option] ne ""} {
+            set text "# written by ketsi size iref [join $arguments { }]\n[::ketsi::size::${cell}::figures_text $result]"
+            ::ketsi::write_text [dict get $options $option] $text
+        }
     }
 
     if {[dict get $options --check] eq ""} {
         set command "ketsi size iref --model $model_path"
-        ::ketsi::write_text $out [write_sizing $sizing $command $kept $::ketsi::size::ptat::layout ptat_]\n
+        set sizing [dict merge $ptat_sizing $ctat_sizing [::ketsi::size::summing::sizing $summing]]
+        set layout [concat $::ketsi::size::ptat::layout $::ketsi::size::ctat::layout $::ketsi::size::summing::layout]
+        ::ketsi::write_text $out [write_sizing $sizing $command $kept $layout {ptat_ ctat_ sum_}]\n
         puts "size: wrote $out ($note)"
     }
 
     if {[dict get $options --pending] ne ""} {
-        set findings [compare_pending [dict get $options --pending] ptat $rows]
+        set findings [compare_pending [dict get $options --pending] {ptat ctat summing} $rows]
         if {[llength $findings]} {
             ::ketsi::fail "the shortfalls of the sizing and [dict get $options --pending] differ:\n[join $findings \n]"
         }
@@ -544,11 +762,25 @@ proc ::ketsi::size::command {args} {
     }
 
     if {[dict get $options --bench]} {
-        puts [format "bench-size ptat: %.1f s wall, %d model evaluations, %s" $seconds $evaluations $note]
+        foreach {cell line} $benches {
+            puts "bench-size $cell: $line"
+        }
     }
 
-    set hard [::ketsi::size::ptat::hard $result]
+    set hard [concat [::ketsi::size::ptat::hard $ptat] [::ketsi::size::ctat::hard $ctat]]
     if {[dict get $options --check] ne "" && [llength $hard]} {
         ::ketsi::fail "[dict get $options --check] fails [llength $hard] hard constraints, first the [lindex $hard 0]"
     }
+}
+
+# Copies of the CTAT gate that the summing hangs on PGC, in units of the loop's current
+proc ::ketsi::size::Copies {summing} {
+    expr {[dict get $summing solved] ? [format %.3g [dict get $summing copies]] : $::ketsi::size::ctat::copies}
+}
+
+proc ::ketsi::size::Benched {started checked steps search} {
+    variable evaluations
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    format "%.1f s wall, %d model evaluations, %s%d candidates checked" $seconds $evaluations \
+        [expr {$search eq "local" ? "$steps steps, " : ""}] $checked
 }

@@ -118,9 +118,9 @@ proc ::ketsi::size::ptat::Ratio {context devices first g1 d1 s1 second g2 d2 s2}
 }
 
 # Context of one corner with the devices and R_P
-proc ::ketsi::size::ptat::Setup {model sizing corner supply} {
+proc ::ketsi::size::ptat::Setup {model sizing corner supply {temp {}}} {
     variable resistor
-    set context [context $model $corner $supply]
+    set context [context $model $corner $supply $temp]
     set segment [::ketsi::resistor::evaluate $model $resistor [dict get $context res] \
         -w [dict get $sizing ptat_r_w] -l [dict get $sizing ptat_r_l] -temp [dict get $context temp]]
     set rp [expr {[dict get $sizing ptat_rp_n] * [dict get $segment r]}]
@@ -129,14 +129,15 @@ proc ::ketsi::size::ptat::Setup {model sizing corner supply} {
 
 # Operating point
 
-# Operating point of the running loop at one corner. The loop current I (MN2, MP4) is found
+# Operating point of the running loop at one corner, at its own supply and temperature or at
+# the given ones. The loop current I (MN2, MP4) is found
 # where MN2 carries what the mirror feeds it; every other node follows from I by solving one
 # device at a time, with the bias and MN1 branch currents carried from the previous step.
 # A seed, the point of a neighbouring sizing at the same corner and supply, gives the first
 # guesses.
-proc ::ketsi::size::ptat::operate {model sizing corner {supply {}} {seed {}}} {
+proc ::ketsi::size::ptat::operate {model sizing corner {supply {}} {seed {}} {temp {}}} {
     variable state
-    lassign [Setup $model $sizing $corner $supply] context devices rp vdd
+    lassign [Setup $model $sizing $corner $supply $temp] context devices rp vdd
     set share [expr {1.0 / [dict get $sizing ptat_p_m]}]
     set nodes {PG VCN VCP P5 NG P3 N2 X6}
     if {$seed ne "" && [dict get $seed running]} {
@@ -406,46 +407,13 @@ proc ::ketsi::size::ptat::judge {model sizing {bound {}} {seeds {}}} {
     foreach corner $order {
         set point [dict get $result points $corner]
         if {![dict get $point running]} continue
-        set items {}
-        set outputs [dict create [dict get $point vdd] [dict get $point i7]]
-        set core_figure Inf
-        foreach supply [list $core_vdd $line_low $line_high] {
-            if {[dict exists $outputs $supply]} {
-                if {$supply == $core_vdd} {
-                    set core_figure [dict get $point core]
-                }
-                continue
-            }
-            set key [list $corner $supply]
-            set seed [expr {[dict exists $seeds supplies $key] ? [dict get $seeds supplies $key] : $point}]
-            set at [operate $model $sizing $corner $supply $seed]
-            dict set result supplies $key $at
-            if {![dict get $at running]} {
-                lappend items [list running "" $corner@$supply 0 1]
-                dict set outputs $supply Inf
-                continue
-            }
-            dict set outputs $supply [dict get $at i7]
-            if {$supply == $core_vdd} {
-                set core_figure [dict get $at core]
-            }
+        lassign [supplies ::ketsi::size::ptat::operate $model $sizing $corner $point $seeds $limits i7] at items
+        dict set result supplies [dict merge [dict get $result supplies] [dict get $at supplies]]
+        if {[dict exists $at core]} {
+            dict set result core $corner [dict get $at core]
         }
-        if {$core_figure == Inf} {
-            # no point at 1.2 V: its running shortfall stands for the core current
-        } elseif {$core_figure > $core} {
-            lappend items [list core "" $corner $core_figure $core]
-        }
-        if {$core_figure != Inf} {
-            dict set result core $corner $core_figure
-        }
-        set values [dict values $outputs]
-        if {Inf ni $values} {
-            set line_figure [expr {100.0 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values])
-                / [dict get $outputs $core_vdd] / ($line_high - $line_low)}]
-            dict set result line $corner $line_figure
-            if {$line_figure > $line} {
-                lappend items [list line "" $corner $line_figure $line]
-            }
+        if {[dict exists $at line]} {
+            dict set result line $corner [dict get $at line]
         }
         foreach item $items {
             set shortfall [expr {$shortfall + [excess $item]}]
@@ -475,23 +443,9 @@ proc ::ketsi::size::ptat::Score {shortfall margins area_figure} {
         [expr {[llength $saturated] * [dict size $::ketsi::size::corners]}]
 }
 
-# Corners in the fixed order, or with a neighbour's points, those where it had its least
-# margin or a shortfall first
 proc ::ketsi::size::ptat::Order {seeds} {
     variable order
-    if {$seeds eq "" || ![dict exists $seeds points]} {
-        return $order
-    }
-    set ranked {}
-    foreach corner $order {
-        set key 1.0
-        if {[dict exists $seeds points $corner]} {
-            set point [dict get $seeds points $corner]
-            set key [expr {[dict get $point running] ? [tcl::mathfunc::min {*}[dict values [dict get $point margins]]] : -Inf}]
-        }
-        lappend ranked [list $corner $key]
-    }
-    lmap entry [lsort -real -index 1 $ranked] {lindex $entry 0}
+    ranked_corners $order $seeds
 }
 
 # The hard shortfalls of a result in words, in the order of the rows
@@ -502,17 +456,9 @@ proc ::ketsi::size::ptat::hard {result} {
     }
 }
 
-# Shortfalls in the order of the corner table, then constraint, then device
 proc ::ketsi::size::ptat::Sorted {items} {
     variable saturated
-    set corners [dict keys $::ketsi::size::corners]
-    set ranked {}
-    foreach item $items {
-        lassign $item constraint device corner
-        set place [lsearch -exact $corners [lindex [split $corner @] 0]]
-        lappend ranked [list $place $constraint [lsearch -exact $saturated $device] $item]
-    }
-    lmap entry [lsort -integer -index 0 [lsort -integer -index 2 [lsort -index 1 $ranked]]] {lindex $entry 3}
+    sorted_shortfalls $items $saturated
 }
 
 # Search
@@ -594,7 +540,8 @@ proc ::ketsi::size::ptat::search {model {how local} {space {}} {fixed {}} {begin
         if {$begin eq ""} {
             set begin [start $model $space $fixed]
         }
-        lassign [local $space $fixed [nearest $space $begin] $judge $::ketsi::size::ptat::pairs ::ketsi::size::ptat::Progress] result winner checked steps
+        lassign [local $space $fixed [nearest $space $begin] $judge $::ketsi::size::ptat::pairs \
+            [list ::ketsi::size::progress ptat]] result winner checked steps
     } else {
         lassign [exhaustive $space $fixed $judge] result winner checked
         set steps 0
@@ -613,29 +560,11 @@ proc ::ketsi::size::ptat::Seeded {model sizing bound} {
     return $result
 }
 
-proc ::ketsi::size::ptat::Progress {steps checked best} {
-    variable quiet
-    if {[info exists quiet] && $quiet} {
-        return
-    }
-    lassign [dict get $best score] shortfall margins area
-    puts stderr [format "size: step %d, %d candidates, shortfall %.4f, least margin %d mV, %.0f um2" \
-        $steps $checked $shortfall [lindex $margins 0] $area]
-}
 
-# A given sizing file must hold every variable of the cell
 proc ::ketsi::size::ptat::given {sizing} {
     variable space
     variable fixed
-    foreach name [concat [dict keys $space] [dict keys $fixed]] {
-        if {![dict exists $sizing $name]} {
-            ::ketsi::fail "sizing lacks $name"
-        }
-        if {![string is double -strict [dict get $sizing $name]] || [dict get $sizing $name] <= 0} {
-            ::ketsi::fail "sizing: $name must be a positive number, not '[dict get $sizing $name]'"
-        }
-    }
-    return $sizing
+    given_values $sizing [concat [dict keys $space] [dict keys $fixed]]
 }
 
 # Reports
@@ -696,22 +625,13 @@ proc ::ketsi::size::ptat::figures {result} {
     return $table
 }
 
-# The figures file: one line a corner and figure
 proc ::ketsi::size::ptat::figures_text {result} {
-    set lines {}
-    dict for {corner row} [figures $result] {
-        dict for {name value} $row {
-            if {$name in {vcn_share vcp_share startup_pct edge_min_mv line_pct_per_v}} continue
-            lappend lines [format "%s %s %.6g" $corner $name $value]
-        }
-    }
-    return [join $lines \n]\n
+    figure_lines [figures $result] {vcn_share vcp_share startup_pct edge_min_mv line_pct_per_v}
 }
 
 proc ::ketsi::size::ptat::table {result} {
     variable saturated
     set table [figures $result]
-    set order [dict keys $::ketsi::size::corners]
     set rows {
         loop_na        "loop current (nA)"
         i_out_na       "output at VDD/2 (nA)"
@@ -729,45 +649,13 @@ proc ::ketsi::size::ptat::table {result} {
     foreach device $saturated {
         lappend rows margin_[string tolower $device]_mv "margin $device (mV)"
     }
-    set lines [list [format "%-30s" figure][join [lmap corner $order {format %15s $corner}] ""]]
-    foreach {key label} $rows {
-        set line [format "%-30s" $label]
-        foreach corner $order {
-            if {![dict exists $table $corner]} {
-                append line [format %15s "not running"]
-            } elseif {![string is double -strict [dict get $table $corner $key]]} {
-                append line [format %15s [dict get $table $corner $key]]
-            } else {
-                append line [format %15.4g [dict get $table $corner $key]]
-            }
-        }
-        lappend lines $line
-    }
+    set lines [corner_table $table $rows]
     lassign [dict get $result score] shortfall margins area
-    set short [llength [lsearch -all -exact -not $margins [expr {round([dict get $::ketsi::size::ptat::limits margin] * 1e3)}]]]
     lappend lines [format "%-30s%15.0f" "area (um2)" [dict get $result area]]
-    lappend lines [format "score: shortfall %.4f, least margins %s mV (%d under the %.0f mV target), area %.0f um2" \
-        $shortfall [join [lrange $margins 0 4] ", "] $short [expr {[dict get $::ketsi::size::ptat::limits margin] * 1e3}] $area]
+    lappend lines [score_line $shortfall $margins $area [dict get $::ketsi::size::ptat::limits margin]]
 
-    # each figure at its own worst corner; the table holds only running corners
-    if {[dict size $table]} {
-        set least {}
-        dict for {corner row} $table {
-            foreach device $saturated {
-                dict set least "$device at $corner" [dict get $row margin_[string tolower $device]_mv]
-            }
-        }
-        lassign [worst $least min] where value
-        lappend lines "least margin: [format %.1f $value] mV ($where)"
-        foreach {key label} {core_1v2_na "highest core current at 1.2 V" line_pct_per_v "highest line sensitivity"
-                vcn_share "highest VCN share" vcp_share "highest VCP share" startup_pct "highest start-up current"} {
-            set values [dict map {corner row} $table {dict get $row $key}]
-            set values [dict filter $values script {corner value} {string is double -strict $value}]
-            if {[dict size $values]} {
-                lassign [worst $values max] corner value
-                lappend lines "$label: [format %.4g $value] at $corner"
-            }
-        }
-    }
+    lappend lines {*}[worst_lines $table $saturated {core_1v2_na "core current at 1.2 V"
+        line_pct_per_v "line sensitivity" vcn_share "VCN share" vcp_share "VCP share"
+        startup_pct "start-up current"}]
     join $lines \n
 }
