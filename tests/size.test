@@ -390,7 +390,7 @@ test check-margin-only {a checked sizing whose shortfalls are margins only exits
     # the PTAT margins remain
     set saved $::ketsi::size::ctat::limits
     set ::ketsi::size::ctat::limits [dict merge $saved {core 1 loop_low 0 loop_high 1 gain 0 phase 0 latch 0
-        leak_share 1 start_time 1 rct_floor 0 rct_ceiling 2 area 1e9 line 1e9 margin 0}]
+        leak_share 1 drive_share 1e9 start_time 1 rct_floor 0 rct_ceiling 2 area 1e9 line 1e9 margin 0}]
 } -body {
     set path [file join $cases sizing_margins.tcl]
     set rows [lmap item [dict get [::ketsi::size::ptat::judge $model [::ketsi::size::read_sizing $path]] shortfalls] {lindex $item 0}]

@@ -115,14 +115,6 @@ test start-inside {a start-up charge time of 9.9 us holds} {
     shortfalls tt charge 9.9e-6
 } {}
 
-test slew-past {SD charged by MP2 alone in 10.1 us falls short} {
-    shortfalls tt slew 10.1e-6
-} {slew_time}
-
-test slew-inside {SD charged by MP2 alone in 9.9 us holds} {
-    shortfalls tt slew 9.9e-6
-} {}
-
 test rct-low-past {a running V(RCT) of 99.9 mV is less than twice the 50 mV floor} {
     shortfalls ff_hot RCT 0.0999
 } {rct_low}
@@ -143,10 +135,10 @@ test not-running {a corner without a running point falls short} {
     ::ketsi::size::ctat::Shortfalls {running 0} ff_hot
 } {{running {} ff_hot 0 1}}
 
-test excess-capped {a shortfall counts at most as much as a corner that does not run} {
-    list [::ketsi::size::ctat::excess {start_time {} tt 1e-3 10e-6}] \
+test excess-capped {a shortfall counts at most 1, and a corner that does not run 10} {
+    list [::ketsi::size::ctat::excess {running {} ff_hot 0 1}] [::ketsi::size::ctat::excess {start_time {} tt 1e-3 10e-6}] \
         [format %.3f [::ketsi::size::ctat::excess {gain {} tt 1.2 1.5}]] [::ketsi::size::ctat::excess {margin MNS tt 0.01 0.05}]
-} {1.0 0.200 0.0}
+} {10.0 1.0 0.200 0.0}
 
 # core current and line, through a stand-in operating point at each supply
 

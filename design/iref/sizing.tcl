@@ -40,3 +40,38 @@ set ptat_su_det_m  2
 set ptat_su_w      0.5
 set ptat_su_l      10
 
+# CTAT PMOS: MP2, MP3 and the output MP4 each ctat_p_m units, the diode MP1 ctat_pd_m units
+set ctat_p_w       1
+set ctat_p_l       5
+set ctat_p_m       2
+set ctat_pd_m      1
+
+# common-source MN1: a stack of four units
+set ctat_cs_w      0.5
+set ctat_cs_l      10
+
+# sensing MNS, one device; the start-up detector MND is ctat_su_det_m of it
+set ctat_s_w       0.75
+set ctat_s_l       10
+
+# R_C: straight rppd segments in series
+set ctat_r_w       0.5
+set ctat_r_l       50
+set ctat_rc_n      52
+
+# compensation MC on SD: NMOS capacitor units
+set ctat_c_w       10
+set ctat_c_l       10
+set ctat_c_m       9
+
+# start-up: MPU1 to MPU8 pull-up stack (gates on SD), MND detector, MI injector into SD
+set ctat_pu_w      0.5
+set ctat_pu_l      10
+set ctat_su_det_m  2
+set ctat_su_w      0.5
+set ctat_su_l      10
+
+# summing ratios, output = sum_a I_P + sum_b I_C, from the model's loop currents
+set sum_a          1.683
+set sum_b          2.958
+

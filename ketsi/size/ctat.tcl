@@ -165,9 +165,11 @@ proc ::ketsi::size::ctat::operate {model sizing corner {supply {}} {seed {}} {te
         set guess {}
     }
 
-    # The balance crosses 1 upwards at the running point and again at a latched state near
-    # VDD where one exists, so the running point is the first upward crossing above the dead
-    # state: next to the seed, or else found by steps of 50 mV from 0.1 V. The inner solves
+    # Near the dead state MNS's leakage outweighs MP2's, so the balance starts above 1, falls
+    # below it where the loop gains, and crosses 1 upwards at the running point and again at a
+    # latched state near VDD where one exists. The running point is the first upward crossing
+    # after the balance has been below 1: next to the seed, or else found by steps of 50 mV
+    # from 50 mV. The inner solves
     # clamp near the dead state, where MN1 is off; only a clamp at the solution means that no
     # device carries its current.
     set balance [list ::ketsi::size::ctat::Balance $context $devices $rc $vdd @]
@@ -181,13 +183,14 @@ proc ::ketsi::size::ctat::operate {model sizing corner {supply {}} {seed {}} {te
     }
     if {$bracket eq ""} {
         set state [dict create PGC {} RCT {}]
-        set low 0.1
-        for {set high 0.15} {$high < $vdd} {set high [expr {$high + 0.05}]} {
-            if {[At $balance $high] >= 1.0} {
-                set bracket [list $low $high]
+        set below {}
+        for {set sd 0.05} {$sd < $vdd} {set sd [expr {$sd + 0.05}]} {
+            if {[At $balance $sd] < 1.0} {
+                set below $sd
+            } elseif {$below ne ""} {
+                set bracket [list $below $sd]
                 break
             }
-            set low $high
         }
     }
     if {$bracket eq ""} {
@@ -500,9 +503,6 @@ proc ::ketsi::size::ctat::Shortfalls {point corner} {
     if {[dict get $point charge] > $start_time} {
         lappend found [list start_time "" $corner [dict get $point charge] $start_time]
     }
-    if {[dict get $point slew] > $start_time} {
-        lappend found [list slew_time "" $corner [dict get $point slew] $start_time]
-    }
     set rct [dict get $point RCT]
     if {$rct < 2.0 * $rct_floor} {
         lappend found [list rct_low "" $corner $rct [expr {2.0 * $rct_floor}]]
@@ -532,13 +532,14 @@ proc ::ketsi::size::ctat::Loaded {point sizing copies} {
     return $point
 }
 
-# Shortfall relative to its limit, the measure that the ranking sums, at most 1 an item (as
-# much as a corner without a running point), so that one far-off figure such as the start-up
-# time of a weak injector cannot outweigh every other constraint
+# Shortfall relative to its limit, the measure that the ranking sums, at most 1 an item, so
+# that one far-off figure such as the start-up time of a weak injector cannot outweigh every
+# other constraint. A corner without a running point counts 10: it leaves every other
+# constraint of the corner unjudged, and must never rank ahead of a loop that runs.
 proc ::ketsi::size::ctat::excess {shortfall} {
     lassign $shortfall constraint device corner figure limit
     switch -- $constraint {
-        running {return 1.0}
+        running {return 10.0}
         loop_low - startup_dead - gain - phase - latch - rct_low {set value [expr {($limit - $figure) / $limit}]}
         margin {return 0.0}
         default {set value [expr {($figure - $limit) / $limit}]}
@@ -727,7 +728,6 @@ proc ::ketsi::size::ctat::describe {shortfall} {
         startup_trip {return [format "start-up node SU with RCT at 3/4 of its running value at %s, %.3f V against %.3f V" $corner $figure $limit]}
         startup_drive {return [format "injector current in the dead state at %s, %.1f times I_C against %.0f" $corner $figure $limit]}
         start_time {return [format "start-up charge time of SD at %s, %.1f us against %.0f us" $corner [expr {$figure * 1e6}] [expr {$limit * 1e6}]]}
-        slew_time {return [format "time for MP2 alone to charge SD at %s, %.1f us against %.0f us" $corner [expr {$figure * 1e6}] [expr {$limit * 1e6}]]}
         rct_low - rct_high {return [format "V(RCT) at %s, %.0f mV against %.0f mV" $corner [expr {$figure * 1e3}] [expr {$limit * 1e3}]]}
         area {return [format "area %.0f um2 against %.0f um2" $figure $limit]}
         running {return "no running operating point at $corner"}
