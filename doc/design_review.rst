@@ -4,14 +4,15 @@ Design review
 The plan of ``iref`` went through two reviews before the first cell was
 drawn. The first (DR1 to DR8) worked its cases through with short ngspice
 runs of the kit. The second (R2.1 to R2.3) was a reading of the plan and the
-specification, without simulation. This table keeps each finding with the fix
+specification, without simulation. A third (R3.1 to R3.5) read the revised
+CTAT loop and the budgets, with ngspice runs. This table keeps each finding with the fix
 that was taken and the test or run that covers it today. Where nothing covers
 a finding yet, the entry names the step of the plan that will, and the row of
 signoff/pending under which it stands.
 
 The cell benches named below are defined in signoff/iref.toml and run with
-``signoff sim`` on the schematic netlist of ``iref_ptat``. Their results are
-in doc/iref_ptat.md.
+``signoff sim`` on the schematic netlists of ``iref_ptat`` and ``iref_ctat``.
+Their results are in doc/iref_ptat.md and doc/iref_ctat.md.
 
 .. list-table::
    :header-rows: 1
@@ -56,10 +57,17 @@ in doc/iref_ptat.md.
        of 1.02), and the drift solved at tt reaches 409 to 945 ppm/°C at
        ff_hot.
      - high
-     - The sensing device runs in moderate inversion, ketsi refuses a loop
-       gain below 3, and a and b are solved for the least worst-case drift.
-     - Not covered yet. Step 4 (CTAT loop sized by ketsi), under
-       ``ketsi:cell:iref_ctat`` and ``iref:spec:drift``.
+     - The sensing device runs in moderate inversion, ketsi holds the loop
+       gain at 1.5 or more (R3.1), and a and b are solved for the least
+       worst-case drift.
+     - Partly. ``ketsi size iref`` sizes ``iref_ctat`` with g_m R_C of at
+       least 1.5 at the nine corners as a hard constraint; the sizing of
+       commit c3f82a6 keeps 2.31 at its worst corner (ff, 125 °C, 0.9 V,
+       res_wcs). ketsi/size/summing.tcl solves a and b on the model's loop
+       currents for the least worst-case box drift: 219, 203 and 237 ppm/°C
+       at tt, ss_cold and ff_hot, and 381 ppm/°C at the ss, -40 °C, res_bcs
+       crossing, which stands as ``ketsi:miss:size_summing_drift``. The drift
+       row itself comes with ``iref_top`` (``iref:spec:drift``).
    * - DR4
      - With one loop dead the output is 45 % low at tt and only 12 % low at
        ff_hot, and the settle figure still reads about 0.
@@ -95,8 +103,12 @@ in doc/iref_ptat.md.
        on the extracted netlist, all within 15 mV. Every device keeps
        4 phi_t, but the least margin is 28 mV (MN2 at fs_cold_lv) on the
        schematic, and the four 0.9 V crossings stand as
-       ``ketsi:crossing:ptat_margin`` rows. The CTAT branch of the finding
-       comes with ``iref_ctat``.
+       ``ketsi:crossing:ptat_margin`` rows. ``iref_ctat`` has no follower:
+       MP3 feeds R_C directly. ketsi ranks its CTAT candidates by the margins
+       of MP1, MN1, MP2, MNS, MP3 and MP4 in the same way; the sizing of
+       commit c3f82a6 keeps at least 152 mV above 4 phi_t at every corner,
+       and ``ctat_dc`` reads 167 to 335 mV on the schematic at the locked
+       corners.
    * - DR7
      - An lv NMOS of 1/1 leaks 38.5 nA at ff, 125 °C, as much as the CTAT
        current, and a turn-off keyed on a gate voltage fails across corners.
@@ -108,8 +120,13 @@ in doc/iref_ptat.md.
        injectors MS1 and MS2 are stacks of two 0.5/40 devices.
        ``ptat_leak`` gives 1.4 nA at ff_hot, 0.33 % of the loop, on the
        schematic, and ``ptat_startup`` settles within 16.3 us at every corner
-       and ramp on the extracted netlist (doc/iref_ptat.md, commit 907f5b2). The
-       CTAT start-up comes with step 4.
+       and ramp on the extracted netlist (doc/iref_ptat.md, commit 907f5b2).
+       For the CTAT loop: the detector MND is a copy of the sensing device
+       (gate RCT) against a pull-up stack of eight, and the injector MI
+       charges SD with its source on SD, so it is off with a negative V_GS
+       once the loop runs. ``ctat_leak`` gives 0.0008 nA at ff_hot on the
+       schematic, and ``ctat_startup`` settles within 15.2 us at every ramp
+       of the locked corners (commit c3f82a6).
    * - DR8
      - A listed model miss can improve and then regress with CI green, the
        wildcard ``ketsi:model:*`` covers new misses, and ``--release`` does not
@@ -139,7 +156,14 @@ in doc/iref_ptat.md.
        must close with negative feedback, for example a common-source stage
        between the sensing drain and the PMOS diode, and its stability is
        checked by transient from a perturbed start.
-     - Not built yet. Step 4, under ``ketsi:cell:iref_ctat``.
+     - ``iref_ctat`` has three branches: the sensing drain SD drives the
+       common-source MN1 into the diode MP1. ``ctat_loop`` breaks the loop at
+       MN1's gate (CG, a pin of its own that the bench joins to SD) and reads
+       a low-frequency gain of 12 to 151 with its phase within 0.05° of 0 at
+       the locked corners (commit c3f82a6). ketsi's own loop model takes MP2's
+       path into account, so g_m R_C below 1 reads as positive feedback and
+       gives no margin (margin-two-branch in tests/size_ctat.test). The
+       loop bench on ``iref_top`` comes with step 5.
    * - R2.2
      - Settling measured against the value at 200 us passes an output that
        recovers with a 1 ms time constant, or settles at a wrong value.
@@ -185,3 +209,62 @@ in doc/iref_ptat.md.
        cell's 1.0 uA. ketsi predicts the VCN branch at 0.17 and the VCP
        branch at 0.21 of the loop at their worst corners. The CTAT cell and
        the summing diode follow with their own cells.
+   * - R3.1
+     - A bound of g_m R_C of at least 3 cannot be met: (g_m/I_D) V_GS peaks
+       near 2.6, and at ff, 125 °C no sizing of 140 reached 2.4.
+     - high
+     - Bound 1.5 at every corner and crossing. The drift benches at ff_hot
+       and at the ff, 125 °C, 0.9 V crossing prove the sizing.
+     - ``ketsi size iref`` holds g_m R_C at 1.5 at the nine corners
+       (gain-past and gain-inside of tests/size_ctat.test, 1.499 and 1.501).
+       g_m R_C is taken as the sensing device's transconductance, by a
+       central difference of the model's current, times R_C
+       (judge-gain-form). The sizing of commit c3f82a6 keeps 2.31 at
+       ff_hot_lv_rwcs and 2.36 at ff_hot. ``ctat_temp`` reads the current
+       falling at every step at the locked corners; the crossing table of
+       doc/iref_ctat.md holds the ff, 125 °C, 0.9 V run.
+   * - R3.2
+     - With the sensing NMOS deep in inversion the CTAT share reaches 87 %,
+       and the doubled CTAT mirror stays under 400 ppm/°C, so the
+       ``ctat_doubled`` fault escapes.
+     - high
+     - Least-drift sizing; ketsi prints the doubled-mirror drift beside the
+       nominal and lists a sizing under which the fault escapes.
+     - ketsi/size/summing.tcl prints both drifts per corner and lists
+       ``ketsi:miss:ctat_doubled_escapes`` when the doubled mirror stays
+       under 400 ppm/°C at every locked corner (doubled-escapes and
+       doubled-caught of tests/size_ctat.test). The sizing of commit c3f82a6
+       has a CTAT share of 0.75 at tt and predicts 583, 502 and 708 ppm/°C
+       with the mirror doubled at tt, ss_cold and ff_hot, so no row stands.
+       The fault itself is planted with ``iref_top`` (``ketsi:fault:ctat_doubled``).
+   * - R3.3
+     - The phase margin sized on the cell alone loses about 17° to the
+       summing copies on the PMOS gate.
+     - medium
+     - ketsi sizes the capacitor with every copy on the gate and extracted
+       wiring; the loop bench runs on ``iref_top`` as well.
+     - Partly. ketsi's phase margin carries the gate load of the three
+       summing outputs, 3 b units of the loop's PMOS on PGC, from the ratio b
+       that the summing solve gives; the CTAT search runs again when the
+       solved copies differ from those it assumed (judge-copies-cost-margin).
+       With 18 copy units ketsi predicts 43.2° at ss_cold, listed as
+       ``ketsi:miss:size_ctat_phase_ss_cold``; ``ctat_loop`` on the cell
+       alone reads 67.0, 50.1 and 86.6° at tt, ss_cold and ff_hot (commit
+       c3f82a6). The extracted wiring and the loop bench on ``iref_top`` come
+       with steps 5 and 6.
+   * - R3.4
+     - The loop bench can pass a dead loop, and the perturbed-start return
+       had no time bound.
+     - medium
+     - The margin counts only with the operating point in its window and a
+       low-frequency gain above 1 within ±10° of 0; no unity crossing fails;
+       each perturbed start settles within 20 us with the start-up in place.
+     - ``ctat_loop`` prints phase_margin_deg = 0 and loop_valid = 0 unless
+       V(RCT) lies between 50 and 700 mV, the gain at 1 Hz is above 1 and its
+       phase within 10° of 0, and the gain crosses 1 (tests/ctat_benches.test:
+       dead, wrong-sign, no-crossing and out-of-window stand-ins; a two-pole
+       stand-in against the hand margin). ``return_us`` runs from R_C near
+       VSS and near VDD with the start-up in place. On the schematic at the
+       locked corners the return took at most 15.8 us except from R_C near
+       VSS at ff_hot, 22.7 us, which stands as
+       ``iref:spec:ctat_return/schematic`` (commit c3f82a6).

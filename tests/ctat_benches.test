@@ -6,7 +6,6 @@ configure {*}$argv
 source [file join [file dirname [info script]] bench_helpers.tcl]
 set dropped iref_ctat
 set netlist [file join $root build netlist iref_ctat.spice]
-testConstraint ctatNetlist [file exists $netlist]
 
 # figures each deck must print
 set figures {
@@ -128,7 +127,35 @@ proc drainCurrentNa {cell options} {
 proc leakCase {cell options} {
     set result [bench ctat_leak $cell {*}$options]
     set measured [drainCurrentNa $cell $options]
-    list [expr {$measured > 0}] [within [dict get $result startup_na] $measured [expr {0.01 * $measured}]]
+    list [dict get $result startup_na] $measured
+}
+
+# A case of the cell that misses stands in signoff/pending as ketsi:miss:NAME with its figure:
+# ok when the case holds and no row stands, or when it misses and its row reads exactly so
+proc listedMiss {name holds text} {
+    set key ketsi:miss:$name
+    set reason {}
+    foreach line [split [readText [file join $::root signoff pending]] \n] {
+        if {[regexp {^(\S+)\s+(.*)$} $line -> listed rest] && $listed eq $key} {
+            set reason $rest
+        }
+    }
+    if {$holds} {
+        return [expr {$reason eq "" ? "ok" : "$key is listed, but the case holds"}]
+    }
+    if {$reason eq ""} {
+        return "unlisted miss: $key $text"
+    }
+    if {$reason ne $text} {
+        return "$key reads '$reason', but the case gives '$text'"
+    }
+    return ok
+}
+
+proc leakNetlist {name corner options} {
+    lassign [leakCase [readText $::netlist] $options] ids probe
+    set holds [expr {$probe > 0 && abs($ids - $probe) <= 0.01 * $probe}]
+    listedMiss $name $holds [format "startup_na %.2g nA (MI's channel) against %.2g nA on a 0 V probe at its drain at %s, which also carries MI's gate-drain tunnelling" $ids $probe $corner]
 }
 
 test leak-injector {injector current of a lone MI against a 0 V probe on its drain, and its share of 180 nA} -body {
@@ -142,18 +169,19 @@ test leak-injector {injector current of a lone MI against a 0 V probe on its dra
 } -result {1 ok ok}
 
 # The drain of MI sits on VDD and its terminal current holds the gate-drain tunnelling too
-# (537 fA against 65 fA of channel current at tt on the hand netlist), so these two miss.
-test leak-netlist-tt {start-up current of the cell at tt and 27 C against the probe on the MI drain} -constraints {
-    ctatNetlist knownBug
-} -body {
-    leakCase [readText $netlist] {-kit {tt typ} -vdd 1.2 -temp 27}
-} -result {1 ok}
+# (537 fA against 65 fA of channel current at tt on the hand netlist), so these two miss and
+# stand in signoff/pending.
+test leak-netlist-tt {start-up current of the cell at tt and 27 C against the probe on the MI drain} -body {
+    leakNetlist bench_ctat_leak_probe_tt tt {-kit {tt typ} -vdd 1.2 -temp 27}
+} -result ok
 
-test leak-netlist-ff-hot {start-up current of the cell at ff, 1.32 V and 125 C against the probe} -constraints {
-    ctatNetlist knownBug
-} -body {
-    leakCase [readText $netlist] {-kit {ff bcs} -vdd 1.32 -temp 125}
-} -result {1 ok}
+test leak-netlist-ff-hot {start-up current of the cell at ff, 1.32 V and 125 C against the probe} -body {
+    leakNetlist bench_ctat_leak_probe_ff_hot ff_hot {-kit {ff bcs} -vdd 1.32 -temp 125}
+} -result ok
+
+test listed-miss-forms {a listed miss holds only with its exact figure, and a listed case that holds is stale} -body {
+    list [listedMiss no_such_case 1 x] [string match "unlisted miss:*" [listedMiss no_such_case 0 x]]
+} -result {ok 1}
 
 # supply sweep
 test supply-rising {line figure of a current rising 5 %/V with the supply} -body {
