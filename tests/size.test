@@ -116,7 +116,7 @@ test excess-relative {each shortfall is summed relative to its limit, a margin n
 test area-past {an area over 4500 um2 is a shortfall before any operating point} {
     set sizing [::ketsi::size::read_sizing [file join $cases sizing_hand.tcl]]
     dict set sizing ptat_rp_n 180
-    set result [::ketsi::size::ptat::judge {} $sizing [::ketsi::size::ptat::Score 0.0 {} 3000.0]]
+    set result [::ketsi::size::ptat::judge {} $sizing [::ketsi::size::Score ptat 0.0 {} 3000.0]]
     list [lindex [dict get $result shortfalls] 0 0] [dict get $result complete]
 } {area 0}
 
@@ -141,7 +141,7 @@ test judge-margin-listed {a margin under 50 mV is listed, but is not a hard shor
 } {1 1}
 
 test judge-cut {a bound that the candidate cannot beat stops the judgement early} {
-    set result [::ketsi::size::ptat::judge $model $hand [::ketsi::size::ptat::Score 0.0 {} 100.0]]
+    set result [::ketsi::size::ptat::judge $model $hand [::ketsi::size::Score ptat 0.0 {} 100.0]]
     list [dict get $result complete] [expr {[dict size [dict get $result points]] < 9}]
 } {0 1}
 

@@ -227,7 +227,7 @@ test margin-no-crossing {a gain that does not fall to 1 below 1 GHz gives no mar
 set judged [::ketsi::size::ctat::judge $model $ctat {} {} 6.0]
 
 test judge-complete {an unbounded judgement runs every corner and keeps the copies it was given} {
-    list [dict get $judged complete] [dict size [dict get $judged points]] [dict get $judged copies]
+    list [dict get $judged complete] [dict size [dict get $judged points]] [dict get $judged load]
 } {1 9 6.0}
 
 test judge-gain-form {g_m R_C is the sensing device's transconductance times R_C} {

@@ -358,6 +358,149 @@ proc ::ketsi::size::nearest {space sizing} {
     return $candidate
 }
 
+# Judging a cell
+
+# Every constraint of a cell at every corner. Each corner is run at its own supply for the
+# cell's own shortfalls and the margins, then at 1.2 V for the core current and at both ends of
+# the supply range for the line figure of its output copy. With a bound, the judge stops as
+# soon as the candidate cannot rank ahead of it, and returns complete 0. Seeds are the points
+# of a neighbouring result; load is what the cell's Loaded adds to each point (the summing
+# copies on the CTAT gate). The cell's namespace gives limits, order, output, area, operate,
+# Loaded, Shortfalls and excess.
+proc ::ketsi::size::judge_cell {cell model sizing bound seeds load} {
+    set ns ::ketsi::size::$cell
+    set limits [set ${ns}::limits]
+    set area_limit [dict get $limits area]
+    set area_figure [${ns}::area $sizing]
+    set result [dict create sizing $sizing area $area_figure points {} supplies {} core {} line {} \
+        shortfalls {} complete 0 load $load]
+    set shortfall 0.0
+    set margins {}
+    if {$area_figure > $area_limit} {
+        set item [list area "" "" $area_figure $area_limit]
+        dict lappend result shortfalls $item
+        set shortfall [expr {$shortfall + [${ns}::excess $item]}]
+    }
+    if {[Cut $cell $bound $shortfall $margins $area_figure]} {
+        return [dict replace $result score [Score $cell $shortfall $margins $area_figure]]
+    }
+
+    # own supply first: the cell's shortfalls and the margins, which cut most candidates
+    set corners [ranked_corners [set ${ns}::order] $seeds]
+    foreach corner $corners {
+        set seed [expr {[dict exists $seeds points $corner] ? [dict get $seeds points $corner] : {}}]
+        set point [${ns}::Loaded [${ns}::operate $model $sizing $corner {} $seed] $sizing $load]
+        dict set result points $corner $point
+        set items [${ns}::Shortfalls $point $corner]
+        if {[dict get $point running]} {
+            dict for {device value} [dict get $point margins] {
+                lappend margins $value
+                if {$value < [dict get $limits margin]} {
+                    lappend items [list margin $device $corner $value [dict get $limits margin]]
+                }
+            }
+        }
+        foreach item $items {
+            set shortfall [expr {$shortfall + [${ns}::excess $item]}]
+        }
+        dict set result shortfalls [concat [dict get $result shortfalls] $items]
+        if {[Cut $cell $bound $shortfall $margins $area_figure]} {
+            return [dict replace $result score [Score $cell $shortfall $margins $area_figure]]
+        }
+    }
+
+    # then the core current at 1.2 V and the output over the supply range
+    foreach corner $corners {
+        set point [dict get $result points $corner]
+        if {![dict get $point running]} continue
+        lassign [supplies ${ns}::operate $model $sizing $corner $point $seeds $limits [set ${ns}::output]] at items
+        dict set result supplies [dict merge [dict get $result supplies] [dict get $at supplies]]
+        if {[dict exists $at core]} {
+            dict set result core $corner [dict get $at core]
+        }
+        if {[dict exists $at line]} {
+            dict set result line $corner [dict get $at line]
+        }
+        foreach item $items {
+            set shortfall [expr {$shortfall + [${ns}::excess $item]}]
+        }
+        dict set result shortfalls [concat [dict get $result shortfalls] $items]
+        if {[Cut $cell $bound $shortfall $margins $area_figure]} {
+            return [dict replace $result score [Score $cell $shortfall $margins $area_figure]]
+        }
+    }
+    dict replace $result complete 1 score [Score $cell $shortfall $margins $area_figure]
+}
+
+# 1 when a partial score already ranks behind the bound. The summed shortfall only grows and
+# each margin still to come can only push the sorted list down, so the partial score bounds
+# the final one.
+proc ::ketsi::size::Cut {cell bound shortfall margins area_figure} {
+    if {$bound eq ""} {
+        return 0
+    }
+    ahead $bound [Score $cell $shortfall $margins $area_figure]
+}
+
+proc ::ketsi::size::Score {cell shortfall margins area_figure} {
+    set ns ::ketsi::size::$cell
+    score $shortfall $margins $area_figure [dict get [set ${ns}::limits] margin] \
+        [expr {[llength [set ${ns}::saturated]] * [dict size $::ketsi::size::corners]}]
+}
+
+# The hard shortfalls of a result in words, in the order of the rows
+proc ::ketsi::size::hard_shortfalls {cell result} {
+    set ns ::ketsi::size::$cell
+    lmap item [sorted_shortfalls [dict get $result shortfalls] [set ${ns}::saturated]] {
+        if {[lindex $item 0] eq "margin"} continue
+        ${ns}::describe $item
+    }
+}
+
+# Pending rows of a result's shortfalls
+proc ::ketsi::size::shortfall_rows {cell result} {
+    set ns ::ketsi::size::$cell
+    lmap item [sorted_shortfalls [dict get $result shortfalls] [set ${ns}::saturated]] {
+        row $cell $item ${ns}::describe
+    }
+}
+
+# Best sizing of a cell's space: the local search from the design equations (or from a given
+# start), or every candidate of the space. Each candidate is judged against the best so far,
+# seeded with the points of the best, and the winner is judged again from scratch for the
+# table and the file. The space and the fixed values default to the cell's own.
+proc ::ketsi::size::search_cell {cell model how space fixed begin load} {
+    set ns ::ketsi::size::$cell
+    if {$space eq ""} {
+        set space [set ${ns}::space]
+        set fixed [set ${ns}::fixed]
+    }
+    variable best {}
+    set judge [list ::ketsi::size::Seeded $cell $model $load]
+    if {$how eq "local"} {
+        if {$begin eq ""} {
+            set begin [${ns}::start $model $space $fixed]
+        }
+        lassign [local $space $fixed [nearest $space $begin] $judge [set ${ns}::pairs] \
+            [list ::ketsi::size::progress $cell]] result winner checked steps
+    } else {
+        lassign [exhaustive $space $fixed $judge] result winner checked
+        set steps 0
+    }
+    set sizing [sizing_of $space $fixed $winner]
+    list $sizing [${ns}::judge $model $sizing {} {} $load] $checked $steps
+}
+
+# Judge with the points of the best complete result so far as seeds
+proc ::ketsi::size::Seeded {cell model load sizing bound} {
+    variable best
+    set result [::ketsi::size::${cell}::judge $model $sizing $bound $best $load]
+    if {[dict get $result complete] && ($best eq "" || [ahead [dict get $result score] [dict get $best score]])} {
+        set best $result
+    }
+    return $result
+}
+
 # Shared parts of the cell judges
 
 # The core current at 1.2 V and the output over the supply range of one corner, from the
@@ -711,7 +854,7 @@ proc ::ketsi::size::command {args} {
         lassign [::ketsi::size::ctat::search $model $search] ctat_sizing ctat checked steps
         set summing [::ketsi::size::summing::result $model $ptat_sizing $ctat_sizing]
         set copies [Copies $summing]
-        if {$copies != [dict get $ctat copies]} {
+        if {$copies != [dict get $ctat load]} {
             lassign [::ketsi::size::ctat::search $model $search {} {} $ctat_sizing $copies] ctat_sizing ctat more again
             incr checked $more
             incr steps $again

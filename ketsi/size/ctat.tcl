@@ -77,6 +77,9 @@ namespace eval ::ketsi::size::ctat {
     # the saturated devices whose V_DS margin is held
     variable saturated {MP1 MN1 MP2 MNS MP3 MP4}
 
+    # the output copy into VDD/2, whose line the cell holds
+    variable output i4
+
     # Capacitance per area, from ngspice AC runs of the kit at tt, 27 C (1 kHz, 10/10 devices):
     # the gate of a saturated device (NMOS 8.0, PMOS 7.8 fF/um2 at |V_GS| 0.5 V, |V_DS| 0.6 V),
     # the NMOS capacitor against its V_GS, and rppd against its body (4.86 fF for 0.5/50).
@@ -547,104 +550,15 @@ proc ::ketsi::size::ctat::excess {shortfall} {
     expr {min($value, 1.0)}
 }
 
-# Every constraint at every corner: each corner at its own supply for the loop gain, phase
-# margin, latch, margins and start-up, at 1.2 V for the core current, and at both ends of the
-# supply range for the line figure of the output copy. With a bound, the judge stops as soon
-# as the candidate cannot rank ahead of it and returns complete 0.
 proc ::ketsi::size::ctat::judge {model sizing {bound {}} {seeds {}} {copies {}}} {
-    variable limits
-    variable order
     if {$copies eq ""} {
         set copies $::ketsi::size::ctat::copies
     }
-    dict with limits {}
-    set area_figure [area $sizing]
-    set result [dict create sizing $sizing area $area_figure points {} supplies {} core {} line {} \
-        shortfalls {} complete 0 copies $copies]
-    set shortfall 0.0
-    set margins {}
-    if {$area_figure > $area} {
-        set item [list area "" "" $area_figure $area]
-        dict lappend result shortfalls $item
-        set shortfall [expr {$shortfall + [excess $item]}]
-    }
-    if {[Cut $bound $shortfall $margins $area_figure]} {
-        return [dict replace $result score [Score $shortfall $margins $area_figure]]
-    }
-
-    foreach corner [Order $seeds] {
-        set seed [expr {[dict exists $seeds points $corner] ? [dict get $seeds points $corner] : {}}]
-        set point [Loaded [operate $model $sizing $corner {} $seed] $sizing $copies]
-        dict set result points $corner $point
-        set items [Shortfalls $point $corner]
-        if {[dict get $point running]} {
-            dict for {device value} [dict get $point margins] {
-                lappend margins $value
-                if {$value < $margin} {
-                    lappend items [list margin $device $corner $value $margin]
-                }
-            }
-        }
-        foreach item $items {
-            set shortfall [expr {$shortfall + [excess $item]}]
-        }
-        dict set result shortfalls [concat [dict get $result shortfalls] $items]
-        if {[Cut $bound $shortfall $margins $area_figure]} {
-            return [dict replace $result score [Score $shortfall $margins $area_figure]]
-        }
-    }
-
-    foreach corner [Order $seeds] {
-        set point [dict get $result points $corner]
-        if {![dict get $point running]} continue
-        lassign [supplies ::ketsi::size::ctat::operate $model $sizing $corner $point $seeds $limits i4] at items
-        dict set result supplies [dict merge [dict get $result supplies] [dict get $at supplies]]
-        if {[dict exists $at core]} {
-            dict set result core $corner [dict get $at core]
-        }
-        if {[dict exists $at line]} {
-            dict set result line $corner [dict get $at line]
-        }
-        foreach item $items {
-            set shortfall [expr {$shortfall + [excess $item]}]
-        }
-        dict set result shortfalls [concat [dict get $result shortfalls] $items]
-        if {[Cut $bound $shortfall $margins $area_figure]} {
-            return [dict replace $result score [Score $shortfall $margins $area_figure]]
-        }
-    }
-    dict replace $result complete 1 score [Score $shortfall $margins $area_figure]
-}
-
-proc ::ketsi::size::ctat::Cut {bound shortfall margins area_figure} {
-    if {$bound eq ""} {
-        return 0
-    }
-    ahead $bound [Score $shortfall $margins $area_figure]
-}
-
-proc ::ketsi::size::ctat::Score {shortfall margins area_figure} {
-    variable limits
-    variable saturated
-    score $shortfall $margins $area_figure [dict get $limits margin] \
-        [expr {[llength $saturated] * [dict size $::ketsi::size::corners]}]
-}
-
-proc ::ketsi::size::ctat::Order {seeds} {
-    variable order
-    ranked_corners $order $seeds
+    judge_cell ctat $model $sizing $bound $seeds $copies
 }
 
 proc ::ketsi::size::ctat::hard {result} {
-    lmap item [Sorted [dict get $result shortfalls]] {
-        if {[lindex $item 0] eq "margin"} continue
-        describe $item
-    }
-}
-
-proc ::ketsi::size::ctat::Sorted {items} {
-    variable saturated
-    sorted_shortfalls $items $saturated
+    hard_shortfalls ctat $result
 }
 
 # Search
@@ -674,35 +588,10 @@ proc ::ketsi::size::ctat::start {model space fixed} {
 }
 
 proc ::ketsi::size::ctat::search {model {how local} {space {}} {fixed {}} {begin {}} {copies {}}} {
-    if {$space eq ""} {
-        set space $::ketsi::size::ctat::space
-        set fixed $::ketsi::size::ctat::fixed
+    if {$copies eq ""} {
+        set copies $::ketsi::size::ctat::copies
     }
-    variable best {}
-    variable load $copies
-    set judge [list ::ketsi::size::ctat::Seeded $model]
-    if {$how eq "local"} {
-        if {$begin eq ""} {
-            set begin [start $model $space $fixed]
-        }
-        lassign [local $space $fixed [nearest $space $begin] $judge $::ketsi::size::ctat::pairs \
-            [list ::ketsi::size::progress ctat]] result winner checked steps
-    } else {
-        lassign [exhaustive $space $fixed $judge] result winner checked
-        set steps 0
-    }
-    set sizing [sizing_of $space $fixed $winner]
-    list $sizing [judge $model $sizing {} {} $copies] $checked $steps
-}
-
-proc ::ketsi::size::ctat::Seeded {model sizing bound} {
-    variable best
-    variable load
-    set result [judge $model $sizing $bound $best $load]
-    if {[dict get $result complete] && ($best eq "" || [ahead [dict get $result score] [dict get $best score]])} {
-        set best $result
-    }
-    return $result
+    search_cell ctat $model $how $space $fixed $begin $copies
 }
 
 proc ::ketsi::size::ctat::given {sizing} {
@@ -736,9 +625,7 @@ proc ::ketsi::size::ctat::describe {shortfall} {
 }
 
 proc ::ketsi::size::ctat::rows {result} {
-    lmap item [Sorted [dict get $result shortfalls]] {
-        row ctat $item ::ketsi::size::ctat::describe
-    }
+    shortfall_rows ctat $result
 }
 
 # Figures of a judged sizing per corner, for the table and the comparison with the benches
@@ -805,7 +692,7 @@ proc ::ketsi::size::ctat::table {result} {
     set lines [corner_table [figures $result] $rows]
     lassign [dict get $result score] shortfall margins area
     lappend lines [format "%-30s%15.0f" "area (um2)" [dict get $result area]]
-    lappend lines [format "%-30s%15.0f" "summing copies on PGC (units)" [expr {[dict get $result copies] * [dict get $result sizing ctat_p_m]}]]
+    lappend lines [format "%-30s%15.0f" "summing copies on PGC (units)" [expr {[dict get $result load] * [dict get $result sizing ctat_p_m]}]]
     lappend lines [score_line $shortfall $margins $area [dict get $limits margin]]
     lappend lines {*}[worst_lines [figures $result] $saturated {core_1v2_na "core current at 1.2 V"
         line_pct_per_v "line sensitivity" startup_pct "start-up current"} {gain "loop gain"

@@ -77,6 +77,9 @@ namespace eval ::ketsi::size::ptat {
     # the saturated devices whose V_DS margin is held, with their unit and terminals
     variable saturated {MN1 MN2 MN2C MN5 MN6 MN6C MP3 MP3C MP4 MP5 MP5C MP6 MP7 MP7C}
 
+    # the output copy into VDD/2, whose line the cell holds
+    variable output i7
+
     variable state
 }
 
@@ -356,109 +359,16 @@ proc ::ketsi::size::ptat::excess {shortfall} {
     }
 }
 
-# Every constraint at every corner. Each corner is run at its own supply for the margins,
-# shares and start-up, at 1.2 V for the core current, and at both ends of the supply range
-# for the line figure of the output, (I_max - I_min) / I(1.2 V) / 0.42 V, as the supply
-# bench has it. With a bound, the judge stops as soon as the candidate cannot rank ahead of
-# it, and returns complete 0. Seeds are the points of a neighbouring result.
-proc ::ketsi::size::ptat::judge {model sizing {bound {}} {seeds {}}} {
-    variable limits
-    variable order
-    dict with limits {}
-    set area_figure [area $sizing]
-    set result [dict create sizing $sizing area $area_figure points {} supplies {} core {} line {} \
-        shortfalls {} complete 0]
-    set shortfall 0.0
-    set margins {}
-    if {$area_figure > $area} {
-        set item [list area "" "" $area_figure $area]
-        dict lappend result shortfalls $item
-        set shortfall [expr {$shortfall + [excess $item]}]
-    }
-    if {[Cut $bound $shortfall $margins $area_figure]} {
-        return [dict replace $result score [Score $shortfall $margins $area_figure]]
-    }
-
-    # own supply first: margins, shares and start-up, which cut most candidates
-    set order [Order $seeds]
-    foreach corner $order {
-        set seed [expr {[dict exists $seeds points $corner] ? [dict get $seeds points $corner] : {}}]
-        set point [operate $model $sizing $corner {} $seed]
-        dict set result points $corner $point
-        set items [Shortfalls $point $corner]
-        if {[dict get $point running]} {
-            dict for {device value} [dict get $point margins] {
-                lappend margins $value
-                if {$value < $margin} {
-                    lappend items [list margin $device $corner $value $margin]
-                }
-            }
-        }
-        foreach item $items {
-            set shortfall [expr {$shortfall + [excess $item]}]
-        }
-        dict set result shortfalls [concat [dict get $result shortfalls] $items]
-        if {[Cut $bound $shortfall $margins $area_figure]} {
-            return [dict replace $result score [Score $shortfall $margins $area_figure]]
-        }
-    }
-
-    # then the core current at 1.2 V and the output over the supply range
-    foreach corner $order {
-        set point [dict get $result points $corner]
-        if {![dict get $point running]} continue
-        lassign [supplies ::ketsi::size::ptat::operate $model $sizing $corner $point $seeds $limits i7] at items
-        dict set result supplies [dict merge [dict get $result supplies] [dict get $at supplies]]
-        if {[dict exists $at core]} {
-            dict set result core $corner [dict get $at core]
-        }
-        if {[dict exists $at line]} {
-            dict set result line $corner [dict get $at line]
-        }
-        foreach item $items {
-            set shortfall [expr {$shortfall + [excess $item]}]
-        }
-        dict set result shortfalls [concat [dict get $result shortfalls] $items]
-        if {[Cut $bound $shortfall $margins $area_figure]} {
-            return [dict replace $result score [Score $shortfall $margins $area_figure]]
-        }
-    }
-    dict replace $result complete 1 score [Score $shortfall $margins $area_figure]
+proc ::ketsi::size::ptat::judge {model sizing {bound {}} {seeds {}} {load {}}} {
+    judge_cell ptat $model $sizing $bound $seeds $load
 }
 
-# 1 when a partial score already ranks behind the bound. The summed shortfall only grows and
-# each margin still to come can only push the sorted list down, so the partial score bounds
-# the final one.
-proc ::ketsi::size::ptat::Cut {bound shortfall margins area_figure} {
-    if {$bound eq ""} {
-        return 0
-    }
-    ahead $bound [Score $shortfall $margins $area_figure]
+proc ::ketsi::size::ptat::Loaded {point sizing load} {
+    return $point
 }
 
-proc ::ketsi::size::ptat::Score {shortfall margins area_figure} {
-    variable limits
-    variable saturated
-    score $shortfall $margins $area_figure [dict get $limits margin] \
-        [expr {[llength $saturated] * [dict size $::ketsi::size::corners]}]
-}
-
-proc ::ketsi::size::ptat::Order {seeds} {
-    variable order
-    ranked_corners $order $seeds
-}
-
-# The hard shortfalls of a result in words, in the order of the rows
 proc ::ketsi::size::ptat::hard {result} {
-    lmap item [Sorted [dict get $result shortfalls]] {
-        if {[lindex $item 0] eq "margin"} continue
-        describe $item
-    }
-}
-
-proc ::ketsi::size::ptat::Sorted {items} {
-    variable saturated
-    sorted_shortfalls $items $saturated
+    hard_shortfalls ptat $result
 }
 
 # Search
@@ -525,41 +435,9 @@ proc ::ketsi::size::ptat::start {model space fixed} {
     return $sizing
 }
 
-# Best sizing of a space: the local search from the design equations (or from a given start),
-# or every candidate of the space. Each candidate is judged against the best so far, seeded
-# with the points of the best, and the winner is judged again from scratch for the table and
-# the file. The space and the fixed values default to the cell's own.
 proc ::ketsi::size::ptat::search {model {how local} {space {}} {fixed {}} {begin {}}} {
-    if {$space eq ""} {
-        set space $::ketsi::size::ptat::space
-        set fixed $::ketsi::size::ptat::fixed
-    }
-    set judge [list ::ketsi::size::ptat::Seeded $model]
-    variable best {}
-    if {$how eq "local"} {
-        if {$begin eq ""} {
-            set begin [start $model $space $fixed]
-        }
-        lassign [local $space $fixed [nearest $space $begin] $judge $::ketsi::size::ptat::pairs \
-            [list ::ketsi::size::progress ptat]] result winner checked steps
-    } else {
-        lassign [exhaustive $space $fixed $judge] result winner checked
-        set steps 0
-    }
-    set sizing [sizing_of $space $fixed $winner]
-    list $sizing [judge $model $sizing] $checked $steps
+    search_cell ptat $model $how $space $fixed $begin {}
 }
-
-# Judge with the points of the best complete result so far as seeds
-proc ::ketsi::size::ptat::Seeded {model sizing bound} {
-    variable best
-    set result [judge $model $sizing $bound $best]
-    if {[dict get $result complete] && ($best eq "" || [ahead [dict get $result score] [dict get $best score]])} {
-        set best $result
-    }
-    return $result
-}
-
 
 proc ::ketsi::size::ptat::given {sizing} {
     variable space
@@ -586,11 +464,8 @@ proc ::ketsi::size::ptat::describe {shortfall} {
     ::ketsi::fail "unknown constraint '$constraint'"
 }
 
-# Pending rows of a result's shortfalls
 proc ::ketsi::size::ptat::rows {result} {
-    lmap item [Sorted [dict get $result shortfalls]] {
-        row ptat $item ::ketsi::size::ptat::describe
-    }
+    shortfall_rows ptat $result
 }
 
 # Figures of a judged sizing per corner, for the table and the comparison with the benches
