@@ -386,14 +386,16 @@ test check-hard-fails {a checked sizing with a hard shortfall prints its table a
 } {1 1}
 
 test check-margin-only {a checked sizing whose shortfalls are margins only exits zero} -setup {
-    # the hand CTAT values fall short of the CTAT limits, which are opened here so that only
-    # the PTAT margins remain
+    # the PTAT sizing of sizing_margins.tcl with the hand CTAT values, whose CTAT limits are
+    # opened here so that only the PTAT margins remain
     set saved $::ketsi::size::ctat::limits
     set ::ketsi::size::ctat::limits [dict merge $saved {core 1 loop_low 0 loop_high 1 gain 0 phase 0 latch 0
         leak_share 1 drive_share 1e9 start_time 1 rct_floor 0 rct_ceiling 2 area 1e9 line 1e9 margin 0}]
 } -body {
-    set path [file join $cases sizing_margins.tcl]
-    set rows [lmap item [dict get [::ketsi::size::ptat::judge $model [::ketsi::size::read_sizing $path]] shortfalls] {lindex $item 0}]
+    set margins [::ketsi::size::read_sizing [file join $cases sizing_margins.tcl]]
+    set rows [lmap item [dict get [::ketsi::size::ptat::judge $model $margins] shortfalls] {lindex $item 0}]
+    set path [write margins_check.tcl [::ketsi::size::write_sizing [dict merge $margins [dict filter $hand key ctat_*]] \
+        test {} $both {ptat_ ctat_}]]
     set status [catch {::ketsi::size::command iref --check $path} message]
     list [expr {[lsort -unique $rows] eq "margin"}] $status
 } -cleanup {

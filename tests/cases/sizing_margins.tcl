@@ -1,4 +1,4 @@
-# Test input: a ketsi size iref result whose only PTAT shortfalls are V_DS margins, copied from build/sizing, with the hand CTAT values of sizing_hand.tcl
+# Test input: a ketsi size iref result whose only shortfalls are V_DS margins, copied from build/sizing
 # Lengths and widths in um, resistor lengths per segment in um.
 
 # PTAT pair: MN1 (one unit, diode) against MN2 (K units), unit W/L
@@ -40,23 +40,3 @@ set ptat_su_det_m  2
 set ptat_su_w      0.5
 set ptat_su_l      10
 
-# CTAT loop: the hand values of the first ngspice trial of iref_ctat
-set ctat_p_w       2
-set ctat_p_l       5
-set ctat_p_m       4
-set ctat_pd_m      2
-set ctat_cs_w      0.5
-set ctat_cs_l      10
-set ctat_s_w       1
-set ctat_s_l       10
-set ctat_r_w       0.5
-set ctat_r_l       50
-set ctat_rc_n      62
-set ctat_c_w       10
-set ctat_c_l       10
-set ctat_c_m       8
-set ctat_pu_w      0.5
-set ctat_pu_l      10
-set ctat_su_det_m  2
-set ctat_su_w      0.5
-set ctat_su_l      10
