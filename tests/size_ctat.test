@@ -14,7 +14,7 @@ set ctat [dict filter $hand key ctat_*]
 # A running point inside every limit, with the given figures changed
 proc point {args} {
     dict merge {running 1 light 0 vdd 1.2 loop 200e-9 gain 3.0 phase_margin 60.0 latch 2.0 leak 0.0
-        dead_su 1.2 trip_su 0.0 drive 400e-9 charge 1e-6 slew 1e-6 RCT 0.3 SD 0.4 margins {}} $args
+        dead_su 1.2 trip_su 0.0 drive 400e-9 charge 1e-6 slew 1e-6 return 5e-6 RCT 0.3 SD 0.4 margins {}} $args
 }
 
 proc shortfalls {corner args} {
@@ -99,20 +99,20 @@ test trip-inside {SU just under VDD/2 with RCT at 3/4 of its running value holds
     shortfalls tt trip_su 0.599
 } {}
 
-test drive-past {an injector of 5.01 times I_C in the dead state falls short} {
-    shortfalls tt drive [expr {5.01 * 200e-9}]
-} {startup_drive}
-
-test drive-inside {an injector of 4.99 times I_C in the dead state holds} {
-    shortfalls tt drive [expr {4.99 * 200e-9}]
-} {}
-
 test start-past {a start-up charge time of 10.1 us falls short} {
     shortfalls tt charge 10.1e-6
 } {start_time}
 
 test start-inside {a start-up charge time of 9.9 us holds} {
     shortfalls tt charge 9.9e-6
+} {}
+
+test drive-past {an injector of 5.01 times I_C in the dead state falls short} {
+    shortfalls tt drive [expr {5.01 * 200e-9}]
+} {startup_drive}
+
+test drive-inside {an injector of 4.99 times I_C in the dead state holds} {
+    shortfalls tt drive [expr {4.99 * 200e-9}]
 } {}
 
 test rct-low-past {a running V(RCT) of 99.9 mV is less than twice the 50 mV floor} {
@@ -229,6 +229,11 @@ set judged [::ketsi::size::ctat::judge $model $ctat {} {} 6.0]
 test judge-complete {an unbounded judgement runs every corner and keeps the copies it was given} {
     list [dict get $judged complete] [dict size [dict get $judged points]] [dict get $judged load]
 } {1 9 6.0}
+
+test return-hand {the return is ln(25) time constants of the unity-gain frequency} {
+    set point [::ketsi::size::ctat::Loaded [dict get $judged points ff_hot] $ctat 6.0]
+    format %.4f [expr {[dict get $point return] * 2.0 * acos(-1.0) * [dict get $point ugf] / log(25.0)}]
+} {1.0000}
 
 test judge-gain-form {g_m R_C is the sensing device's transconductance times R_C} {
     set point [dict get $judged points tt]

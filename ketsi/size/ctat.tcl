@@ -14,8 +14,8 @@ namespace eval ::ketsi::size::ctat {
         phase       45.0
         latch       1.0
         leak_share  0.02
-        drive_share 5.0
         start_time  10e-6
+        drive_share 5.0
         rct_floor   0.050
         rct_ceiling 0.700
         area        4500.0
@@ -500,11 +500,11 @@ proc ::ketsi::size::ctat::Shortfalls {point corner} {
     if {[dict get $point trip_su] > $half} {
         lappend found [list startup_trip "" $corner [dict get $point trip_su] $half]
     }
-    if {[dict get $point drive] > $drive_share * $current} {
-        lappend found [list startup_drive "" $corner [expr {[dict get $point drive] / $current}] $drive_share]
-    }
     if {[dict get $point charge] > $start_time} {
         lappend found [list start_time "" $corner [dict get $point charge] $start_time]
+    }
+    if {[dict get $point drive] > $drive_share * $current} {
+        lappend found [list startup_drive "" $corner [expr {[dict get $point drive] / $current}] $drive_share]
     }
     set rct [dict get $point RCT]
     if {$rct < 2.0 * $rct_floor} {
@@ -518,8 +518,11 @@ proc ::ketsi::size::ctat::Shortfalls {point corner} {
 
 # A running point with the figures that depend on the loads of SD, PGC and RCT: the loop's
 # low-frequency gain, unity-gain frequency and phase margin, the time the start-up takes to
-# charge SD to its running value, and the time MP2's current alone takes (a perturbed loop
-# whose MNS has pulled SD down returns at that rate once the start-up is off)
+# charge SD to its running value, the time MP2's current alone takes, and the return of a
+# perturbed loop. A loop knocked about 50 % off its point comes back with the time constant
+# 1 / (2 pi f_u) of its dominant pole, so it is within 2 % after ln(25) of them (schematic
+# runs at ff, 125 C: 24.6 kHz and 22.7 us from R_C near VSS). The return is printed, not
+# held: bounding it at 15 us traded the phase margin at ss_cold down to 38 deg.
 proc ::ketsi::size::ctat::Loaded {point sizing copies} {
     if {![dict get $point running]} {
         return $point
@@ -532,6 +535,7 @@ proc ::ketsi::size::ctat::Loaded {point sizing copies} {
     dict set point cap [dict get $caps cap]
     dict set point charge [expr {[dict get $caps sd] * [dict get $point SD] / max([dict get $point drive], 1e-30)}]
     dict set point slew [expr {[dict get $caps sd] * [dict get $point SD] / [dict get $point i2]}]
+    dict set point return [expr {[dict get $loop valid] ? log(25.0) / (2.0 * acos(-1.0) * [dict get $loop ugf]) : Inf}]
     return $point
 }
 
@@ -615,8 +619,8 @@ proc ::ketsi::size::ctat::describe {shortfall} {
         leak_share {return [format "start-up off current at %s, %.2f %% of the loop against %.0f %%" $corner [expr {$figure * 100}] [expr {$limit * 100}]]}
         startup_dead {return [format "start-up node SU in the dead state at %s, %.3f V against %.3f V" $corner $figure $limit]}
         startup_trip {return [format "start-up node SU with RCT at 3/4 of its running value at %s, %.3f V against %.3f V" $corner $figure $limit]}
-        startup_drive {return [format "injector current in the dead state at %s, %.1f times I_C against %.0f" $corner $figure $limit]}
         start_time {return [format "start-up charge time of SD at %s, %.1f us against %.0f us" $corner [expr {$figure * 1e6}] [expr {$limit * 1e6}]]}
+        startup_drive {return [format "injector current in the dead state at %s, %.1f times I_C against %.0f" $corner $figure $limit]}
         rct_low - rct_high {return [format "V(RCT) at %s, %.0f mV against %.0f mV" $corner [expr {$figure * 1e3}] [expr {$limit * 1e3}]]}
         area {return [format "area %.0f um2 against %.0f um2" $figure $limit]}
         running {return "no running operating point at $corner"}
@@ -652,6 +656,8 @@ proc ::ketsi::size::ctat::figures {result} {
             cap_pf [expr {[dict get $point cap] * 1e12}] \
             startup_pct [expr {100.0 * [dict get $point leak] / $current}] \
             slew_us [expr {[dict get $point slew] * 1e6}] \
+            drive_ratio [expr {[dict get $point drive] / $current}] \
+            return_us [expr {[dict get $point return] * 1e6}] \
             margin_min_mv [expr {1e3 * [tcl::mathfunc::min {*}[dict values [dict get $point margins]]]}] \
             edge_min_mv [expr {1e3 * [tcl::mathfunc::min {*}[dict values [dict get $point edges]]]}]]
         dict for {device value} [dict get $point margins] {
@@ -663,7 +669,7 @@ proc ::ketsi::size::ctat::figures {result} {
 }
 
 proc ::ketsi::size::ctat::figures_text {result} {
-    figure_lines [figures $result] {startup_pct edge_min_mv line_pct_per_v latch cap_pf gain_lf slew_us}
+    figure_lines [figures $result] {startup_pct edge_min_mv line_pct_per_v latch cap_pf gain_lf slew_us drive_ratio}
 }
 
 proc ::ketsi::size::ctat::table {result} {
@@ -683,6 +689,8 @@ proc ::ketsi::size::ctat::table {result} {
         latch            "I(MNS)/I(MP2) above the point"
         startup_pct      "start-up current (% of I_C)"
         slew_us          "SD charged by MP2 alone (us)"
+        drive_ratio      "injector, dead state / I_C"
+        return_us        "return from 50 % off (us)"
         margin_min_mv    "least V_DS - 4 phi_t (mV)"
         edge_min_mv      "least V_DS - V_DSsat (mV)"
     }
