@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
 CELLS := iref_ptat iref_ctat
 LAID_OUT := iref_ptat
-BENCHES := ptat_dc ptat_supply ptat_temp ptat_startup ptat_leak ctat_dc ctat_supply ctat_temp ctat_startup ctat_leak ctat_loop
+BENCHES := ptat_dc ptat_supply ptat_temp ptat_startup ptat_leak ctat_dc ctat_supply ctat_temp ctat_startup ctat_leak ctat_loop sum_temp
 CONFIGS := signoff/iref.toml
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -27,6 +27,7 @@ The tool itself has its model: the UICM with a drain term, a mobility term and t
 | `make bench-size` | the sizing search of each loop on one core, with its wall time, model evaluations and candidates |
 | `bin/ketsi size iref --check SIZING --figures FILE --figures-ctat FILE` | ketsi's tables and shortfalls of a given sizing at every corner, the figures of each loop in a file; exits non-zero on a hard constraint |
 | `bin/cell-results --predictions FILE doc/iref_ptat.md` | the figures of ketsi beside ptat_dc in ngspice, written into the document |
+| `bin/cell-results --cell ctat [--jobs N] ...` | the results, crossing and prediction tables of iref_ctat on the schematic, written into doc/iref_ctat.md, one `signoff sim` a run and N runs at a time |
 | `bin/ketsi fit --out model/sg13g2.tcl` | writes the fitted model after a change to the model or the grid |
 | `bin/ketsi device MODEL DEVICE CORNER --w W --l L --temp T --vg V --vd V --vs V --vb V` | one operating point from a parameter file |
 | `bin/ketsi resistor MODEL NAME CORNER --w W --l L --temp T` | one resistor value from a parameter file |
