@@ -1,0 +1,80 @@
+# iref_ctat
+
+`iref_ctat` is the CTAT loop of `iref`. It holds the gate-source voltage of the sensing NMOS MNS across the resistor R_C, so the loop current is I_C = V_GS(MNS) / R_C. V_GS falls with temperature while rppd rises only slightly, so I_C falls by 1200 to 2700 ppm/°C over the nine corners, and `iref_top` will sum it against the PTAT loop as sum_a I_P + sum_b I_C. Its output IOUT is a PMOS copy of I_C.
+
+All sizes are in design/iref/sizing.tcl, which `ketsi size iref` writes together with the PTAT sizes and the summing ratios sum_a and sum_b. The schematic (design/iref/iref_ctat.sch) reads the file, and the cell has no layout yet.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| VDD | supply | 0.9 V to 1.32 V |
+| VSS | ground | |
+| IOUT | output | PMOS copy of I_C (ctat_p_m units, as MP2 and MP3) |
+| PGC | output | gate of the PMOS mirror, for the summing copies in `iref_top` |
+| RCT | output | top of R_C, V(RCT) = V_GS of MNS |
+| SD | inout | drain of MNS, the sensing node |
+| CG | input | gate of the common-source stack MN1 |
+
+SD and CG are joined outside the cell, in `iref_top` and in every bench. ctat_loop puts its AC source between them, so the loop is opened at the gate of MN1 while the operating point stays that of the closed loop.
+
+## Circuit
+
+The loop has three branches fed by one PMOS mirror on PGC. MP3 drives R_C, so V(RCT) is I_C R_C. MP2 delivers the same current into SD, where MNS, with its gate on RCT, sinks it. SD drives MN1, a stack of four devices with their gates on CG, which draws the current of the diode MP1 and so sets PGC. The loop settles where MNS sinks exactly what MP2 delivers, that is where V(RCT) equals the V_GS of MNS at I_C.
+
+| Group | Devices | Role |
+|---|---|---|
+| PMOS mirror | MP1 (diode, ctat_pd_m units), MP2, MP3, MP4 (ctat_p_m units each) | copies of the loop current |
+| Sensing | MNS (gate RCT, drain SD), R_C | sets I_C = V_GS / R_C |
+| Common-source stage | MN1A to MN1D (stack, gates on CG) | turns SD into the diode current of MP1 |
+| Compensation | MC (ctat_c_m NMOS capacitor units on SD) | dominant pole of the loop |
+| Start-up | MPU1 to MPU8, MND, MI | kicks the loop, then turns itself off |
+| Output | MP4 | IOUT |
+
+The feedback is negative. When I_C rises, V(RCT) rises, MNS sinks more than MP2 delivers and SD falls. MN1 then draws less from MP1, PGC rises and every copy of the mirror, MP3 among them, carries less. The gain around the loop at low frequency is high (12 at ff_hot to 151 at ss_cold on the schematic) because SD is a high-impedance node. A two-branch loop, in which the sensing NMOS drives the PMOS diode directly, closes with the opposite sign and is unstable wherever g_m R_C exceeds 1 (design review R2.1). MN1 inverts once more and so makes the loop negative. A change of I_C moves the current of MNS g_m R_C times as much as that of MP2, so the loop is negative only while g_m R_C exceeds 1, and ketsi holds it at 1.5 or more at the nine corners.
+
+R_C is rppd, as R_P of `iref_ptat` is. Its temperature coefficient is small (+122 ppm/K in the fitted model), so the fall of I_C comes from V_GS alone, whereas rhigh (-2350 ppm/K) would cancel most of it. Because both loops use the same resistor, a resistor corner moves I_P and I_C in the same direction and the ratio of the two halves of the sum holds.
+
+SD carries the dominant pole. MC is an NMOS capacitor from SD to VSS, held in inversion by the running V(SD), and it places the unity-gain frequency well below the poles of PGC and RCT. PGC carries every PMOS gate of the mirror, and in `iref_top` also the summing copies, three outputs of sum_b units of I_C each (3 sum_b ctat_p_m PMOS units, 18 for the committed sizing). ketsi sizes MC with those copies on PGC, which lowers the second pole and costs phase margin (design review R3.3). The cell benches have no copies, so their phase margin is that of the cell alone.
+
+The loop also has a zero-current state, in which PGC sits at VDD, RCT at VSS and SD near VSS. The start-up detects it with MND, ctat_su_det_m copies of MNS with their gate on RCT, against the pull-up stack MPU1 to MPU8, whose gates are on SD. In the dead state MND is off and the stack pulls the node SU high, so the injector MI (drain on VDD, source on SD) charges SD and MN1 starts the mirror. Once the loop runs, MND sinks a copy of the loop current and pulls SU low, and MI stays off with its source above its gate. The turn-off follows the loop current itself and not a fixed gate voltage (design review DR7).
+
+## Benches
+
+The benches are xschem schematics in benches/iref/, netlisted into build/bench/ and run by `signoff sim` on the schematic netlist. Each joins SD to CG and holds the output at VDD/2 with a voltage-controlled source, as the PTAT benches do.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| ctat_dc | operating point | i_out_na, core_na (current into VDD less the output), v_rct_mv, v_sd_mv, v_pgc_mv, v_su_mv, rct_window (1 when V(RCT) lies between 50 and 700 mV), the V_DS margin above 4 phi_t of MP1, MN1, MP2, MNS, MP3 and MP4 and the least of them |
+| ctat_supply | VDD from 0.9 V to 1.32 V | line_pct_per_v |
+| ctat_temp | -40 °C to 125 °C in 5 °C steps | drift_ppm_per_c (box), tc_ppm_per_c, falling (1 when every step falls) |
+| ctat_startup | VDD ramped from 0 V in tramp (1 us, 10 us, 100 us, 1 ms), then held 200 us | settle_us, 1000 when the run ends dead, latched or outside the band |
+| ctat_leak | operating point | startup_na and startup_pct, the channel current of MI |
+| ctat_loop | AC source between SD and CG, then a transient from R_C near VSS (kick=0) or near VDD (kick=1) | gain_lf, phase_lf_deg, ugf_khz, phase_margin_deg, loop_valid, return_us |
+| sum_temp | both cells from -40 °C to 125 °C in 5 °C steps at the corner's supply | drift_ppm_per_c, drift_doubled_ppm_per_c, drift_out_ppm_per_c, i_sum_27_na, i_p_27_na, i_c_27_na, sum_a, sum_b |
+
+sum_temp holds `iref_ptat` (xptat) and `iref_ctat` (xctat) side by side, each with its output into VDD/2, and reads sum_a and sum_b from the sizing file through tcleval() as parameters. It sums the quantities that ketsi/size/summing.tcl sums, the loop currents and not the output copies. I_P is the channel current of MP4 in `iref_ptat`, the diode of its mirror, and I_C that of MP3 in `iref_ctat`, which feeds R_C alone. drift_ppm_per_c is the box drift of sum_a I_P + sum_b I_C, (I_max - I_min) / (I(27 °C) x 165 K) with I(27 °C) interpolated between the steps, and drift_doubled_ppm_per_c the same with sum_b doubled, which is the fault of a doubled CTAT mirror. drift_out_ppm_per_c sums the two output copies instead, for comparison. The device currents are named only in the schematic netlist, so sum_temp runs on the schematic alone. tests/sum_bench.test runs it on stand-in cells with set loop currents, one linear and one that bows, against the hand drifts.
+
+## Results
+
+The results, prediction and crossing tables below are made by `bin/cell-results --cell ctat`, which starts one `signoff sim` a run with its own output folder under build/cell-results/ctat/ and runs as many at a time as the machine has cores. The targets are those of the cell: line at most 1 %/V, output falling at every step, settling and return at most 20 us, phase margin at least 45°, V(RCT) in its window, a least margin of 50 mV and a start-up current below 2 % of the loop.
+
+<!-- Results: written by bin/cell-results from here to the end marker; do not edit. -->
+
+<!-- End of the results written by bin/cell-results. -->
+
+## Predictions
+
+`ketsi size iref` predicts the operating point, the loop and the summed drift at the nine corners with its own model. The table below sets those predictions beside ngspice on the schematic netlist.
+
+<!-- Predictions: written by bin/cell-results from here to the end marker; do not edit. -->
+
+<!-- End of the predictions written by bin/cell-results. -->
+
+## Crossings
+
+The crossings of the specification's ranges are run on the schematic netlist with ctat_dc, ctat_supply, ctat_temp, ctat_startup (all four ramps) and ctat_loop (both kicks), against the cell targets of the results table.
+
+<!-- Crossings: written by bin/cell-results from here to the end marker; do not edit. -->
+
+<!-- End of the crossings written by bin/cell-results. -->
