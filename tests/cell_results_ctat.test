@@ -286,10 +286,10 @@ proc edited {name replace {add ""}} {
     makeFile [join $lines \n] $name $::work
 }
 
-test figures-good {the good file gives every figure at the nine corners, without gain_lf} -body {
+test figures-good {the good file gives every figure at the nine corners, return_us without gain_lf} -body {
     set predictions [ctat::read_predictions $good_figures]
     list [lsort [dict keys $predictions]] [dict size [dict get $predictions tt]] [dict get $predictions fs_hot v_rct_mv]
-} -result [list [lsort $nine] 18 247.618]
+} -result [list [lsort $nine] 19 247.618]
 
 test figures-missing-file {a figures file that is not there fails} -body {
     ctat::read_predictions [file join $cases ctat_figures_absent]
@@ -394,10 +394,10 @@ proc prediction_cell {table label corner} {
     return "no row $label"
 }
 
-test prediction-canned {the canned runs miss the phase margin at fs_cold_lv and the summed drifts} -body {
+test prediction-canned {the canned runs miss the phase margin at fs_cold_lv, the returns and the summed drifts} -body {
     lassign [compared] table misses
     list [llength $misses] [lindex $misses 0] [lindex $misses end]
-} -result {17 {ketsi:miss:predict_ctat_phase_margin_deg_fs_cold_lv phase_margin_deg ketsi 48.3 deg against ngspice 57.2 deg at fs_cold_lv (-15.6 %, limit 15 %)} {ketsi:miss:predict_ctat_drift_doubled_ppm_per_c_fs_hot drift_doubled_ppm_per_c ketsi 719 ppm/°C against ngspice 1102 ppm/°C at fs_hot (-34.8 %, limit 15 %)}}
+} -result {33 {ketsi:miss:predict_ctat_phase_margin_deg_fs_cold_lv phase_margin_deg ketsi 48.3 deg against ngspice 57.2 deg at fs_cold_lv (-15.6 %, limit 15 %)} {ketsi:miss:predict_ctat_drift_doubled_ppm_per_c_fs_hot drift_doubled_ppm_per_c ketsi 719 ppm/°C against ngspice 1102 ppm/°C at fs_hot (-34.8 %, limit 15 %)}}
 
 test prediction-cells {each cell gives ketsi, ngspice and the difference, the margin row its devices} -body {
     lassign [compared {ctat_dc tt vdd=1.2 core_na} 590] table
@@ -415,6 +415,14 @@ test prediction-gain {with gain_lf in ketsi's figures the gain row is judged} -b
     lassign [ctat::prediction_table [ctat::read_predictions $path] [ctat::read_summing $good_table] [canned] $nine] table misses
     list [prediction_cell $table "Loop gain at 1 Hz" tt] [lsearch -all -inline -glob $misses "*gain_lf_ss_cold *"]
 } -result {{70 / 74.9 (-6.6 %)} {{ketsi:miss:predict_ctat_gain_lf_ss_cold  gain_lf ketsi 70 against ngspice 151 at ss_cold (-53.7 %, limit 15 %)}}}
+
+test prediction-return {ketsi's return stands beside both kicks, and without it the rows go} -body {
+    lassign [compared] table misses
+    set older [edited older [dict create {*}[concat {*}[lmap corner $nine {list "$corner return_us" ""}]]]]
+    lassign [ctat::prediction_table [ctat::read_predictions $older] [ctat::read_summing $good_table] [canned] $nine] older_table
+    list [prediction_cell $table "Return, R_C started near VSS (us)" tt] [prediction_cell $table "Return, R_C started near VDD (us)" tt] \
+        [lsearch -all -inline -glob $misses "*return_us_kick?_tt *"] [regexp {Return} $older_table]
+} -result {{**6.27 / 8.78 (-28.6 %)**} {**6.27 / 8.24 (-24.0 %)**} {{ketsi:miss:predict_ctat_return_us_kick0_tt return_us_kick0 ketsi 6.27 us against ngspice 8.78 us at tt (-28.6 %, limit 15 %)} {ketsi:miss:predict_ctat_return_us_kick1_tt return_us_kick1 ketsi 6.27 us against ngspice 8.24 us at tt (-24.0 %, limit 15 %)}} 0}
 
 test prediction-margin-miss {a least margin 20.1 mV off misses, naming both devices} -body {
     lassign [compared {ctat_dc tt "" margin_min_mv} 315.1 {ctat_dc tt "" margin_mp4_mv} 315.1] table misses
@@ -448,9 +456,9 @@ test predictions-write {the section is written and the misses go to stdout} -set
     }
     set text [join [read_lines $document] \n]
     list [string match "*`bin/cell-results --cell ctat --predictions $good_figures $good_table $document` at commit *" $text] \
-        [regexp {has 18 units of summing copies on PGC} $text] [regexp {Misses: 17\.} $text] \
+        [regexp {has 18 units of summing copies on PGC} $text] [regexp {Misses: 33\.} $text] \
         [llength [read_lines [file join $work calls.txt]]]
-} -output "*ketsi:miss:predict_ctat_phase_margin_deg_fs_cold_lv *" -match glob -result {1 1 1 36}
+} -output "*ketsi:miss:predict_ctat_phase_margin_deg_fs_cold_lv *" -match glob -result {1 1 1 45}
 
 test usage {the ctat commands check their arguments} -body {
     list [catch {main {--cell ctat --predictions a b}} message] [string match "usage: *" $message] \
