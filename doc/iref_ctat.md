@@ -61,6 +61,29 @@ The results, prediction and crossing tables below are made by `bin/cell-results 
 
 <!-- Results: written by bin/cell-results from here to the end marker; do not edit. -->
 
+Made by `bin/cell-results --cell ctat signoff/iref.toml doc/iref_ctat.md` at commit 6aa7921, through `signoff sim` on the schematic netlist at each corner (the cell has no layout yet).
+
+| Figure | Bench | tt | ss_cold | ff_hot | Target | Worst |
+|---|---|---|---|---|---|---|
+| Output current, copy of I_C (nA) | ctat_dc | 249 | 277 | 180 | 180 to 220 at tt | |
+| Core current (nA) | ctat_dc | 678 | 692 | 580 |  | |
+| V(RCT), V_GS of MNS (mV) | ctat_dc | 330 | 399 | 220 |  | |
+| V(RCT) in its window (1 = yes) | ctat_dc | 1 | 1 | 1 | 1 | 1 at tt |
+| Least V_DS margin above 4 phi_t (mV) | ctat_dc | 335 | 302 | 167 | at least 50 | 167 at ff_hot |
+| Line, 0.9 V to 1.32 V (%/V) | ctat_supply | 0.197 | 0.728 | 2.38 | at most 1 | 2.38 at ff_hot |
+| Drift, box (ppm/°C) | ctat_temp | 1779 | 1505 | 2215 |  | |
+| Falling with temperature (1 = yes) | ctat_temp | 1 | 1 | 1 | 1 | 1 at tt |
+| Settling, 1 us ramp (us) | ctat_startup | 7.36 | 6.16 | 15.1 | at most 20 | 15.1 at ff_hot |
+| Settling, 10 us ramp (us) | ctat_startup | 2.18 | 5.72 | 5.59 | at most 20 | 5.72 at ss_cold |
+| Settling, 100 us ramp (us) | ctat_startup | 0 | 0 | 0 | at most 20 | 0 at tt |
+| Settling, 1 ms ramp (us) | ctat_startup | 0 | 0 | 0 | at most 20 | 0 at tt |
+| Phase margin (deg) | ctat_loop | 67 | 50.1 | 86.6 | at least 45 | 50.1 at ss_cold |
+| Unity-gain frequency (kHz) | ctat_loop | 88.3 | 163 | 24.6 |  | |
+| Return, R_C started near VSS (us) | ctat_loop | 8.78 | 11.9 | 22.7 | at most 20 | 22.7 at ff_hot |
+| Return, R_C started near VDD (us) | ctat_loop | 8.24 | 5.5 | 15.8 | at most 20 | 15.8 at ff_hot |
+| Start-up current (% of loop) | ctat_leak | 2.37e-09 | 3.59e-15 | 0.000465 | at most 2 | 0.000465 at ff_hot |
+| Targets missed | | none | none | line, return at kick=0 | | |
+
 <!-- End of the results written by bin/cell-results. -->
 
 ## Predictions
