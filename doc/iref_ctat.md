@@ -92,6 +92,26 @@ Made by `bin/cell-results --cell ctat signoff/iref.toml doc/iref_ctat.md` at com
 
 <!-- Predictions: written by bin/cell-results from here to the end marker; do not edit. -->
 
+Made by `bin/cell-results --cell ctat --predictions build/sizing/figures_ctat.txt build/sizing/check.txt doc/iref_ctat.md` at commit 2db857c, through `signoff sim signoff/iref_crossings.toml` with ctat_dc (at each corner's own supply and again at 1.2 V), ctat_loop (kick=0 and kick=1) and sum_temp on the schematic netlist at each corner, from the figures written by `ketsi size iref --check design/iref/sizing.tcl --figures-ctat build/sizing/figures_ctat.txt`.
+
+Schematic netlist, ketsi / ngspice (ketsi - ngspice):
+
+| Figure | tt | ss_cold | ff_hot | ss_cold_rbcs | ff_hot_lv_rwcs | sf_cold_lv | fs_cold_lv | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| I_C, output copy (nA) | 252 / 249 (+1.5 %) | 271 / 277 (-2.1 %) | 192 / 180 (+6.4 %) | 345 / 353 (-2.4 %) | 136 / 127 (+7.2 %) | 285 / 292 (-2.4 %) | 247 / 254 (-2.7 %) | 231 / 223 (+3.5 %) | 185 / 175 (+5.5 %) |
+| Core current at 1.2 V (nA) | 682 / 678 (+0.6 %) | 711 / 723 (-1.8 %) | 562 / 543 (+3.5 %) | 889 / 908 (-2.1 %) | 436 / 426 (+2.4 %) | 772 / 787 (-1.9 %) | 681 / 695 (-2.1 %) | 629 / 617 (+2.0 %) | 518 / 503 (+3.1 %) |
+| V(RCT) = V_GS of MNS (mV) | 335.6 / 329.9 (+5.7 mV) | 393.9 / 398.9 (-5.0 mV) | 231.2 / 219.8 (+11.4 mV) | 410.9 / 416.4 (-5.4 mV) | 200.6 / 188.8 (+11.7 mV) | 377.1 / 382.5 (-5.4 mV) | 327.7 / 333.6 (-5.8 mV) | 310.0 / 302.1 (+7.9 mV) | 247.6 / 237.5 (+10.2 mV) |
+| Loop gain: ketsi g_m R_C, ngspice at 1 Hz | 3.97 / 74.9 (not compared) | 5.67 / 151 (not compared) | 2.36 / 12.1 (not compared) | 5.37 / 137 (not compared) | 2.31 / 13 (not compared) | 5.36 / 134 (not compared) | 5.01 / 105 (not compared) | 2.89 / 37.5 (not compared) | 2.55 / 20.5 (not compared) |
+| Phase margin (deg) | 61 / 67 (-9.0 %) | 43.1 / 50.1 (-13.9 %) | 78.5 / 86.6 (-9.4 %) | 47.3 / 53 (-10.8 %) | 78.4 / 87 (-9.9 %) | 46 / 53.5 (-14.0 %) | **48.3 / 57.2 (-15.6 %)** | 73.7 / 78.8 (-6.5 %) | 76.4 / 83.2 (-8.1 %) |
+| Unity-gain frequency (kHz) | 81.8 / 88.3 (-7.4 %) | 151 / 163 (-7.1 %) | 26.3 / 24.6 (+6.7 %) | 162 / 176 (-8.0 %) | 21.2 / 19.2 (+10.2 %) | 150 / 158 (-5.0 %) | 134 / 137 (-2.1 %) | 38.3 / 40.6 (-5.6 %) | 28.8 / 28.2 (+2.0 %) |
+| Return, R_C started near VSS (us) | **6.27 / 8.78 (-28.6 %)** | **3.39 / 11.9 (-71.4 %)** | 19.5 / 22.7 (-14.2 %) | **3.16 / 7.99 (-60.4 %)** | **24.2 / 17.2 (+40.5 %)** | **3.41 / 8.54 (-60.1 %)** | **3.82 / 6.74 (-43.4 %)** | 13.4 / 12.4 (+8.3 %) | **17.8 / 6.58 (+170.4 %)** |
+| Return, R_C started near VDD (us) | **6.27 / 8.24 (-24.0 %)** | **3.39 / 5.5 (-38.4 %)** | **19.5 / 15.8 (+23.2 %)** | **3.16 / 5.75 (-45.0 %)** | **24.2 / 20.2 (+19.9 %)** | **3.41 / 5.16 (-33.9 %)** | **3.82 / 6.58 (-42.0 %)** | **13.4 / 8.94 (+49.6 %)** | **17.8 / 13.1 (+36.4 %)** |
+| Least V_DS margin (mV) | MP1 335.2 / MP1 335.0 (+0.1 mV) | MN1 306.8 / MN1 302.2 (+4.7 mV) | MP1 178.3 / MP1 167.3 (+11.0 mV) | MN1 291.1 / MN1 286.1 (+5.0 mV) | MP1 152.7 / MP1 142.2 (+10.4 mV) | MP2 343.2 / MP2 335.1 (+8.1 mV) | MNS 335.4 / MN1 332.1 (+3.3 mV) | MP1 220.4 / MP1 211.4 (+9.0 mV) | MNS 234.5 / MNS 220.8 (+13.7 mV) |
+| Summed drift, box (ppm/°C) | 219 / 256 (-14.6 %) | 203 / 208 (-2.5 %) | **237 / 353 (-32.8 %)** | **381 / 65.7 (+480.5 %)** | **381 / 716 (-46.8 %)** | **248 / 162 (+52.9 %)** | **190 / 391 (-51.4 %)** | **248 / 156 (+58.6 %)** | **190 / 378 (-49.9 %)** |
+| Summed drift, CTAT mirror doubled (ppm/°C) | **583 / 912 (-36.1 %)** | **502 / 773 (-35.0 %)** | **708 / 1136 (-37.7 %)** | **282 / 504 (-43.9 %)** | **1097 / 1551 (-29.3 %)** | **476 / 765 (-37.8 %)** | **720 / 1114 (-35.4 %)** | **475 / 757 (-37.2 %)** | **719 / 1102 (-34.8 %)** |
+
+The ketsi column of the phase margin, the unity-gain frequency and the return has 18 units of summing copies on PGC, the load that `iref_top` will add, while the ngspice column (ctat_loop) has the cell alone with no copies. Every other row has the same load on both sides. ketsi's return is ln(25) / (2 pi f_u), a loop 50 % off its point coming back within 2 % on its dominant pole, while ctat_loop starts R_C near VSS or near VDD with the start-up in place. ketsi's figures give no gain_lf, so the gain row sets its g_m R_C beside the bench's |T| at 1 Hz and judges nothing. The summed drifts are of sum_a I_P + sum_b I_C with sum_a = 1.683 and sum_b = 2.958, where I_P is the current of MP4 in iref_ptat and I_C that of MP3 in iref_ctat on the ngspice side, and the model's loop currents on ketsi's. A cell in bold is a miss, a figure more than 15 % or a voltage or margin more than 20 mV from ngspice. Misses: 33.
+
 <!-- End of the predictions written by bin/cell-results. -->
 
 ## Crossings
