@@ -86,6 +86,8 @@ Made by `bin/cell-results --cell ctat signoff/iref.toml doc/iref_ctat.md` at com
 
 <!-- End of the results written by bin/cell-results. -->
 
+At the locked corners the loop runs in its window, starts within 15.1 us at every ramp, keeps at least 167 mV above 4 phi_t on every device and falls with temperature at every step. Two targets are missed at ff_hot. The line figure is 2.38 %/V, and the return from R_C near VSS takes 22.7 us. Both stand in signoff/pending as the schematic rows of iref:spec:ctat_line and iref:spec:ctat_return. The output at tt is 249 nA, above the 180 to 220 nA window that ketsi sizes I_C for, because ketsi itself predicts 252 nA for this sizing (ketsi:miss:size_ctat_loop_high_tt). The phase margin of the cell alone is least at ss_cold, 50.1°.
+
 ## Predictions
 
 `ketsi size iref` predicts the operating point, the loop and the summed drift at the nine corners with its own model. The table below sets those predictions beside ngspice on the schematic netlist.
@@ -114,10 +116,42 @@ The ketsi column of the phase margin, the unity-gain frequency and the return ha
 
 <!-- End of the predictions written by bin/cell-results. -->
 
+The operating point is predicted well. The currents land within 7.2 %, V(RCT) within 12 mV and the least margin within 14 mV, with ketsi high at the hot corners, and it names the same least device at eight of the nine corners. ketsi's phase margin lies 5 to 9° under the bench's, the direction that its 18 units of summing copies on PGC give, and its unity-gain frequency within 11 %. The one miss of these rows, 48.3° against 57.2° at fs_cold_lv, is of that kind and not a like-for-like error. The loop gain is not compared, because the figures file leaves out ketsi's gain_lf.
+
+The return misses at 16 of its 18 cells. ketsi's estimate comes from the unity-gain frequency alone and is 1.4 to 3.5 times short at tt and the cold corners (3.4 us against 11.9 us from R_C near VSS at ss_cold) and up to 2.7 times long at fs_hot, so it does not stand for the large-signal start from a rail that ctat_loop runs.
+
+The summed drift misses at seven corners and the doubled-mirror drift at all nine. ngspice gives 256, 208 and 353 ppm/°C at tt, ss_cold and ff_hot against ketsi's 219, 203 and 237, and the worst corner is ff_hot_lv_rwcs at 716 ppm/°C, not ss_cold_rbcs (66 ppm/°C in ngspice, 381 ppm/°C in ketsi). The error lies in the slope of I_C. The loop currents of ketsi's summing sweep fall by 1445 ppm/°C at tt (924 at ss_cold_rbcs, 2238 at ff_hot_lv_rwcs), where ctat_temp reads 1779 ppm/°C (1222 and 2715), while its I_P rises by 4614 ppm/°C against 4448 in ptat_temp and both currents at 27 °C agree within 3 %. The sum is a small difference of two steep slopes, so a CTAT slope some 20 % shallow moves it by more than its own size. With the CTAT mirror doubled, ngspice reads 773 to 1136 ppm/°C at the locked corners, where ketsi's figures are 35 to 38 % lower, so that fault stands out from the 400 ppm/°C drift row further than ketsi predicts. Each miss is printed as a ketsi:miss:predict_ctat row.
+
+ketsi does not predict the line figure well either, which the table does not compare. It gives 1.49 %/V at ss_cold and 1.01 %/V at ff_hot, where the schematic reads 0.73 and 2.38 %/V, and 1.22 %/V at ff_hot_lv_rwcs against 3.77 %/V.
+
 ## Crossings
 
 The crossings of the specification's ranges are run on the schematic netlist with ctat_dc, ctat_supply, ctat_temp, ctat_startup (all four ramps) and ctat_loop (both kicks), against the cell targets of the results table.
 
 <!-- Crossings: written by bin/cell-results from here to the end marker; do not edit. -->
 
+Made by `bin/cell-results --cell ctat --crossings signoff/iref_crossings.toml doc/iref_ctat.md ss_cold_rbcs ff_hot_lv_rwcs sf_cold_lv fs_cold_lv sf_hot fs_hot` at commit 4c14981, through `signoff sim` on the schematic netlist at each corner.
+
+| Figure | Bench | ss_cold_rbcs | ff_hot_lv_rwcs | sf_cold_lv | fs_cold_lv | sf_hot | fs_hot | Target | Worst |
+|---|---|---|---|---|---|---|---|---|---|
+| Output current, copy of I_C (nA) | ctat_dc | 353 | 127 | 292 | 254 | 223 | 175 |  | |
+| Core current (nA) | ctat_dc | 883 | 353 | 733 | 640 | 647 | 533 |  | |
+| V(RCT), V_GS of MNS (mV) | ctat_dc | 416 | 189 | 382 | 334 | 302 | 237 |  | |
+| V(RCT) in its window (1 = yes) | ctat_dc | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 at ss_cold_rbcs |
+| Least V_DS margin above 4 phi_t (mV) | ctat_dc | 286 | 142 | 335 | 332 | 211 | 221 | at least 50 | 142 at ff_hot_lv_rwcs |
+| Line, 0.9 V to 1.32 V (%/V) | ctat_supply | 0.741 | 3.77 | 0.606 | 0.465 | 0.436 | 0.515 | at most 1 | 3.77 at ff_hot_lv_rwcs |
+| Drift, box (ppm/°C) | ctat_temp | 1222 | 2715 | 1558 | 2099 | 1534 | 2077 |  | |
+| Falling with temperature (1 = yes) | ctat_temp | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 at ss_cold_rbcs |
+| Settling, 1 us ramp (us) | ctat_startup | 6.56 | 18 | 5.55 | 6.51 | 8.59 | 12.6 | at most 20 | 18 at ff_hot_lv_rwcs |
+| Settling, 10 us ramp (us) | ctat_startup | 6.04 | 12.8 | 4.84 | 3.05 | 0 | 8.27 | at most 20 | 12.8 at ff_hot_lv_rwcs |
+| Settling, 100 us ramp (us) | ctat_startup | 0 | 26.8 | 0 | 0 | 0 | 0 | at most 20 | 26.8 at ff_hot_lv_rwcs |
+| Settling, 1 ms ramp (us) | ctat_startup | 0 | 0 | 0 | 0 | 0 | 0 | at most 20 | 0 at ss_cold_rbcs |
+| Phase margin (deg) | ctat_loop | 53 | 87 | 53.5 | 57.2 | 78.8 | 83.2 | at least 45 | 53 at ss_cold_rbcs |
+| Unity-gain frequency (kHz) | ctat_loop | 176 | 19.2 | 158 | 137 | 40.6 | 28.2 |  | |
+| Return, R_C started near VSS (us) | ctat_loop | 7.99 | 17.2 | 8.54 | 6.74 | 12.4 | 6.58 | at most 20 | 17.2 at ff_hot_lv_rwcs |
+| Return, R_C started near VDD (us) | ctat_loop | 5.75 | 20.2 | 5.16 | 6.58 | 8.94 | 13.1 | at most 20 | 20.2 at ff_hot_lv_rwcs |
+| Targets missed | | none | line, settling at tramp=100u, return at kick=1 | none | none | none | none | | |
+
 <!-- End of the crossings written by bin/cell-results. -->
+
+Every crossing runs in its window, falls with temperature at every step and keeps a phase margin of at least 53° and a least margin of at least 142 mV. ff_hot_lv_rwcs (ff, 125 °C, 0.9 V, res_wcs) misses three targets: the line figure, 3.77 %/V, settling after the 100 us ramp, 26.8 us, and the return from R_C near VDD, 20.2 us. The other five crossings meet every target. The three misses stand as ketsi:crossing:ctat rows.
