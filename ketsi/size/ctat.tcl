@@ -368,66 +368,74 @@ proc ::ketsi::size::ctat::Capacitances {sizing point copies} {
 # and T = -v_sd / v_in. Returns {re im}.
 proc ::ketsi::size::ctat::Return {point caps omega} {
     dict with point {}
-    set ypgc [list $gp1 [expr {$omega * [dict get $caps pgc]}]]
-    set yrct [list $grct [expr {$omega * [dict get $caps rct]}]]
-    set ysd [list $gsd [expr {$omega * [dict get $caps sd]}]]
-    set vpgc [Divide [list [expr {-$gm1}] 0.0] $ypgc]
-    set vrct [Divide [Scale $vpgc [expr {-$k3}]] $yrct]
-    set into [Add [Scale $vpgc [expr {-$k2}]] [Scale $vrct [expr {-$gms}]]]
-    Scale [Divide $into $ysd] -1.0
-}
+    set bp [expr {$omega * [dict get $caps pgc]}]
+    set br [expr {$omega * [dict get $caps rct]}]
+    set bs [expr {$omega * [dict get $caps sd]}]
 
-proc ::ketsi::size::ctat::Add {a b} {
-    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
-}
+    # v_pgc = -gm1 / (gp1 + j bp)
+    set d [expr {$gp1 * $gp1 + $bp * $bp}]
+    set pr [expr {-$gm1 * $gp1 / $d}]
+    set pi [expr {$gm1 * $bp / $d}]
 
-proc ::ketsi::size::ctat::Scale {a k} {
-    list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}]
-}
+    # v_rct = -k3 v_pgc / (grct + j br)
+    set d [expr {$grct * $grct + $br * $br}]
+    set rr [expr {-$k3 * ($pr * $grct + $pi * $br) / $d}]
+    set ri [expr {-$k3 * ($pi * $grct - $pr * $br) / $d}]
 
-proc ::ketsi::size::ctat::Divide {a b} {
-    lassign $a p q
-    lassign $b r s
-    set d [expr {$r * $r + $s * $s}]
-    list [expr {($p * $r + $q * $s) / $d}] [expr {($q * $r - $p * $s) / $d}]
+    # T = (k2 v_pgc + gms v_rct) / (gsd + j bs)
+    set nr [expr {$k2 * $pr + $gms * $rr}]
+    set ni [expr {$k2 * $pi + $gms * $ri}]
+    set d [expr {$gsd * $gsd + $bs * $bs}]
+    list [expr {($nr * $gsd + $ni * $bs) / $d}] [expr {($ni * $gsd - $nr * $bs) / $d}]
 }
 
 # Low-frequency gain, its phase, unity-gain frequency and phase margin of a running point,
-# as the loop bench reads them: the phase is unwrapped from 1 Hz up a grid of 40 points a
-# decade, and a gain with no unity crossing below 1 GHz gives no margin. The margin counts
-# only where the low-frequency gain is above 1 with a phase within 10 degrees of 0.
+# as the loop bench reads them: the phase is unwrapped from 1 Hz up a grid of 10 points a
+# decade, the first fall of the gain through 1 below 1 GHz is found between two of them by
+# bisection in ln f, and a gain with no such fall gives no margin. The margin counts only
+# where the low-frequency gain is above 1 with a phase within 10 degrees of 0.
 proc ::ketsi::size::ctat::Margin {point caps} {
     set pi [expr {acos(-1.0)}]
-    set previous {}
-    set unwrapped 0.0
+    set degrees [expr {180.0 / $pi}]
+    lassign [Return $point $caps [expr {2.0 * $pi}]] re im
+    set gain [expr {hypot($re, $im)}]
+    set phase_lf [expr {atan2($im, $re) * $degrees}]
+    set last [list 1.0 $gain $phase_lf $phase_lf]
     set crossing {}
-    for {set k 0} {$k <= 360} {incr k} {
-        set frequency [expr {pow(10.0, $k / 40.0)}]
+    for {set k 1} {$k <= 90} {incr k} {
+        set frequency [expr {pow(10.0, $k / 10.0)}]
         lassign [Return $point $caps [expr {2.0 * $pi * $frequency}]] re im
         set magnitude [expr {hypot($re, $im)}]
-        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
-        if {$previous eq ""} {
-            set unwrapped $phase
-            set gain $magnitude
-            set phase_lf $phase
-        } else {
-            lassign $previous last_frequency last_magnitude last_phase last_unwrapped
-            set jump [expr {$phase - $last_phase}]
-            set jump [expr {$jump - 360.0 * round($jump / 360.0)}]
-            set unwrapped [expr {$last_unwrapped + $jump}]
-            if {$crossing eq "" && $last_magnitude >= 1.0 && $magnitude < 1.0} {
-                set fraction [expr {log($last_magnitude) / log($last_magnitude / $magnitude)}]
-                set crossing [list [expr {$last_frequency * pow($frequency / $last_frequency, $fraction)}] \
-                    [expr {$last_unwrapped + $fraction * ($unwrapped - $last_unwrapped)}]]
-            }
+        set phase [expr {atan2($im, $re) * $degrees}]
+        lassign $last low_frequency low_magnitude low_phase low_unwrapped
+        set jump [expr {$phase - $low_phase}]
+        set unwrapped [expr {$low_unwrapped + $jump - 360.0 * round($jump / 360.0)}]
+        if {$low_magnitude >= 1.0 && $magnitude < 1.0} {
+            set crossing [list $low_frequency $low_phase $low_unwrapped $frequency]
+            break
         }
-        set previous [list $frequency $magnitude $phase $unwrapped]
+        set last [list $frequency $magnitude $phase $unwrapped]
     }
     set valid [expr {$gain > 1.0 && abs($phase_lf) <= 10.0 && $crossing ne ""}]
     if {!$valid} {
         return [dict create gain_lf $gain phase_lf $phase_lf ugf 0.0 margin 0.0 valid 0]
     }
-    lassign $crossing ugf phase
+
+    # bisection in ln f between the last point above 1 and the first below
+    lassign $crossing low low_phase low_unwrapped high
+    for {set k 0} {$k < 30} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [Return $point $caps [expr {2.0 * $pi * $middle}]] re im
+        if {hypot($re, $im) >= 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set ugf [expr {sqrt($low * $high)}]
+    lassign [Return $point $caps [expr {2.0 * $pi * $ugf}]] re im
+    set jump [expr {atan2($im, $re) * $degrees - $low_phase}]
+    set phase [expr {$low_unwrapped + $jump - 360.0 * round($jump / 360.0)}]
     dict create gain_lf $gain phase_lf $phase_lf ugf $ugf margin [expr {180.0 + $phase}] valid 1
 }
 
