@@ -88,7 +88,10 @@ proc ::ketsi::size::context {model corner {supply {}} {temp {}}} {
 
 # Runs a command with every @ word replaced by x
 proc ::ketsi::size::At {command x} {
-    {*}[lmap word $command {expr {$word eq "@" ? $x : $word}}]
+    foreach index [lsearch -all -exact $command @] {
+        lset command $index $x
+    }
+    {*}$command
 }
 
 # The x in [low, high] at which a monotonic command (with @ for x) reaches target, by regula
