@@ -94,7 +94,7 @@ At the locked corners the loop runs in its window, starts within 15.1 us at ever
 
 <!-- Predictions: written by bin/cell-results from here to the end marker; do not edit. -->
 
-Made by `bin/cell-results --cell ctat --predictions build/sizing/figures_ctat.txt build/sizing/check.txt doc/iref_ctat.md` at commit 2db857c, through `signoff sim signoff/iref_crossings.toml` with ctat_dc (at each corner's own supply and again at 1.2 V), ctat_loop (kick=0 and kick=1) and sum_temp on the schematic netlist at each corner, from the figures written by `ketsi size iref --check design/iref/sizing.tcl --figures-ctat build/sizing/figures_ctat.txt`.
+Made by `bin/cell-results --cell ctat --predictions build/sizing/figures_ctat.txt build/sizing/check.txt doc/iref_ctat.md` at commit 77f7d95, through `signoff sim signoff/iref_crossings.toml` with ctat_dc (at each corner's own supply and again at 1.2 V), ctat_loop (kick=0 and kick=1) and sum_temp on the schematic netlist at each corner, from the figures written by `ketsi size iref --check design/iref/sizing.tcl --figures-ctat build/sizing/figures_ctat.txt`.
 
 Schematic netlist, ketsi / ngspice (ketsi - ngspice):
 
@@ -103,8 +103,8 @@ Schematic netlist, ketsi / ngspice (ketsi - ngspice):
 | I_C, output copy (nA) | 252 / 249 (+1.5 %) | 271 / 277 (-2.1 %) | 192 / 180 (+6.4 %) | 345 / 353 (-2.4 %) | 136 / 127 (+7.2 %) | 285 / 292 (-2.4 %) | 247 / 254 (-2.7 %) | 231 / 223 (+3.5 %) | 185 / 175 (+5.5 %) |
 | Core current at 1.2 V (nA) | 682 / 678 (+0.6 %) | 711 / 723 (-1.8 %) | 562 / 543 (+3.5 %) | 889 / 908 (-2.1 %) | 436 / 426 (+2.4 %) | 772 / 787 (-1.9 %) | 681 / 695 (-2.1 %) | 629 / 617 (+2.0 %) | 518 / 503 (+3.1 %) |
 | V(RCT) = V_GS of MNS (mV) | 335.6 / 329.9 (+5.7 mV) | 393.9 / 398.9 (-5.0 mV) | 231.2 / 219.8 (+11.4 mV) | 410.9 / 416.4 (-5.4 mV) | 200.6 / 188.8 (+11.7 mV) | 377.1 / 382.5 (-5.4 mV) | 327.7 / 333.6 (-5.8 mV) | 310.0 / 302.1 (+7.9 mV) | 247.6 / 237.5 (+10.2 mV) |
-| Loop gain: ketsi g_m R_C, ngspice at 1 Hz | 3.97 / 74.9 (not compared) | 5.67 / 151 (not compared) | 2.36 / 12.1 (not compared) | 5.37 / 137 (not compared) | 2.31 / 13 (not compared) | 5.36 / 134 (not compared) | 5.01 / 105 (not compared) | 2.89 / 37.5 (not compared) | 2.55 / 20.5 (not compared) |
-| Phase margin (deg) | 61 / 67 (-9.0 %) | 43.1 / 50.1 (-13.9 %) | 78.5 / 86.6 (-9.4 %) | 47.3 / 53 (-10.8 %) | 78.4 / 87 (-9.9 %) | 46 / 53.5 (-14.0 %) | **48.3 / 57.2 (-15.6 %)** | 73.7 / 78.8 (-6.5 %) | 76.4 / 83.2 (-8.1 %) |
+| Loop gain at 1 Hz | **115 / 74.9 (+53.5 %)** | 157 / 151 (+4.1 %) | **48 / 12.1 (+295.7 %)** | 142 / 137 (+3.5 %) | **44 / 13 (+238.4 %)** | 148 / 134 (+9.9 %) | **138 / 105 (+31.3 %)** | **71.7 / 37.5 (+91.1 %)** | **55.8 / 20.5 (+172.3 %)** |
+| Phase margin (deg) | 61 / 67 (-9.0 %) | 43.2 / 50.1 (-13.9 %) | 78.5 / 86.6 (-9.4 %) | 47.3 / 53 (-10.8 %) | 78.4 / 87 (-9.9 %) | 46 / 53.5 (-14.0 %) | **48.3 / 57.2 (-15.6 %)** | 73.7 / 78.8 (-6.5 %) | 76.4 / 83.2 (-8.1 %) |
 | Unity-gain frequency (kHz) | 81.8 / 88.3 (-7.4 %) | 151 / 163 (-7.1 %) | 26.3 / 24.6 (+6.7 %) | 162 / 176 (-8.0 %) | 21.2 / 19.2 (+10.2 %) | 150 / 158 (-5.0 %) | 134 / 137 (-2.1 %) | 38.3 / 40.6 (-5.6 %) | 28.8 / 28.2 (+2.0 %) |
 | Return, R_C started near VSS (us) | **6.27 / 8.78 (-28.6 %)** | **3.39 / 11.9 (-71.4 %)** | 19.5 / 22.7 (-14.2 %) | **3.16 / 7.99 (-60.4 %)** | **24.2 / 17.2 (+40.5 %)** | **3.41 / 8.54 (-60.1 %)** | **3.82 / 6.74 (-43.4 %)** | 13.4 / 12.4 (+8.3 %) | **17.8 / 6.58 (+170.4 %)** |
 | Return, R_C started near VDD (us) | **6.27 / 8.24 (-24.0 %)** | **3.39 / 5.5 (-38.4 %)** | **19.5 / 15.8 (+23.2 %)** | **3.16 / 5.75 (-45.0 %)** | **24.2 / 20.2 (+19.9 %)** | **3.41 / 5.16 (-33.9 %)** | **3.82 / 6.58 (-42.0 %)** | **13.4 / 8.94 (+49.6 %)** | **17.8 / 13.1 (+36.4 %)** |
@@ -112,17 +112,29 @@ Schematic netlist, ketsi / ngspice (ketsi - ngspice):
 | Summed drift, box (ppm/°C) | 219 / 256 (-14.6 %) | 203 / 208 (-2.5 %) | **237 / 353 (-32.8 %)** | **381 / 65.7 (+480.5 %)** | **381 / 716 (-46.8 %)** | **248 / 162 (+52.9 %)** | **190 / 391 (-51.4 %)** | **248 / 156 (+58.6 %)** | **190 / 378 (-49.9 %)** |
 | Summed drift, CTAT mirror doubled (ppm/°C) | **583 / 912 (-36.1 %)** | **502 / 773 (-35.0 %)** | **708 / 1136 (-37.7 %)** | **282 / 504 (-43.9 %)** | **1097 / 1551 (-29.3 %)** | **476 / 765 (-37.8 %)** | **720 / 1114 (-35.4 %)** | **475 / 757 (-37.2 %)** | **719 / 1102 (-34.8 %)** |
 
-The ketsi column of the phase margin, the unity-gain frequency and the return has 18 units of summing copies on PGC, the load that `iref_top` will add, while the ngspice column (ctat_loop) has the cell alone with no copies. Every other row has the same load on both sides. ketsi's return is ln(25) / (2 pi f_u), a loop 50 % off its point coming back within 2 % on its dominant pole, while ctat_loop starts R_C near VSS or near VDD with the start-up in place. ketsi's figures give no gain_lf, so the gain row sets its g_m R_C beside the bench's |T| at 1 Hz and judges nothing. The summed drifts are of sum_a I_P + sum_b I_C with sum_a = 1.683 and sum_b = 2.958, where I_P is the current of MP4 in iref_ptat and I_C that of MP3 in iref_ctat on the ngspice side, and the model's loop currents on ketsi's. A cell in bold is a miss, a figure more than 15 % or a voltage or margin more than 20 mV from ngspice. Misses: 33.
+The ketsi column of the phase margin, the unity-gain frequency and the return has 18 units of summing copies on PGC, the load that `iref_top` will add, while the ngspice column (ctat_loop) has the cell alone with no copies. Every other row has the same load on both sides. ketsi's return is ln(25) / (2 pi f_u), a loop 50 % off its point coming back within 2 % on its dominant pole, while ctat_loop starts R_C near VSS or near VDD with the start-up in place. The loop gain is |T| at 1 Hz on both sides. The summed drifts are of sum_a I_P + sum_b I_C with sum_a = 1.683 and sum_b = 2.958, where I_P is the current of MP4 in iref_ptat and I_C that of MP3 in iref_ctat on the ngspice side, and the model's loop currents on ketsi's. A cell in bold is a miss, a figure more than 15 % or a voltage or margin more than 20 mV from ngspice. Misses: 39.
 
 <!-- End of the predictions written by bin/cell-results. -->
 
-The operating point is predicted well. The currents land within 7.2 %, V(RCT) within 12 mV and the least margin within 14 mV, with ketsi high at the hot corners, and it names the same least device at eight of the nine corners. ketsi's phase margin lies 5 to 9° under the bench's, the direction that its 18 units of summing copies on PGC give, and its unity-gain frequency within 11 %. The one miss of these rows, 48.3° against 57.2° at fs_cold_lv, is of that kind and not a like-for-like error. The loop gain is not compared, because the figures file leaves out ketsi's gain_lf.
+The operating point is predicted well. The currents land within 7.2 %, V(RCT) within 12 mV and the least margin within 14 mV, with ketsi high at the hot corners, and it names the same least device at eight of the nine corners. ketsi's phase margin lies 5 to 9° under the bench's, the direction that its 18 units of summing copies on PGC give, and its unity-gain frequency within 11 %. The one miss of these rows, 48.3° against 57.2° at fs_cold_lv, is of that kind and not a like-for-like error. The loop gain at 1 Hz lands within 10 % at the cold corners but is 1.5 to 4 times high at tt and the hot corners (48 against 12.1 at ff_hot). The conductances at SD set that gain: the drain conductances of MP2 and MNS, which the model gives only through its drain term, and at 125 °C the kit's gate tunnelling on SD, which the model does not hold (see Gate leakage below). Which of the two dominates was not separated. The margin and the unity-gain frequency do not depend on the low-frequency gain, so they still land.
 
 The return misses at 16 of its 18 cells. ketsi's estimate comes from the unity-gain frequency alone and is 1.4 to 3.5 times short at tt and the cold corners (3.4 us against 11.9 us from R_C near VSS at ss_cold) and up to 2.7 times long at fs_hot, so it does not stand for the large-signal start from a rail that ctat_loop runs.
 
 The summed drift misses at seven corners and the doubled-mirror drift at all nine. ngspice gives 256, 208 and 353 ppm/°C at tt, ss_cold and ff_hot against ketsi's 219, 203 and 237, and the worst corner is ff_hot_lv_rwcs at 716 ppm/°C, not ss_cold_rbcs (66 ppm/°C in ngspice, 381 ppm/°C in ketsi). The error lies in the slope of I_C. The loop currents of ketsi's summing sweep fall by 1445 ppm/°C at tt (924 at ss_cold_rbcs, 2238 at ff_hot_lv_rwcs), where ctat_temp reads 1779 ppm/°C (1222 and 2715), while its I_P rises by 4614 ppm/°C against 4448 in ptat_temp and both currents at 27 °C agree within 3 %. The sum is a small difference of two steep slopes, so a CTAT slope some 20 % shallow moves it by more than its own size. With the CTAT mirror doubled, ngspice reads 773 to 1136 ppm/°C at the locked corners, where ketsi's figures are 35 to 38 % lower, so that fault stands out from the 400 ppm/°C drift row further than ketsi predicts. Each miss is printed as a ketsi:miss:predict_ctat row.
 
 ketsi does not predict the line figure well either, which the table does not compare. It gives 1.49 %/V at ss_cold and 1.01 %/V at ff_hot, where the schematic reads 0.73 and 2.38 %/V, and 1.22 %/V at ff_hot_lv_rwcs against 3.77 %/V.
+
+## Sizing
+
+`ketsi size iref` sizes the cell in ketsi/size/ctat.tcl after the PTAT loop, with the model's loop solved at each corner through the sensing drain SD, the loop's high-gain node: given V(SD), MN1 and MP1 set PGC, MP3 and R_C set RCT, and the point is where MNS sinks what MP2 delivers. Above the point the same balance shows whether a latched state exists near VDD. The hard constraints are I_C between 180 and 220 nA at tt, the core current at 1.2 V at most 0.7 uA at every corner (start-up included), g_m R_C at least 1.5, a phase margin of at least 45° with the summing copies on PGC, no latched state (MNS sinking more than MP2 delivers at a quarter, half and three quarters of the way from the running V(SD) to VDD), V(RCT) at least twice the 50 mV floor and under the 700 mV ceiling, the start-up's off current under 2 % of I_C, SU above VDD/2 in the dead state and below it with RCT at three quarters of its running value, the injector's dead-state current at most 5 times I_C, the start-up's charge of SD within 10 us, the line figure of the output at most 1 %/V and the area (capacitor included) at most 4500 um². Then the least V_DS margin above 4 phi_t ranks the candidates, then the area, as for the PTAT loop.
+
+The phase margin comes from the node equations of PGC, RCT and SD with their conductances taken from the model by central differences and their capacitances from the gate area (8 fF/um² for a saturated gate), the NMOS capacitor's own curve against its V_GS (6.9 to 12.2 fF/um², from an ngspice AC run of a 10/10 device at tt) and a third of R_C's body capacitance (0.19 fF/um²). ketsi/size/summing.tcl then sweeps both loops from -40 to 125 °C at each corner, solves the CTAT share of the 1 uA output at tt for the least worst box drift, and prints that drift beside the drift with the CTAT mirror doubled. The capacitor carries 3 sum_b units of the loop on PGC, so the CTAT search runs again from its winner when the solved copies differ from those it assumed.
+
+The sizing of commit c3f82a6 falls short of several of its own limits, each listed as a ketsi:miss:size_ctat row of signoff/pending. ketsi predicts a phase margin of 43.2° at ss_cold with the copies (the cell alone measures 50.1°), a core current up to 889 nA at ss_cold_rbcs, where I_C reaches 345 nA, an area of 4821 um², I_C of 252 nA at tt, and an injector 5 to 27 times I_C. The weakest injector of the search space (one 0.5/10 device) cannot meet the last limit. The start-up still settled within 15.1 us at every ramp of the locked corners. `make bench-size` ran the CTAT search in 109 s on one core (2693658 model evaluations, 455 candidates in 20 steps, at commit f7e9fc7 while other runs shared the machine), against an aim of 60 s.
+
+### Gate leakage
+
+At ff, 125 °C the kit's gate tunnelling reaches the loop through SD. The pull-up stack of the start-up has its eight gates on SD and its channels near VDD, so its gate current into SD grows with the supply (0.5 nA at 0.9 V and 3.2 nA at 1.32 V on the first hand sizing, read through 0 V probes), and the MOS capacitor MC leaks about 3 nA from SD to VSS. These currents change what MNS sinks against what MP2 delivers, so on that hand sizing I_C itself rose by 2.2 % from 0.9 V to 1.32 V at ff_hot. The committed sizing reads 2.38 %/V in ctat_supply there. With the pull-up gates of the committed sizing moved to VSS in a trial netlist the figure fell to 0.28 %/V at ff_hot, but the stack then drew 157 nA more at tt, beyond the core-current limit. A pull-up stack half as long (0.5/5 units) gave 1.35 %/V. ketsi's model has no gate current, so the search does not see this trade, and the miss stands as iref:spec:ctat_line/schematic.
 
 ## Crossings
 
