@@ -94,7 +94,7 @@ namespace eval ::ketsi::size::ctat {
     variable copies 9.0
 
     # Each node and the loop are solved to 1e-4 in ln(current), 0.01 %, which is far inside
-    # the model's error and keeps a judgement near 0.1 s.
+    # the model's error and keeps a judgement near 0.15 s.
     variable tolerance 1e-4
 
     variable state
@@ -258,7 +258,9 @@ proc ::ketsi::size::ctat::Finish {model sizing context devices rc current SD cor
     set dead [Solve [list ::ketsi::size::ctat::Ratio $context $devices mpu 0.0 @ $vdd mnd 0.0 @ 0.0] 0.0 $vdd 1.0]
     set drive [Injector $context $devices $dead [expr {$SD / 2.0}] $vdd]
 
-    # drain-source margins above 4 phi_t, and above the saturation edge of eq. 1.1
+    # Drain-source margins above 4 phi_t, and above the saturation edge of eq. 1.1. The edge of
+    # the stack MN1 is taken on one 10 um device at the stack's terminals, because the fitted
+    # lengths end there; it is printed, not held.
     set phit [::ketsi::model::thermal_voltage [dict get $context temp]]
     set margins [dict create]
     set edges [dict create]
