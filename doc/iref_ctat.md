@@ -130,7 +130,7 @@ ketsi does not predict the line figure well either, which the table does not com
 
 The phase margin comes from the node equations of PGC, RCT and SD with their conductances taken from the model by central differences and their capacitances from the gate area (8 fF/um² for a saturated gate), the NMOS capacitor's own curve against its V_GS (6.9 to 12.2 fF/um², from an ngspice AC run of a 10/10 device at tt) and a third of R_C's body capacitance (0.19 fF/um²). ketsi/size/summing.tcl then sweeps both loops from -40 to 125 °C at each corner, solves the CTAT share of the 1 uA output at tt for the least worst box drift, and prints that drift beside the drift with the CTAT mirror doubled. The capacitor carries 3 sum_b units of the loop on PGC, so the CTAT search runs again from its winner when the solved copies differ from those it assumed.
 
-The sizing of commit c3f82a6 falls short of several of its own limits, each listed as a ketsi:miss:size_ctat row of signoff/pending. ketsi predicts a phase margin of 43.2° at ss_cold with the copies (the cell alone measures 50.1°), a core current up to 889 nA at ss_cold_rbcs, where I_C reaches 345 nA, an area of 4821 um², I_C of 252 nA at tt, and an injector 5 to 27 times I_C. The weakest injector of the search space (one 0.5/10 device) cannot meet the last limit. The start-up still settled within 15.1 us at every ramp of the locked corners. `make bench-size` ran the CTAT search in 109 s on one core (2693658 model evaluations, 455 candidates in 20 steps, at commit f7e9fc7 while other runs shared the machine), against an aim of 60 s.
+The sizing of commit c3f82a6 falls short of several of its own limits, each listed as a ketsi:miss:size_ctat row of signoff/pending. ketsi predicts a phase margin of 43.2° at ss_cold with the copies (the cell alone measures 50.1°), a core current up to 889 nA at ss_cold_rbcs, where I_C reaches 345 nA, an area of 4821 um², I_C of 252 nA at tt, and an injector 5 to 27 times I_C. The weakest injector of the search space (one 0.5/10 device) cannot meet the last limit. The start-up still settled within 15.1 us at every ramp of the locked corners. `make bench-size` ran the CTAT search, both summing sweeps and the second search with the solved copies in 102.3 s on one core (2693658 model evaluations, 455 candidates in 20 steps, at commit 7953654), against an aim of 60 s; the PTAT search took 19.1 s in the same run.
 
 ### Gate leakage
 
