@@ -624,6 +624,29 @@ proc ::ketsi::size::figure_lines {table skip} {
     return [join $lines \n]\n
 }
 
+# Figures that every cell gives at a running corner: the loop current, the output copy, the
+# core current at its own supply and at 1.2 V, and the line figure (output is the point's key
+# of its output copy)
+proc ::ketsi::size::loop_figures {result corner point output} {
+    dict create \
+        loop_na [expr {[dict get $point loop] * 1e9}] \
+        i_out_na [expr {[dict get $point $output] * 1e9}] \
+        core_na [expr {[dict get $point core] * 1e9}] \
+        core_1v2_na [expr {[dict exists $result core $corner] ? [dict get $result core $corner] * 1e9 : "n/a"}] \
+        line_pct_per_v [expr {[dict exists $result line $corner] ? [dict get $result line $corner] : "n/a"}]
+}
+
+# The least V_DS margin above 4 phi_t and above the saturation edge, then each device's margin
+proc ::ketsi::size::margin_figures {point} {
+    set row [dict create \
+        margin_min_mv [expr {1e3 * [tcl::mathfunc::min {*}[dict values [dict get $point margins]]]}] \
+        edge_min_mv [expr {1e3 * [tcl::mathfunc::min {*}[dict values [dict get $point edges]]]}]]
+    dict for {device value} [dict get $point margins] {
+        dict set row margin_[string tolower $device]_mv [expr {$value * 1e3}]
+    }
+    return $row
+}
+
 # Lines of a table of figures (rows of key and label) across the corners
 proc ::ketsi::size::corner_table {table rows} {
     set order [dict keys $::ketsi::size::corners]

@@ -648,12 +648,7 @@ proc ::ketsi::size::ctat::figures {result} {
     dict for {corner point} [dict get $result points] {
         if {![dict get $point running]} continue
         set current [dict get $point loop]
-        set row [dict create \
-            loop_na [expr {$current * 1e9}] \
-            i_out_na [expr {[dict get $point i4] * 1e9}] \
-            core_na [expr {[dict get $point core] * 1e9}] \
-            core_1v2_na [expr {[dict exists $result core $corner] ? [dict get $result core $corner] * 1e9 : "n/a"}] \
-            line_pct_per_v [expr {[dict exists $result line $corner] ? [dict get $result line $corner] : "n/a"}] \
+        set own [dict create \
             v_rct_mv [expr {[dict get $point RCT] * 1e3}] \
             v_sd_mv [expr {[dict get $point SD] * 1e3}] \
             v_pgc_mv [expr {[dict get $point PGC] * 1e3}] \
@@ -667,13 +662,8 @@ proc ::ketsi::size::ctat::figures {result} {
             startup_pct [expr {100.0 * [dict get $point leak] / $current}] \
             slew_us [expr {[dict get $point slew] * 1e6}] \
             drive_ratio [expr {[dict get $point drive] / $current}] \
-            return_us [expr {[dict get $point return] * 1e6}] \
-            margin_min_mv [expr {1e3 * [tcl::mathfunc::min {*}[dict values [dict get $point margins]]]}] \
-            edge_min_mv [expr {1e3 * [tcl::mathfunc::min {*}[dict values [dict get $point edges]]]}]]
-        dict for {device value} [dict get $point margins] {
-            dict set row margin_[string tolower $device]_mv [expr {$value * 1e3}]
-        }
-        dict set table $corner $row
+            return_us [expr {[dict get $point return] * 1e6}]]
+        dict set table $corner [dict merge [loop_figures $result $corner $point i4] $own [margin_figures $point]]
     }
     return $table
 }

@@ -474,12 +474,7 @@ proc ::ketsi::size::ptat::figures {result} {
     dict for {corner point} [dict get $result points] {
         if {![dict get $point running]} continue
         set loop_current [dict get $point loop]
-        set row [dict create \
-            loop_na [expr {$loop_current * 1e9}] \
-            i_out_na [expr {[dict get $point i7] * 1e9}] \
-            core_na [expr {[dict get $point core] * 1e9}] \
-            core_1v2_na [expr {[dict exists $result core $corner] ? [dict get $result core $corner] * 1e9 : "n/a"}] \
-            line_pct_per_v [expr {[dict exists $result line $corner] ? [dict get $result line $corner] : "n/a"}] \
+        set own [dict create \
             v_rpt_mv [expr {[dict get $point RPT] * 1e3}] \
             v_ng_mv [expr {[dict get $point NG] * 1e3}] \
             v_pg_mv [expr {[dict get $point PG] * 1e3}] \
@@ -489,13 +484,8 @@ proc ::ketsi::size::ptat::figures {result} {
             v_x6_mv [expr {[dict get $point X6] * 1e3}] \
             vcn_share [expr {[dict get $point i5] / $loop_current}] \
             vcp_share [expr {[dict get $point i6] / $loop_current}] \
-            startup_pct [expr {100.0 * [dict get $point leak] / $loop_current}] \
-            margin_min_mv [expr {1e3 * [tcl::mathfunc::min {*}[dict values [dict get $point margins]]]}] \
-            edge_min_mv [expr {1e3 * [tcl::mathfunc::min {*}[dict values [dict get $point edges]]]}]]
-        dict for {device value} [dict get $point margins] {
-            dict set row margin_[string tolower $device]_mv [expr {$value * 1e3}]
-        }
-        dict set table $corner $row
+            startup_pct [expr {100.0 * [dict get $point leak] / $loop_current}]]
+        dict set table $corner [dict merge [loop_figures $result $corner $point i7] $own [margin_figures $point]]
     }
     return $table
 }

@@ -177,13 +177,16 @@ proc ::ketsi::size::summing::shortfalls {result} {
         lappend found [list drift "" $corner $drift [dict get $limits drift]]
     }
 
-    # the fault is judged by the drift row at the locked corners
-    set locked [dict filter [dict get $result doubled] script {corner value} {expr {$corner in $::ketsi::size::locked}}]
-    lassign [worst $locked max] corner doubled
+    lassign [worst [Locked [dict get $result doubled]] max] corner doubled
     if {$doubled < [dict get $limits row]} {
         lappend found [list doubled_escapes "" $corner $doubled [dict get $limits row]]
     }
     return $found
+}
+
+# The figures of the locked corners, at which the fault is judged
+proc ::ketsi::size::summing::Locked {values} {
+    dict filter $values script {corner value} {expr {$corner in $::ketsi::size::locked}}
 }
 
 # Shortfalls of the CTAT loop's fall with temperature, which the sweep finds
@@ -243,24 +246,17 @@ proc ::ketsi::size::summing::table {result} {
     if {![dict get $result solved]} {
         return "summing: no solution, the loops do not run at tt"
     }
-    set order [dict keys $::ketsi::size::corners]
-    set lines [list [format "%-30s" figure][join [lmap corner $order {format %15s $corner}] ""]]
-    foreach {key label} {drifts "box drift (ppm/C)" doubled "doubled CTAT mirror (ppm/C)" falling "I_C falling (flag)"} {
-        set line [format "%-30s" $label]
-        foreach corner $order {
-            if {[dict exists $result $key $corner]} {
-                append line [format %15.4g [dict get $result $key $corner]]
-            } else {
-                append line [format %15s "not running"]
-            }
-        }
-        lappend lines $line
+    set table [dict create]
+    dict for {corner drift} [dict get $result drifts] {
+        dict set table $corner [dict create drifts $drift doubled [dict get $result doubled $corner] \
+            falling [dict get $result falling $corner]]
     }
+    set lines [corner_table $table {drifts "box drift (ppm/C)" doubled "doubled CTAT mirror (ppm/C)"
+        falling "I_C falling (flag)"}]
     lassign [worst [dict get $result drifts] max] corner drift
     lappend lines [format "summing: CTAT share %.3f at tt, a = %.4g, b = %.4g, worst drift %.0f ppm/C at %s" \
         [dict get $result share] [dict get $result a] [dict get $result b] $drift $corner]
-    set locked [dict filter [dict get $result doubled] script {corner value} {expr {$corner in $::ketsi::size::locked}}]
-    lassign [worst $locked max] corner doubled
+    lassign [worst [Locked [dict get $result doubled]] max] corner doubled
     lappend lines [format "doubled CTAT mirror: worst %.0f ppm/C at the locked corners (%s)" $doubled $corner]
     join $lines \n
 }
