@@ -12,7 +12,7 @@ XSCHEM := xschem --rcfile design/iref/xschemrc -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
 CELLS := iref_ptat iref_ctat
-LAID_OUT := iref_ptat
+LAID_OUT := iref_ptat iref_ctat
 BENCHES := ptat_dc ptat_supply ptat_temp ptat_startup ptat_leak ctat_dc ctat_supply ctat_temp ctat_startup ctat_leak ctat_loop sum_temp
 CONFIGS := signoff/iref.toml
 

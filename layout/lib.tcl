@@ -688,11 +688,11 @@ proc ring {kind x1 y1 x2 y2} {
     list $X1 $Y1 $X2 $Y2
 }
 
-# Ring around a box of contents, drawn wider by east to meet a neighbour;
-# returns its outer edge
-proc enclose {kind box {east 0}} {
+# Ring around a box of contents, drawn wider by east and taller by north to
+# meet a neighbour; returns its outer edge
+proc enclose {kind box {east 0} {north 0}} {
     lassign [grown $box $::rule(clear)] x1 y1 x2 y2
-    ring $kind $x1 $y1 [expr {$x2 + $east}] $y2
+    ring $kind $x1 $y1 [expr {$x2 + $east}] [expr {$y2 + $north}]
 }
 
 # Centre of the Metal1 on a ring side
@@ -828,6 +828,44 @@ proc group_place {group x y} {
         lappend all_spots [list [expr {$sx + $dx}] [expr {$sy + $dy}]]
     }
     shifted [dict get $group outer] $dx $dy
+}
+
+# Row of stacks with their tracks in one ring, the supply dropping to the
+# ring, which is drawn taller by north to meet a neighbour
+proc stack_group {cell kind supply slots local {north 0}} {
+    group_begin $cell
+    set columns [row $slots 0 0]
+    link_local $columns $local
+    set tracks [stack_tracks $columns [concat $supply $local]]
+    set outer [enclose $kind [union [columns_box $columns] [track_band $columns $tracks]] 0 $north]
+    set rails [dict create $supply [side_y $outer bottom]]
+    foreach col $columns {
+        wire $col $tracks $rails $local
+    }
+    lassign [inner_x $outer] x1 x2
+    dict for {net y} $tracks {
+        track $net $y $x1 $x2
+    }
+    group_end $cell $outer
+}
+
+# Resistor of count straight segments in a p+ ring, from net at the first
+# lower end to the ring (VSS) at the last
+proc resistor_group {cell unit count net} {
+    global rule
+    group_begin $cell
+    lassign [resistor_chain $unit $count 0 0] body first last
+    set outer [enclose nmos [grown $body [expr {$rule(res_clear) - $rule(clear)}]]]
+
+    lassign $first x y
+    via 1 $x $y
+    lassign [inner_x $outer] x1 x2
+    track $net $y $x1 $x2
+
+    lassign $last x y
+    set end [expr {$y > [lindex $first 1] ? "top" : "bottom"}]
+    rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [side_y $outer $end]
+    group_end $cell $outer
 }
 
 # Router

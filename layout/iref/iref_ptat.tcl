@@ -211,42 +211,6 @@ proc pmos_stack_group {cell} {
     stack_group $cell pmos VDD $slots {P6 S}
 }
 
-# Row of stacks with their tracks, the supply dropping to the ring
-proc stack_group {cell kind supply slots local} {
-    group_begin $cell
-    set columns [row $slots 0 0]
-    link_local $columns $local
-    set tracks [stack_tracks $columns [concat $supply $local]]
-    set outer [enclose $kind [union [columns_box $columns] [track_band $columns $tracks]]]
-    set rails [dict create $supply [side_y $outer bottom]]
-    foreach col $columns {
-        wire $col $tracks $rails $local
-    }
-    lassign [inner_x $outer] x1 x2
-    dict for {net y} $tracks {
-        track $net $y $x1 $x2
-    }
-    group_end $cell $outer
-}
-
-# R_P as straight segments from RPT at the first lower end to the ring (VSS)
-proc resistor_group {cell} {
-    global units rule ptat_rp_n
-    group_begin $cell
-    lassign [resistor_chain $units(rp) $ptat_rp_n 0 0] body first last
-    set outer [enclose nmos [grown $body [expr {$rule(res_clear) - $rule(clear)}]]]
-
-    lassign $first x y
-    via 1 $x $y
-    lassign [inner_x $outer] x1 x2
-    track RPT $y $x1 $x2
-
-    lassign $last x y
-    set end [expr {$y > [lindex $first 1] ? "top" : "bottom"}]
-    rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [side_y $outer $end]
-    group_end $cell $outer
-}
-
 # Floorplan
 
 # Left to right: R_P, the NMOS stacks, the pair under the mirror, the PMOS
@@ -307,7 +271,7 @@ proc draw {} {
         set fold_height [expr {max($fold_height, [stack_height $units($name) 4])}]
     }
 
-    set groups(res) [resistor_group ${top}_res]
+    set groups(res) [resistor_group ${top}_res $units(rp) $ptat_rp_n RPT]
     set groups(nstack) [nmos_stack_group ${top}_nstack]
     set groups(pstack) [pmos_stack_group ${top}_pstack]
 
