@@ -266,8 +266,8 @@ test results-write {the results section is written between its markers} -setup {
     set text [join [read_lines $document] \n]
     list [string match "*Made by `bin/cell-results --cell ctat signoff/iref.toml $document` at commit *" $text] \
         [string match "*old table*" $text] [llength [read_lines [file join $work calls.txt]]] \
-        [lindex [split $text \n] end-4]
-} -result {1 0 30 {| Targets missed | | none | none | line, return at kick=0 | | |}}
+        [lindex [split $text \n] end-4] [regexp {Schematic netlist:.*Targets missed.*Extracted netlist.*Targets missed} $text]
+} -result {1 0 60 {| Targets missed | | none | none | line, return at kick=0 | | |} 1}
 
 # predictions: ketsi's files
 
@@ -465,6 +465,112 @@ test usage {the ctat commands check their arguments} -body {
         [catch {main {--cell ctat --jobs 0 a b}} message] $message \
         [catch {main {--cell nmos a b}} message] $message
 } -result {1 1 1 {--jobs takes a whole number of at least 1, not '0'} 1 {--cell takes ptat or ctat, not 'nmos'}}
+
+# schematic against extracted
+
+test command-extracted {a run on the extracted netlist drops --schematic and has a folder of its own} -body {
+    list [ctat::command signoff/iref.toml runs {ctat_loop tt kick=1} schematic] \
+        [ctat::command signoff/iref.toml runs {ctat_loop tt kick=1} extracted]
+} -result {{signoff sim signoff/iref.toml ctat_loop --corner tt --schematic -j 1 --out runs/ctat_loop.tt.kick1 --at kick=1} {signoff sim signoff/iref.toml ctat_loop --corner tt -j 1 --out runs/ctat_loop.tt.kick1.extracted --at kick=1}}
+
+test command-unknown-netlist {a netlist that is neither fails} -body {
+    ctat::command signoff/iref.toml runs {ctat_dc tt ""} layout
+} -returnCodes error -result {no netlist named 'layout'}
+
+test move-relative-past {a move just past 5 % is named either way, one at 5 % is not} -body {
+    lmap extracted {105.01 94.99 105 95} {ctat::move relative 100 $extracted}
+} -result {{{+5.01 %} 1} {{-5.01 %} 1} {{+5.0 %} 0} {{-5.0 %} 0}}
+
+test move-relative-negative {a move off a negative figure is in % of its size} -body {
+    ctat::move relative -200 -189
+} -result {{+5.5 %} 1}
+
+test move-phase-past {a phase move just past 5 deg is named, in degrees and not in %} -body {
+    list [ctat::move phase 50 44.99] [ctat::move phase 50 54.9] [ctat::move phase 10 10.6]
+} -result {{{-5.01 deg} 1} {{+4.9 deg} 0} {{+0.6 deg} 0}}
+
+test move-zero-base {a move off zero has no base and is named, zero to zero is not} -body {
+    list [ctat::move relative 0 0.5] [ctat::move relative 0 0]
+} -result {{{no base} 1} {{0 %} 0}}
+
+test worst-settling-orders {the worst settling is the highest ramp, first or last} -body {
+    list [ctat::row_figure [canned {ctat_startup tt tramp=1u settle_us} 19.5] ctat_startup tt worst settle_us] \
+        [ctat::row_figure [canned {ctat_startup tt tramp=1m settle_us} 19.5] ctat_startup tt worst settle_us]
+} -result {19.5 19.5}
+
+test worst-settling-lacks {a missing ramp fails the worst settling} -body {
+    ctat::row_figure [canned {ctat_startup tt tramp=100u settle_us} drop] ctat_startup tt worst settle_us
+} -returnCodes error -result {schematic ctat_startup gave no settle_us at ctat_startup tt tramp=100u}
+
+test extracted-runs {the comparison runs every ramp for the worst settling and one kick} -body {
+    lmap run [ctat::extracted_runs $ctat::extracted_rows tt] {join $run}
+} -result {{ctat_dc tt } {ctat_supply tt } {ctat_temp tt } {ctat_startup tt tramp=1u} {ctat_startup tt tramp=10u} {ctat_startup tt tramp=100u} {ctat_startup tt tramp=1m} {ctat_loop tt kick=0}}
+
+# The good figures with ketsi's line at the nine corners, as the table of the same commit gives it
+proc with_line {} {
+    set values {tt 0.1577 ss_cold 1.486 ff_hot 1.009 ss_cold_rbcs 1.507 ff_hot_lv_rwcs 1.224
+        sf_cold_lv 1.481 fs_cold_lv 1.451 sf_hot 0.8657 fs_hot 1.047}
+    ctat::read_predictions [edited with_line.txt {} [lmap {corner value} $values {list $corner line_pct_per_v $value}]]
+}
+
+test extracted-table {moves are bold and listed, and figures ketsi does not give are a dash} -body {
+    set schematic [canned]
+    set extracted [canned {ctat_dc tt "" core_na} 900 {ctat_loop ff_hot kick=0 phase_margin_deg} 80]
+    lassign [ctat::extracted_table [with_line] $schematic $extracted {tt ff_hot}] table moves
+    set lines [split $table \n]
+    list [string trim [lindex [split [lindex $lines 3] |] 2]] \
+        [regexp {^- / (\S+) / \1 \(0\.0 %\)$} [string trim [lindex [split [lindex $lines 7] |] 2]]] $moves
+} -result {{**682 / 678 / 900 (+32.8 %)**} 1 {{Core current (nA) at tt, 678 to 900 (+32.8 %)} {Phase margin (deg) at ff_hot, 86.6 to 80 (-6.6 deg)}}}
+
+test extracted-lacks-ketsi {a ketsi figure that a row needs and the file lacks fails} -body {
+    set predictions [dict remove [with_line] tt]
+    ctat::extracted_table $predictions [canned] [canned] {tt}
+} -returnCodes error -result {ketsi's figures give no i_out_na at tt}
+
+test extracted-lacks-run {an extracted run without a figure fails, naming the netlist} -body {
+    set extracted [dict merge [canned {ctat_temp tt "" drift_ppm_per_c} drop] {netlist extracted}]
+    ctat::extracted_table [with_line] [canned] $extracted {tt}
+} -returnCodes error -result {extracted ctat_temp gave no drift_ppm_per_c at ctat_temp tt}
+
+# area
+
+test area-ketsi {ketsi's CTAT area is the area row after the CTAT figures, not the PTAT one} -body {
+    ctat::read_area $good_table
+} -result 4821
+
+test area-no-ctat {a table with the PTAT part alone fails} -body {
+    set path [makeFile [join [lrange [read_lines $good_table] 0 30] \n] ptat_only.txt $work]
+    ctat::read_area $path
+} -returnCodes error -match glob -result {*has no CTAT table}
+
+test area-garbled {an area row with its unit stuck to the number fails} -body {
+    set path [makeFile [string map {"4821" "4821um2"} [join [read_lines $good_table] \n]] garbled_area.txt $work]
+    ctat::read_area $path
+} -returnCodes error -match glob -result {*has no CTAT row 'area (um2)' with a number}
+
+test drawn-good {the drawn area is the report's figure of iref_ctat, not of iref_ptat} -body {
+    set path [makeFile {{"figures": {"iref_ptat.area_um2": 3642.8, "iref_ctat.area_um2": 4429.5249, "spec.ctat_line": 2.4}}} report.json $work]
+    ctat::read_drawn $path
+} -result 4429.5249
+
+test drawn-missing {a report without the figure fails, and so does a missing report} -body {
+    set path [makeFile {{"figures": {"iref_ptat.area_um2": 3642.8}}} report_ptat.json $work]
+    list [catch {ctat::read_drawn $path} message] $message [catch {ctat::read_drawn [file join $work none.json]} message] \
+        [string match "cannot read signoff report *" $message]
+} -result [list 1 "[file join $work report_ptat.json] has no figure iref_ctat.area_um2" 1 1]
+
+test drawn-garbled {a figure that is not a positive number fails} -body {
+    set path [makeFile {{"figures": {"iref_ctat.area_um2": null}}} report_null.json $work]
+    ctat::read_drawn $path
+} -returnCodes error -match glob -result {*gives iref_ctat.area_um2 as 'null', not an area}
+
+test area-past {a count just over 10 % off either way is a pending row, one at 10 % is not} -body {
+    lmap ketsi {1100.1 899.9 1100 900} {lindex [ctat::area_verdict $ketsi 1000] 1}
+} -result {{ketsi:miss:ctat_area_count               ketsi counts 1100 um2 against 1000 um2 drawn (+10.01 %, limit 10 %)} {ketsi:miss:ctat_area_count               ketsi counts 900 um2 against 1000 um2 drawn (-10.01 %, limit 10 %)} {} {}}
+
+test area-hand {the committed count and the drawn cell of the report give 8.8 % by hand} -body {
+    lindex [ctat::area_verdict 4821 4429.5249] 0
+} -result {ketsi counts 4821 um2 against 4430 um2 drawn (+8.8 %, limit 10 %)}
 
 # cleanupTests clears the counts, so read them first
 set failed $::tcltest::numTests(Failed)

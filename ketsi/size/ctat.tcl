@@ -669,7 +669,7 @@ proc ::ketsi::size::ctat::figures {result} {
 }
 
 proc ::ketsi::size::ctat::figures_text {result} {
-    figure_lines [figures $result] {startup_pct edge_min_mv line_pct_per_v latch cap_pf slew_us drive_ratio}
+    figure_lines [figures $result] {startup_pct edge_min_mv latch cap_pf slew_us drive_ratio}
 }
 
 proc ::ketsi::size::ctat::table {result} {

@@ -55,6 +55,12 @@ The benches are xschem schematics in benches/iref/, netlisted into build/bench/ 
 
 sum_temp holds `iref_ptat` (xptat) and `iref_ctat` (xctat) side by side, each with its output into VDD/2, and reads sum_a and sum_b from the sizing file through tcleval() as parameters. It sums the quantities that ketsi/size/summing.tcl sums, the loop currents and not the output copies. I_P is the channel current of MP4 in `iref_ptat`, the diode of its mirror, and I_C that of MP3 in `iref_ctat`, which feeds R_C alone. drift_ppm_per_c is the box drift of sum_a I_P + sum_b I_C, (I_max - I_min) / (I(27 °C) x 165 K) with I(27 °C) interpolated between the steps, and drift_doubled_ppm_per_c the same with sum_b doubled, which is the fault of a doubled CTAT mirror. drift_out_ppm_per_c sums the two output copies instead, for comparison. The device currents are named only in the schematic netlist, so sum_temp runs on the schematic alone. tests/sum_bench.test runs it on stand-in cells with set loop currents, one linear and one that bows, against the hand drifts.
 
+## Layout
+
+<!-- Area: written by bin/cell-results from here to the end marker; do not edit. -->
+
+<!-- End of the area written by bin/cell-results. -->
+
 ## Results
 
 The results, prediction and crossing tables below are made by `bin/cell-results --cell ctat`, which starts one `signoff sim` a run with its own output folder under build/cell-results/ctat/ and runs as many at a time as the machine has cores. The targets are those of the cell: line at most 1 %/V, output falling at every step, settling and return at most 20 us, phase margin at least 45°, V(RCT) in its window, a least margin of 50 mV and a start-up current below 2 % of the loop.
@@ -87,6 +93,12 @@ Made by `bin/cell-results --cell ctat signoff/iref.toml doc/iref_ctat.md` at com
 <!-- End of the results written by bin/cell-results. -->
 
 At the locked corners the loop runs in its window, starts within 15.1 us at every ramp, keeps at least 167 mV above 4 phi_t on every device and falls with temperature at every step. Two targets are missed at ff_hot. The line figure is 2.38 %/V, and the return from R_C near VSS takes 22.7 us. Both stand in signoff/pending as the schematic rows of iref:spec:ctat_line and iref:spec:ctat_return. The output at tt is 249 nA, above the 180 to 220 nA window that ketsi sizes I_C for, because ketsi itself predicts 252 nA for this sizing (ketsi:miss:size_ctat_loop_high_tt). The phase margin of the cell alone is least at ss_cold, 50.1°.
+
+## Schematic and extracted
+
+<!-- Extracted: written by bin/cell-results from here to the end marker; do not edit. -->
+
+<!-- End of the extracted comparison written by bin/cell-results. -->
 
 ## Predictions
 
