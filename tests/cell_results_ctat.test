@@ -169,6 +169,10 @@ test failed-exit {a non-zero exit that no missed row explains fails} -body {
     ctat::parse_run ctat_dc tt "" "ctat_dc tt: i_out_na=1\n" 1
 } -returnCodes error -result "signoff sim ctat_dc tt failed:\nctat_dc tt: i_out_na=1\n"
 
+test missed-row-exit-extracted {a missed row on the extracted netlist, which names no netlist, keeps the figures} -body {
+    ctat::parse_run ctat_supply ff_hot "" "ctat_supply ff_hot: inom=1.7787e-07, line_pct_per_v=2.3987, i_nom_na=177.87\nrow ctat_line, missed: 2.39866 %/V (at most 1) at ff_hot\nNot a sign-off. Extracted netlists; runs in x\n" 1
+} -result {inom 1.7787e-07 line_pct_per_v 2.3987 i_nom_na 177.87}
+
 test missed-row-exit {a non-zero exit from a missed spec row keeps the figures} -body {
     ctat::parse_run ctat_loop ff_hot kick=0 "ctat_loop ff_hot kick=0.0: phase_margin_deg=86.6, return_us=22.743\nrow ctat_return, missed on the schematic: 22.743 us (at most 20) at ff_hot kick=0.0\n" 1
 } -result {phase_margin_deg 86.6 return_us 22.743}
@@ -571,6 +575,17 @@ test area-past {a count just over 10 % off either way is a pending row, one at 1
 test area-hand {the committed count and the drawn cell of the report give 8.8 % by hand} -body {
     lindex [ctat::area_verdict 4821 4429.5249] 0
 } -result {ketsi counts 4821 um2 against 4430 um2 drawn (+8.8 %, limit 10 %)}
+
+test area-write {the area table is written between its markers, and a count past 10 % goes to stdout} -setup {
+    lassign [dict get $markers area] begin end
+    set document [makeFile "# Cell\n\n$begin\n\nold table\n\n$end\n" area.md $work]
+    set report [makeFile {{"figures": {"iref_ctat.area_um2": 4300}}} report_small.json $work]
+} -body {
+    ctat::write_area $good_table $report $document
+    set text [join [read_lines $document] \n]
+    list [string match "*| ketsi's count | 4821 |*| Drawn, signoff's iref_ctat.area_um2 | 4300 |*| Difference | +12.1 % (limit 10 %) |*" $text] \
+        [string match "*old table*" $text]
+} -output "ketsi:miss:ctat_area_count               ketsi counts 4821 um2 against 4300 um2 drawn (+12.1 %, limit 10 %)\n" -result {1 0}
 
 # cleanupTests clears the counts, so read them first
 set failed $::tcltest::numTests(Failed)

@@ -445,8 +445,8 @@ proc ::ketsi::size::ctat::Margin {point caps} {
 
 # The drawn cell is estimated as the PTAT cell's fit (a fixed part for the rings and channels
 # plus 1.75 times the gate and resistor body area), with the capacitor as one dense device
-# (1.15 times its gate area). The CTAT layout is not drawn yet, so this is the PTAT fit
-# carried over, not a fit of its own.
+# (1.15 times its gate area). This is the PTAT fit carried over, not a fit of its own; it
+# counts 8.8 % more than the drawn CTAT cell (doc/iref_ctat.md, Layout).
 namespace eval ::ketsi::size::ctat {
     variable footprint {fixed 1200.0 scale 1.75 capacitor 1.15}
 }

@@ -6,7 +6,7 @@ The tool proves itself on blocks it sizes. The first is `iref`, a 1 uA reference
 
 ## State
 
-Two cells of `iref` exist so far. `iref_ptat` is the PTAT loop, drawn in xschem (design/iref/iref_ptat.sch) and laid out by a Magic Tcl generator (layout/iref/iref_ptat.tcl) that reads the sizing file. `iref_ctat` is the three-branch CTAT loop with its compensation and start-up, drawn in xschem (design/iref/iref_ctat.sch); its layout comes next. `ketsi size iref` (ketsi/size/) sizes both loops with the fitted model at the locked corners and the crossings, solves the summing ratios a and b of the output a I_P + b I_C for the least worst-case drift, always writes its best sizing into design/iref/sizing.tcl, and prints each shortfall as a row of signoff/pending. CI writes the file again and fails on a difference or on a shortfall that the pending list does not hold with its figure. doc/iref_ptat.md and doc/iref_ctat.md describe the cells, their sizing, their results, ketsi's predictions beside ngspice and the crossings.
+Two cells of `iref` exist so far. `iref_ptat` is the PTAT loop, drawn in xschem (design/iref/iref_ptat.sch) and laid out by a Magic Tcl generator (layout/iref/iref_ptat.tcl) that reads the sizing file. `iref_ctat` is the three-branch CTAT loop with its compensation and start-up, drawn in xschem (design/iref/iref_ctat.sch) and laid out by layout/iref/iref_ctat.tcl from the same sizing file. `ketsi size iref` (ketsi/size/) sizes both loops with the fitted model at the locked corners and the crossings, solves the summing ratios a and b of the output a I_P + b I_C for the least worst-case drift, always writes its best sizing into design/iref/sizing.tcl, and prints each shortfall as a row of signoff/pending. CI writes the file again and fails on a difference or on a shortfall that the pending list does not hold with its figure. doc/iref_ptat.md and doc/iref_ctat.md describe the cells, their sizing, their results, ketsi's predictions beside ngspice and the crossings.
 
 The tool itself has its model: the UICM with a drain term, a mobility term and temperature laws, the resistor model and the mismatch coefficients (ketsi/), fitted by `ketsi fit` to the characterisation runs of char/ into model/sg13g2.tcl. `ketsi check model` proves the fitted model against ngspice at every held-out point, and the points that miss stand in signoff/pending with their errors. doc/model.md describes the model, its extraction and the proof. Everything that is not built or not met yet stands in signoff/pending.
 
@@ -27,7 +27,7 @@ The tool itself has its model: the UICM with a drain term, a mobility term and t
 | `make bench-size` | the sizing search of each loop on one core, with its wall time, model evaluations and candidates |
 | `bin/ketsi size iref --check SIZING --figures FILE --figures-ctat FILE` | ketsi's tables and shortfalls of a given sizing at every corner, the figures of each loop in a file; exits non-zero on a hard constraint |
 | `bin/cell-results --predictions FILE doc/iref_ptat.md` | the figures of ketsi beside ptat_dc in ngspice, written into the document |
-| `bin/cell-results --cell ctat [--jobs N] ...` | the results, crossing and prediction tables of iref_ctat on the schematic, written into doc/iref_ctat.md, one `signoff sim` a run and N runs at a time |
+| `bin/cell-results --cell ctat [--jobs N] ...` | the results (schematic and extracted), the comparison of ketsi, schematic and extracted, the crossing and prediction tables and the area count of iref_ctat, written into doc/iref_ctat.md, one `signoff sim` a run and N runs at a time |
 | `bin/ketsi fit --out model/sg13g2.tcl` | writes the fitted model after a change to the model or the grid |
 | `bin/ketsi device MODEL DEVICE CORNER --w W --l L --temp T --vg V --vd V --vs V --vb V` | one operating point from a parameter file |
 | `bin/ketsi resistor MODEL NAME CORNER --w W --l L --temp T` | one resistor value from a parameter file |

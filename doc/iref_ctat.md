@@ -59,6 +59,14 @@ sum_temp holds `iref_ptat` (xptat) and `iref_ctat` (xctat) side by side, each wi
 
 <!-- Area: written by bin/cell-results from here to the end marker; do not edit. -->
 
+Made by `bin/cell-results --cell ctat --area build/sizing/check.txt build/signoff/iref/report.json doc/iref_ctat.md` at commit 2c2c01f with uncommitted changes, from the table of `ketsi size iref --check` and the figure iref_ctat.area_um2 of the signoff report.
+
+| Area | um2 |
+|---|---|
+| ketsi's count | 4821 |
+| Drawn, signoff's iref_ctat.area_um2 | 4430 |
+| Difference | +8.8 % (limit 10 %) |
+
 <!-- End of the area written by bin/cell-results. -->
 
 ## Results
@@ -97,6 +105,24 @@ At the locked corners the loop runs in its window, starts within 15.1 us at ever
 ## Schematic and extracted
 
 <!-- Extracted: written by bin/cell-results from here to the end marker; do not edit. -->
+
+Made by `bin/cell-results --cell ctat --extracted build/sizing/figures_ctat.txt signoff/iref.toml doc/iref_ctat.md` at commit 2c2c01f with uncommitted changes, through `signoff sim` on both netlists at each corner, from the figures written by `ketsi size iref --model model/sg13g2.tcl --check design/iref/sizing.tcl --figures-ctat build/sizing/figures_ctat.txt`.
+
+ketsi / schematic / extracted (extracted - schematic):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| I_C, output copy (nA) | 252 / 249 / 247 (-0.7 %) | 271 / 277 / 275 (-0.6 %) | 192 / 180 / 179 (-0.9 %) |
+| Core current (nA) | 682 / 678 / 674 (-0.6 %) | 678 / 692 / 688 (-0.6 %) | 595 / 580 / 576 (-0.6 %) |
+| V(RCT), V_GS of MNS (mV) | 336 / 330 / 329 (-0.2 %) | 394 / 399 / 398 (-0.1 %) | 231 / 220 / 219 (-0.4 %) |
+| Least V_DS margin (mV) | 335 / 335 / 335 (-0.1 %) | 307 / 302 / 303 (+0.1 %) | 178 / 167 / 167 (-0.4 %) |
+| Line, 0.9 V to 1.32 V (%/V) | 0.158 / 0.197 / 0.196 (-0.4 %) | 1.49 / 0.728 / 0.728 (-0.1 %) | 1.01 / 2.38 / 2.4 (+0.7 %) |
+| Drift, box (ppm/°C) | - / 1779 / 1781 (+0.1 %) | - / 1505 / 1505 (0.0 %) | - / 2215 / 2218 (+0.2 %) |
+| Worst settling (us) | - / 7.36 / 7.63 (+3.6 %) | **- / 6.16 / 6.91 (+12.2 %)** | - / 15.1 / 15.5 (+2.3 %) |
+| Phase margin (deg) | 61 / 67 / 66.9 (-0.2 deg) | 43.2 / 50.1 / 50 (-0.1 deg) | 78.5 / 86.6 / 86.5 (-0.1 deg) |
+| Unity-gain frequency (kHz) | 81.8 / 88.3 / 87.1 (-1.4 %) | 151 / 163 / 160 (-1.6 %) | 26.3 / 24.6 / 24.2 (-1.5 %) |
+
+A cell in bold moves by more than 5 % of the schematic figure, or 5 deg of phase. Moves: Worst settling (us) at ss_cold, 6.16 to 6.91 (+12.2 %).
 
 <!-- End of the extracted comparison written by bin/cell-results. -->
 
