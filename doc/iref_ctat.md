@@ -126,6 +126,10 @@ A cell in bold moves by more than 5 % of the schematic figure, or 5 deg of phase
 
 <!-- End of the extracted comparison written by bin/cell-results. -->
 
+Extraction moves the operating point by less than 1 %. The loop current and V(RCT) are set by MNS and R_C, and the rppd segments joined in Metal1 extract to the same 2600 um of body. The unity-gain frequency falls by 1.4 to 1.6 % because the wiring adds 145 fF to SD (and 17 fF on CG, which the benches join to SD) beside about 10 pF of MC at its running V(SD) (ketsi's capacitor table). The phase margin moves by less than 0.2°.
+
+Settling moves more, because it is the time at which the current's tail enters the 2 % band, and that tail is slow. The worst settling at ss_cold moves from 6.16 us to 6.91 us (+12 %, at the 1 us ramp). ngspice runs of the extracted deck of that run with some of the extracted capacitors taken out give 6.46 us without those on SD, 6.61 us without those on SU (14 fF beside the small gate of MI, so the injector turns off later) and 6.65 us without those on RCT, so the move comes from the wiring capacitance of the three slow nodes together. The 10 us ramp at ff_hot, which is not the worst of its corner, moves from 5.59 us to 8.58 us. The same deck without any wiring capacitor reads 1.97 us there and without those on SU 6.33 us, so the figure at that ramp depends on small capacitances in both directions. The worst settling of every corner stays within 15.5 us on both netlists.
+
 ## Predictions
 
 `ketsi size iref` predicts the operating point, the loop and the summed drift at the nine corners with its own model. The table below sets those predictions beside ngspice on the schematic netlist.
