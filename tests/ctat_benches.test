@@ -11,7 +11,7 @@ set netlist [file join $root build netlist iref_ctat.spice]
 set figures {
     ctat_dc {i_out_na core_na v_rct_mv v_sd_mv v_pgc_mv v_su_mv rct_window margin_min_mv
              margin_mp1_mv margin_mn1_mv margin_mp2_mv margin_mns_mv margin_mp3_mv margin_mp4_mv}
-    ctat_leak {startup_na startup_pct}
+    ctat_leak {startup_na startup_pct shift_uv}
     ctat_supply {line_pct_per_v i_nom_na}
     ctat_temp {drift_ppm_per_c tc_ppm_per_c falling i_cold_na i_hot_na}
     ctat_startup {settle_us i_end_na v_rct_end_mv}
@@ -165,8 +165,87 @@ test leak-injector {injector current of a lone MI against a 0 V probe on its dra
     set measured [drainCurrentNa $cell $options]
     list [expr {$measured > 0}] \
         [within [dict get $result startup_na] $measured [expr {0.01 * $measured}]] \
-        [within [dict get $result startup_pct] [expr {$measured / 180.0 * 100}] [expr {0.01 * $measured / 180.0 * 100}]]
-} -result {1 ok ok}
+        [within [dict get $result startup_pct] [expr {$measured / 180.0 * 100}] [expr {0.01 * $measured / 180.0 * 100}]] \
+        [dict get $result shift_uv]
+} -result {1 ok ok 0}
+
+# replica against MI itself
+proc swapGateSource {line} {
+    regsub {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line {\1 \2 \4 \3}
+}
+
+proc doubleReplica {line} {
+    regsub {\mm=1\M} $line m=2
+}
+
+# startup_na of the bench and MI's channel current read in the same (second) op of the cell netlist
+proc replicaAndDirect {options {mutation {}}} {
+    set body {}
+    foreach line [withoutCell [benchLines ctat_leak] iref_ctat] {
+        if {$mutation ne "" && [regexp -nocase {^XMREPLICA\s} $line]} {
+            set line [$mutation $line]
+        }
+        if {[regexp -nocase {^\s*\.endc} $line]} {
+            lappend body {let direct_na = @n.xdut.xmi.nsg13_lv_nmos[ids] * 1e9} {echo "direct_na = $&direct_na"}
+        }
+        lappend body $line
+        if {[regexp -nocase {^\s*\.control} $line]} {
+            lappend body {save @n.xdut.xmi.nsg13_lv_nmos[ids]}
+        }
+    }
+    set deck [assemble "ctat_leak with MI read in the same op" [readText $::netlist] $body $options]
+    lassign [simulate $deck 1] log problems
+    set result [figuresOf $log $problems {startup_na direct_na}]
+    list [dict get $result startup_na] [dict get $result direct_na]
+}
+
+test leak-replica-tt {the replica's startup_na against MI's own channel current, cell netlist at tt} -body {
+    lassign [replicaAndDirect {-kit {tt typ} -vdd 1.2 -temp 27}] replica direct
+    list [expr {$direct > 0}] [within $replica $direct [expr {0.01 * $direct}]]
+} -result {1 ok}
+
+test leak-replica-ff-hot {the replica's startup_na against MI's own channel current, cell netlist at ff_hot} -body {
+    lassign [replicaAndDirect {-kit {ff bcs} -vdd 1.32 -temp 125}] replica direct
+    list [expr {$direct > 0}] [within $replica $direct [expr {0.01 * $direct}]]
+} -result {1 ok}
+
+# A replica with drain and source swapped reads the same ids as MI (0.000838804 nA at ff_hot),
+# as the device is symmetric. The faults below swap its gate and source, or double it.
+test leak-replica-faults {a replica with gate and source swapped, or with m=2, misses MI by more than 1 %} -body {
+    lmap mutation {swapGateSource doubleReplica} {
+        lassign [replicaAndDirect {-kit {ff bcs} -vdd 1.32 -temp 125} $mutation] replica direct
+        expr {abs($replica - $direct) > 0.01 * $direct}
+    }
+} -result {1 1}
+
+# The stand-in's SD follows the replica's gate (0 V, then 0.8 V) and its SU the replica's
+# drain (0 V, then 1.2 V). Each moves between the two op runs by the amount given in uV.
+proc movedCase {sdUv suUv} {
+    set params [list follow_sd [expr {$sdUv * 1e-6 / 0.8}] follow_su [expr {$suUv * 1e-6 / 1.2}]]
+    bench ctat_leak [standIn bench_ctat_moving] -kit {tt typ} -params $params
+}
+
+test leak-moved-inside {SD moving 9.5 uV between the op runs still gives the figures} -body {
+    set result [movedCase 9.5 0]
+    list [within [dict get $result shift_uv] 9.5 0.01] [expr {[dict get $result startup_na] > 0}]
+} -result {ok 1}
+
+test leak-moved-outside {SD or SU moving 10.5 uV between the op runs voids the figures} -body {
+    lmap {sd su} {10.5 0 0 10.5} {
+        catch {movedCase $sd $su} message
+        string match "failed run: ngspice: Error: the cell moved by 10.5 uV*; no figure startup_na; no figure startup_pct" $message
+    }
+} -result {1 1}
+
+test leak-moved-worst {shift_uv is the larger move of SD and SU, in both orders} -body {
+    lmap {sd su} {8 4 4 8} {
+        within [dict get [movedCase $sd $su] shift_uv] 8.0 0.01
+    }
+} -result {ok ok}
+
+test leak-no-su {a cell without the net SU fails the leak bench} -body {
+    bench ctat_leak [standIn bench_ctat_no_su] -kit {tt typ}
+} -returnCodes error -match glob -result {failed run: *ngspice: Error*xdut.su*}
 
 # The drain of MI sits on VDD and its terminal current holds the gate-drain tunnelling too
 # (537 fA against 65 fA of channel current at tt on the hand netlist), so these two miss and

@@ -49,7 +49,7 @@ The benches are xschem schematics in benches/iref/, netlisted into build/bench/ 
 | ctat_supply | VDD from 0.9 V to 1.32 V | line_pct_per_v |
 | ctat_temp | -40 °C to 125 °C in 5 °C steps | drift_ppm_per_c (box), tc_ppm_per_c, falling (1 when every step falls) |
 | ctat_startup | VDD ramped from 0 V in tramp (1 us, 10 us, 100 us, 1 ms), then held 200 us | settle_us, 1000 when the run ends dead, latched or outside the band |
-| ctat_leak | operating point | startup_na and startup_pct, the channel current of MI |
+| ctat_leak | operating point, then a second with a replica of MI set to V(SU), V(VDD) and V(SD) of the first | startup_na and startup_pct, the channel current of the replica, and shift_uv, the larger move of SD and SU between the two (above 10 uV the run fails) |
 | ctat_loop | AC source between SD and CG, then a transient from R_C near VSS (kick=0) or near VDD (kick=1) | gain_lf, phase_lf_deg, ugf_khz, phase_margin_deg, loop_valid, return_us |
 | sum_temp | both cells from -40 °C to 125 °C in 5 °C steps at the corner's supply | drift_ppm_per_c, drift_doubled_ppm_per_c, drift_out_ppm_per_c, i_sum_27_na, i_p_27_na, i_c_27_na, sum_a, sum_b |
 
