@@ -75,7 +75,9 @@ The results, prediction and crossing tables below are made by `bin/cell-results 
 
 <!-- Results: written by bin/cell-results from here to the end marker; do not edit. -->
 
-Made by `bin/cell-results --cell ctat signoff/iref.toml doc/iref_ctat.md` at commit 6aa7921, through `signoff sim` on the schematic netlist at each corner (the cell has no layout yet).
+Made by `bin/cell-results --cell ctat signoff/iref.toml doc/iref_ctat.md` at commit 8184b28, through `signoff sim` at each corner.
+
+Schematic netlist:
 
 | Figure | Bench | tt | ss_cold | ff_hot | Target | Worst |
 |---|---|---|---|---|---|---|
@@ -96,6 +98,29 @@ Made by `bin/cell-results --cell ctat signoff/iref.toml doc/iref_ctat.md` at com
 | Return, R_C started near VSS (us) | ctat_loop | 8.78 | 11.9 | 22.7 | at most 20 | 22.7 at ff_hot |
 | Return, R_C started near VDD (us) | ctat_loop | 8.24 | 5.5 | 15.8 | at most 20 | 15.8 at ff_hot |
 | Start-up current (% of loop) | ctat_leak | 2.37e-09 | 3.59e-15 | 0.000465 | at most 2 | 0.000465 at ff_hot |
+| Targets missed | | none | none | line, return at kick=0 | | |
+
+Extracted netlist (Magic, as signoff simulates it):
+
+| Figure | Bench | tt | ss_cold | ff_hot | Target | Worst |
+|---|---|---|---|---|---|---|
+| Output current, copy of I_C (nA) | ctat_dc | 247 | 275 | 179 | 180 to 220 at tt | |
+| Core current (nA) | ctat_dc | 674 | 688 | 576 |  | |
+| V(RCT), V_GS of MNS (mV) | ctat_dc | 329 | 398 | 219 |  | |
+| V(RCT) in its window (1 = yes) | ctat_dc | 1 | 1 | 1 | 1 | 1 at tt |
+| Least V_DS margin above 4 phi_t (mV) | ctat_dc | 335 | 303 | 167 | at least 50 | 167 at ff_hot |
+| Line, 0.9 V to 1.32 V (%/V) | ctat_supply | 0.196 | 0.728 | 2.4 | at most 1 | 2.4 at ff_hot |
+| Drift, box (ppm/°C) | ctat_temp | 1781 | 1505 | 2218 |  | |
+| Falling with temperature (1 = yes) | ctat_temp | 1 | 1 | 1 | 1 | 1 at tt |
+| Settling, 1 us ramp (us) | ctat_startup | 7.63 | 6.91 | 15.5 | at most 20 | 15.5 at ff_hot |
+| Settling, 10 us ramp (us) | ctat_startup | 2.2 | 5.91 | 8.58 | at most 20 | 8.58 at ff_hot |
+| Settling, 100 us ramp (us) | ctat_startup | 0 | 0 | 0 | at most 20 | 0 at tt |
+| Settling, 1 ms ramp (us) | ctat_startup | 0 | 0 | 0 | at most 20 | 0 at tt |
+| Phase margin (deg) | ctat_loop | 66.9 | 50 | 86.5 | at least 45 | 50 at ss_cold |
+| Unity-gain frequency (kHz) | ctat_loop | 87.1 | 160 | 24.2 |  | |
+| Return, R_C started near VSS (us) | ctat_loop | 9.19 | 14.2 | 23.6 | at most 20 | 23.6 at ff_hot |
+| Return, R_C started near VDD (us) | ctat_loop | 8.68 | 7.51 | 16.1 | at most 20 | 16.1 at ff_hot |
+| Start-up current (% of loop) | ctat_leak | 2.47e-09 | 3.73e-15 | 0.000491 | at most 2 | 0.000491 at ff_hot |
 | Targets missed | | none | none | line, return at kick=0 | | |
 
 <!-- End of the results written by bin/cell-results. -->
