@@ -59,7 +59,7 @@ sum_temp holds `iref_ptat` (xptat) and `iref_ctat` (xctat) side by side, each wi
 
 <!-- Area: written by bin/cell-results from here to the end marker; do not edit. -->
 
-Made by `bin/cell-results --cell ctat --area build/sizing/check.txt build/signoff/iref/report.json doc/iref_ctat.md` at commit 2c2c01f with uncommitted changes, from the table of `ketsi size iref --check` and the figure iref_ctat.area_um2 of the signoff report.
+Made by `bin/cell-results --cell ctat --area build/sizing/check.txt build/signoff/iref/report.json doc/iref_ctat.md` at commit 7581947, from the table of `ketsi size iref --check` and the figure iref_ctat.area_um2 of the signoff report.
 
 | Area | um2 |
 |---|---|
