@@ -868,6 +868,39 @@ proc resistor_group {cell unit count net} {
     group_end $cell $outer
 }
 
+# Cell
+
+# Groups placed in the parts cell in the order given, the n-well around each PMOS group, the
+# router over every tap, VSS and VDD labelled on the lower corners of the rings of vss and vdd,
+# and each of nets on its first tap; returns the outer box of every group
+proc assemble {parts groups places pmos vss vdd nets} {
+    global rule all_taps all_spots
+    load $parts -silent
+    set all_taps {}
+    set all_spots {}
+    set outer [dict create]
+    dict for {name group} $groups {
+        dict set outer $name [group_place $group {*}[dict get $places $name]]
+    }
+    foreach name $pmos {
+        rect nwell {*}[grown [dict get $outer $name] $rule(well)]
+    }
+
+    set ::spots {}
+    route $all_taps
+    lappend all_spots {*}$::spots
+
+    set w [expr {$rule(ring) / 2.0}]
+    lassign [dict get $outer $vss] x1 y1
+    pin VSS m1 [expr {$x1 + $w}] [expr {$y1 + $w}]
+    lassign [dict get $outer $vdd] - y1 x2
+    pin VDD m1 [expr {$x2 - $w}] [expr {$y1 + $w}]
+    foreach net $nets {
+        label_tap $net $all_taps $all_spots
+    }
+    return $outer
+}
+
 # Router
 
 # Nets with several taps: a Metal3 spine from each tap to one Metal4 line for

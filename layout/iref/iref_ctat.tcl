@@ -143,8 +143,8 @@ proc cap_group {cell} {
 # Left to right: R_C, the capacitor, the NMOS, the pull-up. The mirror lies
 # over the NMOS and the pull-up, sharing the pull-up ring's top side. Rings of
 # one kind share their sides, which joins VSS and VDD in the rings, and the
-# NWell keeps its spacing from the NMOS rings. The NMOS and pull-up rings are
-# drawn taller by north to reach their neighbours.
+# NWell keeps its spacing from the NMOS rings. The pull-up ring is drawn taller
+# by north and the mirror ring wider by east to reach their neighbours.
 proc floorplan {sizes} {
     global rule
     lassign $sizes res cap nmos mirror pullup
@@ -177,7 +177,7 @@ proc floorplan {sizes} {
 # Top level
 
 proc draw {} {
-    global top parts rule units fold_height all_taps all_spots
+    global top parts rule units fold_height
     foreach name [info globals ctat_*] {
         global $name
     }
@@ -202,29 +202,13 @@ proc draw {} {
     set groups(mirror) [mirror_group ${top}_mirror $east]
     set groups(pullup) [pullup_group ${top}_pullup $north]
 
-    load $parts -silent
-    set all_taps {}
-    set all_spots {}
+    set order [dict create]
     foreach name {res cap nmos mirror pullup} {
-        set outer($name) [group_place $groups($name) {*}[dict get $places $name]]
-    }
-    foreach name {mirror pullup} {
-        rect nwell {*}[grown $outer($name) $rule(well)]
+        dict set order $name $groups($name)
     }
 
-    set ::spots {}
-    route $all_taps
-    lappend all_spots {*}$::spots
-
-    # Pins, and SU, which the dc bench probes
-    set w [expr {$rule(ring) / 2.0}]
-    lassign $outer(res) x1 y1
-    pin VSS m1 [expr {$x1 + $w}] [expr {$y1 + $w}]
-    lassign $outer(pullup) - y1 x2
-    pin VDD m1 [expr {$x2 - $w}] [expr {$y1 + $w}]
-    foreach net {IOUT PGC RCT SD CG SU} {
-        label_tap $net $all_taps $all_spots
-    }
+    # SU is labelled too, because ctat_dc probes it
+    assemble $parts $order $places {mirror pullup} res pullup {IOUT PGC RCT SD CG SU}
 
     # Areas for the sizing model
     set gates [expr {(3 * $ctat_p_m + $ctat_pd_m) * $ctat_p_w * $ctat_p_l \

@@ -250,7 +250,7 @@ proc floorplan {sizes} {
 # Top level
 
 proc draw {} {
-    global top parts rule units fold_height all_taps all_spots
+    global top parts rule units fold_height
     foreach name [info globals ptat_*] {
         global $name
     }
@@ -311,29 +311,13 @@ proc draw {} {
     puts "$top: mirror in $rows rows, cascodes [lindex $where $pair_split] the pair\
         and [lindex $where $mirror_split] the mirror units"
 
-    load $parts -silent
-    set all_taps {}
-    set all_spots {}
+    set order [dict create]
     foreach name {res nstack pair mirror pstack} {
-        set outer($name) [group_place $groups($name) {*}[dict get $places $name]]
-    }
-    foreach name {mirror pstack} {
-        rect nwell {*}[grown $outer($name) $rule(well)]
+        dict set order $name $groups($name)
     }
 
-    set ::spots {}
-    route $all_taps
-    lappend all_spots {*}$::spots
-
-    # Pins, and the internal nets that the benches probe
-    set w [expr {$rule(ring) / 2.0}]
-    lassign $outer(res) x1 y1
-    pin VSS m1 [expr {$x1 + $w}] [expr {$y1 + $w}]
-    lassign $outer(pstack) - y1 x2
-    pin VDD m1 [expr {$x2 - $w}] [expr {$y1 + $w}]
-    foreach net {IOUT PG VCP VCN RPT SU NG N2 X6} {
-        label_tap $net $all_taps $all_spots
-    }
+    # the internal nets that the benches probe are labelled too
+    assemble $parts $order $places {mirror pstack} res pstack {IOUT PG VCP VCN RPT SU NG N2 X6}
 
     # Areas for the sizing model
     set gates [expr {($ptat_k + 1 + $ptat_su_det_m + 5) * $ptat_n_w * $ptat_n_l \
