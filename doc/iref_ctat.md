@@ -2,7 +2,7 @@
 
 `iref_ctat` is the CTAT loop of `iref`. It holds the gate-source voltage of the sensing NMOS MNS across the resistor R_C, so the loop current is I_C = V_GS(MNS) / R_C. V_GS falls with temperature while rppd rises only slightly, so I_C falls by 1200 to 2700 ppm/°C over the nine corners, and `iref_top` will sum it against the PTAT loop as sum_a I_P + sum_b I_C. Its output IOUT is a PMOS copy of I_C.
 
-All sizes are in design/iref/sizing.tcl, which `ketsi size iref` writes together with the PTAT sizes and the summing ratios sum_a and sum_b. The schematic (design/iref/iref_ctat.sch) reads the file, and the cell has no layout yet.
+All sizes are in design/iref/sizing.tcl, which `ketsi size iref` writes together with the PTAT sizes and the summing ratios sum_a and sum_b. The schematic (design/iref/iref_ctat.sch) and the layout generator (layout/iref/iref_ctat.tcl) both read the file.
 
 ## Ports
 
@@ -41,7 +41,7 @@ The loop also has a zero-current state, in which PGC sits at VDD, RCT at VSS and
 
 ## Benches
 
-The benches are xschem schematics in benches/iref/, netlisted into build/bench/ and run by `signoff sim` on the schematic netlist. Each joins SD to CG and holds the output at VDD/2 with a voltage-controlled source, as the PTAT benches do.
+The benches are xschem schematics in benches/iref/, netlisted into build/bench/ and run by `signoff sim` on the schematic netlist and on the netlist that signoff extracts from the layout. Each joins SD to CG and holds the output at VDD/2 with a voltage-controlled source, as the PTAT benches do.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -53,9 +53,23 @@ The benches are xschem schematics in benches/iref/, netlisted into build/bench/ 
 | ctat_loop | AC source between SD and CG, then a transient from R_C near VSS (kick=0) or near VDD (kick=1) | gain_lf, phase_lf_deg, ugf_khz, phase_margin_deg, loop_valid, return_us |
 | sum_temp | both cells from -40 °C to 125 °C in 5 °C steps at the corner's supply | drift_ppm_per_c, drift_doubled_ppm_per_c, drift_out_ppm_per_c, i_sum_27_na, i_p_27_na, i_c_27_na, sum_a, sum_b |
 
-sum_temp holds `iref_ptat` (xptat) and `iref_ctat` (xctat) side by side, each with its output into VDD/2, and reads sum_a and sum_b from the sizing file through tcleval() as parameters. It sums the quantities that ketsi/size/summing.tcl sums, the loop currents and not the output copies. I_P is the channel current of MP4 in `iref_ptat`, the diode of its mirror, and I_C that of MP3 in `iref_ctat`, which feeds R_C alone. drift_ppm_per_c is the box drift of sum_a I_P + sum_b I_C, (I_max - I_min) / (I(27 °C) x 165 K) with I(27 °C) interpolated between the steps, and drift_doubled_ppm_per_c the same with sum_b doubled, which is the fault of a doubled CTAT mirror. drift_out_ppm_per_c sums the two output copies instead, for comparison. The device currents are named only in the schematic netlist, so sum_temp runs on the schematic alone. tests/sum_bench.test runs it on stand-in cells with set loop currents, one linear and one that bows, against the hand drifts.
+sum_temp holds `iref_ptat` (xptat) and `iref_ctat` (xctat) side by side, each with its output into VDD/2, and reads sum_a and sum_b from the sizing file through tcleval() as parameters. It sums the quantities that ketsi/size/summing.tcl sums, the loop currents and not the output copies. I_P is the channel current of MP4 in `iref_ptat`, the diode of its mirror, and I_C that of MP3 in `iref_ctat`, which feeds R_C alone. drift_ppm_per_c is the box drift of sum_a I_P + sum_b I_C, (I_max - I_min) / (I(27 °C) x 165 K) with I(27 °C) interpolated between the steps, and drift_doubled_ppm_per_c the same with sum_b doubled, which is the fault of a doubled CTAT mirror. drift_out_ppm_per_c sums the two output copies instead, for comparison. The device currents are named only in the schematic netlist, so sum_temp runs on the schematic alone. ctat_leak avoids the names with a replica of MI in the bench, so it runs on both netlists. tests/sum_bench.test runs it on stand-in cells with set loop currents, one linear and one that bows, against the hand drifts.
 
 ## Layout
+
+The layout generator draws the cell with the kit's device generators and the helpers of layout/lib.tcl, so that it holds only the placement and the nets. The cell is 81.5 um by 54.3 um. From west to east it holds R_C, the capacitor, the NMOS group and the pull-up, each in its own ring, with the PMOS mirror over the NMOS group. Rings of one kind share their sides, which joins VSS and VDD in the rings.
+
+| Group | Devices | Drawn as |
+|---|---|---|
+| R_C | 52 rppd segments, 0.5 um by 50 um | straight segments joined in Metal1 at alternate ends, RCT at the first, the last on the ring (VSS), p+ ring |
+| Capacitor | MC, 9 NMOS units of 10/10 | two columns (five and four units) whose gate bars face each other and are joined to SD; every source and drain strip runs out in Metal1 to the ring |
+| NMOS | MN1A to MN1D, MI, MND, MNS | MN1 as one column of four beside a dummy column of four, then MI, then MND, MNS, MND between two dummies, p+ ring |
+| Pull-up | MPU1 to MPU8 | a stack folded into two columns of four between dummy columns, n+ ring in the n-well |
+| PMOS mirror | MP1 to MP4 | one common-centroid row, MP2 MP3 MP4 MP1 MP4 MP3 MP2, with a dummy at each end, sharing the pull-up ring's top side |
+
+The sensing NMOS MNS and the stack MN1 have different widths (0.75 um and 0.5 um), so they do not share a common-centroid row. MNS sits instead between its two detector copies MND, whose ratio to it sets where SU trips. Within each group the nets run as Metal2 tracks over the channels, and the router joins the groups with Metal3 spines and Metal4 lines. VDD and VSS are labelled on the Metal1 of the rings, IOUT, PGC, RCT, SD and CG on their Metal2 tracks, and SU as well, because ctat_dc probes it. The GDS step adds the EXTBlock layer over R_C, which Magic leaves out, and layout/ringcheck.py confirms that every MOS active lies inside a closed ring of the right type.
+
+Most of the area is R_C (1300 um² of resistor body in 2040 um² with its ring) and the capacitor (900 um² of gate in 1250 um²). The NMOS ring is as tall as MN1, a column of four 10 um units, so it leaves room beside the single devices, which are one unit tall. The drawn area is within the area budget of the CTAT cell with its capacitor, 4500 um², and ketsi's count is compared with it below.
 
 <!-- Area: written by bin/cell-results from here to the end marker; do not edit. -->
 
@@ -125,7 +139,7 @@ Extracted netlist (Magic, as signoff simulates it):
 
 <!-- End of the results written by bin/cell-results. -->
 
-At the locked corners the loop runs in its window, starts within 15.1 us at every ramp, keeps at least 167 mV above 4 phi_t on every device and falls with temperature at every step. Two targets are missed at ff_hot. The line figure is 2.38 %/V, and the return from R_C near VSS takes 22.7 us. Both stand in signoff/pending as the schematic rows of iref:spec:ctat_line and iref:spec:ctat_return. The output at tt is 249 nA, above the 180 to 220 nA window that ketsi sizes I_C for, because ketsi itself predicts 252 nA for this sizing (ketsi:miss:size_ctat_loop_high_tt). The phase margin of the cell alone is least at ss_cold, 50.1°.
+At the locked corners the loop runs in its window on both netlists, starts within 15.1 us (schematic) and 15.5 us (extracted) at every ramp, keeps at least 167 mV above 4 phi_t on every device and falls with temperature at every step. The start-up current is below 0.0005 % of the loop at ff_hot, where MI leaks most, on both netlists. Two targets are missed at ff_hot. The line figure is 2.38 %/V on the schematic and 2.40 %/V extracted, and the return from R_C near VSS takes 22.7 us and 23.6 us. Both stand in signoff/pending as iref:spec:ctat_line and iref:spec:ctat_return with their extracted figures. The output at tt is 249 nA (247 nA extracted), above the 180 to 220 nA window that ketsi sizes I_C for, because ketsi itself predicts 252 nA for this sizing (ketsi:miss:size_ctat_loop_high_tt). The phase margin of the cell alone is least at ss_cold, 50.1° (50.0° extracted).
 
 ## Schematic and extracted
 
@@ -154,6 +168,8 @@ A cell in bold moves by more than 5 % of the schematic figure, or 5 deg of phase
 Extraction moves the operating point by less than 1 %. The loop current and V(RCT) are set by MNS and R_C, and the rppd segments joined in Metal1 extract to the same 2600 um of body. The unity-gain frequency falls by 1.4 to 1.6 % because the wiring adds 145 fF to SD (and 17 fF on CG, which the benches join to SD) beside about 10 pF of MC at its running V(SD) (ketsi's capacitor table). The phase margin moves by less than 0.2°.
 
 Settling moves more, because it is the time at which the current's tail enters the 2 % band, and that tail is slow. The worst settling at ss_cold moves from 6.16 us to 6.91 us (+12 %, at the 1 us ramp). ngspice runs of the extracted deck of that run with some of the extracted capacitors taken out give 6.46 us without those on SD, 6.61 us without those on SU (14 fF beside the small gate of MI, so the injector turns off later) and 6.65 us without those on RCT, so the move comes from the wiring capacitance of the three slow nodes together. The 10 us ramp at ff_hot, which is not the worst of its corner, moves from 5.59 us to 8.58 us. The same deck without any wiring capacitor reads 1.97 us there and without those on SU 6.33 us, so the figure at that ramp depends on small capacitances in both directions. The worst settling of every corner stays within 15.5 us on both netlists.
+
+The return of ctat_loop is a time into the same band and moves in the same way (results table above). From R_C near VSS it goes from 11.9 us to 14.2 us at ss_cold and from 22.7 us to 23.6 us at ff_hot, and from R_C near VDD from 5.5 us to 7.5 us at ss_cold. Those moves have not been taken apart by capacitor as the settling has.
 
 ## Predictions
 
