@@ -145,7 +145,7 @@ At the locked corners the loop runs in its window on both netlists, starts withi
 
 <!-- Extracted: written by bin/cell-results from here to the end marker; do not edit. -->
 
-Made by `bin/cell-results --cell ctat --extracted build/sizing/figures_ctat.txt signoff/iref.toml doc/iref_ctat.md` at commit 9d37249 with uncommitted changes, through `signoff sim` on both netlists at each corner, from the figures written by `ketsi size iref --model model/sg13g2.tcl --check design/iref/sizing.tcl --figures-ctat build/sizing/figures_ctat.txt`.
+Made by `bin/cell-results --cell ctat --extracted build/sizing/figures_ctat.txt signoff/iref.toml doc/iref_ctat.md` at commit ac5797a, through `signoff sim` on both netlists at each corner, from the figures written by `ketsi size iref --model model/sg13g2.tcl --check design/iref/sizing.tcl --figures-ctat build/sizing/figures_ctat.txt`.
 
 ketsi / schematic / extracted (extracted - schematic):
 
