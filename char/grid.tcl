@@ -4,7 +4,9 @@
 # fit set: gm/ID, common-drain and drain sweeps
 set fit_lengths {0.13 0.3 1 3 10}
 set fit_widths {0.5 1 4 10}
-set fit_temps {-40 27 125}
+# The temperature laws need more than three points: V_T0, n and theta bend between -40
+# and 125 degrees C. None of these is a held-out temperature.
+set fit_temps {-40 0 27 80 125}
 set gate_stop 1.2
 set gate_step 0.002
 
@@ -20,6 +22,9 @@ set drain_ratios {0.1 3 30}
 set drain_stop 1.32
 set drain_step 0.005
 
+# drain sweeps with the source at body_vsb above the bulk, at the same currents at V_DS = V_DD
+set body_vsb 0.4
+
 # held-out set, as {W L} pairs
 set holdout_geometries {
     {2 0.5} {2 2} {2 5} {6 0.5} {6 2} {6 5}
@@ -34,6 +39,25 @@ set holdout_modes {diode half full}
 set holdout_start -0.3
 set holdout_stop 1.2
 set holdout_step 0.005
+
+# slope table: diodes held at set currents from -40 to 125 degrees C, one run a device
+# and corner. The held-out geometries, three narrow ones, the CTAT sensing device and, for
+# the NMOS, the PTAT pair (unit and K units) as {W L count}.
+set slope_geometries {
+    {2 0.5 1} {2 2 1} {2 5 1} {6 0.5 1} {6 2 1} {6 5 1}
+    {1 0.5 1} {1 2 1} {1 5 1} {2 1 1} {6 1 1}
+    {0.5 0.5 1} {0.5 2 1} {0.5 5 1} {0.75 10 1}
+}
+set slope_pair {1 10 8}
+# the pair is judged at about the PTAT loop current of ss_cold, tt and ff_hot at 27 degrees C
+set slope_pair_currents {100e-9 150e-9 250e-9}
+set slope_temps {-40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90
+    95 100 105 110 115 120 125}
+set slope_vsb {0 0.2 0.4}
+# current per square of W/L, eight points a decade over four decades from 3 nA
+set slope_current_low 3e-9
+set slope_decades 4
+set slope_points_per_decade 8
 
 # resistors, 0.2 V across, temperature swept
 set res_fit_widths {0.5 1 2 4}

@@ -4,11 +4,14 @@ namespace eval ::ketsi::char {
     variable home [file dirname [file normalize [info script]]]
     variable root [file dirname $home]
     variable banner "written by ketsi characterise"
-    variable benches {gmid cd vds holdout res mc}
+    variable benches {gmid cd vds vdsb holdout slope res mc}
     variable units {
         vg V vd V vs V vb V id A ich A gm S gmch S temp degC v V i A
     }
     variable bounds {V 10.0 A 1.0}
+
+    # diode slots of the slope benches, as drawn in char/slope_*.sch
+    variable slope_slots {nmos 17 pmos 15}
 
     # pool state
     variable queue {}
@@ -160,7 +163,9 @@ proc ::ketsi::char::read_grid {path} {
                  drain_stop drain_step holdout_geometries holdout_temps holdout_vsb holdout_modes
                  holdout_start holdout_stop holdout_step res_fit_widths res_fit_lengths res_holdout_widths
                  res_holdout_lengths res_voltage res_temp_start res_temp_stop res_temp_step
-                 mc_seeds mc_samples mc_temp mc_stop mc_step run_seed guard_seconds} {
+                 mc_seeds mc_samples mc_temp mc_stop mc_step run_seed guard_seconds
+                 body_vsb slope_geometries slope_pair slope_pair_currents slope_temps slope_vsb slope_current_low slope_decades
+                 slope_points_per_decade} {
         if {![dict exists $grid $key]} {
             ::ketsi::fail "characterisation grid $path sets no $key"
         }
@@ -186,9 +191,9 @@ proc ::ketsi::char::command {args} {
 proc ::ketsi::char::parse_options {args} {
     variable root
     variable benches
-    set usage "usage: ketsi characterise ?--jobs N? ?--out DIR? ?--kit KIT? ?--benches LIST? ?--devices LIST? ?--corners LIST? ?--res-corners LIST? ?--lengths LIST? ?--widths LIST? ?--netlists DIR? ?--guard SECONDS?"
+    set usage "usage: ketsi characterise ?--jobs N? ?--out DIR? ?--kit KIT? ?--benches LIST? ?--devices LIST? ?--corners LIST? ?--res-corners LIST? ?--lengths LIST? ?--widths LIST? ?--temps LIST? ?--netlists DIR? ?--guard SECONDS?"
     set settings [dict create kit ihp-sg13g2 out [file join $root build char] benches $benches \
-        devices {} corners {} res_corners {} lengths {} widths {} netlists {} guard {} jobs {}]
+        devices {} corners {} res_corners {} lengths {} widths {} temps {} netlists {} guard {} jobs {}]
     if {[llength $args] % 2} {
         ::ketsi::fail "option [lindex $args end] has no value; $usage"
     }
@@ -209,7 +214,7 @@ proc ::ketsi::char::parse_options {args} {
             --out - --kit - --netlists {
                 dict set settings [string range $option 2 end] $value
             }
-            --benches - --devices - --corners - --res-corners - --lengths - --widths {
+            --benches - --devices - --corners - --res-corners - --lengths - --widths - --temps {
                 set key [string map {- _} [string range $option 2 end]]
                 dict set settings $key [split_list $value]
             }
@@ -254,6 +259,11 @@ proc ::ketsi::char::check {settings} {
             if {![string is double -strict $value] || $value <= 0} {
                 ::ketsi::fail "--$key needs positive numbers in um, not '$value'"
             }
+        }
+    }
+    foreach value [dict get $settings temps] {
+        if {![string is double -strict $value]} {
+            ::ketsi::fail "--temps needs temperatures in degrees C, not '$value'"
         }
     }
 
@@ -412,7 +422,7 @@ proc ::ketsi::char::fit_geometries {settings grid} {
 
 proc ::ketsi::char::plan_gmid {settings grid} {
     set out [dict get $settings out]
-    set temps [dict get $grid fit_temps]
+    set temps [filter [dict get $grid fit_temps] [dict get $settings temps]]
     set start [dict get $grid gmid_start]
     set rows [sweep_rows $start [dict get $grid gate_stop] [dict get $grid gate_step]]
     set runs {}
@@ -444,7 +454,7 @@ proc ::ketsi::char::plan_gmid {settings grid} {
 
 proc ::ketsi::char::plan_holdout {settings grid} {
     set out [dict get $settings out]
-    set temps [dict get $grid holdout_temps]
+    set temps [filter [dict get $grid holdout_temps] [dict get $settings temps]]
     set biases [dict get $grid holdout_vsb]
     set modes [dict get $grid holdout_modes]
     set start [dict get $grid holdout_start]
@@ -487,6 +497,85 @@ proc ::ketsi::char::plan_holdout {settings grid} {
                 dict set run outputs $outputs
                 lappend runs $run
             }
+        }
+    }
+    return $runs
+}
+
+# Diodes of one device and corner over temperature. CTL sweeps ln I per square, and each
+# slot's current is its squares times exp(V(CTL)). A table holds one slot at one V_SB, with
+# a row for every temperature and current.
+proc ::ketsi::char::slope_slots {grid kit device} {
+    set slots [dict get $grid slope_geometries]
+    if {[flavour $kit $device] eq "nmos"} {
+        lassign [dict get $grid slope_pair] w l count
+        lappend slots [list $w $l 1] [list $w $l $count]
+    }
+    return $slots
+}
+
+proc ::ketsi::char::plan_slope {settings grid} {
+    variable slope_slots
+    set out [dict get $settings out]
+    set kit [dict get $settings kit]
+    set temps [filter [dict get $grid slope_temps] [dict get $settings temps]]
+    set biases [dict get $grid slope_vsb]
+    set step [expr {log(10.0) / [dict get $grid slope_points_per_decade]}]
+    set count [expr {[dict get $grid slope_decades] * [dict get $grid slope_points_per_decade]}]
+    set start [format %.6f [expr {log([dict get $grid slope_current_low])}]]
+    set stop [format %.6f [expr {$start + $count * $step}]]
+    set step [format %.8f $step]
+    set rows [expr {$count + 1}]
+    set runs {}
+    foreach device [selection $settings devices] {
+        set slots [slope_slots $grid $kit $device]
+        set drawn [dict get $slope_slots [flavour $kit $device]]
+        if {[llength $slots] != $drawn} {
+            ::ketsi::fail "the grid gives [llength $slots] slope slots for $device, the bench has $drawn"
+        }
+        foreach corner [selection $settings corners] {
+            set name ${device}_$corner
+            set run [base_run $settings $grid slope $name slope_[flavour $kit $device]]
+            dict set run device $device
+            dict set run polarity [::ketsi::kit::polarity $kit $device]
+            dict set run corner $corner
+            dict set run libs [list "[::ketsi::kit::get $kit mos_library] $corner"]
+            set params [dict create vdd [::ketsi::kit::get $kit vdd]]
+            foreach slot $slots k [points [llength $slots]] {
+                lassign $slot w l m
+                dict set params w$k ${w}u
+                dict set params l$k ${l}u
+                dict set params m$k $m
+                dict set params s$k [format %.8g [expr {$m * double($w) / $l}]]
+            }
+            dict set run params $params
+            dict set run lists [dict create temps $temps points [points [llength $temps]] \
+                vsb $biases biases [points [llength $biases]]]
+            dict set run values [dict create sweep_start $start sweep_stop $stop sweep_step $step]
+            set outputs {}
+            foreach temp $temps k [points [llength $temps]] {
+                foreach vsb $biases j [points [llength $biases]] {
+                    set tables {}
+                    foreach slot $slots s [points [llength $slots]] {
+                        lassign $slot w l m
+                        set columns {temp vg vd vs vb id ich}
+                        set header [dict create bench slope kit $kit device $device \
+                            polarity [dict get $run polarity] corner $corner w $w l $l count $m length_unit um \
+                            temp [join $temps ,] vsb $vsb]
+                        set header [finish_header $run $header $columns]
+                        set map [dict create temp temp]
+                        foreach column [lrange $columns 1 end] {
+                            dict set map $column $column$s
+                        }
+                        lappend tables [dict create header $header columns $map stack 1 \
+                            path [table_path $out slope ${device}_${corner}_w${w}_l${l}_m$m vsb$vsb]]
+                    }
+                    lappend outputs [dict create file out_${k}_$j.txt rows $rows constants [dict create temp $temp] \
+                        scale [list $start $stop $step] tables $tables]
+                }
+            }
+            dict set run outputs $outputs
+            lappend runs $run
         }
     }
     return $runs
@@ -582,7 +671,7 @@ proc ::ketsi::char::bias_points {settings grid device corner w l} {
     set out [dict get $settings out]
     set name [mos_name $device $corner $w $l]
     set points {}
-    foreach temp [dict get $grid fit_temps] {
+    foreach temp [filter [dict get $grid fit_temps] [dict get $settings temps]] {
         set path [table_path $out gmid $name t$temp]
         set table [read_table $path]
         if {[catch {::ketsi::extract::specific_current $table} is]} {
@@ -607,7 +696,7 @@ proc ::ketsi::char::bias_points {settings grid device corner w l} {
 
 proc ::ketsi::char::plan_stage2 {settings grid benches} {
     set out [dict get $settings out]
-    set temps [dict get $grid fit_temps]
+    set temps [filter [dict get $grid fit_temps] [dict get $settings temps]]
     set ratios [dict get $grid drain_ratios]
     set runs {}
     foreach device [selection $settings devices] {
@@ -676,6 +765,51 @@ proc ::ketsi::char::plan_stage2 {settings grid benches} {
                     dict set run lists $lists
                     dict set run values [dict create sweep_stop [dict get $grid drain_stop] \
                         sweep_step [dict get $grid drain_step]]
+                    dict set run outputs $outputs
+                    lappend runs $run
+                }
+
+                # the same currents at V_DS = V_DD with the source off the bulk, each gate found in the run
+                if {"vdsb" in $benches} {
+                    set run [mos_run $settings $grid vdsb $device $corner $w $l]
+                    set vsb [dict get $grid body_vsb]
+                    dict set run params vsb $vsb
+                    set sign [expr {[dict get $run polarity] eq "p" ? -1.0 : 1.0}]
+                    set targets {}
+                    set outputs {}
+                    foreach bias $biases k [points [llength $biases]] {
+                        set is [dict get $bias is]
+                        set tables {}
+                        foreach ratio $ratios g [points [llength $ratios]] {
+                            dict lappend targets $g [format %.6e [expr {$sign * $ratio * $is}]]
+                            set columns {vg vd vs vb id ich}
+                            set header [mos_header $run vdsb [dict get $bias temp]]
+                            dict set header gate $g
+                            dict set header ratio $ratio
+                            dict set header is [format %.6e $is]
+                            dict set header vsb $vsb
+                            set header [finish_header $run $header $columns]
+                            set map {}
+                            foreach column $columns {
+                                dict set map $column $column$g
+                            }
+                            lappend tables [dict create header $header columns $map \
+                                path [table_path $out vdsb [dict get $run name] t[dict get $bias temp] g$g]]
+                        }
+                        lappend outputs [dict create file out_$k.txt \
+                            rows [sweep_rows 0 [dict get $grid drain_stop] [dict get $grid drain_step]] \
+                            scale [list 0 [dict get $grid drain_stop] [dict get $grid drain_step]] \
+                            tables $tables]
+                    }
+                    set lists [dict create temps $temps points [points [llength $temps]]]
+                    foreach g [points [llength $ratios]] {
+                        dict set lists target$g [dict get $targets $g]
+                    }
+                    dict set run lists $lists
+                    dict set run values [dict create sweep_stop [dict get $grid drain_stop] \
+                        sweep_step [dict get $grid drain_step] drain_ref [::ketsi::kit::get [dict get $settings kit] vdd] \
+                        gate_start [dict get $grid gmid_start] gate_stop [dict get $grid gate_stop] \
+                        gate_step [dict get $grid gate_step]]
                     dict set run outputs $outputs
                     lappend runs $run
                 }
@@ -759,7 +893,10 @@ proc ::ketsi::char::check_bounds {file columns rows} {
     }
 }
 
+# A table marked stack gathers its rows from every output that names it, in order, and a
+# column that an output gives as a constant (the temperature of a loop) repeats on each row.
 proc ::ketsi::char::collect {folder outputs} {
+    set stacked {}
     foreach output $outputs {
         set file [dict get $output file]
         lassign [read_raw [file join $folder $file]] names rows
@@ -773,20 +910,47 @@ proc ::ketsi::char::collect {folder outputs} {
         if {abs($first - $start) > 0.5 * $step || abs($last - $stop) > 0.5 * $step} {
             error "output $file sweeps from $first to $last, not $start to $stop"
         }
+        set constants [expr {[dict exists $output constants] ? [dict get $output constants] : {}}]
         foreach table [dict get $output tables] {
             set indices {}
             dict for {column raw} [dict get $table columns] {
+                if {[dict exists $constants $raw]} {
+                    lappend indices [list constant [dict get $constants $raw]]
+                    continue
+                }
                 set index [lsearch -exact $names $raw]
                 if {$index < 0} {
                     error "output $file has no vector $raw"
                 }
                 lappend indices $index
             }
-            set selected [lmap row $rows {lmap index $indices {lindex $row $index}}]
-            check_bounds $file [dict keys [dict get $table columns]] $selected
-            write_table [dict get $table path] [dict get $table header] \
-                [dict keys [dict get $table columns]] $selected
+            set selected [lmap row $rows {
+                lmap index $indices {
+                    if {[llength $index] == 2} {
+                        lindex $index 1
+                    } else {
+                        lindex $row $index
+                    }
+                }
+            }]
+            set columns [dict keys [dict get $table columns]]
+            check_bounds $file $columns $selected
+            set path [dict get $table path]
+            if {[dict exists $table stack] && [dict get $table stack]} {
+                if {![dict exists $stacked $path]} {
+                    dict set stacked $path [dict create header [dict get $table header] columns $columns rows {}]
+                }
+                set entry [dict get $stacked $path]
+                dict unset stacked $path
+                dict lappend entry rows {*}$selected
+                dict set stacked $path $entry
+                continue
+            }
+            write_table $path [dict get $table header] $columns $selected
         }
+    }
+    dict for {path table} $stacked {
+        write_table $path [dict get $table header] [dict get $table columns] [dict get $table rows]
     }
 }
 
@@ -1024,13 +1188,13 @@ proc ::ketsi::char::plan {settings grid} {
 
     # the common-drain and drain sweeps need I_S from the gm/ID tables
     set benches [dict get $settings benches]
-    if {("cd" in $benches || "vds" in $benches) && "gmid" ni $benches} {
+    if {("cd" in $benches || "vds" in $benches || "vdsb" in $benches) && "gmid" ni $benches} {
         lappend benches gmid
     }
 
     set first {}
     set counts {}
-    foreach bench {gmid holdout res mc} {
+    foreach bench {gmid holdout slope res mc} {
         if {$bench in $benches} {
             set runs [plan_$bench $settings $grid]
             if {![llength $runs]} {
@@ -1043,7 +1207,7 @@ proc ::ketsi::char::plan {settings grid} {
     set later {}
     set fits [expr {[llength [selection $settings devices]] * [llength [selection $settings corners]] \
         * [llength [fit_geometries $settings $grid]]}]
-    foreach bench {cd vds} {
+    foreach bench {cd vds vdsb} {
         if {$bench in $benches} {
             lappend later $bench
             dict set counts $bench $fits

@@ -10,7 +10,8 @@ namespace eval ::ketsi::fit {
     variable vds_stride 10
     variable vsb_range {0 0.6}
     # sigma, ln V_A and ln knee of the drain fit: V_A from 0.5 V to 10 kV, knee 20 mV to 100 V
-    variable drain_bounds {{-0.5 1.0} {-0.693 9.21} {-3.91 4.61}}
+    # and the rise of sigma with V_SB in 1/V times V
+    variable drain_bounds {{-0.5 1.0} {-0.693 9.21} {-3.91 4.61} {-0.5 0.5}}
     # mobility term theta in 1/V
     variable theta_range {0.0 5.0}
 }
@@ -281,76 +282,124 @@ proc ::ketsi::fit::referred {table name} {
     }
 }
 
-# Step 2: the common-drain traces. At i_f = 3 eq. 1.1 gives V_P = V_S, so the gate follows
-# V_G - V_S = V_T0 + gamma (sqrt(phi_0 + V_S) - sqrt(phi_0)) - sigma E(V_DS), linear in V_T0
-# and gamma for a given phi_0. The source current was 3 I_S at V_DS = V_DD, so the length
-# modulation moves i_f slightly off 3 as V_S rises; that shift is put back through eq. 1.1.
-proc ::ketsi::fit::pinch_rows {traces drain laws slope phi0} {
+# Step 2: the common-drain traces. At i_f = 3 eq. 1.1 gives V_P = V_S, so V_T0 is the gate
+# at V_S = 0, read from each trace where it crosses the bulk, and the rest of the trace
+# follows V_G - V_S = V_T0 + gamma (sqrt(phi_0 + V_S) - sqrt(phi_0)) - sigma E(V_DS). A
+# V_T0 taken as the intercept of a body law fitted over the whole trace moved 6.5 mV from
+# -40 to 125 C against the gate at V_S = 0 (W/L = 1/10 um NMOS at tt), because the body
+# effect changes with temperature, so gamma has a temperature term of its own. The source
+# current was 3 I_S at V_DS = V_DD, so the length modulation moves i_f slightly off 3 as V_S
+# rises; that shift is put back through eq. 1.1.
+proc ::ketsi::fit::threshold {trace drain laws slope} {
+    dict with trace {}
+    set law [dict get $laws $temp]
+    set phit [::ketsi::model::thermal_voltage $temp]
+    set level [level_ratio 3.0 [dict get $law theta] $phit]
+    set n [::ketsi::model::slope [dict replace $slope gamma 0.0] 0.0 $delta]
+    expr {$zero + [::ketsi::model::lowering [dict get $law sigma] [dict get $law knee] $drain]
+        - $n * $phit * [::ketsi::model::potential $level]}
+}
+
+# Rows of the body term: for each point of the window, sqrt(phi_0 + V_S) - sqrt(phi_0) and
+# the temperature, and the part of V_G - V_S that V_T0 and the drain term leave
+proc ::ketsi::fit::pinch_points {traces drain laws slope thresholds} {
     variable pinch_window
     lassign $pinch_window low high
-    set rows {}
-    set targets {}
-    set count [llength $traces]
-    foreach trace $traces k [lsearch -all $traces *] {
+    set points {}
+    foreach trace $traces threshold $thresholds {
         dict with trace {}
-        set sigma [dict get $laws $temp sigma]
-        set knee [dict get $laws $temp knee]
-        set va [dict get $laws $temp va]
-        set theta [dict get $laws $temp theta]
+        set law [dict get $laws $temp]
+        set va [dict get $law va]
         set phit [::ketsi::model::thermal_voltage $temp]
+        set local [dict replace $slope gamma [expr {[dict get $slope gamma] + [dict get $slope kgamma] * $delta
+            + ([dict get $slope dgamma_w] + [dict get $slope dgamma_w2] * log($w)) * log($w)}]]
         foreach gate $gates source $sources {
             if {$source < $low || $source > $high} {
                 continue
             }
-            set level [level_ratio [expr {3.0 * (1.0 + $drain / $va) / (1.0 + ($drain - $source) / $va)}] $theta $phit]
-            set n [::ketsi::model::slope $slope $source $delta]
-            set row [lrepeat $count 0.0]
-            lset row $k 1.0
-            lappend row [expr {sqrt($phi0 + $source) - sqrt($phi0)}]
-            lappend rows $row
-            lappend targets [expr {$gate - $source + [::ketsi::model::lowering $sigma $knee [expr {$drain - $source}]]
-                - $n * $phit * [::ketsi::model::potential $level]}]
+            set level [level_ratio [expr {3.0 * (1.0 + $drain / $va) / (1.0 + ($drain - $source) / $va)}] \
+                [dict get $law theta] $phit]
+            set n [::ketsi::model::slope $local $source $delta]
+            set lowering [expr {[dict get $law sigma] + [dict get $law dsigma_b] * max($source, 0.0)}]
+            lappend points [list $source $delta [expr {log($w)}] [expr {$gate - $source - $threshold
+                + [::ketsi::model::lowering $lowering [dict get $law knee] [expr {$drain - $source}]]
+                - $n * $phit * [::ketsi::model::potential $level]}]]
         }
+    }
+    return $points
+}
+
+proc ::ketsi::fit::pinch_rows {points phi0} {
+    set rows {}
+    set targets {}
+    set root [expr {sqrt($phi0)}]
+    foreach point $points {
+        lassign $point source delta width target
+        set x [expr {sqrt($phi0 + $source) - $root}]
+        lappend rows [list $x [expr {$x * $delta}] [expr {$x * $width}] [expr {$x * $width * $width}]]
+        lappend targets $target
     }
     list $rows $targets
 }
 
 proc ::ketsi::fit::body {traces drain laws slope} {
     variable phi0_range
-    set phi0 [golden [list ::ketsi::fit::pinch_cost $traces $drain $laws $slope] {*}$phi0_range]
-    lassign [pinch_rows $traces $drain $laws $slope $phi0] rows targets
+    set thresholds [lmap trace $traces {threshold $trace $drain $laws $slope}]
+    set points [pinch_points $traces $drain $laws $slope $thresholds]
+    set phi0 [golden [list ::ketsi::fit::pinch_cost $points] {*}$phi0_range]
+    lassign [pinch_rows $points $phi0] rows targets
     set solution [solve $rows $targets]
     set rms [expr {sqrt([residual $rows $targets $solution] / [llength $rows])}]
-    set gamma [lindex $solution end]
-    if {$gamma <= 0.0} {
-        ::ketsi::fail "the common-drain traces give a body factor gamma of $gamma, not positive"
+    lassign $solution gamma kgamma dgamma_w dgamma_w2
+    foreach trace $traces {
+        set value [expr {$gamma + $kgamma * [dict get $trace delta] + ($dgamma_w + $dgamma_w2 * log([dict get $trace w])) * log([dict get $trace w])}]
+        if {$value <= 0.0} {
+            ::ketsi::fail "the common-drain traces give a body factor gamma of $value at W = [dict get $trace w] um and [dict get $trace temp] C, not positive"
+        }
     }
-    dict create phi0 $phi0 gamma $gamma thresholds [lrange $solution 0 end-1] rms $rms
+    dict create phi0 $phi0 gamma $gamma kgamma $kgamma dgamma_w $dgamma_w dgamma_w2 $dgamma_w2 thresholds $thresholds rms $rms
 }
 
-proc ::ketsi::fit::pinch_cost {traces drain laws slope phi0} {
-    lassign [pinch_rows $traces $drain $laws $slope $phi0] rows targets
+proc ::ketsi::fit::pinch_cost {points phi0} {
+    lassign [pinch_rows $points $phi0] rows targets
     residual $rows $targets [solve $rows $targets]
+}
+
+# Gate of a common-drain trace where its source crosses the bulk, between the two samples
+# either side
+proc ::ketsi::fit::zero_gate {trace} {
+    set gates [referred $trace vg]
+    set sources [referred $trace vs]
+    foreach g0 [lrange $gates 0 end-1] g1 [lrange $gates 1 end] s0 [lrange $sources 0 end-1] s1 [lrange $sources 1 end] {
+        if {$s0 <= 0.0 && $s1 > 0.0} {
+            return [expr {$g0 + (0.0 - $s0) / ($s1 - $s0) * ($g1 - $g0)}]
+        }
+    }
+    ::ketsi::fail "[::ketsi::extract::describe $trace]: the source never crosses the bulk"
 }
 
 # Step 3: sigma, the knee and V_A from I_D against V_DS, as the ratio to the current at
 # V_DD, so that V_T0 and I_S drop out. i_f at V_DD is I_D / I_S measured there.
 proc ::ketsi::fit::drain_residuals {sweeps drain body temp theta parameters} {
-    lassign $parameters sigma log_va log_knee
+    lassign $parameters sigma log_va log_knee body_sigma
     set conductance [expr {exp(-$log_va)}]
     set knee [expr {exp($log_knee)}]
     set delta [expr {$temp - 27.0}]
     set phit [::ketsi::model::thermal_voltage $temp]
-    set n [::ketsi::model::slope $body 0.0 $delta]
-    set lowered [::ketsi::model::lowering $sigma $knee $drain]
     set residuals {}
     foreach sweep $sweeps {
         dict with sweep {}
+        set x [expr {log($w)}]
+        set local [dict replace $body gamma [expr {[dict get $body gamma] + [dict get $body kgamma] * $delta
+            + ([dict get $body dgamma_w] + [dict get $body dgamma_w2] * $x) * $x}]]
+        set n [::ketsi::model::slope $local $vsb $delta]
+        set lowering [expr {$sigma + $body_sigma * $vsb}]
+        set lowered [::ketsi::model::lowering $lowering $knee $drain]
         set level_dd [level_ratio $level $theta $phit]
         set pinch_dd [expr {$phit * [::ketsi::model::potential $level_dd]}]
         set scale [expr {$is * [scale $theta $phit]}]
         foreach vds $drains current $currents {
-            set pinch [expr {$pinch_dd + ([::ketsi::model::lowering $sigma $knee $vds] - $lowered) / $n}]
+            set pinch [expr {$pinch_dd + ([::ketsi::model::lowering $lowering $knee $vds] - $lowered) / $n}]
             set forward [lindex [::ketsi::model::level [expr {$pinch / $phit}]] 0]
             set reverse [lindex [::ketsi::model::level [expr {($pinch - $vds) / $phit}]] 0]
             set degradation [expr {1.0 + $theta * $phit * (sqrt(1.0 + $forward) + sqrt(1.0 + $reverse) - 2.0)}]
@@ -364,10 +413,11 @@ proc ::ketsi::fit::drain_residuals {sweeps drain body temp theta parameters} {
 proc ::ketsi::fit::drain_term {sweeps drain body temp theta start} {
     set command [list ::ketsi::fit::drain_residuals $sweeps $drain $body $temp $theta]
     variable drain_bounds
-    lassign [marquardt $command $start {1e-5 1e-4 1e-4} $drain_bounds] parameters cost
-    lassign $parameters sigma log_va log_knee
+    lassign [marquardt $command $start {1e-5 1e-4 1e-4 1e-5} $drain_bounds] parameters cost
+    lassign $parameters sigma log_va log_knee body_sigma
     set count [llength [{*}$command $parameters]]
-    dict create sigma $sigma va [expr {exp($log_va)}] knee [expr {exp($log_knee)}] rms [expr {sqrt($cost / $count)}]
+    dict create sigma $sigma va [expr {exp($log_va)}] knee [expr {exp($log_knee)}] dsigma_b $body_sigma \
+        rms [expr {sqrt($cost / $count)}]
 }
 
 # Inversion level where gm/ID has fallen to 2/3 of its plateau. It is i_f = 3 without the
@@ -423,6 +473,18 @@ proc ::ketsi::fit::mobility_cost {curves n phit theta} {
     return $sum
 }
 
+# Least-squares parabola through points {x y ...}: value at x0, slope and curvature there
+proc ::ketsi::fit::quadratic {points x0} {
+    set rows {}
+    set targets {}
+    foreach {x y} $points {
+        set d [expr {$x - $x0}]
+        lappend rows [list 1.0 $d [expr {$d * $d}]]
+        lappend targets $y
+    }
+    solve $rows $targets
+}
+
 # Straight line through points {x y ...}, value at x0 and slope
 proc ::ketsi::fit::line {points x0} {
     set rows {}
@@ -445,6 +507,7 @@ proc ::ketsi::fit::length {entries grid device corner length} {
     set gmid [select $entries gmid $device $corner {w l temp}]
     set cd [select $entries cd $device $corner {w l temp}]
     set vds [select $entries vds $device $corner {w l temp gate}]
+    set vdsb [select $entries vdsb $device $corner {w l temp gate}]
 
     # step 1: I_S at V_DS = V_DD from gm/ID, and the traces of the other two steps
     set specific {}
@@ -480,11 +543,12 @@ proc ::ketsi::fit::length {entries grid device corner length} {
                     lappend sources $source
                 }
             }
-            lappend traces [dict create w $w temp $temp delta [expr {$temp - 27.0}] gates $gates sources $sources]
+            lappend traces [dict create w $w temp $temp delta [expr {$temp - 27.0}] gates $gates sources $sources \
+                zero [zero_gate $trace]]
 
             set low [expr {4.0 * [::ketsi::model::thermal_voltage $temp]}]
-            foreach gate {1 2 3} {
-                set sweep [table $vds [list $w $length $temp $gate]]
+            foreach {bench gate} {vds 1 vds 2 vds 3 vdsb 1 vdsb 2 vdsb 3} {
+                set sweep [table [set $bench] [list $w $length $temp $gate]]
                 set drains {}
                 set currents {}
                 set at_drain {}
@@ -501,7 +565,8 @@ proc ::ketsi::fit::length {entries grid device corner length} {
                 if {$at_drain eq ""} {
                     ::ketsi::fail "[::ketsi::extract::describe $sweep] has no row at V_DS = $drain V"
                 }
-                dict lappend sweeps $temp [dict create is $is level [expr {$at_drain / $is}] drains $drains currents $currents]
+                dict lappend sweeps $temp [dict create is $is level [expr {$at_drain / $is}] drains $drains \
+                    currents $currents vsb [lindex [referred $sweep vs] 0] w $w]
             }
         }
     }
@@ -509,79 +574,93 @@ proc ::ketsi::fit::length {entries grid device corner length} {
     # The gate factor comes from the weak-inversion plateau 1/(n phi_t). The body factor
     # that the common-drain traces give lies 5 to 8 % below it on this kit, so the two are
     # kept apart: the traces set gamma and phi_0 of the body term only.
-    lassign [line $factors 0.0] n0 kn
-    set slope [dict create n0 $n0 kn $kn gamma 0.0 phi0 1.0]
+    lassign [quadratic $factors 0.0] n0 kn kn2
+    set slope [dict create n0 $n0 kn $kn kn2 $kn2 gamma 0.0 kgamma 0.0 dgamma_w 0.0 dgamma_w2 0.0 phi0 1.0]
 
     # mobility term from gm/ID between 3 I_S and 300 I_S
     variable theta_range
     set laws {}
     foreach temp $temps {
-        set n [expr {$n0 + $kn * ($temp - 27.0)}]
+        set delta [expr {$temp - 27.0}]
+        set n [expr {$n0 + ($kn + $kn2 * $delta) * $delta}]
         set phit [::ketsi::model::thermal_voltage $temp]
         set theta [golden [list ::ketsi::fit::mobility_cost [dict get $curves $temp] $n $phit] {*}$theta_range]
-        dict set laws $temp [dict create sigma 0.0 knee 1.0 va 1e6 theta $theta]
+        dict set laws $temp [dict create sigma 0.0 knee 1.0 va 1e6 dsigma_b 0.0 theta $theta]
     }
     set drains {}
     for {set pass 0} {$pass < $passes} {incr pass} {
         set body [dict merge $slope [body $traces $drain $laws $slope]]
-        set slope [dict filter $body key n0 kn gamma phi0]
+        set slope [dict filter $body key n0 kn kn2 gamma kgamma dgamma_w dgamma_w2 phi0]
         foreach temp $temps {
             set previous [dict get $laws $temp]
-            set start [list [dict get $previous sigma] [expr {log([dict get $previous va])}] [expr {log([dict get $previous knee])}]]
+            set start [list [dict get $previous sigma] [expr {log([dict get $previous va])}] \
+                [expr {log([dict get $previous knee])}] [dict get $previous dsigma_b]]
             if {$pass == 0} {
-                set start [list 0.03 [expr {log(10.0)}] [expr {log(0.3)}]]
+                set start [list 0.03 [expr {log(10.0)}] [expr {log(0.3)}] 0.0]
             }
             set result [drain_term [dict get $sweeps $temp] $drain $body $temp [dict get $laws $temp theta] $start]
             dict set drains $temp $result
-            dict set laws $temp [dict merge [dict get $laws $temp] [dict filter $result key sigma knee va]]
+            dict set laws $temp [dict merge [dict get $laws $temp] [dict filter $result key sigma knee va dsigma_b]]
         }
     }
     set body [dict merge $slope [body $traces $drain $laws $slope]]
 
-    # temperature laws of the drain term
-    foreach name {sigma knee va theta} {
+    # temperature laws of the drain term, and theta, which falls steeply in the cold
+    foreach name {sigma knee va dsigma_b} {
         set points {}
         foreach temp $temps {
             set value [dict get $laws $temp $name]
-            lappend points $temp [expr {$name eq "knee" ? log($value) : $value}]
+            lappend points $temp [expr {$name in {knee va} ? log($value) : $value}]
         }
         lassign [line $points 27.0] $name k$name
     }
     set knee [expr {exp($knee)}]
+    set va [expr {exp($va)}]
+    set points {}
+    foreach temp $temps {
+        lappend points $temp [dict get $laws $temp theta]
+    }
+    lassign [quadratic $points 27.0] theta ktheta ktheta2
 
-    # V_T0: quadratic in ln W and in T
+    # V_T0: quadratic in ln W and in T, with a cross term
     set rows {}
     set targets {}
     foreach trace $traces threshold [dict get $body thresholds] {
         set x [expr {log([dict get $trace w])}]
         set delta [dict get $trace delta]
-        lappend rows [list 1.0 $x [expr {$x * $x}] $delta [expr {$delta * $delta}]]
+        lappend rows [list 1.0 $x [expr {$x * $x}] $delta [expr {$delta * $delta}] [expr {$x * $delta}]]
         lappend targets $threshold
     }
     set vt_solution [solve $rows $targets]
-    lassign $vt_solution vt0 dvt_w dvt_w2 kvt kvt2
+    lassign $vt_solution vt0 dvt_w dvt_w2 kvt kvt2 kvt_w
     set vt_rms [expr {sqrt([residual $rows $targets $vt_solution] / [llength $rows])}]
 
-    # I_SQ: ln I_SQ quadratic in ln W plus (2 - a_mu) ln(T / T0)
+    # I_SQ: ln I_SQ quadratic in ln W and in ln(T / T0), with a cross term. A power law in T
+    # alone left 3 to 7 % at the ends of the range, and narrow devices rise more with T.
     set rows {}
     set targets {}
     foreach trace $traces {
         dict with trace {}
         set x [expr {log($w)}]
-        set early [expr {$va + $kva * $delta}]
-        set mobility [scale [expr {$theta + $ktheta * $delta}] [::ketsi::model::thermal_voltage $temp]]
+        set early [expr {$va * exp($kva * $delta)}]
+        set mobility [scale [expr {max($theta + ($ktheta + $ktheta2 * $delta) * $delta, 0.0)}] \
+            [::ketsi::model::thermal_voltage $temp]]
         set unit [expr {[dict get $specific $w $temp] * $mobility / (1.0 + $drain / $early) * $length / $w}]
-        lappend rows [list 1.0 $x [expr {$x * $x}] [expr {log(($temp + 273.15) / 300.15)}]]
+        set ratio [expr {log(($temp + 273.15) / 300.15)}]
+        lappend rows [list 1.0 $x [expr {$x * $x}] $ratio [expr {$ratio * $ratio}] [expr {$x * $ratio}]]
         lappend targets [expr {log($unit)}]
     }
     set is_solution [solve $rows $targets]
-    lassign $is_solution log_isq disq_w disq_w2 exponent
+    lassign $is_solution log_isq disq_w disq_w2 exponent kisq2 kisq_w
     set isq [expr {exp($log_isq)}]
     set is_rms [expr {sqrt([residual $rows $targets $is_solution] / [llength $rows])}]
 
-    dict create vt0 $vt0 kvt $kvt kvt2 $kvt2 isq $isq amu [expr {2.0 - $exponent}] \
-        n0 $n0 gamma [dict get $body gamma] phi0 [dict get $body phi0] kn $kn \
-        sigma $sigma ksigma $ksigma knee $knee kknee $kknee va $va kva $kva theta $theta ktheta $ktheta \
+    dict create vt0 $vt0 kvt $kvt kvt2 $kvt2 kvt_w $kvt_w isq $isq amu [expr {2.0 - $exponent}] \
+        kisq2 $kisq2 kisq_w $kisq_w n0 $n0 kn $kn kn2 $kn2 \
+        gamma [dict get $body gamma] kgamma [dict get $body kgamma] dgamma_w [dict get $body dgamma_w] dgamma_w2 [dict get $body dgamma_w2] \
+        phi0 [dict get $body phi0] \
+        sigma $sigma ksigma $ksigma dsigma_b $dsigma_b kdsigma_b $kdsigma_b knee $knee kknee $kknee va $va kva $kva \
+        theta $theta ktheta $ktheta ktheta2 $ktheta2 \
         dvt_w $dvt_w dvt_w2 $dvt_w2 disq_w $disq_w disq_w2 $disq_w2 \
         quality [dict create cd_rms [dict get $body rms] vt_rms $vt_rms is_rms $is_rms \
             drain_rms [dict map {temp result} $drains {dict get $result rms}]]

@@ -67,13 +67,15 @@ proc ::ketsi::model::body {params vsb} {
     expr {$gamma * (sqrt($phi0 + $vsb) - sqrt($phi0))}
 }
 
-# Slope factor: n0 at V_SB = 0, falling with V_SB as the slope of the body term does
+# Slope factor: n0 at V_SB = 0, falling with V_SB as the slope of the body term does. gamma
+# is the value at the temperature, as Local gives it.
 proc ::ketsi::model::slope {params vsb delta} {
     set n0 [dict get $params n0]
     set gamma [dict get $params gamma]
     set phi0 [dict get $params phi0]
     set kn [dict get $params kn]
-    expr {$n0 + $gamma / 2.0 * (1.0 / sqrt($phi0 + $vsb) - 1.0 / sqrt($phi0)) + $kn * $delta}
+    set kn2 [dict get $params kn2]
+    expr {$n0 + $gamma / 2.0 * (1.0 / sqrt($phi0 + $vsb) - 1.0 / sqrt($phi0)) + ($kn + $kn2 * $delta) * $delta}
 }
 
 # Shape-preserving cubic through the points xs, ys, with the Fritsch-Carlson tangents and
@@ -181,16 +183,19 @@ proc ::ketsi::model::Local {corner width length celsius} {
     dict with params {}
     set reference [dict get $corner tnom]
     set delta [expr {$celsius - $reference}]
-    set ratio [expr {($celsius + $::ketsi::model::kelvin) / ($reference + $::ketsi::model::kelvin)}]
+    set ratio [expr {log(($celsius + $::ketsi::model::kelvin) / ($reference + $::ketsi::model::kelvin))}]
     set x [expr {log($width)}]
     dict set params delta $delta
     dict set params phit [thermal_voltage $celsius]
-    dict set params vt0 [expr {$vt0 + $dvt_w * $x + $dvt_w2 * $x * $x + $kvt * $delta + $kvt2 * $delta * $delta}]
-    dict set params isq [expr {$isq * exp($disq_w * $x + $disq_w2 * $x * $x) * pow($ratio, 2.0 - $amu)}]
+    dict set params vt0 [expr {$vt0 + $dvt_w * $x + $dvt_w2 * $x * $x + ($kvt + $kvt2 * $delta + $kvt_w * $x) * $delta}]
+    dict set params isq [expr {$isq * exp($disq_w * $x + $disq_w2 * $x * $x
+        + (2.0 - $amu + $kisq2 * $ratio + $kisq_w * $x) * $ratio)}]
+    dict set params gamma [expr {$gamma + $kgamma * $delta + ($dgamma_w + $dgamma_w2 * $x) * $x}]
     dict set params sigma [expr {$sigma + $ksigma * $delta}]
+    dict set params dsigma_b [expr {$dsigma_b + $kdsigma_b * $delta}]
     dict set params knee [expr {$knee * exp($kknee * $delta)}]
-    dict set params va [expr {$va + $kva * $delta}]
-    dict set params theta [expr {max($theta + $ktheta * $delta, 0.0)}]
+    dict set params va [expr {$va * exp($kva * $delta)}]
+    dict set params theta [expr {max($theta + ($ktheta + $ktheta2 * $delta) * $delta, 0.0)}]
     return $params
 }
 
@@ -240,7 +245,8 @@ proc ::ketsi::model::current {model device corner w l temp vg vd vs vb {terms {}
     set phit [dict get $params phit]
     set threshold [expr {[dict get $params vt0] + [body $params $source]}]
     set n [slope $params $source [dict get $params delta]]
-    set drive [expr {$gate - $source - $threshold + [lowering [dict get $params sigma] [dict get $params knee] $vds]}]
+    set lowering [expr {[dict get $params sigma] + [dict get $params dsigma_b] * max($source, 0.0)}]
+    set drive [expr {$gate - $source - $threshold + [lowering $lowering [dict get $params knee] $vds]}]
     set pinch [expr {$source + $drive / $n}]
     lassign [level [expr {($pinch - $source) / $phit}]] forward steps_f
     lassign [level [expr {($pinch - $drain) / $phit}]] reverse steps_r

@@ -1,7 +1,7 @@
 # Model parameter files: read in a safe interpreter that knows only their own commands
 
 namespace eval ::ketsi::params {
-    variable mos_keys {vt0 kvt kvt2 isq amu n0 gamma phi0 kn sigma ksigma knee kknee va kva theta ktheta dvt_w dvt_w2 disq_w disq_w2}
+    variable mos_keys {vt0 kvt kvt2 kvt_w isq amu kisq2 kisq_w n0 kn kn2 gamma kgamma dgamma_w dgamma_w2 phi0 sigma ksigma dsigma_b kdsigma_b knee kknee va kva theta ktheta ktheta2 dvt_w dvt_w2 disq_w disq_w2}
     variable resistor_keys {rsh dw rend tc1 tc2}
     variable mos_ranges {l w temp vds vsb}
     variable resistor_ranges {l w temp}

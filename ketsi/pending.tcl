@@ -4,11 +4,16 @@ namespace eval ::ketsi::pending {
     variable prefix ketsi:model
     variable column 40
     variable reason_form {^gm/ID ([+-](?:0|[1-9][0-9]*)\.[0-9]) %, I_D ([+-](?:0|[1-9][0-9]*)\.[0-9]) %$}
+
+    # slope table: a device point, or the PTAT pair; a slope that is not judged reads '-'
+    variable slope_prefix ketsi:slope
+    variable slope_figure {[+-](?:0|[1-9][0-9]*)\.[0-9]}
+    variable slope_names {dv cold hot}
 }
 
-proc ::ketsi::pending::read {path} {
-    variable prefix
-    variable reason_form
+# Rows of the project's own list under one prefix, as {point reason line}. A wildcard in any
+# ketsi row fails, as does a row without a point or a point listed twice.
+proc ::ketsi::pending::rows {path prefix} {
     if {![file isfile $path]} {
         ::ketsi::fail "no pending list $path"
     }
@@ -16,7 +21,8 @@ proc ::ketsi::pending::read {path} {
         ::ketsi::fail "cannot read pending list $path: $text"
     }
 
-    set listed {}
+    set found {}
+    set lines {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -39,16 +45,57 @@ proc ::ketsi::pending::read {path} {
         if {$point eq ""} {
             ::ketsi::fail "$path line $number: row '$key' names no point"
         }
-        if {![regexp $reason_form $reason -> gmid id]} {
-            ::ketsi::fail "$path line $number: reason of $key is not 'gm/ID +x.x %, I_D +x.x %' but '$reason'"
+        if {[dict exists $lines $point]} {
+            ::ketsi::fail "$path line $number: $point is listed twice (first on line [dict get $lines $point])"
         }
-        if {[dict exists $listed $point]} {
-            ::ketsi::fail "$path line $number: $point is listed twice (first on line [dict get $listed $point line])"
+        dict set lines $point $number
+        lappend found [list $point $reason $number]
+    }
+    return $found
+}
+
+proc ::ketsi::pending::read {path} {
+    variable prefix
+    variable reason_form
+    set listed {}
+    foreach row [rows $path $prefix] {
+        lassign $row point reason number
+        if {![regexp $reason_form $reason -> gmid id]} {
+            ::ketsi::fail "$path line $number: reason of $prefix:$point is not 'gm/ID +x.x %, I_D +x.x %' but '$reason'"
         }
         set gmid [expr {double($gmid)}]
         set id [expr {double($id)}]
         dict set listed $point [dict create gmid $gmid id $id \
             worst [expr {max(abs($gmid), abs($id))}] line $number]
+    }
+    return $listed
+}
+
+# Slope rows: 'dV_GS +x.x mV, cold slope +x.x %, hot slope +x.x %' for a device point and
+# 'n phi_t ln K +x.x %' for the pair. Each figure is read into its own key.
+proc ::ketsi::pending::read_slope {path} {
+    variable slope_prefix
+    variable slope_figure
+    set figure $slope_figure
+    set device "^dV_GS ($figure) mV, cold slope (?:($figure) %|-), hot slope (?:($figure) %|-)\$"
+    set pair "^n phi_t ln K ($figure) %\$"
+    set listed {}
+    foreach row [rows $path $slope_prefix] {
+        lassign $row point reason number
+        if {[regexp $device $reason -> dv cold hot]} {
+            set figures [dict create dv [expr {double($dv)}]]
+            foreach name {cold hot} value [list $cold $hot] {
+                if {$value ne ""} {
+                    dict set figures $name [expr {double($value)}]
+                }
+            }
+        } elseif {[regexp $pair $reason -> ratio]} {
+            set figures [dict create pair [expr {double($ratio)}]]
+        } else {
+            ::ketsi::fail "$path line $number: reason of $slope_prefix:$point is not 'dV_GS +x.x mV, cold slope +x.x %, hot slope +x.x %' nor 'n phi_t ln K +x.x %' but '$reason'"
+        }
+        dict set figures line $number
+        dict set listed $point $figures
     }
     return $listed
 }
@@ -114,4 +161,77 @@ proc ::ketsi::pending::row {point gmid id} {
         }
     }
     format "%-${column}s %s" $prefix:$point [format {gm/ID %+.1f %%, I_D %+.1f %%} $gmid $id]
+}
+
+# Slope results against their rows. results maps a point to its figures (dv in mV, cold and
+# hot in %, or pair in %), and limits gives the bound of each. A figure past its bound is a
+# miss. A listed point fails when it lands, when it is not a point, and when any of its figures
+# has grown past the record, compared after the rounding that slope_row writes.
+proc ::ketsi::pending::judge_slope {listed results limits} {
+    set landed {}
+    set misses {}
+    set findings {}
+    foreach point [lsort -unique [concat [dict keys $listed] [dict keys $results]]] {
+        if {![dict exists $results $point]} {
+            lappend findings "$point is listed but is not a point of the slope table"
+            continue
+        }
+        set figures [dict get $results $point]
+        set miss 0
+        dict for {name value} $figures {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                ::ketsi::fail "figure $name of slope point $point is '$value', which is not a number"
+            }
+            if {abs($value) > [dict get $limits $name]} {
+                set miss 1
+            }
+        }
+        set text [slope_reason $figures]
+        if {!$miss} {
+            lappend landed $point
+            if {[dict exists $listed $point]} {
+                lappend findings "$point now lands with $text; remove its row"
+            }
+            continue
+        }
+
+        lappend misses $point
+        if {![dict exists $listed $point]} {
+            lappend findings "unlisted miss $point: $text; list it as: [slope_row $point $figures]"
+            continue
+        }
+        set recorded [dict get $listed $point]
+        dict for {name value} $figures {
+            set rounded [format %.1f [expr {abs($value)}]]
+            if {![dict exists $recorded $name]} {
+                if {abs($value) > [dict get $limits $name]} {
+                    lappend findings "$point misses on a figure its row does not hold ($name $rounded)"
+                }
+            } elseif {$rounded > abs([dict get $recorded $name])} {
+                lappend findings [format {%s has grown in %s from %.1f to %s} $point $name \
+                    [expr {abs([dict get $recorded $name])}] $rounded]
+            }
+        }
+    }
+    dict create landed $landed misses $misses findings $findings
+}
+
+proc ::ketsi::pending::slope_reason {figures} {
+    if {[dict exists $figures pair]} {
+        return [format {n phi_t ln K %+.1f %%} [dict get $figures pair]]
+    }
+    set parts [list [format {dV_GS %+.1f mV} [dict get $figures dv]]]
+    foreach name {cold hot} {
+        lappend parts [expr {[dict exists $figures $name] ? [format "$name slope %+.1f %%" [dict get $figures $name]] : "$name slope -"}]
+    }
+    join $parts {, }
+}
+
+proc ::ketsi::pending::slope_row {point figures} {
+    variable slope_prefix
+    variable column
+    if {$point eq "" || [regexp {[][*?\s]} $point]} {
+        ::ketsi::fail "'$point' is not a name for a slope point"
+    }
+    format "%-${column}s %s" $slope_prefix:$point [slope_reason $figures]
 }

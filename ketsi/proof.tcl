@@ -4,6 +4,11 @@ namespace eval ::ketsi::proof {
     variable levels {0.1 1 10 100}
     variable limit 15.0
     variable iterations 60
+
+    # slope table: levels at 27 C, bounds in mV and %, and the least slope judged in V/K
+    variable slope_levels {0.3 3 30}
+    variable slope_limits {dv 1.0 cold 2.5 hot 2.5 pair 2.0}
+    variable slope_least 0.2e-3
 }
 
 # A held-out sweep in the direction of conduction: gate voltages, the channel current
@@ -246,6 +251,349 @@ proc ::ketsi::proof::resistor_points {model dir} {
     return $points
 }
 
+# Slope tables: diodes held at set currents over temperature
+
+# V_GS in the direction of conduction against ln I_D at each temperature of a slope table,
+# as {temp {logs gates}} with the currents rising
+proc ::ketsi::proof::slope_curves {table} {
+    set sign [expr {[dict get $table header polarity] eq "p" ? -1.0 : 1.0}]
+    set curves {}
+    foreach temp [::ketsi::extract::column $table temp] vg [::ketsi::extract::column $table vg] \
+            vs [::ketsi::extract::column $table vs] current [::ketsi::extract::conduction $table ich] {
+        if {$current <= 0.0} {
+            ::ketsi::fail "[::ketsi::extract::describe $table]: the channel current is not positive at $temp C"
+        }
+        dict lappend curves [expr {double($temp)}] [list [expr {log($current)}] [expr {$sign * ($vg - $vs)}]]
+    }
+    set result {}
+    dict for {temp pairs} $curves {
+        set pairs [lsort -real -index 0 $pairs]
+        set logs [lmap pair $pairs {lindex $pair 0}]
+        set gates [lmap pair $pairs {lindex $pair 1}]
+        if {[llength $logs] < 4 || [llength [lsort -unique -real $logs]] != [llength $logs]} {
+            ::ketsi::fail "[::ketsi::extract::describe $table]: fewer than four distinct currents at $temp C"
+        }
+        foreach a [lrange $gates 0 end-1] b [lrange $gates 1 end] {
+            if {$b <= $a} {
+                ::ketsi::fail "[::ketsi::extract::describe $table]: V_GS does not rise with the current at $temp C"
+            }
+        }
+        dict set result $temp [list $logs $gates]
+    }
+    foreach temp {-40.0 27.0 125.0} {
+        if {![dict exists $result $temp]} {
+            ::ketsi::fail "[::ketsi::extract::describe $table] has no rows at [expr {int($temp)}] C"
+        }
+    }
+    return $result
+}
+
+# ngspice's V_GS at a current, by a shape-preserving cubic in ln I; empty outside the sweep
+proc ::ketsi::proof::slope_gate {curve current} {
+    lassign $curve logs gates
+    set x [expr {log($current)}]
+    if {$x < [lindex $logs 0] || $x > [lindex $logs end]} {
+        return ""
+    }
+    ::ketsi::model::pchip $logs $gates $x
+}
+
+# ketsi's V_GS of a diode of count devices carrying a current, by the secant method on ln I
+proc ::ketsi::proof::diode_gate {model header terminals current temp start} {
+    variable iterations
+    lassign $terminals vs vb
+    set sign [expr {[dict get $header polarity] eq "p" ? -1.0 : 1.0}]
+    set count [dict get $header count]
+    set device [dict get $header device]
+    set corner [dict get $header corner]
+    set w [dict get $header w]
+    set l [dict get $header l]
+    set residual {apply {{model device corner w l temp vs vb sign count current gate} {
+        set vg [expr {$vs + $sign * $gate}]
+        expr {log($count * abs([::ketsi::model::current $model $device $corner $w $l $temp $vg $vg $vs $vb])) - log($current)}
+    }}}
+    set g0 $start
+    set f0 [{*}$residual $model $device $corner $w $l $temp $vs $vb $sign $count $current $g0]
+    set g1 [expr {$start + 0.005}]
+    for {set step 0} {$step < $iterations} {incr step} {
+        set f1 [{*}$residual $model $device $corner $w $l $temp $vs $vb $sign $count $current $g1]
+        if {abs($f1) < 1e-9} {
+            return $g1
+        }
+        if {$f1 == $f0} {
+            break
+        }
+        set next [expr {$g1 - $f1 * ($g1 - $g0) / ($f1 - $f0)}]
+        set next [expr {max(min($next, $g1 + 0.1), $g1 - 0.1, 0.001)}]
+        lassign [list $g1 $f1 $next] g0 f0 g1
+    }
+    ::ketsi::fail "[::ketsi::extract::describe [dict create header $header]]: no V_GS of the model carries [format %.4g $current] A at $temp C"
+}
+
+# V_GS at one current over the temperatures of a table, ngspice beside ketsi, as
+# {temp ngspice ketsi ...}; empty when the current lies outside a sweep
+proc ::ketsi::proof::slope_trace {model table curves current} {
+    set header [dict get $table header]
+    set first [lindex [dict get $table rows] 0]
+    set terminals [list [lindex $first 3] [lindex $first 4]]
+    set trace {}
+    set start ""
+    foreach temp [lsort -real [dict keys $curves]] {
+        set gate [slope_gate [dict get $curves $temp] $current]
+        if {$gate eq ""} {
+            return {}
+        }
+        if {$start eq ""} {
+            set start $gate
+        }
+        set start [diode_gate $model $header $terminals $current $temp $start]
+        lappend trace $temp $gate $start
+    }
+    return $trace
+}
+
+# The figures of one trace: the worst V_GS(T) - V_GS(27 C) error in mV, and the error of
+# each half-range slope in % where ngspice's slope exceeds the least judged
+proc ::ketsi::proof::slope_figures {trace} {
+    variable slope_least
+    set ngspice [dict create]
+    set ketsi [dict create]
+    foreach {temp gate model} $trace {
+        dict set ngspice $temp $gate
+        dict set ketsi $temp $model
+    }
+    set n27 [dict get $ngspice 27.0]
+    set k27 [dict get $ketsi 27.0]
+    set worst 0.0
+    set at 27.0
+    dict for {temp gate} $ngspice {
+        set error [expr {1e3 * (([dict get $ketsi $temp] - $k27) - ($gate - $n27))}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+            set at $temp
+        }
+    }
+    set figures [dict create dv $worst at $at]
+    foreach name {cold hot} end {-40.0 125.0} {
+        set span [expr {27.0 - $end}]
+        set measured [expr {($n27 - [dict get $ngspice $end]) / $span}]
+        set predicted [expr {($k27 - [dict get $ketsi $end]) / $span}]
+        dict set figures ${name}_ngspice $measured
+        dict set figures ${name}_ketsi $predicted
+        if {abs($measured) > $slope_least} {
+            dict set figures $name [expr {100.0 * ($predicted / $measured - 1.0)}]
+        }
+    }
+    return $figures
+}
+
+# Every point of the slope table: each geometry, corner and V_SB at the slope levels of
+# ketsi's I_S at 27 C, and the PTAT pair at the grid's currents. With a grid, every table of
+# its slope set must be there.
+proc ::ketsi::proof::slope_points {model dir grid} {
+    variable slope_levels
+    variable slope_limits
+    set lookup {}
+    foreach entry [::ketsi::fit::index $dir] {
+        lassign $entry path header
+        if {[dict get $header bench] eq "slope"} {
+            dict set lookup [slope_key {*}[lmap name {device corner w l count vsb} {dict get $header $name}]] $path
+        }
+    }
+    if {![dict size $lookup]} {
+        ::ketsi::fail "the characterisation in $dir holds no slope tables"
+    }
+    set pairs {}
+    if {[llength $grid]} {
+        set kit [dict get $model kit]
+        set missing {}
+        foreach device [dict keys [::ketsi::kit::get $kit mos]] {
+            foreach corner [::ketsi::kit::get $kit mos_corners] {
+                foreach slot [::ketsi::char::slope_slots $grid $kit $device] {
+                    foreach vsb [dict get $grid slope_vsb] {
+                        if {![dict exists $lookup [slope_key $device $corner {*}$slot $vsb]]} {
+                            lappend missing "$device $corner W [lindex $slot 0] L [lindex $slot 1] x[lindex $slot 2] V_SB $vsb"
+                        }
+                    }
+                }
+                if {[::ketsi::kit::polarity $kit $device] eq "n"} {
+                    lappend pairs [list $device $corner {*}[dict get $grid slope_pair]]
+                }
+            }
+        }
+        if {[llength $missing]} {
+            ::ketsi::fail "the characterisation in $dir lacks [llength $missing] slope tables of the grid, the first: [lindex $missing 0]"
+        }
+    }
+
+    set points {}
+    set curves {}
+    dict for {key path} $lookup {
+        lassign $key device corner w l count vsb
+        if {$count != 1} {
+            continue
+        }
+        set table [::ketsi::char::read_table $path]
+        set curve [slope_curves $table]
+        dict set curves $key [list $table $curve]
+        if {[llength $grid] && [lsearch -exact [lmap slot [dict get $grid slope_geometries] {slope_key $device $corner {*}$slot $vsb}] $key] < 0} {
+            continue
+        }
+        set specific [dict get [::ketsi::model::evaluate $model $device $corner w $w l $l temp 27 \
+            vg 0 vd 0 vs 0 vb 0] is]
+        set name [format %s_%s_w%s_l%s_vsb%s $device $corner [dict get $table header w] [dict get $table header l] [dict get $table header vsb]]
+        foreach level $slope_levels {
+            set current [expr {$level * $specific}]
+            set point [dict create name ${name}_if$level kind device device $device corner $corner w $w l $l \
+                vsb $vsb level $level current $current]
+            set trace [slope_trace $model $table $curve $current]
+            if {![llength $trace]} {
+                dict set point status outside
+                lappend points $point
+                continue
+            }
+            set point [dict merge $point [slope_figures $trace]]
+            dict set point status [slope_status $point]
+            lappend points $point
+        }
+    }
+
+    # the pair: V_GS of one unit less that of K units at the same current
+    foreach pair $pairs {
+        lassign $pair device corner w l k
+        set unit [slope_key $device $corner $w $l 1 0]
+        set wide [slope_key $device $corner $w $l $k 0]
+        foreach key [list $unit $wide] {
+            if {![dict exists $curves $key]} {
+                set table [::ketsi::char::read_table [dict get $lookup $key]]
+                dict set curves $key [list $table [slope_curves $table]]
+            }
+        }
+        lassign [dict get $curves $unit] unit_table unit_curve
+        lassign [dict get $curves $wide] wide_table wide_curve
+        foreach current [dict get $grid slope_pair_currents] {
+            set point [dict create name [format pair_%s_w%s_l%s_k%s_i%gn $corner $w $l $k [expr {1e9 * $current}]] \
+                kind pair device $device corner $corner w $w l $l vsb 0.0 level $k current $current]
+            set first [slope_trace $model $unit_table $unit_curve $current]
+            set second [slope_trace $model $wide_table $wide_curve $current]
+            if {![llength $first] || ![llength $second]} {
+                dict set point status outside
+                lappend points $point
+                continue
+            }
+            set point [dict merge $point [pair_figures $first $second]]
+            dict set point status [slope_status $point]
+            lappend points $point
+        }
+    }
+    return $points
+}
+
+# The pair's n phi_t ln K: V_GS of the unit less that of K units, ketsi against ngspice in %
+# at each temperature of two traces, and the worst with its temperature
+proc ::ketsi::proof::pair_figures {first second} {
+    set worst 0.0
+    set at 27.0
+    set figures {}
+    foreach {temp g1 k1} $first {temp2 g2 k2} $second {
+        if {$temp ne $temp2 || $temp eq ""} {
+            ::ketsi::fail "the pair's two traces hold different temperatures ($temp, $temp2)"
+        }
+        if {$g1 - $g2 <= 0.0} {
+            ::ketsi::fail "the wide device of the pair needs more V_GS than the unit at $temp C"
+        }
+        set error [expr {100.0 * (($k1 - $k2) / ($g1 - $g2) - 1.0)}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+            set at $temp
+        }
+        if {$temp == 27.0} {
+            dict set figures ngspice_27 [expr {$g1 - $g2}]
+            dict set figures ketsi_27 [expr {$k1 - $k2}]
+        }
+    }
+    if {![dict exists $figures ngspice_27]} {
+        ::ketsi::fail "the pair's traces hold no 27 C point"
+    }
+    dict set figures pair $worst
+    dict set figures at $at
+    return $figures
+}
+
+proc ::ketsi::proof::slope_key {device corner w l count vsb} {
+    list $device $corner {*}[lmap value [list $w $l $count $vsb] {expr {double($value)}}]
+}
+
+proc ::ketsi::proof::slope_status {point} {
+    variable slope_limits
+    foreach name {dv cold hot pair} {
+        if {[dict exists $point $name] && abs([dict get $point $name]) > [dict get $slope_limits $name]} {
+            return miss
+        }
+    }
+    return lands
+}
+
+# The judged figures of a point, as the pending rows hold them
+proc ::ketsi::proof::slope_judged {point} {
+    dict filter $point key dv cold hot pair
+}
+
+proc ::ketsi::proof::slope_lines {points} {
+    set lines [list [format "%-48s %10s %8s %6s %17s %17s %9s  %s" point I "dV_GS" at \
+        "cold ng/ketsi" "hot ng/ketsi" "cold/hot" result]]
+    foreach point $points {
+        dict with point {}
+        if {$status eq "outside"} {
+            lappend lines [format "%-48s %10.3e  %s" $name $current "outside the sweep"]
+            continue
+        }
+        if {$kind eq "pair"} {
+            lappend lines [format "%-48s %10.3e %7s%% %6.0f %17s %17s %9s  %s" $name $current [figure $pair] $at \
+                [format "%.2f/%.2f mV" [expr {1e3 * $ngspice_27}] [expr {1e3 * $ketsi_27}]] "" "" $status]
+            continue
+        }
+        set slopes [lmap side {cold hot} {
+            format "%+.3f/%+.3f" [expr {1e3 * [dict get $point ${side}_ngspice]}] [expr {1e3 * [dict get $point ${side}_ketsi]}]
+        }]
+        set errors [lmap side {cold hot} {expr {[dict exists $point $side] ? [figure [dict get $point $side]] : "-"}}]
+        lappend lines [format "%-48s %10.3e %8s %6.0f %17s %17s %9s  %s" $name $current [format %+.2f $dv] $at \
+            {*}$slopes [join $errors /] $status]
+    }
+    return $lines
+}
+
+# Worst figures by device and corner
+proc ::ketsi::proof::slope_summary {points} {
+    set groups {}
+    foreach point $points {
+        dict lappend groups [list [dict get $point device] [dict get $point corner]] $point
+    }
+    set lines [list [format "%-13s %-7s %7s %6s %9s %8s %8s %8s" device corner points lands "dV (mV)" cold% hot% pair%]]
+    foreach key [lsort [dict keys $groups]] {
+        set count 0
+        set lands 0
+        set worst {dv "" cold "" hot "" pair ""}
+        foreach point [dict get $groups $key] {
+            incr count
+            if {[dict get $point status] eq "lands"} {
+                incr lands
+            }
+            dict for {name value} $worst {
+                if {[dict exists $point $name]} {
+                    set figure [dict get $point $name]
+                    if {$value eq "" || abs($figure) > abs($value)} {
+                        dict set worst $name $figure
+                    }
+                }
+            }
+        }
+        lappend lines [format "%-13s %-7s %7d %6d %9s %8s %8s %8s" {*}$key $count $lands \
+            {*}[lmap name {dv cold hot pair} {figure [dict get $worst $name]}]]
+    }
+    return $lines
+}
+
 proc ::ketsi::proof::figure {value} {
     if {$value eq ""} {
         return "-"
@@ -351,8 +699,9 @@ proc ::ketsi::proof::plot {model dir path generator} {
 
 proc ::ketsi::proof::command {args} {
     variable limit
+    variable slope_limits
     set options [::ketsi::options "check model" [dict create --model model/sg13g2.tcl --char build/char \
-        --grid char/grid.tcl --pending signoff/pending --table "" --plot ""] $args]
+        --grid char/grid.tcl --pending signoff/pending --table "" --slope-table "" --plot ""] $args]
     dict with options {}
     set model [::ketsi::params::load ${--model}]
     set listed [::ketsi::pending::read ${--pending}]
@@ -425,6 +774,43 @@ proc ::ketsi::proof::command {args} {
     }
     foreach name $outside {
         lappend findings "$name: the current of its inversion level lies outside the ngspice sweep"
+    }
+
+    # slope table
+    set slope [slope_points $model ${--char} $grid]
+    set slope_table [slope_lines $slope]
+    if {${--slope-table} ne ""} {
+        file mkdir [file dirname ${--slope-table}]
+        ::ketsi::write_text ${--slope-table} [join $slope_table \n]\n
+        puts "check model: the slope table of [llength $slope] points is in ${--slope-table}"
+    } else {
+        puts [join $slope_table \n]
+    }
+    puts ""
+    puts [join [slope_summary $slope] \n]
+    set slope_results {}
+    set slope_outside {}
+    foreach point $slope {
+        if {[dict get $point status] eq "outside"} {
+            lappend slope_outside [dict get $point name]
+        } else {
+            dict set slope_results [dict get $point name] [slope_judged $point]
+        }
+    }
+    set slope_verdict [::ketsi::pending::judge_slope [::ketsi::pending::read_slope ${--pending}] \
+        $slope_results $slope_limits]
+    puts ""
+    puts "check model: [llength $slope] slope points, [llength [dict get $slope_verdict landed]] land within\
+        [dict get $slope_limits dv] mV and [dict get $slope_limits hot] % (the pair [dict get $slope_limits pair] %),\
+        [llength [dict get $slope_verdict misses]] miss, [llength $slope_outside] lie outside their sweeps"
+    foreach point $slope {
+        if {[dict get $point status] eq "miss"} {
+            puts [format "miss %-48s %s" [dict get $point name] [::ketsi::pending::slope_reason [slope_judged $point]]]
+        }
+    }
+    lappend findings {*}[dict get $slope_verdict findings]
+    foreach name $slope_outside {
+        lappend findings "$name: the current of the slope point lies outside the ngspice sweep"
     }
     if {${--plot} ne ""} {
         plot $model ${--char} ${--plot} "ketsi check model, plot of ${--model} against the held-out tables"

@@ -258,7 +258,30 @@ test char-plan-counts {run counts of the full grid} -body {
     set grid [::ketsi::char::read_grid [file join $root char grid.tcl]]
     set plan [::ketsi::char::plan $settings $grid]
     list [dict get $plan counts] [dict get $plan total]
-} -result {{gmid 200 holdout 110 res 48 mc 24 cd 200 vds 200} 782}
+} -result {{gmid 200 holdout 110 slope 10 res 48 mc 24 cd 200 vds 200 vdsb 200} 992}
+
+test char-plan-slope {a slope run holds the grid's geometries, and the NMOS the PTAT pair too, each as its squares} -body {
+    set settings [::ketsi::char::parse_options --out [file join $scratch plan] --jobs 1 --benches slope]
+    set grid [::ketsi::char::read_grid [file join $root char grid.tcl]]
+    set runs [::ketsi::char::plan_slope $settings $grid]
+    set first [lindex $runs 0]
+    set last [lindex $runs end]
+    list [llength $runs] [dict get $first device] [dict get $first params m17] [dict get $first params s17] \
+        [dict get $last device] [dict exists $last params w16] [dict get $last params s15]
+} -result {10 sg13_lv_nmos 8 0.8 sg13_lv_pmos 0 0.075}
+
+test char-plan-temps {--temps keeps the grid's temperatures that it names, in every bench} -body {
+    set settings [::ketsi::char::parse_options --out [file join $scratch plan] --jobs 1 --temps -40,125,60]
+    set grid [::ketsi::char::read_grid [file join $root char grid.tcl]]
+    set gmid [lindex [::ketsi::char::plan_gmid $settings $grid] 0]
+    set holdout [lindex [::ketsi::char::plan_holdout $settings $grid] 0]
+    set slope [lindex [::ketsi::char::plan_slope $settings $grid] 0]
+    list [dict get $gmid lists temps] [dict get $holdout lists temps] [dict get $slope lists temps]
+} -result {{-40 125} 60 {-40 60 125}}
+
+test char-bad-temps {a temperature that is not a number is a user error} -body {
+    lindex [characterise --temps -40,cold --out [file join $scratch bad]] 2
+} -result {--temps needs temperatures in degrees C, not 'cold'}
 
 # failed runs on stand-in decks
 set single {--benches gmid --devices sg13_lv_nmos --corners mos_tt --lengths 1 --widths 1 --jobs 2}
@@ -293,7 +316,9 @@ set required {
     gmid {bench kit device polarity corner w l length_unit temp seed run units}
     cd {bench kit device polarity corner w l length_unit temp is isource seed run units}
     vds {bench kit device polarity corner w l length_unit temp gate ratio is vgs seed run units}
+    vdsb {bench kit device polarity corner w l length_unit temp gate ratio is vsb seed run units}
     holdout {bench kit device polarity corner w l length_unit temp mode vsb seed run units}
+    slope {bench kit device polarity corner w l count length_unit temp vsb seed run units}
     res {bench kit resistor corner set w l length_unit temp vres seed run units}
     mc {bench kit device polarity corner w l length_unit temp area samples seed run units}
 }
@@ -328,7 +353,7 @@ test char-kit-small {a small grid on the kit writes complete tables and an index
         }
     }
     list $count $problems
-} -result {{gmid 3 cd 3 vds 9 holdout 108 res 4 mc 4} {}}
+} -result {{gmid 5 cd 5 vds 15 vdsb 15 holdout 108 slope 51 res 4 mc 4} {}}
 
 test char-kit-bias {the drain sweeps at V_DS = V_DD carry 0.1, 3 and 30 I_S, the common drain carries 3 I_S, at ff} -body {
     set problems {}
@@ -379,6 +404,32 @@ test char-kit-slope {the device's own gm and the slope of its channel current ag
     }
     return $problems
 } -result {}
+
+# Each run loops its temperatures in one ngspice session, so a temperature must come out the
+# same whether it runs alone or after another.
+test char-kit-temps {a run over two temperatures gives the tables of the two runs of one temperature each} -body {
+    set options {--benches gmid,cd,vds,vdsb --devices sg13_lv_nmos --corners mos_sf --lengths 0.13 --widths 1 --jobs 4}
+    set problems {}
+    foreach {name temps} {both -40,125 cold -40 hot 125} {
+        lassign [characterise {*}$options --temps $temps --out [file join $scratch temps_$name]] status code message
+        if {$status} {
+            return "$name failed: $message"
+        }
+    }
+    set count 0
+    foreach bench {gmid cd vds vdsb} {
+        foreach path [glob -directory [file join $scratch temps_both $bench] *.txt] {
+            set name [file tail $path]
+            set single [file join $scratch [expr {[string match *_t-40* $name] ? "temps_cold" : "temps_hot"}] $bench $name]
+            set rows [dict get [::ketsi::char::read_table $path] rows]
+            incr count
+            if {![file isfile $single] || $rows ne [dict get [::ketsi::char::read_table $single] rows]} {
+                lappend problems "$bench $name differs"
+            }
+        }
+    }
+    list $count $problems
+} -result {16 {}}
 
 test char-kit-seed {mismatch samples differ from device to device and repeat with the seed} -body {
     set again [file join $scratch again]

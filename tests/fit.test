@@ -274,9 +274,10 @@ set temps {-40 27 125}
 set grid [dict create kit ihp-sg13g2 fit_lengths {1} fit_widths $widths fit_temps $temps drain_stop 1.32]
 
 proc known {theta ktheta} {
-    dict create vt0 0.3 kvt -8e-4 kvt2 0 isq 2e-7 amu 1.6 n0 1.25 gamma 0.4 phi0 0.8 kn 1e-4 \
-        sigma 0.02 ksigma 5e-5 knee 0.3 kknee 0 va 8 kva 0.02 theta $theta ktheta $ktheta \
-        dvt_w -0.003 dvt_w2 -0.005 disq_w 0.04 disq_w2 -0.006
+    dict create vt0 0.3 kvt -8e-4 kvt2 0 kvt_w 0 isq 2e-7 amu 1.6 kisq2 0 kisq_w 0 n0 1.25 kn 1e-4 kn2 0 \
+        gamma 0.4 kgamma 2e-4 dgamma_w 0 dgamma_w2 0 phi0 0.8 \
+        sigma 0.02 ksigma 5e-5 dsigma_b 0.01 kdsigma_b 0 knee 0.3 kknee 0 va 8 kva 2e-3 \
+        theta $theta ktheta $ktheta ktheta2 0 dvt_w -0.003 dvt_w2 -0.005 disq_w 0.04 disq_w2 -0.006
 }
 
 proc known_model {name record} {
@@ -318,7 +319,24 @@ proc source_voltage {model w temp vg current start} {
     error "no source voltage carries $current A at V_G = $vg"
 }
 
-# gm/ID, cd and vds tables of every width and temperature, as the benches write them
+# gate of the source at vs that carries a current at V_DS = V_DD, by the secant method on ln I_D
+proc body_gate {model w temp current vs start} {
+    set g0 $start
+    set f0 [expr {log([dict get [operating $model $w $temp $g0 [expr {$vs + 1.2}] $vs] id] / $current)}]
+    set g1 [expr {$start + 0.002}]
+    for {set step 0} {$step < 40} {incr step} {
+        set f1 [expr {log([dict get [operating $model $w $temp $g1 [expr {$vs + 1.2}] $vs] id] / $current)}]
+        if {abs($f1) < 1e-13} {
+            return $g1
+        }
+        set next [expr {$g1 - $f1 * ($g1 - $g0) / ($f1 - $f0)}]
+        set next [expr {max(min($next, $g1 + 0.1), $g1 - 0.1)}]
+        lassign [list $g1 $f1 $next] g0 f0 g1
+    }
+    error "no gate carries $current A with the source at $vs V"
+}
+
+# gm/ID, cd, vds and vdsb tables of every width and temperature, as the benches write them
 proc synthetic_folder {name model} {
     set dir [file join $::work $name]
     foreach w $::widths {
@@ -354,18 +372,22 @@ proc synthetic_folder {name model} {
             ::ketsi::char::write_table [file join $dir cd $stem.txt] \
                 [header cd $w $temp is [format %.6e $is] isource $isource units {V V V V A}] {vg vd vs vb id} $rows
 
-            # drain sweeps, V_DS from 0 to 1.32 V in 5 mV at 0.1, 3 and 30 I_S
+            # drain sweeps, V_DS from 0 to 1.32 V in 5 mV at 0.1, 3 and 30 I_S, with the source at
+            # the bulk and 0.4 V above it, where the gate is found for the same current at V_DD
             foreach ratio {0.1 3 30} gate {1 2 3} {
                 set vgs [format %.6f [::ketsi::extract::gate_at_current $sweep [expr {$ratio * $is}]]]
-                set rows {}
-                for {set k 0} {$k <= 264} {incr k} {
-                    set vd [expr {0.005 * $k}]
-                    set id [dict get [operating $model $w $temp $vgs $vd 0] id]
-                    lappend rows [figures [list $vgs $vd 0 0 $id $id]]
+                set raised [body_gate $model $w $temp [expr {$ratio * $is}] 0.4 [expr {$vgs + 0.5}]]
+                foreach bench {vds vdsb} vs {0 0.4} vg [list $vgs $raised] {
+                    set rows {}
+                    for {set k 0} {$k <= 264} {incr k} {
+                        set vd [expr {$vs + 0.005 * $k}]
+                        set id [dict get [operating $model $w $temp $vg $vd $vs] id]
+                        lappend rows [figures [list $vg $vd $vs 0 $id $id]]
+                    }
+                    ::ketsi::char::write_table [file join $dir $bench ${stem}_g$gate.txt] \
+                        [header $bench $w $temp gate $gate ratio $ratio is [format %.6e $is] vsb $vs units {V V V V A A}] \
+                        {vg vd vs vb id ich} $rows
                 }
-                ::ketsi::char::write_table [file join $dir vds ${stem}_g$gate.txt] \
-                    [header vds $w $temp gate $gate ratio $ratio is [format %.6e $is] vgs $vgs units {V V V V A A}] \
-                    {vg vd vs vb id ich} $rows
             }
         }
     }
@@ -393,7 +415,7 @@ proc recovered {case name} {
 
 set fitted {}
 set records [dict create mobility [known 0.3 -5e-4] plain [known 0 0]]
-set parameters {vt0 n0 gamma isq sigma va theta kvt amu}
+set parameters {vt0 n0 gamma isq sigma va theta kvt amu kgamma dsigma_b kva}
 
 foreach {case title} {mobility "theta 0.3 /V" plain "no mobility term"} {
     test roundtrip-$case-fit "the fit runs on the synthetic folder with $title" -body {

@@ -127,6 +127,72 @@ test row-round-trip {a row written and read back has the same figures} -setup {
     removeFile pending_round_trip
 } -result [list [list $ff {gmid -17.3 id 4.1 worst 17.3 line 1} nmos_point {gmid 0.0 id -15.0 worst 15.0 line 2}] {}]
 
+# slope rows
+
+set device sg13_lv_nmos_mos_tt_w2_l2_vsb0_if3
+set flat sg13_lv_pmos_mos_ss_w1_l5_vsb0.4_if30
+set pair pair_mos_tt_w1_l10_k8_i150n
+set slopeLimits {dv 1.0 cold 2.5 hot 2.5 pair 2.0}
+
+proc slopeFindings {results} {
+    dict get [::ketsi::pending::judge_slope [::ketsi::pending::read_slope [file join $::cases pending_slope]] \
+        $results $::slopeLimits] findings
+}
+
+test slope-read {slope rows are read with their figures, an unjudged slope left out, model rows left alone} -body {
+    ::ketsi::pending::read_slope [file join $cases pending_slope]
+} -result [list $device {dv -1.4 cold 0.5 hot -3.0 line 3} $flat {dv 0.6 hot -2.8 line 4} $pair {pair -2.4 line 5}]
+
+test slope-read-garbled {a slope reason in another form fails} -body {
+    ::ketsi::pending::read_slope [file join $cases pending_slope_garbled]
+} -returnCodes error -errorCode KETSI -match glob -result "*line 2: reason of ketsi:slope:$device is not *"
+
+test slope-read-twice {a slope point listed twice fails} -body {
+    ::ketsi::pending::read_slope [file join $cases pending_slope_twice]
+} -returnCodes error -errorCode KETSI -match glob -result "*line 3: $pair is listed twice (first on line 2)"
+
+test slope-judge-good {listed misses at their records give no finding} -body {
+    slopeFindings [dict create $device {dv -1.4 cold 0.5 hot -3.0} $flat {dv 0.6 hot -2.8} $pair {pair -2.4}]
+} -result {}
+
+test slope-judge-limits {1.0 mV, 2.5 % and 2.0 % land, just past each misses unlisted} -body {
+    set found {}
+    foreach figures {{dv 1.0 cold 2.5 hot -2.5} {dv -1.01 cold 0 hot 0} {dv 0 cold 2.51 hot 0} {dv 0 cold 0 hot -2.51}} {
+        lappend found [llength [::ketsi::pending::judge_slope {} [dict create x $figures] $slopeLimits]]
+        lappend found [llength [dict get [::ketsi::pending::judge_slope {} [dict create x $figures] $slopeLimits] misses]]
+    }
+    lappend found [llength [dict get [::ketsi::pending::judge_slope {} {y {pair 2.0}} $slopeLimits] misses]] \
+        [llength [dict get [::ketsi::pending::judge_slope {} {y {pair -2.01}} $slopeLimits] misses]]
+} -result {6 0 6 1 6 1 6 1 0 1}
+
+test slope-judge-landing {a listed point that lands is a finding} -body {
+    slopeFindings [dict create $device {dv -0.9 cold 0.5 hot -2.0} $flat {dv 0.6 hot -2.8} $pair {pair -2.4}]
+} -match glob -result "{$device now lands with dV_GS -0.9 mV, cold slope +0.5 %, hot slope -2.0 %; remove its row}"
+
+test slope-judge-grown {a figure grown past its record, in either sign, is a finding} -body {
+    slopeFindings [dict create $device {dv 1.5 cold 0.5 hot -3.0} $flat {dv 0.6 hot -2.8} $pair {pair 2.5}]
+} -result [list "$pair has grown in pair from 2.4 to 2.5" "$device has grown in dv from 1.4 to 1.5"]
+
+test slope-judge-new-figure {a slope that its row holds as unjudged and now misses is a finding} -body {
+    slopeFindings [dict create $device {dv -1.4 cold 0.5 hot -3.0} $flat {dv 0.6 cold 2.6 hot -2.8} $pair {pair -2.4}]
+} -result [list "$flat misses on a figure its row does not hold (cold 2.6)"]
+
+test slope-judge-stale {a listed point that is not a slope point is a finding} -body {
+    slopeFindings [dict create $device {dv -1.4 cold 0.5 hot -3.0} $flat {dv 0.6 hot -2.8}]
+} -result [list "$pair is listed but is not a point of the slope table"]
+
+test slope-judge-nan {a figure that is not a number fails} -body {
+    ::ketsi::pending::judge_slope {} {x {dv nan}} $slopeLimits
+} -returnCodes error -errorCode KETSI -result {figure dv of slope point x is 'nan', which is not a number}
+
+test slope-row-round-trip {a row written and read back holds the same figures} -body {
+    set path [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ketsi-slope-[pid]]
+    ::ketsi::write_text $path [::ketsi::pending::slope_row $device {dv -1.23 hot 2.04}]\n
+    set read [::ketsi::pending::read_slope $path]
+    file delete $path
+    dict remove [dict get $read $device] line
+} -result {dv -1.2 hot 2.0}
+
 # cleanupTests clears the counts, so read them first
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -177,14 +177,36 @@ proc resistor_table {dir} {
         {temp v i} $rows
 }
 
+# A slope table of the hand model: a 2/2 um diode at V_SB = 0, its gate stepped in 5 mV at
+# -40, 27, 60 and 125 C, and at one temperature V_GS moved by shift volts
+proc slope_table {dir {shift {}}} {
+    set rows {}
+    foreach temp {-40 27 60 125} {
+        for {set k 0} {$k <= 120} {incr k} {
+            set vg [expr {0.05 + 0.005 * $k}]
+            set id [dict get [::ketsi::model::evaluate $::hand sg13_lv_nmos mos_tt w 2 l 2 temp $temp vg $vg vd $vg vs 0 vb 0] id]
+            set gate $vg
+            if {[llength $shift] && $temp == [lindex $shift 0]} {
+                set gate [expr {$vg + [lindex $shift 1]}]
+            }
+            lappend rows [lmap value [list $temp $gate $gate 0 0 $id $id] {format %.12e $value}]
+        }
+    }
+    ::ketsi::char::write_table [file join $dir slope sg13_lv_nmos_mos_tt_w2_l2_m1_vsb0.txt] \
+        [dict create bench slope kit ihp-sg13g2 device sg13_lv_nmos polarity n corner mos_tt w 2 l 2 count 1 \
+            length_unit um temp -40,27,60,125 vsb 0 seed 1 run runs/slope/sg13_lv_nmos_mos_tt \
+            units {degC V V V V A A}] {temp vg vd vs vb id ich} $rows
+}
+
 # A characterisation folder of held-out tables, each {temp vsb mode} with an optional current
-# scale, beside the held-out resistor that the proof also needs
-proc holdout_folder {name tables} {
+# scale, beside the held-out resistor and the slope table that the proof also needs
+proc holdout_folder {name tables {shift {}}} {
     set dir [file join $::work $name]
     foreach table $tables {
         holdout_table $dir {*}$table
     }
     resistor_table $dir
+    slope_table $dir $shift
     ::ketsi::char::write_index $dir
     return $dir
 }
@@ -194,6 +216,8 @@ set others {{27 0.2 full} {60 0.2 diode}}
 set clean [holdout_folder clean [concat $references $others {{60 0 full}}]]
 set doubled [holdout_folder doubled [concat $references $others {{60 0 full 2.0}}]]
 set lone [holdout_folder lone {{27 0 diode} {60 0 full}}]
+set hot_past [holdout_folder hot_past $references {125 0.00105}]
+set hot_inside [holdout_folder hot_inside $references {125 0.00095}]
 set bare [file join $work bare]
 ::ketsi::char::write_table [file join $bare gmid sg13_lv_nmos_mos_tt_w2_l2_t27.txt] \
     {bench gmid kit ihp-sg13g2 device sg13_lv_nmos polarity n corner mos_tt w 2 l 2 temp 27} {vg id} {{0 1e-12}}
@@ -292,6 +316,110 @@ test points-no-reference {a held-out table whose 27 C tt V_SB = 0 table is only 
 } -returnCodes error -errorCode KETSI -match glob \
     -result {no table at 27 C, mos_tt and V_SB = 0 beside */holdout/sg13_lv_nmos_mos_tt_w2_l2_t60_vsb0_full.txt}
 
+# slope table
+
+proc slope_point {dir level} {
+    foreach point [::ketsi::proof::slope_points $::hand $dir {}] {
+        if {[dict get $point level] == $level} {
+            return $point
+        }
+    }
+    error "no slope point at level $level"
+}
+
+# The table is the hand model sampled in 5 mV, so what is left is the cubic in ln I.
+test slope-clean {a slope table of the hand model lands at every level within 0.05 mV and 0.1 %} -body {
+    set points [::ketsi::proof::slope_points $hand $clean {}]
+    lmap point $points {
+        list [dict get $point level] [dict get $point status] [expr {abs([dict get $point dv]) < 0.05}] \
+            [expr {abs([dict get $point cold]) < 0.1 && abs([dict get $point hot]) < 0.1}]
+    }
+} -result {{0.3 lands 1 1} {3 lands 1 1} {30 lands 1 1}}
+
+# ngspice reads 1.05 mV more at 125 C, so ketsi lies 1.05 mV under it there and its hot slope
+# is 1.05 mV / 98 K shallower.
+test slope-level-past {V_GS 1.05 mV off at 125 C misses on the level, with ketsi's error negative} -body {
+    set point [slope_point $hot_past 3]
+    set hot [expr {100.0 * (-0.00105 / 98.0) / [dict get $point hot_ngspice]}]
+    list [dict get $point status] [format %.2f [dict get $point dv]] [format %.0f [dict get $point at]] \
+        [expr {abs([dict get $point hot] - $hot) < 0.05}]
+} -result {miss -1.05 125 1}
+
+test slope-level-inside {V_GS 0.95 mV off at 125 C lands where the slope stays within 2.5 %} -body {
+    set point [slope_point $hot_inside 0.3]
+    list [dict get $point status] [format %.2f [dict get $point dv]]
+} -result {lands -0.95}
+
+test slope-figures-worst {the worst V_GS error is the largest by magnitude, in either order} -body {
+    set a {-40.0 0.300 0.3006 27.0 0.280 0.280 125.0 0.250 0.2492}
+    set b {-40.0 0.300 0.2992 27.0 0.280 0.280 125.0 0.250 0.2506}
+    list [format %.1f [dict get [::ketsi::proof::slope_figures $a] dv]] \
+        [format %.1f [dict get [::ketsi::proof::slope_figures $b] dv]]
+} -result {-0.8 -0.8}
+
+# ngspice falls 20 mV over 67 K and 30 mV over 98 K; ketsi 21 and 29 mV
+test slope-figures-hand {half-range slopes and their errors against a hand calculation} -body {
+    set figures [::ketsi::proof::slope_figures {-40.0 0.300 0.301 27.0 0.280 0.280 125.0 0.250 0.251}]
+    list [format %.4f [expr {1e3 * [dict get $figures cold_ngspice]}]] [format %.2f [dict get $figures cold]] \
+        [format %.4f [expr {1e3 * [dict get $figures hot_ngspice]}]] [format %.2f [dict get $figures hot]]
+} -result {-0.2985 5.00 -0.3061 -3.33}
+
+test slope-figures-flat {a half-range slope of 0.2 mV/K or less is not judged} -body {
+    set figures [::ketsi::proof::slope_figures {-40.0 0.2134 0.2134 27.0 0.200 0.200 125.0 0.1804 0.1703}]
+    list [dict exists $figures cold] [dict exists $figures hot]
+} -result {0 1}
+
+test slope-pair-hand {the pair's error is ketsi's V_GS difference over ngspice's, worst by magnitude} -body {
+    set unit {-40.0 0.300 0.300 27.0 0.280 0.280 125.0 0.250 0.250}
+    set wide {-40.0 0.250 0.249 27.0 0.220 0.220 125.0 0.180 0.181}
+    set figures [::ketsi::proof::pair_figures $unit $wide]
+    list [format %.2f [dict get $figures pair]] [format %.0f [dict get $figures at]] \
+        [format %.2f [dict get [::ketsi::proof::pair_figures $wide $unit] pair]]
+} -returnCodes error -match glob -result {*needs more V_GS*}
+
+test slope-pair-worst {the pair picks its worst temperature in either order of the errors} -body {
+    set unit {-40.0 0.300 0.300 27.0 0.280 0.280 125.0 0.250 0.250}
+    set wide {-40.0 0.250 0.249 27.0 0.220 0.220 125.0 0.180 0.181}
+    set other {-40.0 0.250 0.251 27.0 0.220 0.220 125.0 0.180 0.179}
+    list [format %.2f [dict get [::ketsi::proof::pair_figures $unit $wide] pair]] \
+        [format %.0f [dict get [::ketsi::proof::pair_figures $unit $wide] at]] \
+        [format %.2f [dict get [::ketsi::proof::pair_figures $unit $other] pair]]
+} -result {2.00 -40 -2.00}
+
+test slope-pair-temperatures {two traces at different temperatures fail} -body {
+    ::ketsi::proof::pair_figures {-40.0 0.3 0.3 27.0 0.28 0.28} {-40.0 0.25 0.25 30.0 0.22 0.22}
+} -returnCodes error -errorCode KETSI -match glob -result {*different temperatures*}
+
+proc slope_garbled {name rows} {
+    set table [dict create header [dict create bench slope device sg13_lv_nmos polarity n corner mos_tt w 2 l 2 count 1 vsb 0] \
+        columns {temp vg vd vs vb id ich} rows $rows]
+    ::ketsi::proof::slope_curves $table
+}
+
+proc rising {temp {from 0.2}} {
+    lmap k {0 1 2 3 4} {list $temp [expr {$from + 0.01 * $k}] 0 0 0 [expr {1e-9 * exp($k)}] [expr {1e-9 * exp($k)}]}
+}
+
+test slope-curves-good {rising currents at -40, 27 and 125 C give a curve at each} -body {
+    lsort -real [dict keys [slope_garbled good [concat [rising -40] [rising 27] [rising 125]]]]
+} -result {-40.0 27.0 125.0}
+
+test slope-curves-no-hot {a table without 125 C rows fails} -body {
+    slope_garbled hot [concat [rising -40] [rising 27]]
+} -returnCodes error -errorCode KETSI -match glob -result {*has no rows at 125 C}
+
+test slope-curves-falling {V_GS that falls as the current rises fails} -body {
+    slope_garbled falling [concat [rising -40] [rising 27] [lreplace [rising 125] 2 2 {125 0.1 0 0 0 7.389e-9 7.389e-9}]]
+} -returnCodes error -errorCode KETSI -match glob -result {*V_GS does not rise*}
+
+test slope-curves-word {a word among the numbers fails} -body {
+    slope_garbled word [concat [rising -40] [rising 27] [lreplace [rising 125] 2 2 {125 high 0 0 0 7.389e-9 7.389e-9}]]
+} -returnCodes error -errorCode KETSI -match glob -result {*not a number}
+
+test slope-no-tables {a folder without slope tables fails} -body {
+    ::ketsi::proof::slope_points $hand $bare {}
+} -returnCodes error -errorCode KETSI -match glob -result {*holds no slope tables}
+
 # check model
 
 # The small folders hold a few tables, not the grid's held-out set, so the grid is left out.
@@ -303,8 +431,17 @@ proc check {char pending args} {
 test command-clean {every point lands and the list has no model rows, so the proof passes} -body {
     check $clean pending_unlisted
     llength [split [string trim [::ketsi::read_text [file join $work table.txt]]] \n]
-} -match glob -output {*check model: 20 held-out points, 20 land within 15.0 %, 0 miss, 0 lie outside*check model PASSED*} \
+} -match glob -output {*check model: 20 held-out points, 20 land within 15.0 %, 0 miss, 0 lie outside*3 slope points, 3 land*check model PASSED*} \
     -result 21
+
+test command-slope-unlisted {a slope miss that the list lacks fails with the row to write} -body {
+    check $hot_past pending_unlisted
+} -returnCodes error -errorCode KETSI -match glob -output * \
+    -result "check model FAILED:*unlisted miss sg13_lv_nmos_mos_tt_w2_l2_vsb0_if0.3: dV_GS -1.0 mV, *; list it as: ketsi:slope:sg13_lv_nmos_mos_tt_w2_l2_vsb0_if0.3 *"
+
+test command-slope-listed {slope misses at their recorded figures pass} -body {
+    check $hot_past proof_pending_slope
+} -match glob -output {*3 slope points, 0 land*check model PASSED*} -result {}
 
 test command-listed {the four misses of the doubled table are listed, so the proof passes} -body {
     check $doubled proof_pending_doubled

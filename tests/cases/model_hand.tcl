@@ -7,26 +7,26 @@ tnom 27
 mos sg13_lv_nmos mos_tt {
     range {l {0.13 10} w {0.5 10} temp {-40 125} vds {0 1.32} vsb {0 0.6}}
     lengths {
-        0.13 {vt0 0.35 kvt -1e-3 kvt2 0 isq 4e-7 amu 1.5 n0 1.28333333333333 gamma 0.2 phi0 0.16 kn 0 sigma 0 ksigma 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0 dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
-        1 {vt0 0.35 kvt -1e-3 kvt2 0 isq 4e-7 amu 1.5 n0 1.28333333333333 gamma 0.2 phi0 0.16 kn 0 sigma 0 ksigma 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0 dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
-        10 {vt0 0.45 kvt -1e-3 kvt2 0 isq 1e-7 amu 1.5 n0 1.28333333333333 gamma 0.2 phi0 0.16 kn 0 sigma 0 ksigma 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0 dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
+        0.13 {vt0 0.35 kvt -1e-3 kvt2 0 kvt_w 0 isq 4e-7 amu 1.5 kisq2 0 kisq_w 0 n0 1.28333333333333 gamma 0.2 phi0 0.16 kgamma 0 dgamma_w 0 dgamma_w2 0 kn 0 kn2 0 sigma 0 ksigma 0 dsigma_b 0 kdsigma_b 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0 ktheta2 0 dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
+        1 {vt0 0.35 kvt -1e-3 kvt2 0 kvt_w 0 isq 4e-7 amu 1.5 kisq2 0 kisq_w 0 n0 1.28333333333333 gamma 0.2 phi0 0.16 kgamma 0 dgamma_w 0 dgamma_w2 0 kn 0 kn2 0 sigma 0 ksigma 0 dsigma_b 0 kdsigma_b 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0 ktheta2 0 dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
+        10 {vt0 0.45 kvt -1e-3 kvt2 0 kvt_w 0 isq 1e-7 amu 1.5 kisq2 0 kisq_w 0 n0 1.28333333333333 gamma 0.2 phi0 0.16 kgamma 0 dgamma_w 0 dgamma_w2 0 kn 0 kn2 0 sigma 0 ksigma 0 dsigma_b 0 kdsigma_b 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0 ktheta2 0 dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
     }
 }
 
 mos sg13_lv_nmos mos_ff {
     range {l {1 1.5} w {0.5 10} temp {-40 125} vds {0 1.32} vsb {0 0.6}}
     lengths {
-        1 {vt0 0.30 kvt -1e-3 kvt2 1e-6 isq 5e-7 amu 1.5 n0 1.28333333333333 gamma 0.2 phi0 0.16 kn 2e-4 sigma 0.02 ksigma 1e-5 knee 1 kknee 0 va 8 kva 0.01 theta 0 ktheta 0 dvt_w 0 dvt_w2 0 disq_w 0 disq_w2 0}
-        1.5 {vt0 0.30 kvt -1e-3 kvt2 1e-6 isq 5e-7 amu 1.5 n0 1.28333333333333 gamma 0.2 phi0 0.16 kn 2e-4 sigma 0.02 ksigma 1e-5 knee 1 kknee 0 va 8 kva 0.01 theta 0 ktheta 0 dvt_w 0 dvt_w2 0 disq_w 0 disq_w2 0}
+        1 {vt0 0.30 kvt -1e-3 kvt2 1e-6 kvt_w 0 isq 5e-7 amu 1.5 kisq2 0 kisq_w 0 n0 1.28333333333333 gamma 0.2 phi0 0.16 kgamma 0 dgamma_w 0 dgamma_w2 0 kn 2e-4 kn2 0 sigma 0.02 ksigma 1e-5 dsigma_b 0 kdsigma_b 0 knee 1 kknee 0 va 8 kva 0.01 theta 0 ktheta 0 ktheta2 0 dvt_w 0 dvt_w2 0 disq_w 0 disq_w2 0}
+        1.5 {vt0 0.30 kvt -1e-3 kvt2 1e-6 kvt_w 0 isq 5e-7 amu 1.5 kisq2 0 kisq_w 0 n0 1.28333333333333 gamma 0.2 phi0 0.16 kgamma 0 dgamma_w 0 dgamma_w2 0 kn 2e-4 kn2 0 sigma 0.02 ksigma 1e-5 dsigma_b 0 kdsigma_b 0 knee 1 kknee 0 va 8 kva 0.01 theta 0 ktheta 0 ktheta2 0 dvt_w 0 dvt_w2 0 disq_w 0 disq_w2 0}
     }
 }
 
 mos sg13_lv_pmos mos_tt {
     range {l {0.13 10} w {0.5 10} temp {-40 125} vds {0 1.32} vsb {0 0.6}}
     lengths {
-        0.13 {vt0 0.35 kvt -1e-3 kvt2 0 isq 4e-7 amu 1.5 n0 1.28333333333333 gamma 0.2 phi0 0.16 kn 0 sigma 0 ksigma 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0 dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
-        1 {vt0 0.35 kvt -1e-3 kvt2 0 isq 4e-7 amu 1.5 n0 1.28333333333333 gamma 0.2 phi0 0.16 kn 0 sigma 0 ksigma 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0 dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
-        10 {vt0 0.45 kvt -1e-3 kvt2 0 isq 1e-7 amu 1.5 n0 1.28333333333333 gamma 0.2 phi0 0.16 kn 0 sigma 0 ksigma 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0 dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
+        0.13 {vt0 0.35 kvt -1e-3 kvt2 0 kvt_w 0 isq 4e-7 amu 1.5 kisq2 0 kisq_w 0 n0 1.28333333333333 gamma 0.2 phi0 0.16 kgamma 0 dgamma_w 0 dgamma_w2 0 kn 0 kn2 0 sigma 0 ksigma 0 dsigma_b 0 kdsigma_b 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0 ktheta2 0 dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
+        1 {vt0 0.35 kvt -1e-3 kvt2 0 kvt_w 0 isq 4e-7 amu 1.5 kisq2 0 kisq_w 0 n0 1.28333333333333 gamma 0.2 phi0 0.16 kgamma 0 dgamma_w 0 dgamma_w2 0 kn 0 kn2 0 sigma 0 ksigma 0 dsigma_b 0 kdsigma_b 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0 ktheta2 0 dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
+        10 {vt0 0.45 kvt -1e-3 kvt2 0 kvt_w 0 isq 1e-7 amu 1.5 kisq2 0 kisq_w 0 n0 1.28333333333333 gamma 0.2 phi0 0.16 kgamma 0 dgamma_w 0 dgamma_w2 0 kn 0 kn2 0 sigma 0 ksigma 0 dsigma_b 0 kdsigma_b 0 knee 1 kknee 0 va 1e6 kva 0 theta 0 ktheta 0 ktheta2 0 dvt_w -0.01 dvt_w2 0.002 disq_w 0.05 disq_w2 -0.02}
     }
 }
 
