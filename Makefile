@@ -19,6 +19,7 @@ CONFIGS := signoff/iref.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCH_DECKS := $(BENCHES:%=build/bench/%.spice)
 GDS := $(LAID_OUT:%=build/gds/%.gds)
+NODESETS := build/sizing/nodeset/tt.spice
 
 JOBS ?= $(shell nproc)
 
@@ -26,7 +27,7 @@ JOBS ?= $(shell nproc)
 
 all: signoff
 
-netlists: $(NETLISTS) $(BENCH_DECKS)
+netlists: $(NETLISTS) $(BENCH_DECKS) $(NODESETS)
 
 gds: $(GDS)
 
@@ -41,6 +42,10 @@ build/bench/%.spice: benches/iref/%.sch $(NETLISTS)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(dir $@) -N $(notdir $@) $<
 	@bin/netlist-check $@
+
+# ketsi's node voltages at each corner, where sum_temp's sweep starts
+$(NODESETS): design/iref/sizing.tcl model/sg13g2.tcl $(wildcard ketsi/*.tcl ketsi/size/*.tcl)
+	bin/ketsi nodeset iref --model model/sg13g2.tcl --sizing design/iref/sizing.tcl --out $(@D)
 
 # layouts
 build/gds/%.gds: layout/iref/%.tcl layout/lib.tcl layout/extblock.py design/iref/sizing.tcl

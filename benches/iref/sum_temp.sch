@@ -7,6 +7,8 @@ E {}
 T {iref_ptat and iref_ctat summed over temperature} 0 -620 0 0 0.5 0.5 {}
 T {CG joins SD} 640 160 0 0 0.3 0.3 {}
 T {sum_a and sum_b come from design/iref/sizing.tcl through tcleval().} 0 300 0 0 0.3 0.3 {}
+T {Run by bin/ketsi bench sum_temp, which puts the .nodeset cards of the corner
+from build/sizing/nodeset/CORNER.spice ahead of this deck.} 0 440 0 0 0.3 0.3 {}
 N 480 -440 480 -400 {lab=VDD}
 N 480 -200 480 -170 {lab=0}
 N 580 -340 640 -340 {lab=IOUT_P}
@@ -65,11 +67,10 @@ C {devices/lab_pin.sym} 900 -230 3 0 {name=p19 sig_type=std_logic lab=HALF}
 C {devices/param.sym} 0 360 0 0 {name=s1 value="tcleval(sum_a=$::sum_a sum_b=$::sum_b)"}
 C {devices/code_shown.sym} 1240 -600 0 0 {name=NGSPICE only_toplevel=true
 value="
-.nodeset v(RCT)=0.3 v(SD)=0.4
 .csparam sum_a=\{sum_a\}
 .csparam sum_b=\{sum_b\}
 .control
-save all @n.xptat.xmp4.nsg13_lv_pmos[ids] @n.xctat.xmp3.nsg13_lv_pmos[ids]
+save all @n.xptat.xmp4.nsg13_lv_pmos[ids] @n.xctat.xmp3.nsg13_lv_pmos[ids] @n.xctat.xmns.nsg13_lv_nmos[gm]
 dc temp -40 125 5
 
 * the loop currents that ketsi sums: MP4 of iref_ptat (diode of the mirror) and MP3 of
@@ -79,6 +80,16 @@ let ic = abs(@n.xctat.xmp3.nsg13_lv_pmos[ids])
 let isum = sum_a * ip + sum_b * ic
 let idoubled = sum_a * ip + 2 * sum_b * ic
 let iout = sum_a * i(Vpout) + sum_b * i(Vcout)
+
+* the swept table, one row a step, for the checks and the ratio solve
+let iout_p = i(Vpout)
+let iout_c = i(Vcout)
+let v_rct = v(RCT)
+let v_rpt = v(RPT)
+let gm_mns = @n.xctat.xmns.nsg13_lv_nmos[gm]
+set wr_singlescale
+set wr_vecnames
+wrdata sum_temp_table.txt ip ic iout_p iout_c v_rct v_rpt gm_mns
 
 meas dc i27 find isum at=27
 meas dc d27 find idoubled at=27
