@@ -23,7 +23,8 @@ NODESETS := build/sizing/nodeset/tt.spice
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists gds layout-check signoff test unit char model check-model sizing bench-size sim release pending clean
+.PHONY: all netlists gds layout-check signoff test unit char model check-model sizing bench-size sim ratio \
+	sum-temp-cases release pending clean
 
 all: signoff
 
@@ -97,6 +98,54 @@ bench-size:
 	@mkdir -p build/sizing
 	taskset -c 0 bin/ketsi size iref --model model/sg13g2.tcl --keep design/iref/sizing.tcl \
 		--out build/sizing/bench.tcl --bench 1 | grep '^bench-size'
+
+# The summing ratio held against ngspice: sum_temp at the nine corners, one folder a run, then
+# ketsi's b/a beside the one solved on the simulated loop currents. A run that fails its checks
+# leaves its log and table, and ketsi ratio names every fault.
+RATIO_CORNERS := tt ss_cold ff_hot ss_cold_rbcs ff_hot_lv_rwcs sf_cold_lv fs_cold_lv sf_hot fs_hot
+
+ratio: netlists
+	@rm -rf build/ratio && mkdir -p build/ratio/tables
+	@echo $(RATIO_CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c \
+		'signoff sim signoff/iref_crossings.toml sum_temp --corner {} --schematic -j 1 --out build/ratio/{} \
+		> build/ratio/{}.out 2>&1 || true'
+	@for corner in $(RATIO_CORNERS); do \
+		run=build/ratio/$$corner/spec/sum_temp/$$corner; \
+		cp $$run/sum_temp_table.txt build/ratio/tables/$$corner.txt 2>/dev/null || true; \
+		cp $$run/run.log build/ratio/tables/$$corner.log.txt 2>/dev/null || true; \
+	done
+	bin/ketsi ratio --tables build/ratio/tables | tee build/ratio/ratio.txt
+
+# The logs and tables of sum_temp kept in tests/cases for the checks: R5.4 (16 units of MC at
+# ss_cold_rbcs) from the bench's former nodesets and from ketsi's, and tt from the former ones.
+# The recipe fails unless the former runs are refused and ketsi's passes.
+CASES := build/cases
+FORMER := '* the nodesets of sum_temp before ketsi wrote them\n.nodeset v(RCT)=0.3 v(SD)=0.4\n'
+
+sum-temp-cases: netlists
+	@rm -rf $(CASES) && mkdir -p $(CASES)/netlist $(CASES)/bench $(CASES)/former $(HOME)/.xschem
+	sed 's/^set ctat_c_m .*/set ctat_c_m       16/' design/iref/sizing.tcl > $(CASES)/sizing.tcl
+	cp design/iref/xschemrc $(CASES)/xschemrc
+	for cell in $(CELLS); do xschem --rcfile $(CASES)/xschemrc -n -s -q -x \
+		--tcl 'set undo_type memory; set top_is_subckt 1' -o $(CASES)/netlist/ -N $$cell.spice design/iref/$$cell.sch; done
+	xschem --rcfile $(CASES)/xschemrc -n -s -q -x --tcl 'set undo_type memory' -o $(CASES)/bench/ \
+		-N sum_temp.spice benches/iref/sum_temp.sch
+	bin/ketsi nodeset iref --sizing $(CASES)/sizing.tcl --out $(CASES)/nodeset
+	printf $(FORMER) > $(CASES)/former/ss_cold_rbcs.spice
+	printf $(FORMER) > $(CASES)/former/tt.spice
+	sed -e 's#build/netlist/#$(CASES)/netlist/#' -e 's#--deck build/bench/#--deck $(CASES)/bench/#' \
+		-e 's#--nodeset build/sizing/nodeset#--nodeset $(CASES)/nodeset#' signoff/iref_crossings.toml > $(CASES)/ketsi.toml
+	sed -e 's#--nodeset build/sizing/nodeset#--nodeset $(CASES)/former#' signoff/iref_crossings.toml > $(CASES)/former_tt.toml
+	sed -e 's#--nodeset $(CASES)/nodeset#--nodeset $(CASES)/former#' $(CASES)/ketsi.toml > $(CASES)/former.toml
+	! signoff sim $(CASES)/former.toml sum_temp --corner ss_cold_rbcs --schematic -j 1 --out $(CASES)/r54_former
+	signoff sim $(CASES)/ketsi.toml sum_temp --corner ss_cold_rbcs --schematic -j 1 --out $(CASES)/r54_ketsi
+	! signoff sim $(CASES)/former_tt.toml sum_temp --corner tt --schematic -j 1 --out $(CASES)/tt_former
+	@head="# written by make sum-temp-cases at commit $$(git rev-parse --short HEAD)"; \
+	for run in r54_former:ss_cold_rbcs r54_ketsi:ss_cold_rbcs tt_former:tt; do \
+		name=$${run%%:*}; corner=$${run##*:}; folder=$(CASES)/$$name/spec/sum_temp/$$corner; \
+		{ echo "$$head, $$name at $$corner"; cat $$folder/run.log; } > tests/cases/sum_temp_$${name}_log.txt; \
+		{ echo "$$head, $$name at $$corner"; cat $$folder/sum_temp_table.txt; } > tests/cases/sum_temp_$${name}_table.txt; \
+	done
 
 # A release needs signoff's release bars and no row of the project's own in the pending list.
 release: test

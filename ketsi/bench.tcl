@@ -286,7 +286,7 @@ proc ::ketsi::bench::jump_faults {table {bounds {}}} {
             set after [lindex $values $k]
             set change [expr {($after - $before) / $before}]
             if {abs($change) > $bound} {
-                lappend found [format "%s jumps by %+.2f %% from %g to %g C, against %.1f %% a step" $name \
+                lappend found [format "%s jumps by %+.2f %% from %g to %g C, against %.2f %% a step" $name \
                     [expr {100.0 * $change}] [lindex $temps [expr {$k - 1}]] [lindex $temps $k] [expr {100.0 * $bound}]]
             }
         }
