@@ -114,7 +114,7 @@ ratio: netlists
 		cp $$run/sum_temp_table.txt build/ratio/tables/$$corner.txt 2>/dev/null || true; \
 		cp $$run/run.log build/ratio/tables/$$corner.log.txt 2>/dev/null || true; \
 	done
-	bin/ketsi ratio --tables build/ratio/tables | tee build/ratio/ratio.txt
+	bin/ketsi ratio --tables build/ratio/tables --pending signoff/pending | tee build/ratio/ratio.txt
 
 # The logs and tables of sum_temp kept in tests/cases for the checks: R5.4 (16 units of MC at
 # ss_cold_rbcs) from the bench's former nodesets and from ketsi's, and tt from the former ones.
@@ -157,7 +157,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: unit char model check-model sizing signoff
+test: unit char model check-model sizing ratio signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

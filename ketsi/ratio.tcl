@@ -3,6 +3,8 @@
 namespace eval ::ketsi::ratio {
     # a model ratio further than this from the simulated one is a miss
     variable limit 0.03
+
+    variable words {locked "tt, ss_cold, ff_hot" nine "all nine corners"}
 }
 
 # Loop currents of checked tables (a dict of corner and table) in the form that the summing
@@ -71,18 +73,10 @@ proc ::ketsi::ratio::compare {currents model_ratio} {
     return $result
 }
 
-proc ::ketsi::ratio::lines {result} {
+# The pending rows of a comparison, one for each set of corners whose ratio misses
+proc ::ketsi::ratio::rows {result} {
     variable limit
-    set words {locked "tt, ss_cold, ff_hot" nine "all nine corners"}
-    set lines [list [format "%-36s %8s   %s" "b/a of a I_P + b I_C" b/a "worst box drift on sum_temp's loop currents"]]
-    foreach name {locked nine} {
-        dict with result $name {}
-        lappend lines [format "%-36s %8.4f   %.0f ppm/C at %s" "sum_temp, [dict get $words $name]" \
-            $ratio $drift $corner]
-        lappend lines [format "%-36s %8.4f   %.0f ppm/C at %s (%+.1f %% from sum_temp's)" \
-            "ketsi's model, [dict get $words $name]" [dict get $result model] $model_drift $model_corner \
-            [expr {100.0 * $error}]]
-    }
+    variable words
     set rows {}
     foreach name {locked nine} {
         dict with result $name {}
@@ -92,6 +86,22 @@ proc ::ketsi::ratio::lines {result} {
                 [expr {100.0 * $limit}] $model_drift $drift]
         }
     }
+    return $rows
+}
+
+proc ::ketsi::ratio::lines {result} {
+    variable limit
+    variable words
+    set lines [list [format "%-36s %8s   %s" "b/a of a I_P + b I_C" b/a "worst box drift on sum_temp's loop currents"]]
+    foreach name {locked nine} {
+        dict with result $name {}
+        lappend lines [format "%-36s %8.4f   %.0f ppm/C at %s" "sum_temp, [dict get $words $name]" \
+            $ratio $drift $corner]
+        lappend lines [format "%-36s %8.4f   %.0f ppm/C at %s (%+.1f %% from sum_temp's)" \
+            "ketsi's model, [dict get $words $name]" [dict get $result model] $model_drift $model_corner \
+            [expr {100.0 * $error}]]
+    }
+    set rows [rows $result]
     lappend lines ""
     if {[llength $rows]} {
         lappend lines "misses ([llength $rows]), each a row of signoff/pending:" {*}$rows
@@ -101,17 +111,57 @@ proc ::ketsi::ratio::lines {result} {
     return $lines
 }
 
+# The miss rows against the project's pending list: each must stand there with exactly its
+# reason, and a listed ketsi:miss:ratio_ row that no longer misses must go. Returns the
+# findings, empty when the two agree.
+proc ::ketsi::ratio::compare_pending {path rows} {
+    if {![file isfile $path]} {
+        ::ketsi::fail "no pending list $path"
+    }
+    set listed [dict create]
+    set number 0
+    foreach line [split [::ketsi::read_text $path] \n] {
+        incr number
+        if {![regexp {^(ketsi:miss:ratio_\S*)\s*(.*)$} [string trim $line] -> key reason]} continue
+        if {[regexp {[][*?]} $key]} {
+            ::ketsi::fail "$path line $number: wildcards are not allowed in the project's own rows ('$key')"
+        }
+        if {[dict exists $listed $key]} {
+            ::ketsi::fail "$path line $number: $key is listed twice"
+        }
+        dict set listed $key $reason
+    }
+    set findings {}
+    set wanted [dict create]
+    foreach line $rows {
+        regexp {^(\S+)\s+(.*)$} $line -> key reason
+        dict set wanted $key $reason
+        if {![dict exists $listed $key]} {
+            lappend findings "unlisted miss; list it as: $line"
+        } elseif {[dict get $listed $key] ne $reason} {
+            lappend findings "$key reads '[dict get $listed $key]' in $path, but the ratio gives '$reason'"
+        }
+    }
+    dict for {key reason} $listed {
+        if {![dict exists $wanted $key]} {
+            lappend findings "$key is listed in $path but is no longer a miss; remove its row"
+        }
+    }
+    return $findings
+}
+
 proc ::ketsi::ratio::Revision {} {
     set commit [exec git rev-parse --short HEAD]
     set dirty [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
     return $commit$dirty
 }
 
-# ketsi ratio --tables DIR: the tables checked, the ratios solved and compared. With --keep,
-# each checked table and log is copied into a folder with a first line that names this command.
+# ketsi ratio --tables DIR: the tables checked, the ratios solved and compared. With --pending
+# the misses must stand in the pending list; with --keep, each checked table and log is copied
+# into a folder with a first line that names this command.
 proc ::ketsi::ratio::command {args} {
     set options [::ketsi::options ratio {--tables {} --model model/sg13g2.tcl --sizing design/iref/sizing.tcl
-        --keep {}} $args]
+        --keep {} --pending {}} $args]
     set folder [dict get $options --tables]
     if {$folder eq ""} {
         ::ketsi::fail "ratio needs --tables DIR, with CORNER.txt and CORNER.log.txt of sum_temp at each corner"
@@ -128,6 +178,13 @@ proc ::ketsi::ratio::command {args} {
     }
     set result [compare $currents [expr {[dict get $summing b] / [dict get $summing a]}]]
     puts [join [lines $result] \n]
+    if {[dict get $options --pending] ne ""} {
+        set findings [compare_pending [dict get $options --pending] [rows $result]]
+        if {[llength $findings]} {
+            ::ketsi::fail "the ratio's misses and [dict get $options --pending] differ:\n[join $findings \n]"
+        }
+        puts "ratio: every miss stands in [dict get $options --pending] with its figures"
+    }
 
     set keep [dict get $options --keep]
     if {$keep ne ""} {

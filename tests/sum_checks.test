@@ -334,6 +334,19 @@ test ratio-miss-rows {a model ratio more than 3 % off is a pending row with both
         [lsearch -all -inline [::ketsi::ratio::lines [::ketsi::ratio::compare $currents 1.39]] ketsi:miss:*]
 } -match glob -result {{{ketsi:miss:ratio_locked * b/a 1.7574 on ketsi's model against 1.3827 *(+27.1 %, limit 3 %)*} {ketsi:miss:ratio_nine * b/a 1.7574 * against 1.3535 *(+29.8 %, limit 3 %)*}} {}}
 
+test ratio-pending {the miss rows against a pending list: listed, unlisted, changed, stale and wildcard} -body {
+    set rows [list "ketsi:miss:ratio_locked                  b/a 1.7574 against 1.3827" \
+        "ketsi:miss:ratio_nine                    b/a 1.7574 against 1.3535"]
+    set listed [write listed.txt "iref:spec:drift  not built\n[join $rows \n]\n"]
+    set changed [write changed.txt "ketsi:miss:ratio_locked b/a 1.7574 against 1.3900\n[lindex $rows 1]\n"]
+    set wildcard [write wildcard.txt "ketsi:miss:ratio_* any\n"]
+    list [::ketsi::ratio::compare_pending $listed $rows] \
+        [::ketsi::ratio::compare_pending $listed [lrange $rows 0 0]] \
+        [::ketsi::ratio::compare_pending [write none.txt "iref:spec:drift  not built\n"] [lrange $rows 1 1]] \
+        [::ketsi::ratio::compare_pending $changed $rows] \
+        [catch {::ketsi::ratio::compare_pending $wildcard $rows}]
+} -match glob -result {{} {{ketsi:miss:ratio_nine is listed in * but is no longer a miss; remove its row}} {{unlisted miss; list it as: ketsi:miss:ratio_nine *}} {{ketsi:miss:ratio_locked reads 'b/a 1.7574 against 1.3900' in *, but the ratio gives 'b/a 1.7574 against 1.3827'}} 1}
+
 test ratio-command {bin/ketsi ratio on the kept tables prints both simulated ratios beside ketsi's} -body {
     exec tclsh [file join $root bin ketsi] ratio --tables [case sum_temp_tables] \
         --model [file join $root model sg13g2.tcl] --sizing [file join $root design iref sizing.tcl]
