@@ -268,3 +268,27 @@ Their results are in doc/iref_ptat.md and doc/iref_ctat.md.
        locked corners the return took at most 15.8 us except from R_C near
        VSS at ff_hot, 22.7 us, which stands as
        ``iref:spec:ctat_return/schematic`` (commit c3f82a6).
+   * - R5.4
+     - sum_temp, whose tables feed the summing ratio, fell back to a
+       transient operating point at ss, -40 °C, res_bcs with 16 units of MC
+       and read I_P 136.0 and I_C 339.3 nA at -40 °C against 125.2 and
+       353.6 nA from a downward sweep, with no warning. The bench set
+       ``.nodeset`` only on RCT and SD.
+     - medium
+     - Every bench whose table feeds ketsi starts from ``.nodeset`` on the
+       labelled nets of its cells at ketsi's voltages, a log check fails
+       failed gmin or source stepping and a transient operating point, and
+       each swept table is checked for jumps between its 5 °C steps.
+     - sum_temp runs as ``bin/ketsi bench sum_temp``, which includes
+       ``bin/ketsi nodeset iref``'s voltages of its corner at -40 °C on every
+       net of both cells that no source holds, and exits non-zero on a fault
+       of the log or of its table (jump bounds of 3.75 % a step on the PTAT
+       columns, 4.35 % on the CTAT columns, reasons in doc/iref_ctat.md).
+       The case is kept in tests/cases/sum_temp_r54_former_log.txt and its
+       table (``make sum-temp-cases`` at commit ea0a520), and fails the log
+       check on all three faults and the jump check on I_P, V(RCT) and g_m
+       (r54-refused in tests/sum_checks.test, with a clean log, each fault
+       alone, and missing, empty and garbled logs and tables). The same
+       point from ketsi's nodesets converges with no stepping and reads
+       125.2 and 353.6 nA (r54-clean), as do all nine corners in
+       ``make ratio``, which ``make test`` runs.

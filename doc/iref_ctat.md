@@ -51,9 +51,37 @@ The benches are xschem schematics in benches/iref/, netlisted into build/bench/ 
 | ctat_startup | VDD ramped from 0 V in tramp (1 us, 10 us, 100 us, 1 ms), then held 200 us | settle_us, 1000 when the run ends dead, latched or outside the band |
 | ctat_leak | operating point, then a second with a replica of MI set to V(SU), V(VDD) and V(SD) of the first | startup_na and startup_pct, the channel current of the replica, and shift_uv, the larger move of SD and SU between the two (above 10 uV the run fails) |
 | ctat_loop | AC source between SD and CG, then a transient from R_C near VSS (kick=0) or near VDD (kick=1) | gain_lf, phase_lf_deg, ugf_khz, phase_margin_deg, loop_valid, return_us |
-| sum_temp | both cells from -40 °C to 125 °C in 5 °C steps at the corner's supply | drift_ppm_per_c, drift_doubled_ppm_per_c, drift_out_ppm_per_c, i_sum_27_na, i_p_27_na, i_c_27_na, sum_a, sum_b |
+| sum_temp | both cells from -40 °C to 125 °C in 5 °C steps at the corner's supply, from ketsi's nodesets | drift_ppm_per_c, drift_doubled_ppm_per_c, drift_out_ppm_per_c, i_sum_27_na, i_p_27_na, i_c_27_na, sum_a, sum_b, and the swept table sum_temp_table.txt |
 
 sum_temp holds `iref_ptat` (xptat) and `iref_ctat` (xctat) side by side, each with its output into VDD/2, and reads sum_a and sum_b from the sizing file through tcleval() as parameters. It sums the quantities that ketsi/size/summing.tcl sums, the loop currents and not the output copies. I_P is the channel current of MP4 in `iref_ptat`, the diode of its mirror, and I_C that of MP3 in `iref_ctat`, which feeds R_C alone. drift_ppm_per_c is the box drift of sum_a I_P + sum_b I_C, (I_max - I_min) / (I(27 °C) x 165 K) with I(27 °C) interpolated between the steps, and drift_doubled_ppm_per_c the same with sum_b doubled, which is the fault of a doubled CTAT mirror. drift_out_ppm_per_c sums the two output copies instead, for comparison. The device currents are named only in the schematic netlist, so sum_temp runs on the schematic alone. ctat_leak avoids the names with a replica of MI in the bench, so it runs on both netlists. tests/sum_bench.test runs it on stand-in cells with set loop currents, one linear and one that bows, against the hand drifts.
+
+The ratio b/a that ketsi solves is held against sum_temp's loop currents (see Summing ratio below), so a run of sum_temp that lands on a wrong operating point moves the ratio with no warning. That happened in R5.4. With 16 units of MC at ss_cold_rbcs, both gmin methods and source stepping failed, ngspice fell back to a transient operating point, and the -40 °C point read I_P 136.0 nA and I_C 339.3 nA, where a sweep run downwards reads 125.2 and 353.6 nA. The bench then set `.nodeset` only on RCT (0.3 V) and SD (0.4 V), and with those two even the committed sizing at tt needed source stepping after both gmin methods had failed.
+
+sum_temp therefore starts from ketsi's own voltages. `make netlists` writes build/sizing/nodeset/CORNER.spice for each of the nine corners with `bin/ketsi nodeset iref`, from the sizing file and the model. Each file holds a `.nodeset` card for every net of both cells that no source holds, at the corner's MOS and resistor corner and supply and at -40 °C, where the sweep solves its operating point. VDD, VSS, HALF and the two outputs are held by sources. ketsi's sizers take a series stack as one long device, so the inner nets of the stacks (the pull-ups, the bias stacks, MN1 and the PTAT injectors) are solved here unit by unit, every unit carrying one current. The pull-up nets matter, because without them the operating point at tt failed gmin stepping even from ketsi's voltages on the other nets. The bench runs as a signoff bench command, `bin/ketsi bench sum_temp`, which puts signoff's header, its cells and the corner's nodeset file ahead of xschem's deck, runs ngspice in the run folder and checks what it wrote. We chose a file per corner because signoff gives a deck no name for its corner and the locked corners cannot carry a parameter of our own, while a command knows its corner. A designer can also read the file, or include it in a deck by hand. From these nodesets sum_temp converges with no stepping at all nine corners, and the R5.4 point reads 125.2 and 353.6 nA (`make sum-temp-cases` and `make ratio` at commit ea0a520).
+
+The bench writes its swept table with wrdata into the run folder as sum_temp_table.txt, one row a 5 °C step.
+
+| Column | Contents |
+|---|---|
+| temp-sweep | temperature (°C) |
+| ip | I_P, the channel current of MP4 in `iref_ptat` (A) |
+| ic | I_C, the channel current of MP3 in `iref_ctat` (A) |
+| iout_p, iout_c | the two output copies into VDD/2 (A) |
+| v_rct | V(RCT) = I_C R_C, the V_GS of MNS (V) |
+| v_rpt | V(RPT), the top of R_P (V) |
+| gm_mns | g_m of MNS (S), so that g_m R_C = gm_mns v_rct / ic |
+
+ketsi/bench.tcl checks every run, and the command exits non-zero on a fault, so `signoff sim` fails the run. The log fails when it is missing or empty, when it reports no rows of an analysis, and when it shows failed gmin stepping (dynamic, true or spice3), failed source stepping, a transient operating point, an aborted simulation, an iteration limit, a singular matrix or an ngspice error. Stepping that completes is no fault. The table fails when it is missing, has other columns, holds another count of rows than the 34 steps or a row at another temperature, or holds a value that is not a finite number above zero. It also fails when a column moves between neighbouring steps by more than its bound, as a fraction of the lower step's value.
+
+| Columns | Bound a step | Steepest step in the nine runs |
+|---|---|---|
+| ip, iout_p, v_rpt | 3.75 % | 2.50 % (iout_p and v_rpt at ss_cold_rbcs, -40 to -35 °C) |
+| ic, iout_c, v_rct | 4.35 % | 2.90 % (ic at ff_hot_lv_rwcs, 120 to 125 °C) |
+| gm_mns | 5 % | 3.31 % (ff_hot_lv_rwcs, 120 to 125 °C) |
+
+The bounds follow from how each loop moves with temperature. I_P = n phi_t ln(K) / R_P rises as the absolute temperature over R_P, so its steepest step is the first one, 5 K / 233 K = 2.15 % from phi_t alone, and n(T) and the cascodes bring it to 2.34 to 2.50 % at the nine corners. I_C = V_GS / R_C falls with V_GS, and the loop multiplies the slope of V_GS by 1 / (1 - 1 / (g_m R_C)), so its steepest step is the last one, at the corner where V_GS is least (ff_hot_lv_rwcs). Each bound is 1.5 times the steepest step, which leaves room for a sizing whose loops are half as steep again, and still lies below what a wrong operating point does. The R5.4 run jumps by -5.7 % on ip, +6.0 % on v_rct and +21.8 % on gm_mns from -40 to -35 °C, and fails both checks.
+
+`bin/ketsi ratio` applies both checks again to each corner's table and log before it solves. bin/cell-results reads sum_temp's figures through `signoff sim`, where a run that fails the checks fails. tests/sum_checks.test holds the checks to a clean log, each log fault alone, missing, empty, cut and binary logs, tables just inside and just past each bound, short, garbled and non-numeric tables, and the R5.4 case (tests/cases/sum_temp_r54_former_log.txt and its table).
 
 ## Layout
 
@@ -206,6 +234,23 @@ The return misses at 16 of its 18 cells. ketsi's estimate comes from the unity-g
 The summed drift misses at seven corners and the doubled-mirror drift at all nine. ngspice gives 256, 208 and 353 ppm/°C at tt, ss_cold and ff_hot against ketsi's 219, 203 and 237, and the worst corner is ff_hot_lv_rwcs at 716 ppm/°C, not ss_cold_rbcs (66 ppm/°C in ngspice, 381 ppm/°C in ketsi). The error lies in the slope of I_C. The loop currents of ketsi's summing sweep fall by 1445 ppm/°C at tt (924 at ss_cold_rbcs, 2238 at ff_hot_lv_rwcs), where ctat_temp reads 1779 ppm/°C (1222 and 2715), while its I_P rises by 4614 ppm/°C against 4448 in ptat_temp and both currents at 27 °C agree within 3 %. The sum is a small difference of two steep slopes, so a CTAT slope some 20 % shallow moves it by more than its own size. With the CTAT mirror doubled, ngspice reads 773 to 1136 ppm/°C at the locked corners, where ketsi's figures are 35 to 38 % lower, so that fault stands out from the 400 ppm/°C drift row further than ketsi predicts. Each miss is printed as a ketsi:miss:predict_ctat row.
 
 ketsi does not predict the line figure well either, which the table does not compare. It gives 1.49 %/V at ss_cold and 1.01 %/V at ff_hot, where the schematic reads 0.73 and 2.38 %/V, and 1.22 %/V at ff_hot_lv_rwcs against 3.77 %/V.
+
+## Summing ratio
+
+ketsi solves the summing ratio b/a of the output a I_P + b I_C on its model, for the least worst box drift over the nine corners. `bin/ketsi ratio --tables DIR` solves it again with the same solver (ketsi/size/summing.tcl) on the loop currents of sum_temp's tables, over the locked corners and over all nine, and prints each with its worst drift beside ketsi's ratio and the worst drift that ketsi's ratio gives on the simulated currents. A model ratio more than 3 % from the simulated one is a miss. `make ratio` runs sum_temp at the nine corners through `signoff sim`, one folder a run and as many at a time as there are cores, then the command, which requires every miss to stand in signoff/pending. It takes about 21 s on 8 cores (4 s for the nine runs, 17 s for ketsi's summing sweep on the model), and `make test` runs it.
+
+Made by `make ratio` at commit ea0a520, on the model and sizing of b3194ed. The tables and logs are kept in tests/cases/sum_temp_tables.
+
+| b/a from | Corners | b/a | Worst box drift on sum_temp's loop currents (ppm/°C) |
+|---|---|---|---|
+| sum_temp | tt, ss_cold, ff_hot | 1.3827 | 74 at ff_hot |
+| ketsi's model | tt, ss_cold, ff_hot | 1.7574 | 353 at ff_hot |
+| sum_temp | all nine | 1.3535 | 323 at ss_cold_rbcs |
+| ketsi's model | all nine | 1.7574 | 716 at ff_hot_lv_rwcs |
+
+ketsi's ratio lies 27.1 % above the simulated one over the locked corners and 29.8 % over all nine, and the two misses stand as ketsi:miss:ratio_locked and ketsi:miss:ratio_nine. The error is that of the slope of I_C (see Predictions). ketsi's CTAT loop falls more slowly than ngspice's, so it takes more of I_C to cancel the rise of I_P.
+
+tests/ratio_bounds.test moves these tables by exactly each bound of the model's slope table and solves b/a again (R5.5). A move of V_GS is carried into I_C through the loop, dI_C / I_C = dV / (V(RCT) (1 - 1 / (g_m R_C))), with V(RCT) and g_m R_C from the tables, and the slope moves are taken on V_GS at the current that MNS carries at 27 °C. V_GS(T) - V_GS(27 °C) off by 1 mV at both ends moves b/a by at most 2.92 % (tilted) and 0.73 % (bowed). The two half-range slopes off by 2.5 % move it by 0.71 % (cold alone), 1.57 % (hot alone), 2.17 % (both) and 0.96 % (opposed). n phi_t ln K off by 2 % everywhere moves it by 2.00 %, but tilted from -2 % at -40 °C to +2 % at 125 °C by 6.23 %, so that bound does not hold b/a to 3 %, and the two tilted cases stand in the test as listed misses.
 
 ## Sizing
 
