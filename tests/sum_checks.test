@@ -266,6 +266,11 @@ test bench-outside-signoff {the bench command outside signoff fails} -setup {
     array set ::env $saved
 } -returnCodes error -result {bench sum_temp runs under signoff, and SIGNOFF_CORNER is not set}
 
+test command-inputs {the commands refuse an unknown block or bench and a ratio without tables} -body {
+    list [catch {::ketsi::bench::nodeset_command ring} a] $a [catch {::ketsi::bench::command ptat_dc} b] $b \
+        [catch {::ketsi::ratio::command} c] $c
+} -result {1 {nodeset knows only 'iref', not 'ring'} 1 {bench knows only 'sum_temp', not 'ptat_dc'} 1 {ratio needs --tables DIR, with CORNER.txt and CORNER.log.txt of sum_temp at each corner}}
+
 # The ratio solve
 
 # Two linear loops: a P (1 + alpha (T - 27)) + b C (1 + beta (T - 27)) is flat when
