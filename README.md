@@ -15,7 +15,7 @@ The tool itself has its model: the UICM with a drain term, a mobility term and t
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, benches and layouts from source and runs `signoff run` on each configuration |
-| `make test` | runs every test: the unit tests (model, fit, proof, sizing, command line, characterisation, benches, layout checks), the characterisation grid, the fit against the committed model, the held-out proof, the sizing written again, the build and `signoff run`, then prints signoff/pending |
+| `make test` | runs every test: the unit tests (model, fit, proof, sizing, command line, characterisation, benches, layout checks), the characterisation grid, the fit against the committed model, the held-out proof, the sizing written again, the summing ratio against sum_temp, the build and `signoff run`, then prints signoff/pending |
 | `make netlists` | xschem netlists of the cells into build/netlist/ and of the benches into build/bench/ |
 | `make gds` | Magic layouts into build/gds/ |
 | `make sim BENCH=ptat_supply CORNER=tt` | one bench on the schematic netlist through `signoff sim` |
@@ -24,8 +24,12 @@ The tool itself has its model: the UICM with a drain term, a mobility term and t
 | `make check-model` | the held-out proof of model/sg13g2.tcl (`bin/ketsi check model`), table in build/check/model.txt |
 | `make release` | `make test`, then `signoff run --release`; fails while signoff/pending holds a `ketsi:` row |
 | `make sizing` | `bin/ketsi size iref` from model/sg13g2.tcl into build/sizing/, compared with design/iref/sizing.tcl, and its shortfalls with signoff/pending |
+| `make ratio` | sum_temp at the nine corners through `signoff sim`, then `bin/ketsi ratio`: the summing ratio b/a solved on the simulated loop currents beside ketsi's, its misses held against signoff/pending (about 21 s on 8 cores) |
+| `make sum-temp-cases` | writes the R5.4 case of sum_temp (16 units of MC at ss, -40 °C, res_bcs) and its clean run into tests/cases |
 | `make bench-size` | the sizing search of each loop on one core, with its wall time, model evaluations and candidates |
 | `bin/ketsi size iref --check SIZING --figures FILE --figures-ctat FILE` | ketsi's tables and shortfalls of a given sizing at every corner, the figures of each loop in a file; exits non-zero on a hard constraint |
+| `bin/ketsi nodeset iref --sizing FILE --out DIR` | ketsi's node voltages of both cells at each corner and -40 °C, as the `.nodeset` cards that sum_temp starts from |
+| `bin/ketsi ratio --tables DIR [--pending FILE] [--keep DIR]` | checks sum_temp's logs and tables, and solves b/a on them over the locked corners and over all nine beside ketsi's |
 | `bin/cell-results --predictions FILE doc/iref_ptat.md` | the figures of ketsi beside ptat_dc in ngspice, written into the document |
 | `bin/cell-results --cell ctat [--jobs N] ...` | the results (schematic and extracted), the comparison of ketsi, schematic and extracted, the crossing and prediction tables and the area count of iref_ctat, written into doc/iref_ctat.md, one `signoff sim` a run and N runs at a time |
 | `bin/ketsi fit --out model/sg13g2.tcl` | writes the fitted model after a change to the model or the grid |
