@@ -292,3 +292,24 @@ Their results are in doc/iref_ptat.md and doc/iref_ctat.md.
        point from ketsi's nodesets converges with no stepping and reads
        125.2 and 353.6 nA (r54-clean), as do all nine corners in
        ``make ratio``, which ``make test`` runs.
+   * - R5.5
+     - The slope targets first written (V_GS within 2 mV, slope within 5 %)
+       did not bound the summing ratio b/a to 3 %: a slope error of exactly
+       5 % moves it by 3.4 to 4.1 %. The model of three fit temperatures put
+       the CTAT sensing device 8.4 mV low at -40 °C against 27 °C.
+     - medium
+     - The slope table of ``ketsi check model`` holds V_GS(T) - V_GS(27 °C)
+       within 1 mV, each half-range slope within 2.5 % and the PTAT pair's
+       n phi_t ln K within 2 %; the level stays with the current proof. The
+       fit takes five temperatures, reads V_T0 at V_S = 0 and carries the
+       terms the study in doc/model.md asked for.
+     - tests/ratio_bounds.test moves sum_temp's tables in tests/cases by
+       exactly each bound, both signs, and solves b/a again. The largest
+       moves over the locked and the nine corners: 1 mV tilted across the
+       range 2.92 %, 1 mV bowed 0.73 %, both slopes 2.5 % together 2.17 %,
+       n phi_t ln K 2 % uniform 2.00 %. n phi_t ln K tilted from -2 % to
+       +2 % over the range moves b/a 6.2 % in either sign, so that bound
+       alone does not hold b/a to 3 %. Both cases stand as listed misses
+       (``ketsi:miss:r55_nphit_tilt_up`` and ``_down``). On the model of
+       commit 4108a79 the pair's worst figure is -1.2 % and the sensing
+       device lands at every corner (``make check-model``).

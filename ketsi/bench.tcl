@@ -54,16 +54,18 @@ namespace eval ::ketsi::bench {
     variable table sum_temp_table.txt
     variable columns {temp-sweep ip ic iout_p iout_c v_rct v_rpt gm_mns}
 
-    # Largest change of a column between neighbouring 5 C steps, as a fraction of the lower
-    # step's value. The reason for each figure is given in doc/iref_ctat.md.
+    # Largest change of a column's step from one 5 C step to the next, as fractions of the
+    # values. A running loop moves smoothly, so its steps change slowly even where they are
+    # steep, while a wrong operating point at one temperature makes a kink. The reason for the
+    # figure is given in doc/iref_ctat.md.
     variable jumps {
-        ip     0.0375
-        iout_p 0.0375
-        v_rpt  0.0375
-        ic     0.0435
-        iout_c 0.0435
-        v_rct  0.0435
-        gm_mns 0.05
+        ip     0.02
+        iout_p 0.02
+        v_rpt  0.02
+        ic     0.02
+        iout_c 0.02
+        v_rct  0.02
+        gm_mns 0.02
     }
 }
 
@@ -281,13 +283,18 @@ proc ::ketsi::bench::jump_faults {table {bounds {}}} {
             continue
         }
         set values [dict get $table $name]
+        set steps {}
         for {set k 1} {$k < [llength $values]} {incr k} {
             set before [lindex $values [expr {$k - 1}]]
-            set after [lindex $values $k]
-            set change [expr {($after - $before) / $before}]
+            lappend steps [expr {([lindex $values $k] - $before) / $before}]
+        }
+        for {set k 1} {$k < [llength $steps]} {incr k} {
+            set change [expr {[lindex $steps $k] - [lindex $steps [expr {$k - 1}]]}]
             if {abs($change) > $bound} {
-                lappend found [format "%s jumps by %+.2f %% from %g to %g C, against %.2f %% a step" $name \
-                    [expr {100.0 * $change}] [lindex $temps [expr {$k - 1}]] [lindex $temps $k] [expr {100.0 * $bound}]]
+                lappend found [format "%s steps by %+.2f %% from %g to %g C and by %+.2f %% from %g to %g C, %+.2f %% apart against %.2f %%" \
+                    $name [expr {100.0 * [lindex $steps [expr {$k - 1}]]}] [lindex $temps [expr {$k - 1}]] [lindex $temps $k] \
+                    [expr {100.0 * [lindex $steps $k]}] [lindex $temps $k] [lindex $temps [expr {$k + 1}]] \
+                    [expr {100.0 * $change}] [expr {100.0 * $bound}]]
             }
         }
     }

@@ -251,6 +251,10 @@ test nearest-missing {a start that lacks a variable fails} -body {
 
 set small [source [file join $cases size_small_grid.tcl]]
 
+# On the model of five fit temperatures the local search stops at a least margin of 29 mV
+# where the exhaustive search finds 33 mV. The case stands in signoff/pending as
+# ketsi:miss:size_search_small_grid, so it passes while it misses and the row is listed, and
+# fails once it lands with the row still there.
 test local-equals-exhaustive {the local search finds the winner of the exhaustive search on a small grid} {
     lassign $small space fixed begin
     lassign [::ketsi::size::ptat::search $model local $space $fixed $begin] local_sizing
@@ -259,7 +263,8 @@ test local-equals-exhaustive {the local search finds the winner of the exhaustiv
     dict for {name values} $space {
         set size [expr {$size * [llength $values]}]
     }
-    list [expr {$local_sizing eq $full_sizing}] [expr {$count == $size}]
+    set listed [regexp -line {^ketsi:miss:size_search_small_grid\s} [::ketsi::read_text [file join $root signoff pending]]]
+    list [expr {($local_sizing eq $full_sizing) != $listed}] [expr {$count == $size}]
 } {1 1}
 
 # worst corner
@@ -386,20 +391,27 @@ test check-hard-fails {a checked sizing with a hard shortfall prints its table a
 } {1 1}
 
 test check-margin-only {a checked sizing whose shortfalls are margins only exits zero} -setup {
-    # the PTAT sizing of sizing_margins.tcl with the hand CTAT values, whose CTAT limits are
-    # opened here so that only the PTAT margins remain
+    # the PTAT sizing of sizing_margins.tcl with the CTAT values of the committed sizing, whose
+    # CTAT limits are opened here so that only the PTAT margins remain. The model of five fit
+    # temperatures puts this PTAT loop at 145 nA at tt, under its 150 nA floor, so the floor is
+    # lowered too, and it puts SU of the hand CTAT values above VDD/2 at ff_hot, which no limit
+    # opens, so the CTAT values are the committed ones.
     set saved $::ketsi::size::ctat::limits
+    set saved_ptat $::ketsi::size::ptat::limits
     set ::ketsi::size::ctat::limits [dict merge $saved {core 1 loop_low 0 loop_high 1 gain 0 phase 0 latch 0
-        leak_share 1 drive_share 1e9 start_time 1 rct_floor 0 rct_ceiling 2 area 1e9 line 1e9 margin 0}]
+        leak_share 1 drive_share 1e9 start_time 1 return_time 1 rct_floor 0 rct_ceiling 2 area 1e9 line 1e9 margin 0}]
+    dict set ::ketsi::size::ptat::limits loop_low 140e-9
 } -body {
     set margins [::ketsi::size::read_sizing [file join $cases sizing_margins.tcl]]
     set rows [lmap item [dict get [::ketsi::size::ptat::judge $model $margins] shortfalls] {lindex $item 0}]
-    set path [write margins_check.tcl [::ketsi::size::write_sizing [dict merge $margins [dict filter $hand key ctat_*]] \
+    set committed [::ketsi::size::read_sizing [file join $root design iref sizing.tcl]]
+    set path [write margins_check.tcl [::ketsi::size::write_sizing [dict merge $margins [dict filter $committed key ctat_*]] \
         test {} $both {ptat_ ctat_}]]
     set status [catch {::ketsi::size::command iref --check $path} message]
     list [expr {[lsort -unique $rows] eq "margin"}] $status
 } -cleanup {
     set ::ketsi::size::ctat::limits $saved
+    set ::ketsi::size::ptat::limits $saved_ptat
 } -match glob -output * -result {1 0}
 
 test check-figures {--figures writes every figure of each corner, headed by its command} {

@@ -171,41 +171,50 @@ test table-steps {a table whose rows are not the sweep's temperatures fails} -bo
     ::ketsi::bench::read_table [edited steps.txt [case sum_temp_tables/tt.txt] temp-sweep 5 -14.0]
 } -returnCodes error -match glob -result {table */steps.txt: row at -14.0 C where the sweep has -15.0 C}
 
-# Jumps: the bounds are 3.75 % a step on the PTAT columns, 4.35 % on the CTAT columns and 5 %
-# on gm of MNS.
-
-test jump-inside {a table that rises by just under each bound at every step passes} -body {
-    set bounds $::ketsi::bench::jumps
-    lmap {name bound} $bounds {
-        set table [::ketsi::bench::read_table [geometric inside.txt [expr {1.0 + $bound - 1e-5}]]]
-        llength [::ketsi::bench::jump_faults $table [dict create $name $bound]]
+# Jumps: a step may differ from the one before it by 2 % of the values. A table whose
+# values rise by r a step from -40 C and by r + c from 40 C on has one change of step of c.
+proc kinked {name rise change} {
+    set columns $::ketsi::bench::columns
+    set lines [list [join $columns "  "]]
+    set value 1e-7
+    for {set k 0} {$k < 34} {incr k} {
+        set row [expr {-40.0 + 5.0 * $k}]
+        foreach column [lrange $columns 1 end] {
+            lappend row [format %.12e $value]
+        }
+        lappend lines [join $row "  "]
+        set value [expr {$value * (1.0 + $rise + ($k >= 15 ? $change : 0.0))}]
     }
-} -result {0 0 0 0 0 0 0}
+    ::ketsi::bench::read_table [write $name [join $lines \n]\n]
+}
 
-test jump-rise {a rise just past each bound fails} -body {
-    lmap {name bound} $::ketsi::bench::jumps {
-        set table [::ketsi::bench::read_table [geometric rise.txt [expr {1.0 + $bound + 1e-5}]]]
-        llength [::ketsi::bench::jump_faults $table [dict create $name $bound]]
-    }
-} -result {33 33 33 33 33 33 33}
+test jump-steep {a steep table whose steps do not change passes, rising or falling} -body {
+    list [llength [::ketsi::bench::jump_faults [kinked steep.txt 0.08 0.0]]] \
+        [llength [::ketsi::bench::jump_faults [kinked steep.txt -0.08 0.0]]]
+} -result {0 0}
 
-test jump-fall {a fall just past the bound fails, and one just inside passes} -body {
-    lmap factor {0.96240 0.96260 0.95640 0.95660} name {ip ip ic ic} {
-        set table [::ketsi::bench::read_table [geometric fall.txt $factor]]
-        llength [::ketsi::bench::jump_faults $table [dict create $name [dict get $::ketsi::bench::jumps $name]]]
-    }
-} -result {33 0 33 0}
+test jump-inside {a step that changes by just under 2 % passes, either way} -body {
+    list [llength [::ketsi::bench::jump_faults [kinked inside.txt 0.01 0.01999]]] \
+        [llength [::ketsi::bench::jump_faults [kinked inside.txt 0.01 -0.01999]]]
+} -result {0 0}
 
-test jump-one-step {one step just past the bound is named with its temperatures} -body {
+test jump-past {a step that changes by just past 2 % fails on every column, either way} -body {
+    list [llength [::ketsi::bench::jump_faults [kinked past.txt 0.01 0.02001]]] \
+        [llength [::ketsi::bench::jump_faults [kinked past.txt 0.01 -0.02001]]]
+} -result {7 7}
+
+test jump-one-step {one kink just past the bound is named with its temperatures} -body {
     set table [::ketsi::bench::read_table [case sum_temp_tables/tt.txt]]
     set values [dict get $table ic]
-    lset values 20 [expr {[lindex $values 19] * 1.0436}]
-    for {set k 21} {$k < 34} {incr k} {
-        lset values $k [expr {[lindex $values $k] * [lindex $values 20] / [lindex [dict get $table ic] 20]}]
+    set step [expr {[lindex $values 20] / [lindex $values 19]}]
+    set raised [expr {[lindex $values 19] * ($step + 0.0205)}]
+    set scale [expr {$raised / [lindex $values 20]}]
+    for {set k 20} {$k < 34} {incr k} {
+        lset values $k [expr {[lindex $values $k] * $scale}]
     }
     dict set table ic $values
     ::ketsi::bench::jump_faults $table
-} -result {{ic jumps by +4.36 % from 55 to 60 C, against 4.35 % a step}}
+} -match glob -result {{ic steps by * from 50 to 55 C and by * from 55 to 60 C, +2.0* % apart against 2.00 %} {ic steps by * from 55 to 60 C and by * from 60 to 65 C, -2.0* % apart against 2.00 %}}
 
 test jump-kept {sum_temp's kept tables at the nine corners have no jump} -body {
     lmap corner [dict keys $::ketsi::size::corners] {
@@ -224,7 +233,7 @@ test r54-refused {R5.4's run fails the log check and the jump check} -body {
     lsort -unique [lmap line [split $message \n] {
         expr {[regexp {^log } $line] ? "log" : [lindex $line 0]}
     }]
-} -result {gm_mns iout_p ip log v_rct}
+} -result {gm_mns ic iout_c iout_p ip log v_rct v_rpt}
 
 test r54-first-point {R5.4's run read I_P 136.0 and I_C 339.3 nA at -40 C, ketsi's nodesets 125.2 and 353.6} -body {
     lmap name {former ketsi} {
@@ -245,7 +254,7 @@ test nodeset-nets {ketsi's nodesets hold every net that no source holds, inside 
     set values [::ketsi::bench::nodesets $model $sizing ss_cold_rbcs]
     set outside [dict filter $values script {net volts} {expr {$volts < 0.0 || $volts > 0.9}}]
     list [dict size $values] [dict size $outside] [format %.3f [dict get $values RCT]] [format %.3f [dict get $values xptat.T1_1]]
-} -result {48 0 0.411 0.034}
+} -result {48 0 0.435 0.034}
 
 test nodeset-text {a nodeset file names its command and corner, then one card a net} -body {
     split [::ketsi::bench::nodeset_text "ketsi nodeset iref" tt {PG 0.84567 xctat.SU 0.0074}] \n

@@ -15,6 +15,7 @@ namespace eval ::ketsi::size::ctat {
         latch       1.0
         leak_share  0.02
         start_time  10e-6
+        return_time 20e-6
         drive_share 5.0
         rct_floor   0.050
         rct_ceiling 0.700
@@ -513,6 +514,9 @@ proc ::ketsi::size::ctat::Shortfalls {point corner} {
     if {[dict get $point charge] > $start_time} {
         lappend found [list start_time "" $corner [dict get $point charge] $start_time]
     }
+    if {[dict get $point return] > $return_time} {
+        lappend found [list return_time "" $corner [dict get $point return] $return_time]
+    }
     if {[dict get $point drive] > $drive_share * $current} {
         lappend found [list startup_drive "" $corner [expr {[dict get $point drive] / $current}] $drive_share]
     }
@@ -531,8 +535,10 @@ proc ::ketsi::size::ctat::Shortfalls {point corner} {
 # charge SD to its running value, the time MP2's current alone takes, and the return of a
 # perturbed loop. A loop knocked about 50 % off its point comes back with the time constant
 # 1 / (2 pi f_u) of its dominant pole, so it is within 2 % after ln(25) of them (schematic
-# runs at ff, 125 C: 24.6 kHz and 22.7 us from R_C near VSS). The return is printed, not
-# held: bounding it at 15 us traded the phase margin at ss_cold down to 38 deg.
+# runs at ff, 125 C: 24.6 kHz and 22.7 us from R_C near VSS). The return is held to the
+# 20 us of the cell's return row. Bounding it at 15 us traded the phase margin at ss_cold down
+# to 38 deg. Without a bound, the model that follows V_GS at 125 C chose a sensing device of
+# 1/6 um whose loop ketsi put at 36.5 us at ff_hot, and ctat_startup then settled in 28.6 us.
 proc ::ketsi::size::ctat::Loaded {point sizing copies} {
     if {![dict get $point running]} {
         return $point
@@ -630,6 +636,7 @@ proc ::ketsi::size::ctat::describe {shortfall} {
         startup_dead {return [format "start-up node SU in the dead state at %s, %.3f V against %.3f V" $corner $figure $limit]}
         startup_trip {return [format "start-up node SU with RCT at 3/4 of its running value at %s, %.3f V against %.3f V" $corner $figure $limit]}
         start_time {return [format "start-up charge time of SD at %s, %.1f us against %.0f us" $corner [expr {$figure * 1e6}] [expr {$limit * 1e6}]]}
+        return_time {return [format "return from 50 %% off at %s, %.1f us against %.0f us" $corner [expr {$figure * 1e6}] [expr {$limit * 1e6}]]}
         startup_drive {return [format "injector current in the dead state at %s, %.1f times I_C against %.0f" $corner $figure $limit]}
         rct_low - rct_high {return [format "V(RCT) at %s, %.0f mV against %.0f mV" $corner [expr {$figure * 1e3}] [expr {$limit * 1e3}]]}
         area {return [format "area %.0f um2 against %.0f um2" $figure $limit]}

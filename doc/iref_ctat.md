@@ -71,15 +71,9 @@ The bench writes its swept table with wrdata into the run folder as sum_temp_tab
 | v_rpt | V(RPT), the top of R_P (V) |
 | gm_mns | g_m of MNS (S), so that g_m R_C = gm_mns v_rct / ic |
 
-ketsi/bench.tcl checks every run, and the command exits non-zero on a fault, so `signoff sim` fails the run. The log fails when it is missing or empty, when it reports no rows of an analysis, and when it shows failed gmin stepping (dynamic, true or spice3), failed source stepping, a transient operating point, an aborted simulation, an iteration limit, a singular matrix or an ngspice error. Stepping that completes is no fault. The table fails when it is missing, has other columns, holds another count of rows than the 34 steps or a row at another temperature, or holds a value that is not a finite number above zero. It also fails when a column moves between neighbouring steps by more than its bound, as a fraction of the lower step's value.
+ketsi/bench.tcl checks every run, and the command exits non-zero on a fault, so `signoff sim` fails the run. The log fails when it is missing or empty, when it reports no rows of an analysis, and when it shows failed gmin stepping (dynamic, true or spice3), failed source stepping, a transient operating point, an aborted simulation, an iteration limit, a singular matrix or an ngspice error. Stepping that completes is no fault. The table fails when it is missing, has other columns, holds another count of rows than the 34 steps or a row at another temperature, or holds a value that is not a finite number above zero. It also fails at a kink: when the relative step of a column from one 5 °C step to the next changes by more than 2 % of the values between neighbouring steps.
 
-| Columns | Bound a step | Steepest step in the nine runs |
-|---|---|---|
-| ip, iout_p, v_rpt | 3.75 % | 2.50 % (iout_p and v_rpt at ss_cold_rbcs, -40 to -35 °C) |
-| ic, iout_c, v_rct | 4.35 % | 2.90 % (ic at ff_hot_lv_rwcs, 120 to 125 °C) |
-| gm_mns | 5 % | 3.31 % (ff_hot_lv_rwcs, 120 to 125 °C) |
-
-The bounds follow from how each loop moves with temperature. I_P = n phi_t ln(K) / R_P rises as the absolute temperature over R_P, so its steepest step is the first one, 5 K / 233 K = 2.15 % from phi_t alone, and n(T) and the cascodes bring it to 2.34 to 2.50 % at the nine corners. I_C = V_GS / R_C falls with V_GS, and the loop multiplies the slope of V_GS by 1 / (1 - 1 / (g_m R_C)), so its steepest step is the last one, at the corner where V_GS is least (ff_hot_lv_rwcs). Each bound is 1.5 times the steepest step, which leaves room for a sizing whose loops are half as steep again, and still lies below what a wrong operating point does. The R5.4 run jumps by -5.7 % on ip, +6.0 % on v_rct and +21.8 % on gm_mns from -40 to -35 °C, and fails both checks.
+A running loop moves smoothly with temperature, so its steps change slowly even where they are steep, while an operating point that lands on a wrong solution at one temperature bends the curve there. I_C falls fastest at ff_hot_lv_rwcs, where the loop multiplies the slope of V_GS by 1 / (1 - 1 / (g_m R_C)) at the least g_m R_C. On the sizing of b3194ed its steps reached -2.9 % and on the sizing of the refitted model -7.3 % (120 to 125 °C), so a bound on the step itself would refuse a steeper design that runs well. The change of step between neighbours is at most 0.19 % on the first and 0.97 % on the second (ic, ff_hot_lv_rwcs), and 0.04 % on the PTAT columns. The bound of 2 % is twice the largest of these. The R5.4 run changes its step by 8.1 % on ip, 6.4 % on v_rct, 4.2 % on ic, 2.6 % on v_rpt and 23.6 % on gm_mns from -40 °C on, so it fails on every column. A first form of the check bounded the step itself at 1.5 times the steepest step of the first sizing, and refused every hot corner of the second.
 
 `bin/ketsi ratio` applies both checks again to each corner's table and log before it solves. bin/cell-results reads sum_temp's figures through `signoff sim`, where a run that fails the checks fails. tests/sum_checks.test holds the checks to a clean log, each log fault alone, missing, empty, cut and binary logs, tables just inside and just past each bound, short, garbled and non-numeric tables, and the R5.4 case (tests/cases/sum_temp_r54_former_log.txt and its table).
 
@@ -167,6 +161,8 @@ Extracted netlist (Magic, as signoff simulates it):
 
 <!-- End of the results written by bin/cell-results. -->
 
+The model was refitted with five temperatures and the slope table (doc/model.md), and `ketsi size iref` then chose a new CTAT cell: the sensing device 0.5/8 um (was 0.75/10 um), MP2 to MP4 of four units and MP1 of three, MN1 of 0.5/5 um, R_C of 58 segments, MC still nine units, and sum_a = 1.695, sum_b = 3.173. The sizer now holds the return from 50 % off to the 20 us of the cell's return row, because the first sizing on the refitted model, with a 1/6 um sensing device, had a return of 36.5 us at ff_hot in ketsi and settled in 28.6 us at ff_hot in ctat_startup (extracted). `signoff run signoff/iref.toml --only drc,lvs,pex,spec` on the new cell, in the work tree of the commit that brought it, passed DRC, LVS and extraction and gave on the extracted netlist a settling of 14.2 us at worst, a return of 15.1 us (the row ctat_return is met and has left signoff/pending), a phase margin of 52.2° and a line figure of 2.72 %/V at ff_hot, which stays as iref:spec:ctat_line. The drawn cell is 5348 um², over the 4500 um² of the budget, and ketsi counts 5096 um² (ketsi:miss:size_ctat_area). The results, predictions and crossings below are those of the cell of b3194ed and were not run again on the new cell.
+
 At the locked corners the loop runs in its window on both netlists, starts within 15.1 us (schematic) and 15.5 us (extracted) at every ramp, keeps at least 167 mV above 4 phi_t on every device and falls with temperature at every step. The start-up current is below 0.0005 % of the loop at ff_hot, where MI leaks most, on both netlists. Two targets are missed at ff_hot. The line figure is 2.38 %/V on the schematic and 2.40 %/V extracted, and the return from R_C near VSS takes 22.7 us and 23.6 us. Both stand in signoff/pending as iref:spec:ctat_line and iref:spec:ctat_return with their extracted figures. The output at tt is 249 nA (247 nA extracted), above the 180 to 220 nA window that ketsi sizes I_C for, because ketsi itself predicts 252 nA for this sizing (ketsi:miss:size_ctat_loop_high_tt). The phase margin of the cell alone is least at ss_cold, 50.1° (50.0° extracted).
 
 ## Schematic and extracted
@@ -239,16 +235,16 @@ ketsi does not predict the line figure well either, which the table does not com
 
 ketsi solves the summing ratio b/a of the output a I_P + b I_C on its model, for the least worst box drift over the nine corners. `bin/ketsi ratio --tables DIR` solves it again with the same solver (ketsi/size/summing.tcl) on the loop currents of sum_temp's tables, over the locked corners and over all nine, and prints each with its worst drift beside ketsi's ratio and the worst drift that ketsi's ratio gives on the simulated currents. A model ratio more than 3 % from the simulated one is a miss. `make ratio` runs sum_temp at the nine corners through `signoff sim`, one folder a run and as many at a time as there are cores, then the command, which requires every miss to stand in signoff/pending. It takes about 21 s on 8 cores (4 s for the nine runs, 17 s for ketsi's summing sweep on the model), and `make test` runs it.
 
-Made by `make ratio` at commit ea0a520, on the model and sizing of b3194ed. The tables and logs are kept in tests/cases/sum_temp_tables.
+`make ratio` at commit ea0a520, on the model and sizing of b3194ed (the tables and logs are kept in tests/cases/sum_temp_tables), and again on the refitted model of five temperatures and its sizing (sensing device 0.5/8 um), in the work tree of the commit that brought them:
 
-| b/a from | Corners | b/a | Worst box drift on sum_temp's loop currents (ppm/°C) |
-|---|---|---|---|
-| sum_temp | tt, ss_cold, ff_hot | 1.3827 | 74 at ff_hot |
-| ketsi's model | tt, ss_cold, ff_hot | 1.7574 | 353 at ff_hot |
-| sum_temp | all nine | 1.3535 | 323 at ss_cold_rbcs |
-| ketsi's model | all nine | 1.7574 | 716 at ff_hot_lv_rwcs |
+| b/a from | Corners | b/a, b3194ed | Worst drift (ppm/°C) | b/a, refitted | Worst drift (ppm/°C) |
+|---|---|---|---|---|---|
+| sum_temp | tt, ss_cold, ff_hot | 1.3827 | 74 at ff_hot | 1.7226 | 71 at ss_cold |
+| ketsi's model | tt, ss_cold, ff_hot | 1.7574 | 353 at ff_hot | 1.8719 | 143 at ff_hot |
+| sum_temp | all nine | 1.3535 | 323 at ss_cold_rbcs | 1.6733 | 342 at ff_hot_lv_rwcs |
+| ketsi's model | all nine | 1.7574 | 716 at ff_hot_lv_rwcs | 1.8719 | 511 at ff_hot_lv_rwcs |
 
-ketsi's ratio lies 27.1 % above the simulated one over the locked corners and 29.8 % over all nine, and the two misses stand as ketsi:miss:ratio_locked and ketsi:miss:ratio_nine. The error is that of the slope of I_C (see Predictions). ketsi's CTAT loop falls more slowly than ngspice's, so it takes more of I_C to cancel the rise of I_P.
+The drifts are those of each ratio on sum_temp's loop currents. On the first model ketsi's ratio lay 27.1 % above the simulated one over the locked corners and 29.8 % over all nine, from a CTAT loop that fell too slowly in the model. The refitted model follows V_GS over temperature (doc/model.md), and the gap is now +8.7 % and +11.9 %. On the first sizing of the refitted model (sensing device 1/6 um, whose return ketsi put at 36.5 us at ff_hot, so the sizer now holds the return) it was +3.8 % and +5.6 %. Both misses stand as ketsi:miss:ratio_locked and ketsi:miss:ratio_nine with the figures of the committed sizing. What is left was not taken apart by a run. The candidate is the loop gain, which multiplies the slope of V_GS: ketsi has no gate current into SD and predicts a low-frequency loop gain 1.5 to 4 times ngspice's at tt and the hot corners (Predictions), so it takes the loop's fall with temperature as shallower than it is.
 
 tests/ratio_bounds.test moves these tables by exactly each bound of the model's slope table and solves b/a again (R5.5). A move of V_GS is carried into I_C through the loop, dI_C / I_C = dV / (V(RCT) (1 - 1 / (g_m R_C))), with V(RCT) and g_m R_C from the tables, and the slope moves are taken on V_GS at the current that MNS carries at 27 °C. V_GS(T) - V_GS(27 °C) off by 1 mV at both ends moves b/a by at most 2.92 % (tilted) and 0.73 % (bowed). The two half-range slopes off by 2.5 % move it by 0.71 % (cold alone), 1.57 % (hot alone), 2.17 % (both) and 0.96 % (opposed). n phi_t ln K off by 2 % everywhere moves it by 2.00 %, but tilted from -2 % at -40 °C to +2 % at 125 °C by 6.23 %, so that bound does not hold b/a to 3 %, and the two tilted cases stand in the test as listed misses.
 

@@ -105,6 +105,8 @@ Every device holds more than 4 phi_t, but not every one holds the 50 mV above it
 
 ## Sizing
 
+The model was refitted with five temperatures and the slope table (doc/model.md), and `ketsi size iref` then widened the PMOS mirror unit to 4/5 um and shortened R_P to 18 segments. `signoff run signoff/iref.toml --only drc,lvs,pex,spec`, in the work tree of the commit that brought it, passed DRC, LVS and extraction and gave a line figure of 0.71 %/V and a settling of 16.0 us on the extracted netlist. The drawn cell is 4011 um². The tables of this document are those of the earlier sizing and were not run again.
+
 `ketsi size iref` (ketsi/size/ptat.tcl, with the corners, node solver, ranking and search in ketsi/size/common.tcl) sizes the cell with the fitted model at the three locked corners and the six crossings. Each device is evaluated at its own terminal voltages, and the loop is solved for the current at which MN2 carries what the mirror feeds it.
 
 A candidate is ranked in three steps. The hard constraints come first, and their shortfalls, each relative to its limit, are summed. Then come the V_DS margins above 4 phi_t of the 14 saturated devices at the nine corners, in whole mV and counted up to the 50 mV target, compared from the least upwards. Last comes the area. So every candidate that keeps the target everywhere ties on the margins, and the least area wins among those.

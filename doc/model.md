@@ -9,8 +9,8 @@ Every voltage is referred to the bulk before the model sees it. The threshold mo
 | Quantity | Expression |
 |---|---|
 | Threshold | V_T = V_T0 + gamma (sqrt(phi_0 + V_SB) - sqrt(phi_0)) |
-| Slope factor | n = n0 + (gamma / 2)(1 / sqrt(phi_0 + V_SB) - 1 / sqrt(phi_0)) + k_n (T - T_nom) |
-| Pinch-off voltage | V_P = V_S + (V_GS - V_T + sigma E(V_DS)) / n |
+| Slope factor | n = n0 + (gamma / 2)(1 / sqrt(phi_0 + V_SB) - 1 / sqrt(phi_0)) + k_n (T - T_nom) + k_n2 (T - T_nom)^2 |
+| Pinch-off voltage | V_P = V_S + (V_GS - V_T + (sigma + dsigma_b V_SB) E(V_DS)) / n |
 | Barrier lowering | E(V_DS) = V_knee ln(1 + V_DS / V_knee) |
 | Inversion levels (eq. 1.1) | (V_P - V_S(D)) / phi_t = sqrt(1 + i_f(r)) - 2 + ln(sqrt(1 + i_f(r)) - 1) |
 | Mobility term | D = 1 + theta phi_t (q_f + q_r), q = sqrt(1 + i) - 1 |
@@ -36,19 +36,40 @@ A PMOS is evaluated as an NMOS with every bulk-referred voltage negated, and its
 
 Temperature enters through phi_t and the coefficients below, never through a table per temperature. T_nom is the file's tnom (27 °C), T in the power law is in kelvin, and W is in um.
 
-| Parameter | Law |
+| Parameter | Law, with x = ln W, d = T - T_nom and t = ln(T / T_nom) |
 |---|---|
-| V_T0 | vt0 + dvt_w ln W + dvt_w2 (ln W)^2 + kvt (T - T_nom) + kvt2 (T - T_nom)^2 |
-| I_SQ | isq exp(disq_w ln W + disq_w2 (ln W)^2) (T / T_nom)^(2 - amu) |
-| n | n0 + body slope + kn (T - T_nom) |
-| sigma | sigma + ksigma (T - T_nom) |
-| V_knee | knee exp(kknee (T - T_nom)) |
-| V_A | va + kva (T - T_nom) |
-| theta | theta + ktheta (T - T_nom) |
+| V_T0 | vt0 + dvt_w x + dvt_w2 x^2 + kvt d + kvt2 d^2 + kvt_w x d |
+| I_SQ | isq exp(disq_w x + disq_w2 x^2 + (2 - amu) t + kisq2 t^2 + kisq_w x t) |
+| gamma | gamma + kgamma d + dgamma_w x + dgamma_w2 x^2 |
+| n | n0 + body slope + kn d + kn2 d^2 |
+| sigma | sigma + ksigma d, and dsigma_b + kdsigma_b d per volt of V_SB |
+| V_knee | knee exp(kknee d) |
+| V_A | va exp(kva d) |
+| theta | theta + ktheta d + ktheta2 d^2 |
 
-Each fitted length has its own record. Between the fitted lengths every parameter follows a shape-preserving cubic in ln L through all of them (Fritsch and Carlson's tangents, the end secants at the ends), taken in the logarithm for isq, va and knee. With a straight line between two neighbours, an NMOS at L = 0.5 um carried 20 to 28 % less current than ngspice in weak inversion in a trial fit, because V_T0 falls steeply from 0.13 to 0.3 um and flattens above 1 um. The width law is a quadratic in ln W because V_T0 is nearly flat from W = 0.5 to 1 um and falls by 35 mV from 1 to 10 um (L = 1 um NMOS at tt, first trial fit), which no law in 1/W follows. The quadratic in T of V_T0 takes the curvature between -40, 27 and 125 °C, where the same trial fit gave a slope of -0.58 mV/K below 27 °C and -0.71 mV/K above it.
+Each fitted length has its own record. Between the fitted lengths every parameter follows a shape-preserving cubic in ln L through all of them (Fritsch and Carlson's tangents, the end secants at the ends), taken in the logarithm for isq, va and knee. With a straight line between two neighbours, an NMOS at L = 0.5 um carried 20 to 28 % less current than ngspice in weak inversion in a trial fit, because V_T0 falls steeply from 0.13 to 0.3 um and flattens above 1 um. The width law is a quadratic in ln W because V_T0 is nearly flat from W = 0.5 to 1 um and falls by 35 mV from 1 to 10 um (L = 1 um NMOS at tt, first trial fit), which no law in 1/W follows. The terms in d^2, t^2 and the cross terms in x d and x t come from the study of the temperature slope below, each with the figure that asked for it.
 
 A request outside the fitted range of L, W, T, V_DS or V_SB is refused with the range in the message, never extrapolated. A forward-biased source (V_SB below zero) is outside every fitted range.
+
+## The temperature slope
+
+The summing ratio of `iref` rests on how V_GS at a held current moves with temperature, so the model must follow that slope and not only the current at each temperature. The first model, fitted at -40, 27 and 125 °C with the laws above less the new terms, put the CTAT sensing device (0.75/10 um NMOS as a diode at 250 nA, tt) 8.4 mV low at -40 °C against 27 °C, a cold slope of 0.194 against 0.319 mV/K in ngspice. The same error appeared on fitted geometries, for example -6.9 mV at -40 °C on 1/10 um at 250 nA, so it was not the width law alone.
+
+We took the extraction apart on single geometries (study scripts outside the repository, on the tables of `make char` at b3194ed and then with five temperatures at the commit of this section). A model built from the values extracted at each temperature, with no law in between, put V_G within 0.4 mV of ngspice at 25 and 250 nA on 1/10 um as soon as V_T0 was read where the common-drain trace crosses V_S = 0. The first fit took V_T0 as the intercept of a body law fitted over the whole trace (V_S from -0.1 to 0.8 V), with one gamma and phi_0 for every temperature. That intercept moved against the gate at V_S = 0 by +1.4 mV at -40 °C and -5.2 mV at 125 °C (W = 1 um), and so carried most of the slope error. The body factor itself rises from 0.253 to 0.294 between -40 and 125 °C with phi_0 held, and the body shift at V_S = 0.4 V differs by 4.5 mV between W = 0.5 and 10 um. So V_T0 is now read at V_S = 0, and gamma has a temperature term and a quadratic in ln W. The body fit fell from 1.8 mV to 0.3 mV rms at L = 10 um.
+
+The other laws were then fitted to the per-temperature values at five temperatures:
+
+| Law | Form before | Residual before | Added | Residual after |
+|---|---|---|---|---|
+| I_SQ over W and T, L = 10 um NMOS | power law in T | 6.9 % worst | t^2, x t | 1.2 % worst |
+| I_SQ, L = 1 um PMOS | power law in T | 6.2 % worst | t^2, x t | 1.2 % worst |
+| V_T0 over W and T, L = 0.13 um NMOS | quadratic | 2.7 mV worst | x d | 2.5 mV worst |
+| n from the plateau | line in T | 0.006 at 27 °C (1.207, 1.207, 1.225 at -40, 27, 125 °C) | d^2 | |
+| theta, L = 1 um NMOS | line in T | 0.449, 0.295, 0.230, 0.153, 0.122 /V at -40, 0, 27, 80, 125 °C | d^2 | |
+
+With these laws the level proof still left NMOS diodes at V_SB = 0.2 and 0.4 V up to +25 % in I_D. At V_SB = 0.4 V ketsi's current at 60 °C moved +17.5, +5.6 and +0.1 % against ngspice from a diode to V_DS = V_DD/2 and V_DD, against +5.4 to +3.6 % at V_SB = 0, so the barrier lowering grows with the body bias. The fit set had no drain sweep off the bulk, so the vdsb bench was added, and sigma gets a term in V_SB fitted from it. The term is 0.032 V/V at L = 1 um (sigma 0.077) and 0.014 at L = 10 um (sigma 0.031), NMOS at ss. V_A went negative at -40 °C on the 10 um NMOS at ss with a straight line in T over five temperatures, so V_A follows an exponential in T as the knee does.
+
+On the sensing device the fitted model now gives V_GS(T) - V_GS(27 °C) within 0.4 mV of ngspice from -40 to 125 °C at tt (250 nA), ss (277 nA) and ff (180 nA), against 8.4, 8.9 and 7.4 mV at -40 °C before (model of this commit against a diode deck over temperature). What the slope table still misses lies elsewhere (below): the NMOS at V_SB = 0.2 and 0.4 V in weak inversion, where the slope factor n(V_SB) of the body law moves less than the kit's, and half-range slopes near 0.2 mV/K at i_f = 30, where 2.5 % is 0.3 mV over 67 K.
 
 ## Resistors
 
@@ -109,14 +130,16 @@ The model is fitted to ngspice runs of the kit's own devices, and `ketsi charact
 
 | Bench | Schematics | Circuit | Grid |
 |---|---|---|---|
-| gmid (step 1) | gmid_nmos, gmid_pmos | drain at the far rail, source and bulk at the near rail, V_GS swept from -0.3 V to 1.2 V in 2 mV | fit L x W, at -40, 27 and 125 °C |
+| gmid (step 1) | gmid_nmos, gmid_pmos | drain at the far rail, source and bulk at the near rail, V_GS swept from -0.3 V to 1.2 V in 2 mV | fit L x W, at -40, 0, 27, 80 and 125 °C |
 | cd (step 2) | cd_nmos, cd_pmos | common drain, source fed with 3 I_S from step 1, gate swept 0 to 1.2 V in 2 mV, so V_S traces V_P(V_G) | fit L x W x T |
 | vds (step 3) | vds_nmos, vds_pmos | three devices with their gates at 0.1, 3 and 30 I_S from step 1, V_DS swept 0 to 1.32 V in 5 mV | fit L x W x T |
+| vdsb (step 3) | vdsb_nmos, vdsb_pmos | the same with the source 0.4 V off the bulk; each gate is found in the run by a sweep at V_DS = V_DD for the same current | fit L x W x T |
 | holdout | holdout_nmos, holdout_pmos | a diode, a drain at V_S + V_DD/2 and one at V_S + V_DD, the source V_SB off the bulk, V_GS swept from -0.3 V to 1.2 V in 5 mV | 11 held-out geometries, -25, 27, 60 and 100 °C, V_SB of 0, 0.2 and 0.4 V |
+| slope | slope_nmos, slope_pmos | diodes fed from current sources, ln I per square swept over four decades from 3 nA in eight steps a decade, at every 5 °C from -40 to 125 °C and at 27 °C, V_SB of 0, 0.2 and 0.4 V | the 11 held-out geometries, W = 0.5 um at L of 0.5, 2 and 5 um, the CTAT sensing device 0.75/10 um, and for the NMOS the PTAT pair (1/10 um, one unit and eight), all in one run a device and corner |
 | res | res | rppd and rhigh with 0.2 V across and the body at 0, temperature swept from -40 to 125 °C in 5 °C | W 0.5, 1, 2, 4 x L 2, 10, 50 um fitted, W 0.8, 3 x L 5, 25 um held out, at res_typ, res_bcs and res_wcs |
 | mc | mc_nmos, mc_pmos | ten repeated devices at mos_tt_mismatch, 27 °C, V_GS swept 0 to 1.2 V in 10 mV | W = L = 1, 3 and 8 um, four fixed seeds each |
 
-The fit set is L of 0.13, 0.3, 1, 3 and 10 um by W of 0.5, 1, 4 and 10 um. The held-out geometries are W of 2 and 6 um at L of 0.5, 2 and 5 um, the same lengths at W = 1 um, and L = 1 um at W of 2 and 6 um. Every MOS bench runs at mos_tt, mos_ss, mos_ff, mos_sf and mos_fs, and the temperatures of a run are looped inside its control block. The cd and vds benches need I_S and the gate voltages from step 1, so they run in a second stage after the gm/ID tables are read.
+The fit set is L of 0.13, 0.3, 1, 3 and 10 um by W of 0.5, 1, 4 and 10 um. The held-out geometries are W of 2 and 6 um at L of 0.5, 2 and 5 um, the same lengths at W = 1 um, and L = 1 um at W of 2 and 6 um. Every MOS bench runs at mos_tt, mos_ss, mos_ff, mos_sf and mos_fs, and the temperatures of a run are looped inside its control block, so the five fit temperatures cost no more runs than three did. A run must give the same tables whatever temperature came before it in its session: test char-kit-temps runs the gm/ID, common-drain and both drain benches of the 1/0.13 um NMOS at sf (where a false solution was once seen) over -40 and 125 °C and over each alone, and requires equal tables. The cd, vds and vdsb benches need I_S and the gate voltages from step 1, so they run in a second stage after the gm/ID tables are read. The slope bench's tables hold one device, corner and V_SB each, with a row for every temperature and current.
 
 Step 1 reads the channel current of the device's own operating point (ich) and its slope against the gate drive (gmch), not the terminal current and the device's gm. The drain junction and GIDL leak into the latter, and on a 1/10 PMOS at tt and 125 °C they pull the gm/ID plateau from 23.4 /V to 21.2 /V and raise I_S by 44 %. I_S is then I_D/3 where gm/ID has fallen to 2/3 of its greatest value, interpolated in ln I_D. At 3 I_S the device's gm and gmch agree within 1 % (test char-kit-slope).
 
@@ -130,38 +153,40 @@ The results are plain tables under build/char/BENCH/, one for each geometry, tem
 |---|---|
 | gmid | 200 |
 | holdout | 110 |
+| slope | 10 |
 | res | 48 |
 | mc | 24 |
 | cd | 200 |
 | vds | 200 |
-| Total | 782 |
+| vdsb | 200 |
+| Total | 992 |
 
 `make char JOBS=8` on a clean clone at 3d74137 ran the 782 runs in 33.4 s and wrote 7080 tables. `make char JOBS=2` on the same 8-core machine took 100.5 s, and an earlier run at d6918cd took 133.2 s, so the figure moves by about a third with the load of the machine. In the run of `.ci/run` on a clean clone at 8a83d4f, held to two cores of the same machine with taskset, the grid took 90.4 s. A lookup table of the usual kind was estimated at about 12 min for two devices, five corners and three temperatures, so the grid takes between a fifth and a seventh of that on two workers, not the tenth that was aimed for. Every run holds one geometry, and most of its time goes into starting ngspice and loading the models. A run that holds every geometry of one device and corner would cut that, and is not built yet.
 
 ## Extraction and fit
 
-`ketsi fit` (ketsi/fit.tcl, `make model`) reads the tables of build/char/ and writes model/sg13g2.tcl, whose first line names the command. Each device and corner is fitted in its own worker, and each length on its own over the four fit widths and three fit temperatures. The steps are those of the UICM procedure, with the two additions that the kit needs.
+`ketsi fit` (ketsi/fit.tcl, `make model`) reads the tables of build/char/ and writes model/sg13g2.tcl, whose first line names the command. Each device and corner is fitted in its own worker, and each length on its own over the four fit widths and five fit temperatures. The steps are those of the UICM procedure, with the additions that the kit needs.
 
-1. I_S is I_D/3 where gm/ID has fallen to 2/3 of its plateau (i_f = 3), from the gm/ID sweep at V_DS = V_DD and V_SB = 0. The gate factor n0 and its temperature coefficient k_n are a straight line through 1/(phi_t x plateau) over the widths and temperatures.
+1. I_S is I_D/3 where gm/ID has fallen to 2/3 of its plateau (i_f = 3), from the gm/ID sweep at V_DS = V_DD and V_SB = 0. The gate factor n0 and its temperature terms are a parabola in T through 1/(phi_t x plateau) over the widths and temperatures.
 2. theta comes from gm/ID between 3 I_S and 300 I_S of the same sweep, by a golden-section search on the error in ln gm/ID at each temperature. With theta the model's gm/ID reaches 2/3 of its plateau a little below i_f = 3 (near 2.9 at theta = 0.3 /V), because the mobility term adds to the fall, so every later step takes the current there as that level and not as exactly 3 I_S. A model written from known parameters and fitted again comes back within 0.1 % in every parameter (tests/fit.test).
-3. The common-drain traces carry 3 I_S, so V_S = V_P there. The gate then follows V_G - V_S = V_T0 + gamma (sqrt(phi_0 + V_S) - sqrt(phi_0)) - sigma E(V_DS), which is linear in V_T0 and gamma for each phi_0. A golden-section search over phi_0 from 0.1 to 10 V takes the least squared error over V_S from -0.1 to 0.8 V, with one V_T0 for each width and temperature and one gamma for the length. The length modulation moves i_f a little off 3 as V_S rises, and that shift is put back through eq. 1.1.
-4. sigma, the knee and V_A come from I_D against V_DS from 4 phi_t to 1.32 V at 0.1, 3 and 30 I_S. The fit takes the ratio to the current at V_DS = V_DD, so V_T0 and I_S drop out, by Levenberg-Marquardt on the error in ln I_D with V_A between 0.5 V and 10 kV and the knee between 20 mV and 100 V.
-5. Steps 3 and 4 each need a little of the other and run three times in turn. Then every temperature coefficient is a straight line through the three fit temperatures (in ln V_knee for the knee), V_T0 is a least-squares quadratic in ln W and T over the twelve traces of the length, and ln I_SQ a quadratic in ln W plus (2 - amu) ln(T/T_nom).
+3. The common-drain traces carry 3 I_S, so V_S = V_P there, and V_T0 of each width and temperature is the gate where the source crosses the bulk, with the barrier lowering at V_DD and the small offset of eq. 1.1 at the level that 3 I_S gives under the mobility term put back. The rest of the trace then follows V_G - V_S - V_T0 = gamma (sqrt(phi_0 + V_S) - sqrt(phi_0)) - (sigma + dsigma_b V_S) E(V_DS) + the same terms, which is linear in gamma, kgamma, dgamma_w and dgamma_w2 for each phi_0. A golden-section search over phi_0 from 0.1 to 10 V takes the least squared error over V_S from -0.1 to 0.8 V. The length modulation moves i_f a little off 3 as V_S rises, and that shift is put back through eq. 1.1.
+4. sigma, its term in V_SB, the knee and V_A come from I_D against V_DS from 4 phi_t to 1.32 V at 0.1, 3 and 30 I_S, with the source at the bulk (vds) and 0.4 V off it (vdsb). The fit takes the ratio to the current at V_DS = V_DD of the same sweep, so V_T0, the body term and I_S drop out, by Levenberg-Marquardt on the error in ln I_D with V_A between 0.5 V and 10 kV, the knee between 20 mV and 100 V and the V_SB term between -0.5 and 0.5.
+5. Steps 3 and 4 each need a little of the other and run three times in turn. Then sigma, its V_SB term, ln V_knee and ln V_A are straight lines in T, theta a parabola, V_T0 a least-squares quadratic in ln W and T with a cross term over the twenty traces of the length, and ln I_SQ a quadratic in ln W and in ln(T/T_nom) with a cross term.
 
 n and V_T0 come from a voltage slope and I_S from a ratio, as the plan wants, except for n0, which needs phi_t because the plateau is 1/(n phi_t). A frozen phi_t in the fit would therefore be absorbed into n0(T). CI catches that in two ways. The fresh fit must agree with the committed file, and a frozen phi_t would move the fitted n by a fifth at -40 °C and by a third at 125 °C. The proof also evaluates the committed file with the faulty code (below).
 
 The resistors are fitted at res_typ, res_bcs and res_wcs over W of 0.5 to 4 um, L of 2 to 50 um and -40 to 125 °C. For each trial dw, rsh, tc1, tc2 and rend follow by linear least squares on the relative error, and dw by a search from -0.2 to 0.2 um. A_VT and A_beta come from the maximum-slope extrapolation of sqrt(I_D) on each of the 40 samples of each gate area, as the pair figures sqrt(2) sigma, fitted through the origin against 1/sqrt(W L). A second figure, the spread of V_G at 1/1000 of the full-drive current, agrees with sigma(V_T) within 3 % at each area (tests/mismatch.test).
 
-The fit takes 199 s on two workers held to two cores (`bin/ketsi fit --jobs 2` under taskset at 94cd859) and about 75 s on eight. `make model` fits again from the fresh tables and compares the result with the committed file number by number. It fails where any number differs by more than 1e-3 of its value, or where a word or the line count differs. Comments, which carry the quality of each fit, are not compared. After a change to the model or the grid, `bin/ketsi fit --out model/sg13g2.tcl` writes the file again and it is committed with the change.
+The fit took 199 s on two workers held to two cores (`bin/ketsi fit --jobs 2` under taskset at 94cd859) with three temperatures. With five temperatures and the vdsb sweeps it took about 2 min on eight workers of this machine (at the commit of the temperature-slope section). Reading V_T0 at V_S = 0 leaves the body fit with four unknowns instead of one for each trace, which made it faster, not slower. `make model` fits again from the fresh tables and compares the result with the committed file number by number. It fails where any number differs by more than 1e-3 of its value, or where a word or the line count differs. Comments, which carry the quality of each fit, are not compared. After a change to the model or the grid, `bin/ketsi fit --out model/sg13g2.tcl` writes the file again and it is committed with the change.
 
 The quality of the fit, from the comments of model/sg13g2.tcl:
 
 | | sg13_lv_nmos | sg13_lv_pmos |
 |---|---|---|
-| common-drain traces, rms | 1.6 to 2.2 mV | 1.3 to 2.8 mV |
-| V_T0 law over W and T, rms | 0.3 to 1.1 mV | 0.1 to 0.9 mV |
-| I_SQ law over W and T, rms | 1.4 to 3.7 % | 0.5 to 1.7 % |
-| drain sweeps, rms, at one temperature | 1.4 % (L = 10 um) to 4.1 % (L = 0.13 um) | 0.3 % (L = 10 um) to 4.9 % (L = 0.13 um) |
+| body term over the common-drain traces, rms | 0.31 to 0.79 mV | 0.28 to 0.75 mV |
+| V_T0 law over W and T, rms | 0.2 to 1.3 mV | 0.1 to 0.9 mV |
+| I_SQ law over W and T, rms | 0.4 to 0.6 % | 0.2 to 0.4 % |
+| drain sweeps, rms, at one temperature | at most 1.5 % (L = 10 um) to 4.6 % (L = 0.13 um) | at most 0.3 % (L = 10 um) to 5.1 % (L = 0.13 um) |
 | A_VT, A_beta | 4.45 mV um, 0.74 % um | 2.52 mV um, 0.60 % um |
 
 | | rppd | rhigh |
@@ -182,54 +207,79 @@ Beside ketsi's errors the table gives those of a lookup table taken at 27 °C, m
 
 One run of the check takes 23 to 29 s on one core of this machine. The 24 held-out resistors (W of 0.8 and 3 um, L of 5 and 25 um, three corners) are set beside ngspice in the same run, each at its worst temperature, and land within 0.5 %.
 
-`make check-model` at 94cd859, on the tables of `make char` at the same commit, gave the table below (the full table of 15840 points is written to build/check/model.txt). 15558 points land and 282 miss. The largest gm/ID error of any point is 8.3 %, so every miss is an I_D miss in weak or moderate inversion, and in every one ketsi predicts more current than ngspice. The columns give the largest error of each group, with its sign.
+`make check-model` at 4108a79, on the tables of `make char` at the same commit, gave the table below (the full table of 15840 points is written to build/check/model.txt). 15836 points land and 4 miss, against 15558 and 282 with the model of three temperatures (94cd859). The largest gm/ID error of any point is 7.6 %. The columns give the largest error of each group, with its sign.
 
 | Device | Corner | T (°C) | Points | Land | ketsi gm/ID | ketsi I_D | 27 °C table gm/ID | 27 °C table I_D |
 |---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | mos_ff | -25 | 396 | 393 | +6.5 % | +15.3 % | -19.0 % | +651.3 % |
-| sg13_lv_nmos | mos_ff | 27 | 396 | 396 | -6.3 % | -13.7 % | -2.7 % | -80.4 % |
-| sg13_lv_nmos | mos_ff | 60 | 396 | 395 | -5.8 % | +16.0 % | +12.5 % | -93.9 % |
-| sg13_lv_nmos | mos_ff | 100 | 396 | 385 | +5.9 % | +22.4 % | +32.0 % | -98.6 % |
-| sg13_lv_nmos | mos_fs | -25 | 396 | 391 | +6.6 % | +16.3 % | -19.0 % | +1107.8 % |
-| sg13_lv_nmos | mos_fs | 27 | 396 | 396 | -6.7 % | -13.3 % | -2.7 % | +185.1 % |
-| sg13_lv_nmos | mos_fs | 60 | 396 | 395 | -6.2 % | +16.3 % | +12.0 % | -86.4 % |
-| sg13_lv_nmos | mos_fs | 100 | 396 | 386 | +6.0 % | +23.0 % | +29.6 % | -96.9 % |
-| sg13_lv_nmos | mos_sf | -25 | 396 | 380 | +6.6 % | +18.6 % | -19.2 % | +3730.7 % |
-| sg13_lv_nmos | mos_sf | 27 | 396 | 396 | -7.7 % | -12.4 % | -3.4 % | +897.6 % |
-| sg13_lv_nmos | mos_sf | 60 | 396 | 395 | -7.3 % | +15.5 % | +12.9 % | +292.9 % |
-| sg13_lv_nmos | mos_sf | 100 | 396 | 384 | +6.0 % | +22.9 % | +26.9 % | -88.3 % |
-| sg13_lv_nmos | mos_ss | -25 | 396 | 378 | +6.7 % | +20.3 % | -20.2 % | +6616.2 % |
-| sg13_lv_nmos | mos_ss | 27 | 396 | 396 | -8.3 % | -14.2 % | -4.4 % | +1927.6 % |
-| sg13_lv_nmos | mos_ss | 60 | 396 | 395 | -8.1 % | +15.1 % | +13.7 % | +756.2 % |
-| sg13_lv_nmos | mos_ss | 100 | 396 | 385 | -6.2 % | +22.7 % | +27.9 % | +189.4 % |
-| sg13_lv_nmos | mos_tt | -25 | 396 | 385 | +6.6 % | +17.5 % | -19.0 % | +1892.8 % |
-| sg13_lv_nmos | mos_tt | 27 | 396 | 396 | -7.1 % | -12.8 % | -2.6 % | +394.8 % |
-| sg13_lv_nmos | mos_tt | 60 | 396 | 395 | -6.6 % | +16.1 % | +12.1 % | +88.2 % |
-| sg13_lv_nmos | mos_tt | 100 | 396 | 386 | +6.1 % | +23.1 % | +28.0 % | -93.3 % |
-| sg13_lv_pmos | mos_ff | -25 | 396 | 362 | +6.8 % | +26.4 % | -19.9 % | +652.3 % |
-| sg13_lv_pmos | mos_ff | 27 | 396 | 387 | +5.5 % | +19.0 % | +2.9 % | +93.8 % |
-| sg13_lv_pmos | mos_ff | 60 | 396 | 394 | +4.9 % | +15.8 % | +12.6 % | -93.5 % |
-| sg13_lv_pmos | mos_ff | 100 | 396 | 395 | +4.7 % | +15.2 % | +26.7 % | -98.4 % |
-| sg13_lv_pmos | mos_fs | -25 | 396 | 373 | +6.0 % | +24.9 % | -20.2 % | +4396.4 % |
-| sg13_lv_pmos | mos_fs | 27 | 396 | 392 | +4.9 % | +17.2 % | -3.5 % | +1422.1 % |
-| sg13_lv_pmos | mos_fs | 60 | 396 | 395 | +4.3 % | +15.7 % | +11.6 % | +558.6 % |
-| sg13_lv_pmos | mos_fs | 100 | 396 | 395 | +3.9 % | +15.5 % | +26.1 % | +152.8 % |
-| sg13_lv_pmos | mos_sf | -25 | 396 | 369 | +6.5 % | +26.1 % | -19.9 % | +1366.2 % |
-| sg13_lv_pmos | mos_sf | 27 | 396 | 388 | +5.2 % | +18.6 % | +2.8 % | +305.4 % |
-| sg13_lv_pmos | mos_sf | 60 | 396 | 394 | +4.6 % | +16.5 % | +12.0 % | -85.1 % |
-| sg13_lv_pmos | mos_sf | 100 | 396 | 395 | +4.4 % | +16.0 % | +26.2 % | -96.3 % |
-| sg13_lv_pmos | mos_ss | -25 | 396 | 380 | +5.8 % | +23.5 % | -20.7 % | +7119.3 % |
-| sg13_lv_pmos | mos_ss | 27 | 396 | 393 | +4.7 % | +15.9 % | -4.1 % | +2626.2 % |
-| sg13_lv_pmos | mos_ss | 60 | 396 | 395 | +4.2 % | +15.0 % | +11.7 % | +1173.8 % |
-| sg13_lv_pmos | mos_ss | 100 | 396 | 395 | +3.8 % | +15.0 % | +26.1 % | +325.5 % |
-| sg13_lv_pmos | mos_tt | -25 | 396 | 370 | +6.3 % | +25.9 % | -19.9 % | +2584.9 % |
-| sg13_lv_pmos | mos_tt | 27 | 396 | 389 | +5.0 % | +18.2 % | -2.9 % | +717.1 % |
-| sg13_lv_pmos | mos_tt | 60 | 396 | 394 | +4.5 % | +16.3 % | +11.6 % | +233.4 % |
-| sg13_lv_pmos | mos_tt | 100 | 396 | 395 | +4.2 % | +15.9 % | +26.1 % | -91.4 % |
+| sg13_lv_nmos | mos_ff | -25 | 396 | 396 | +7.3 % | +9.0 % | -19.0 % | +643.6 % |
+| sg13_lv_nmos | mos_ff | 27 | 396 | 396 | +7.3 % | -8.2 % | -2.7 % | -80.4 % |
+| sg13_lv_nmos | mos_ff | 60 | 396 | 396 | +7.3 % | +7.0 % | +12.5 % | -93.9 % |
+| sg13_lv_nmos | mos_ff | 100 | 396 | 396 | +7.2 % | +8.3 % | +32.0 % | -98.6 % |
+| sg13_lv_nmos | mos_fs | -25 | 396 | 396 | +7.4 % | +9.0 % | -19.0 % | +1100.1 % |
+| sg13_lv_nmos | mos_fs | 27 | 396 | 396 | +7.4 % | -7.5 % | -2.7 % | +184.2 % |
+| sg13_lv_nmos | mos_fs | 60 | 396 | 396 | +7.5 % | +7.3 % | +11.9 % | -86.3 % |
+| sg13_lv_nmos | mos_fs | 100 | 396 | 396 | +7.4 % | +8.5 % | +29.6 % | -96.9 % |
+| sg13_lv_nmos | mos_sf | -25 | 396 | 396 | +7.5 % | +8.9 % | -19.2 % | +3713.3 % |
+| sg13_lv_nmos | mos_sf | 27 | 396 | 396 | +7.5 % | -7.3 % | -3.4 % | +888.4 % |
+| sg13_lv_nmos | mos_sf | 60 | 396 | 396 | +7.6 % | +7.4 % | +12.9 % | +292.7 % |
+| sg13_lv_nmos | mos_sf | 100 | 396 | 396 | +7.5 % | +10.0 % | +26.9 % | -88.3 % |
+| sg13_lv_nmos | mos_ss | -25 | 396 | 396 | +7.5 % | +9.2 % | -20.2 % | +6579.6 % |
+| sg13_lv_nmos | mos_ss | 27 | 396 | 396 | +7.6 % | -7.1 % | -4.4 % | +1903.3 % |
+| sg13_lv_nmos | mos_ss | 60 | 396 | 396 | +7.6 % | +7.4 % | +13.7 % | +752.1 % |
+| sg13_lv_nmos | mos_ss | 100 | 396 | 396 | +7.4 % | +11.9 % | +27.9 % | +188.9 % |
+| sg13_lv_nmos | mos_tt | -25 | 396 | 396 | +7.5 % | +8.9 % | -18.9 % | +1885.5 % |
+| sg13_lv_nmos | mos_tt | 27 | 396 | 396 | +7.5 % | -7.4 % | -2.6 % | +392.5 % |
+| sg13_lv_nmos | mos_tt | 60 | 396 | 396 | +7.6 % | +7.4 % | +12.1 % | +87.9 % |
+| sg13_lv_nmos | mos_tt | 100 | 396 | 396 | +7.5 % | +8.7 % | +28.0 % | -93.3 % |
+| sg13_lv_pmos | mos_ff | -25 | 396 | 395 | +7.0 % | +15.9 % | -19.9 % | +653.8 % |
+| sg13_lv_pmos | mos_ff | 27 | 396 | 396 | +6.1 % | +12.9 % | +2.9 % | +93.9 % |
+| sg13_lv_pmos | mos_ff | 60 | 396 | 396 | +5.9 % | +11.5 % | +12.6 % | -93.5 % |
+| sg13_lv_pmos | mos_ff | 100 | 396 | 396 | +5.5 % | +11.4 % | +26.8 % | -98.4 % |
+| sg13_lv_pmos | mos_fs | -25 | 396 | 395 | +6.1 % | +15.8 % | -20.2 % | +4410.8 % |
+| sg13_lv_pmos | mos_fs | 27 | 396 | 396 | +5.3 % | +12.5 % | -3.5 % | +1427.7 % |
+| sg13_lv_pmos | mos_fs | 60 | 396 | 396 | +5.2 % | +11.0 % | +11.6 % | +558.9 % |
+| sg13_lv_pmos | mos_fs | 100 | 396 | 396 | +4.8 % | +10.7 % | +26.1 % | +152.8 % |
+| sg13_lv_pmos | mos_sf | -25 | 396 | 395 | +6.7 % | +16.3 % | -19.9 % | +1369.2 % |
+| sg13_lv_pmos | mos_sf | 27 | 396 | 396 | +5.8 % | +13.2 % | +2.8 % | +306.0 % |
+| sg13_lv_pmos | mos_sf | 60 | 396 | 396 | +5.7 % | +11.7 % | +12.0 % | -85.1 % |
+| sg13_lv_pmos | mos_sf | 100 | 396 | 396 | +5.3 % | +11.3 % | +26.2 % | -96.3 % |
+| sg13_lv_pmos | mos_ss | -25 | 396 | 396 | +5.9 % | +15.0 % | -20.7 % | +7125.4 % |
+| sg13_lv_pmos | mos_ss | 27 | 396 | 396 | +5.2 % | +11.7 % | -4.1 % | +2640.1 % |
+| sg13_lv_pmos | mos_ss | 60 | 396 | 396 | +5.0 % | +10.2 % | +11.7 % | +1175.8 % |
+| sg13_lv_pmos | mos_ss | 100 | 396 | 396 | +4.6 % | +10.0 % | +26.1 % | +325.1 % |
+| sg13_lv_pmos | mos_tt | -25 | 396 | 395 | +6.4 % | +16.3 % | -19.9 % | +2592.4 % |
+| sg13_lv_pmos | mos_tt | 27 | 396 | 396 | +5.6 % | +13.1 % | -2.9 % | +719.2 % |
+| sg13_lv_pmos | mos_tt | 60 | 396 | 396 | +5.5 % | +11.5 % | +11.6 % | +233.3 % |
+| sg13_lv_pmos | mos_tt | 100 | 396 | 396 | +5.0 % | +11.2 % | +26.1 % | -91.4 % |
 
-The misses gather in a few places. 263 are at i_f = 0.1 and the other 19 at i_f = 1, where 15 % of current is 4 to 6 mV of gate voltage, and 238 lie at -25 or 100 °C. Of the 112 NMOS misses, 55 are diodes at V_SB = 0.4 V and 60 or 100 °C (+15 to +23 %), which run at V_DS = V_GS of 0.06 to 0.12 V, only 2 to 4 phi_t and below the range where the drain term was fitted, and 53 are at -25 °C. Of the 170 PMOS misses, 126 are at -25 °C (+15 to +26 %) and 31 at 27 °C, 135 of them at V_SB = 0. Every miss is printed by the command, and each stands in signoff/pending as a row `ketsi:model:POINT` with its gm/ID and I_D errors.
+The four misses are the 6/0.5 um PMOS at -25 °C, V_SB = 0, V_DS = V_DD and i_f = 0.1, at +15.8 to +16.3 % in I_D at tt, ss, sf and fs. Each stands in signoff/pending as a row `ketsi:model:POINT` with its gm/ID and I_D errors, and the 278 rows of the earlier model that now land have left the list.
 
-The check fails on an unlisted miss, on a listed point whose worst error has grown past its recorded figure (both rounded to 0.1 %), on a listed point that now lands, on a listed point that is not a held-out point, and on a row of the project's own with a wildcard or a garbled reason (ketsi/pending.tcl, tests/pending.test). The locked row `ketsi:model:*` is narrowed to the 282 named rows, and `make release` fails while any `ketsi:` row stands.
+The check fails on an unlisted miss, on a listed point whose worst error has grown past its recorded figure (both rounded to 0.1 %), on a listed point that now lands, on a listed point that is not a held-out point, and on a row of the project's own with a wildcard or a garbled reason (ketsi/pending.tcl, tests/pending.test). The locked row `ketsi:model:*` is narrowed to named rows, and `make release` fails while any `ketsi:` row stands.
+
+## The slope table
+
+The level proof holds each current within 15 %, which is 4 to 6 mV of gate voltage in weak inversion, far too loose for the summing ratio. The slope table holds the change with temperature instead. For each device, corner, slope geometry and V_SB, the currents are those of i_f = 0.3, 3 and 30 on ketsi's I_S at 27 °C, and ngspice's V_GS of a diode at each current is read from the slope bench at every 5 °C from -40 to 125 °C and at 27 °C, by a shape-preserving cubic in ln I. ketsi solves its own V_GS at the same current and terminals. A point lands when three figures hold:
+
+| Figure | Bound |
+|---|---|
+| V_GS(T) - V_GS(27 °C), ketsi less ngspice, at every temperature | 1 mV |
+| slope from -40 to 27 °C, ketsi over ngspice, where ngspice's exceeds 0.2 mV/K | 2.5 % |
+| slope from 27 to 125 °C, the same | 2.5 % |
+
+For the PTAT pair (1/10 um, one unit against eight, V_SB = 0) the figure is ketsi's V_GS difference over ngspice's, n phi_t ln K to first order, at 100, 150 and 250 nA (about the loop current at ss_cold, tt and ff_hot), within 2 % at every temperature. A miss stands in signoff/pending as `ketsi:slope:POINT` with its figures, under the rules of the model rows. `make check-model` prints the summary and writes the whole table to build/check/slope.txt.
+
+`make check-model` at 4108a79 gave 1365 slope points, 474 landing and 891 listed misses:
+
+| Device | V_SB (V) | i_f 0.3 | i_f 3 | i_f 30 |
+|---|---|---|---|---|
+| sg13_lv_nmos | 0 | 46 of 75 land | 25 of 75 | 9 of 75 |
+| sg13_lv_nmos | 0.2 | 19 of 75 | 11 of 75 | 4 of 75 |
+| sg13_lv_nmos | 0.4 | 0 of 75 | 6 of 75 | 3 of 75 |
+| sg13_lv_pmos | 0 | 65 of 75 | 73 of 75 | 50 of 75 |
+| sg13_lv_pmos | 0.2 | 0 of 75 | 50 of 75 | 47 of 75 |
+| sg13_lv_pmos | 0.4 | 0 of 75 | 23 of 75 | 28 of 75 |
+
+Every one of the 15 pair points lands, the worst at -1.2 % (ff). The sensing device 0.75/10 um at V_SB = 0 lands at every corner and level but one (sf, i_f = 30, whose hot slope is 2.8 % off). The worst V_GS error of a group is 3.6 to 4.2 mV (NMOS) and 2.2 to 2.6 mV (PMOS). Most misses sit at V_SB of 0.2 and 0.4 V in weak inversion, where the slope factor moves with V_SB through the body law alone, and at i_f = 30, where the half-range slopes fall to 0.2 to 0.3 mV/K. Neither matters to the built cells as much as the count suggests: the sensing device and the pair sit at V_SB = 0 and land. A fit of n against V_SB needs a gm/ID sweep off the bulk, which the fit set does not have yet.
 
 ## Against a table at 27 °C
 
@@ -237,38 +287,38 @@ The table at 27 °C, tt and V_SB = 0 puts gm/ID about 17 % low at -25 °C and 25
 
 | Device | T (°C) | V_SB (V) | i_f | ketsi gm/ID | ketsi I_D | 27 °C table gm/ID | 27 °C table I_D |
 |---|---|---|---|---|---|---|---|
-| nmos | -25 | 0 | 0.1 | -0.3 % | +7.7 % | -16.9 % | +451.5 % |
-| nmos | -25 | 0 | 1 | -1.4 % | +4.5 % | -16.8 % | +190.6 % |
-| nmos | -25 | 0 | 10 | +2.4 % | +3.1 % | -15.9 % | +42.1 % |
-| nmos | -25 | 0 | 100 | -0.7 % | +3.0 % | -15.1 % | -7.3 % |
-| nmos | -25 | 0.4 | 0.1 | -1.1 % | -3.4 % | -18.6 % | +1822.7 % |
-| nmos | -25 | 0.4 | 1 | -1.6 % | -6.0 % | -18.0 % | +600.1 % |
-| nmos | -25 | 0.4 | 10 | +4.6 % | -1.0 % | -15.1 % | +144.3 % |
-| nmos | -25 | 0.4 | 100 | +1.4 % | +4.5 % | -14.4 % | +21.7 % |
-| nmos | 100 | 0 | 0.1 | -1.0 % | -2.9 % | +24.6 % | -93.2 % |
-| nmos | 100 | 0 | 1 | -1.6 % | -5.5 % | +25.1 % | -85.7 % |
-| nmos | 100 | 0 | 10 | +1.7 % | -2.4 % | +25.0 % | -45.5 % |
-| nmos | 100 | 0 | 100 | -1.0 % | -1.1 % | +24.3 % | +14.6 % |
-| nmos | 100 | 0.4 | 0.1 | -2.8 % | +4.3 % | +20.9 % | -64.0 % |
-| nmos | 100 | 0.4 | 1 | -2.6 % | -2.6 % | +22.3 % | -35.7 % |
-| nmos | 100 | 0.4 | 10 | +3.5 % | +0.5 % | +25.6 % | +18.7 % |
-| nmos | 100 | 0.4 | 100 | +0.2 % | +2.1 % | +24.3 % | +47.8 % |
-| pmos | -25 | 0 | 0.1 | -0.7 % | +16.6 % | -17.9 % | +351.9 % |
-| pmos | -25 | 0 | 1 | -1.0 % | +11.6 % | -16.1 % | +149.4 % |
-| pmos | -25 | 0 | 10 | +1.5 % | +7.0 % | -11.9 % | +36.4 % |
-| pmos | -25 | 0 | 100 | +0.1 % | +4.0 % | -9.8 % | -2.5 % |
-| pmos | -25 | 0.4 | 0.1 | -0.7 % | -4.3 % | -19.8 % | +2549.1 % |
-| pmos | -25 | 0.4 | 1 | +0.5 % | -4.4 % | -16.8 % | +795.0 % |
-| pmos | -25 | 0.4 | 10 | +5.7 % | +3.2 % | -10.4 % | +198.7 % |
-| pmos | -25 | 0.4 | 100 | +5.7 % | +10.2 % | -7.0 % | +43.6 % |
-| pmos | 100 | 0 | 0.1 | -1.2 % | -4.1 % | +26.0 % | -91.3 % |
-| pmos | 100 | 0 | 1 | -1.0 % | -6.0 % | +22.0 % | -80.6 % |
-| pmos | 100 | 0 | 10 | +0.5 % | -3.3 % | +15.7 % | -40.0 % |
-| pmos | 100 | 0 | 100 | -0.6 % | -1.5 % | +13.5 % | +3.2 % |
-| pmos | 100 | 0.4 | 0.1 | -2.4 % | +5.6 % | +21.7 % | -3.1 % |
-| pmos | 100 | 0.4 | 1 | -0.4 % | +1.1 % | +20.0 % | +47.0 % |
-| pmos | 100 | 0.4 | 10 | +4.0 % | +4.4 % | +16.9 % | +57.7 % |
-| pmos | 100 | 0.4 | 100 | +3.9 % | +7.4 % | +16.0 % | +44.1 % |
+| nmos | -25 | 0 | 0.1 | -0.4 % | +3.6 % | -16.9 % | +448.7 % |
+| nmos | -25 | 0 | 1 | -1.4 % | +1.1 % | -16.8 % | +188.5 % |
+| nmos | -25 | 0 | 10 | +2.6 % | +1.4 % | -15.9 % | +41.3 % |
+| nmos | -25 | 0 | 100 | -0.5 % | +2.5 % | -15.1 % | -7.6 % |
+| nmos | -25 | 0.4 | 0.1 | -0.7 % | -1.0 % | -18.6 % | +1806.9 % |
+| nmos | -25 | 0.4 | 1 | -1.1 % | -3.0 % | -18.0 % | +592.6 % |
+| nmos | -25 | 0.4 | 10 | +5.3 % | +1.9 % | -15.1 % | +142.2 % |
+| nmos | -25 | 0.4 | 100 | +2.1 % | +6.6 % | -14.4 % | +21.2 % |
+| nmos | 100 | 0 | 0.1 | -0.9 % | +5.6 % | +24.6 % | -93.2 % |
+| nmos | 100 | 0 | 1 | -1.4 % | +1.9 % | +25.2 % | -85.5 % |
+| nmos | 100 | 0 | 10 | +2.0 % | +2.3 % | +25.0 % | -44.9 % |
+| nmos | 100 | 0 | 100 | -0.6 % | +1.3 % | +24.3 % | +15.0 % |
+| nmos | 100 | 0.4 | 0.1 | -1.9 % | +4.2 % | +20.9 % | -63.8 % |
+| nmos | 100 | 0.4 | 1 | -1.6 % | -0.8 % | +22.4 % | -35.2 % |
+| nmos | 100 | 0.4 | 10 | +4.6 % | +3.3 % | +25.6 % | +19.2 % |
+| nmos | 100 | 0.4 | 100 | +1.5 % | +4.8 % | +24.3 % | +47.9 % |
+| pmos | -25 | 0 | 0.1 | -0.7 % | +3.9 % | -17.9 % | +352.2 % |
+| pmos | -25 | 0 | 1 | -1.0 % | +1.2 % | -16.1 % | +149.7 % |
+| pmos | -25 | 0 | 10 | +1.5 % | +1.2 % | -11.9 % | +36.5 % |
+| pmos | -25 | 0 | 100 | +0.1 % | +1.9 % | -9.8 % | -2.5 % |
+| pmos | -25 | 0.4 | 0.1 | -0.6 % | -1.7 % | -19.8 % | +2552.9 % |
+| pmos | -25 | 0.4 | 1 | +0.6 % | -2.0 % | -16.8 % | +796.5 % |
+| pmos | -25 | 0.4 | 10 | +5.8 % | +4.7 % | -10.4 % | +199.1 % |
+| pmos | -25 | 0.4 | 100 | +5.8 % | +10.9 % | -7.0 % | +43.7 % |
+| pmos | 100 | 0 | 0.1 | -1.1 % | +3.0 % | +26.1 % | -91.4 % |
+| pmos | 100 | 0 | 1 | -0.9 % | +0.1 % | +22.0 % | -80.7 % |
+| pmos | 100 | 0 | 10 | +0.6 % | +0.2 % | +15.7 % | -40.1 % |
+| pmos | 100 | 0 | 100 | -0.3 % | +0.1 % | +13.5 % | +3.1 % |
+| pmos | 100 | 0.4 | 0.1 | -1.9 % | +0.7 % | +21.7 % | -3.3 % |
+| pmos | 100 | 0.4 | 1 | +0.2 % | -1.9 % | +20.0 % | +46.9 % |
+| pmos | 100 | 0.4 | 10 | +4.5 % | +3.6 % | +16.9 % | +57.7 % |
+| pmos | 100 | 0.4 | 100 | +4.7 % | +8.0 % | +16.0 % | +44.1 % |
 
 doc/model_gmid.svg, written by `ketsi check model --plot`, shows gm/ID against I_D for the NMOS at W/L = 2/2 um, mos_tt, V_SB = 0 and V_DS = V_DD at -25, 60 and 100 °C, with ketsi as lines and ngspice as markers. `make check-model` writes it again and compares it with the committed file byte for byte.
 
