@@ -103,6 +103,18 @@ test start-past {a start-up charge time of 10.1 us falls short} {
     shortfalls tt charge 10.1e-6
 } {start_time}
 
+test return-past {a return of 20.1 us from 50 % off falls short} {
+    shortfalls ff_hot return 20.1e-6
+} {return_time}
+
+test return-inside {a return of 19.9 us holds} {
+    shortfalls ff_hot return 19.9e-6
+} {}
+
+test return-row {the return's shortfall reads as a pending row} {
+    ::ketsi::size::ctat::describe {return_time {} ff_hot_lv_rwcs 23.4e-6 20e-6}
+} {return from 50 % off at ff_hot_lv_rwcs, 23.4 us against 20 us}
+
 test start-inside {a start-up charge time of 9.9 us holds} {
     shortfalls tt charge 9.9e-6
 } {}
