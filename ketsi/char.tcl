@@ -694,6 +694,28 @@ proc ::ketsi::char::bias_points {settings grid device corner w l} {
     return $points
 }
 
+# One table of a drain bench: a gate of one temperature, with the header keys that set it
+proc ::ketsi::char::drain_table {run out bench bias gate ratio keys} {
+    set columns {vg vd vs vb id ich}
+    set header [mos_header $run $bench [dict get $bias temp]]
+    dict set header gate $gate
+    dict set header ratio $ratio
+    dict set header is [format %.6e [dict get $bias is]]
+    set header [finish_header $run [dict merge $header $keys] $columns]
+    set map {}
+    foreach column $columns {
+        dict set map $column $column$gate
+    }
+    dict create header $header columns $map \
+        path [table_path $out $bench [dict get $run name] t[dict get $bias temp] g$gate]
+}
+
+proc ::ketsi::char::drain_output {grid k tables} {
+    set stop [dict get $grid drain_stop]
+    set step [dict get $grid drain_step]
+    dict create file out_$k.txt rows [sweep_rows 0 $stop $step] scale [list 0 $stop $step] tables $tables
+}
+
 proc ::ketsi::char::plan_stage2 {settings grid benches} {
     set out [dict get $settings out]
     set temps [filter [dict get $grid fit_temps] [dict get $settings temps]]
@@ -739,24 +761,9 @@ proc ::ketsi::char::plan_stage2 {settings grid benches} {
                         set tables {}
                         foreach ratio $ratios g [points [llength $ratios]] vgs [dict get $bias gates] {
                             dict lappend gates $g [format %.6f $vgs]
-                            set columns {vg vd vs vb id ich}
-                            set header [mos_header $run vds [dict get $bias temp]]
-                            dict set header gate $g
-                            dict set header ratio $ratio
-                            dict set header is [format %.6e $is]
-                            dict set header vgs [format %.6f $vgs]
-                            set header [finish_header $run $header $columns]
-                            set map {}
-                            foreach column $columns {
-                                dict set map $column $column$g
-                            }
-                            lappend tables [dict create header $header columns $map \
-                                path [table_path $out vds [dict get $run name] t[dict get $bias temp] g$g]]
+                            lappend tables [drain_table $run $out vds $bias $g $ratio [list vgs [format %.6f $vgs]]]
                         }
-                        lappend outputs [dict create file out_$k.txt \
-                            rows [sweep_rows 0 [dict get $grid drain_stop] [dict get $grid drain_step]] \
-                            scale [list 0 [dict get $grid drain_stop] [dict get $grid drain_step]] \
-                            tables $tables]
+                        lappend outputs [drain_output $grid $k $tables]
                     }
                     set lists [dict create temps $temps points [points [llength $temps]]]
                     foreach g [points [llength $ratios]] {
@@ -782,24 +789,9 @@ proc ::ketsi::char::plan_stage2 {settings grid benches} {
                         set tables {}
                         foreach ratio $ratios g [points [llength $ratios]] {
                             dict lappend targets $g [format %.6e [expr {$sign * $ratio * $is}]]
-                            set columns {vg vd vs vb id ich}
-                            set header [mos_header $run vdsb [dict get $bias temp]]
-                            dict set header gate $g
-                            dict set header ratio $ratio
-                            dict set header is [format %.6e $is]
-                            dict set header vsb $vsb
-                            set header [finish_header $run $header $columns]
-                            set map {}
-                            foreach column $columns {
-                                dict set map $column $column$g
-                            }
-                            lappend tables [dict create header $header columns $map \
-                                path [table_path $out vdsb [dict get $run name] t[dict get $bias temp] g$g]]
+                            lappend tables [drain_table $run $out vdsb $bias $g $ratio [list vsb $vsb]]
                         }
-                        lappend outputs [dict create file out_$k.txt \
-                            rows [sweep_rows 0 [dict get $grid drain_stop] [dict get $grid drain_step]] \
-                            scale [list 0 [dict get $grid drain_stop] [dict get $grid drain_step]] \
-                            tables $tables]
+                        lappend outputs [drain_output $grid $k $tables]
                     }
                     set lists [dict create temps $temps points [points [llength $temps]]]
                     foreach g [points [llength $ratios]] {
