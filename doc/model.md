@@ -57,12 +57,13 @@ The summing ratio of `iref` rests on how V_GS at a held current moves with tempe
 
 We took the extraction apart on single geometries (study scripts outside the repository, on the tables of `make char` at b3194ed and then with five temperatures at the commit of this section). A model built from the values extracted at each temperature, with no law in between, put V_G within 0.4 mV of ngspice at 25 and 250 nA on 1/10 um as soon as V_T0 was read where the common-drain trace crosses V_S = 0. The first fit took V_T0 as the intercept of a body law fitted over the whole trace (V_S from -0.1 to 0.8 V), with one gamma and phi_0 for every temperature. That intercept moved against the gate at V_S = 0 by +1.4 mV at -40 °C and -5.2 mV at 125 °C (W = 1 um), and so carried most of the slope error. The body factor itself rises from 0.253 to 0.294 between -40 and 125 °C with phi_0 held, and the body shift at V_S = 0.4 V differs by 4.5 mV between W = 0.5 and 10 um. So V_T0 is now read at V_S = 0, and gamma has a temperature term and a quadratic in ln W. The body fit fell from 1.8 mV to 0.3 mV rms at L = 10 um.
 
-The other laws were then fitted to the per-temperature values at five temperatures:
+The other laws were then fitted to the per-temperature values at five temperatures (NMOS and PMOS at tt):
 
 | Law | Form before | Residual before | Added | Residual after |
 |---|---|---|---|---|
-| I_SQ over W and T, L = 10 um NMOS | power law in T | 6.9 % worst | t^2, x t | 1.2 % worst |
-| I_SQ, L = 1 um PMOS | power law in T | 6.2 % worst | t^2, x t | 1.2 % worst |
+| I_SQ over W and T, L = 1 um NMOS | power law in T | 6.9 % worst | t^2, x t | 1.2 % worst |
+| I_SQ, L = 10 um NMOS | power law in T | 6.2 % worst | t^2, x t | 1.2 % worst |
+| I_SQ, L = 1 um PMOS | power law in T | 1.8 % worst | t^2, x t | 0.3 % worst |
 | V_T0 over W and T, L = 0.13 um NMOS | quadratic | 2.7 mV worst | x d | 2.5 mV worst |
 | n from the plateau | line in T | 0.006 at 27 °C (1.207, 1.207, 1.225 at -40, 27, 125 °C) | d^2 | |
 | theta, L = 1 um NMOS | line in T | 0.449, 0.295, 0.230, 0.153, 0.122 /V at -40, 0, 27, 80, 125 °C | d^2 | |
