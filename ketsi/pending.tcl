@@ -235,3 +235,45 @@ proc ::ketsi::pending::slope_row {point figures} {
     }
     format "%-${column}s %s" $slope_prefix:$point [slope_reason $figures]
 }
+
+# Rows that a command prints against the project's pending list: each must stand there with
+# exactly its reason, and a listed row of the command's own that it no longer prints must go.
+# owned is a command prefix that takes a key and says whether the command owns it; noun names
+# a row in the findings and source what prints them. Returns the findings, empty when the two
+# agree.
+proc ::ketsi::pending::compare {path owned rows noun source} {
+    if {![file isfile $path]} {
+        ::ketsi::fail "no pending list $path"
+    }
+    set listed [dict create]
+    set number 0
+    foreach line [split [::ketsi::read_text $path] \n] {
+        incr number
+        if {![regexp {^(\S+)\s*(.*)$} [string trim $line] -> key reason]} continue
+        if {![{*}$owned $key]} continue
+        if {[regexp {[][*?]} $key]} {
+            ::ketsi::fail "$path line $number: wildcards are not allowed in the project's own rows ('$key')"
+        }
+        if {[dict exists $listed $key]} {
+            ::ketsi::fail "$path line $number: $key is listed twice"
+        }
+        dict set listed $key $reason
+    }
+    set findings {}
+    set wanted [dict create]
+    foreach line $rows {
+        regexp {^(\S+)\s+(.*)$} $line -> key reason
+        dict set wanted $key $reason
+        if {![dict exists $listed $key]} {
+            lappend findings "unlisted $noun; list it as: $line"
+        } elseif {[dict get $listed $key] ne $reason} {
+            lappend findings "$key reads '[dict get $listed $key]' in $path, but the $source gives '$reason'"
+        }
+    }
+    dict for {key reason} $listed {
+        if {![dict exists $wanted $key]} {
+            lappend findings "$key is listed in $path but is no longer a $noun; remove its row"
+        }
+    }
+    return $findings
+}

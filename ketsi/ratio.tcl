@@ -115,39 +115,7 @@ proc ::ketsi::ratio::lines {result} {
 # reason, and a listed ketsi:miss:ratio_ row that no longer misses must go. Returns the
 # findings, empty when the two agree.
 proc ::ketsi::ratio::compare_pending {path rows} {
-    if {![file isfile $path]} {
-        ::ketsi::fail "no pending list $path"
-    }
-    set listed [dict create]
-    set number 0
-    foreach line [split [::ketsi::read_text $path] \n] {
-        incr number
-        if {![regexp {^(ketsi:miss:ratio_\S*)\s*(.*)$} [string trim $line] -> key reason]} continue
-        if {[regexp {[][*?]} $key]} {
-            ::ketsi::fail "$path line $number: wildcards are not allowed in the project's own rows ('$key')"
-        }
-        if {[dict exists $listed $key]} {
-            ::ketsi::fail "$path line $number: $key is listed twice"
-        }
-        dict set listed $key $reason
-    }
-    set findings {}
-    set wanted [dict create]
-    foreach line $rows {
-        regexp {^(\S+)\s+(.*)$} $line -> key reason
-        dict set wanted $key $reason
-        if {![dict exists $listed $key]} {
-            lappend findings "unlisted miss; list it as: $line"
-        } elseif {[dict get $listed $key] ne $reason} {
-            lappend findings "$key reads '[dict get $listed $key]' in $path, but the ratio gives '$reason'"
-        }
-    }
-    dict for {key reason} $listed {
-        if {![dict exists $wanted $key]} {
-            lappend findings "$key is listed in $path but is no longer a miss; remove its row"
-        }
-    }
-    return $findings
+    ::ketsi::pending::compare $path {string match ketsi:miss:ratio_*} $rows miss ratio
 }
 
 proc ::ketsi::ratio::Revision {} {

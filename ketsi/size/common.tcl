@@ -726,45 +726,15 @@ proc ::ketsi::size::row {cell shortfall describe} {
 # cells (or the doubled-mirror row, with the summing) that is no longer a shortfall must go.
 # Returns the findings, empty when the two agree.
 proc ::ketsi::size::compare_pending {path cell rows} {
-    if {![file isfile $path]} {
-        ::ketsi::fail "no pending list $path"
-    }
     set prefixes [lmap name $cell {string cat ketsi:miss:size_ ${name} _}]
     set owned [expr {"summing" in $cell ? {ketsi:miss:ctat_doubled_escapes} : {}}]
-    set listed [dict create]
-    set number 0
-    foreach line [split [::ketsi::read_text $path] \n] {
-        incr number
-        if {![regexp {^(\S+)\s*(.*)$} [string trim $line] -> key reason]} continue
-        if {$key ni $owned && ![Owned $key $prefixes]} continue
-        if {[regexp {[][*?]} $key]} {
-            ::ketsi::fail "$path line $number: wildcards are not allowed in the project's own rows ('$key')"
-        }
-        if {[dict exists $listed $key]} {
-            ::ketsi::fail "$path line $number: $key is listed twice"
-        }
-        dict set listed $key $reason
-    }
-    set findings {}
-    set wanted [dict create]
-    foreach line $rows {
-        regexp {^(\S+)\s+(.*)$} $line -> key reason
-        dict set wanted $key $reason
-        if {![dict exists $listed $key]} {
-            lappend findings "unlisted shortfall; list it as: $line"
-        } elseif {[dict get $listed $key] ne $reason} {
-            lappend findings "$key reads '[dict get $listed $key]' in $path, but the sizing gives '$reason'"
-        }
-    }
-    dict for {key reason} $listed {
-        if {![dict exists $wanted $key]} {
-            lappend findings "$key is listed in $path but is no longer a shortfall; remove its row"
-        }
-    }
-    return $findings
+    ::ketsi::pending::compare $path [list ::ketsi::size::Owned $prefixes $owned] $rows shortfall sizing
 }
 
-proc ::ketsi::size::Owned {key prefixes} {
+proc ::ketsi::size::Owned {prefixes owned key} {
+    if {$key in $owned} {
+        return 1
+    }
     foreach prefix $prefixes {
         if {[string match $prefix* $key]} {
             return 1
@@ -814,7 +784,7 @@ proc ::ketsi::size::write_sizing {sizing command kept layout prefix} {
         }
         lappend lines ""
     }
-    set others [dict filter $kept script {name value} {expr {![Owned $name $prefix]}}]
+    set others [dict filter $kept script {name value} {expr {![Owned $prefix {} $name]}}]
     if {[dict size $others]} {
         lappend lines "# kept from the previous file"
         dict for {name value} $others {
