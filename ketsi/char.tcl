@@ -716,6 +716,16 @@ proc ::ketsi::char::drain_output {grid k tables} {
     dict create file out_$k.txt rows [sweep_rows 0 $stop $step] scale [list 0 $stop $step] tables $tables
 }
 
+# The driver's lists of a drain run: the temperatures, and for each gate its values by
+# temperature under the name and the gate's number
+proc ::ketsi::char::drain_lists {temps name values} {
+    set lists [dict create temps $temps points [points [llength $temps]]]
+    dict for {gate list} $values {
+        dict set lists $name$gate $list
+    }
+    return $lists
+}
+
 proc ::ketsi::char::plan_stage2 {settings grid benches} {
     set out [dict get $settings out]
     set temps [filter [dict get $grid fit_temps] [dict get $settings temps]]
@@ -765,11 +775,7 @@ proc ::ketsi::char::plan_stage2 {settings grid benches} {
                         }
                         lappend outputs [drain_output $grid $k $tables]
                     }
-                    set lists [dict create temps $temps points [points [llength $temps]]]
-                    foreach g [points [llength $ratios]] {
-                        dict set lists vgs$g [dict get $gates $g]
-                    }
-                    dict set run lists $lists
+                    dict set run lists [drain_lists $temps vgs $gates]
                     dict set run values [dict create sweep_stop [dict get $grid drain_stop] \
                         sweep_step [dict get $grid drain_step]]
                     dict set run outputs $outputs
@@ -793,11 +799,7 @@ proc ::ketsi::char::plan_stage2 {settings grid benches} {
                         }
                         lappend outputs [drain_output $grid $k $tables]
                     }
-                    set lists [dict create temps $temps points [points [llength $temps]]]
-                    foreach g [points [llength $ratios]] {
-                        dict set lists target$g [dict get $targets $g]
-                    }
-                    dict set run lists $lists
+                    dict set run lists [drain_lists $temps target $targets]
                     dict set run values [dict create sweep_stop [dict get $grid drain_stop] \
                         sweep_step [dict get $grid drain_step] drain_ref [::ketsi::kit::get [dict get $settings kit] vdd] \
                         gate_start [dict get $grid gmid_start] gate_stop [dict get $grid gate_stop] \
