@@ -183,13 +183,13 @@ proc ::ketsi::model::Local {corner width length celsius} {
     dict with params {}
     set reference [dict get $corner tnom]
     set delta [expr {$celsius - $reference}]
-    set ratio [expr {log(($celsius + $::ketsi::model::kelvin) / ($reference + $::ketsi::model::kelvin))}]
+    set logratio [expr {log(($celsius + $::ketsi::model::kelvin) / ($reference + $::ketsi::model::kelvin))}]
     set x [expr {log($width)}]
     dict set params delta $delta
     dict set params phit [thermal_voltage $celsius]
     dict set params vt0 [expr {$vt0 + $dvt_w * $x + $dvt_w2 * $x * $x + ($kvt + $kvt2 * $delta + $kvt_w * $x) * $delta}]
     dict set params isq [expr {$isq * exp($disq_w * $x + $disq_w2 * $x * $x
-        + (2.0 - $amu + $kisq2 * $ratio + $kisq_w * $x) * $ratio)}]
+        + (2.0 - $amu + $kisq2 * $logratio + $kisq_w * $x) * $logratio)}]
     dict set params gamma [expr {$gamma + $kgamma * $delta + ($dgamma_w + $dgamma_w2 * $x) * $x}]
     dict set params sigma [expr {$sigma + $ksigma * $delta}]
     dict set params dsigma_b [expr {$dsigma_b + $kdsigma_b * $delta}]
