@@ -223,7 +223,7 @@ The ketsi column of the phase margin, the unity-gain frequency and the return ha
 
 <!-- End of the predictions written by bin/cell-results. -->
 
-The operating point is predicted well. The currents land within 7.2 %, V(RCT) within 12 mV and the least margin within 14 mV, with ketsi high at the hot corners, and it names the same least device at eight of the nine corners. ketsi's phase margin lies 5 to 9° under the bench's, the direction that its 18 units of summing copies on PGC give, and its unity-gain frequency within 11 %. The one miss of these rows, 48.3° against 57.2° at fs_cold_lv, is of that kind and not a like-for-like error. The loop gain at 1 Hz lands within 10 % at the cold corners but is 1.5 to 4 times high at tt and the hot corners (48 against 12.1 at ff_hot). The conductances at SD set that gain: the drain conductances of MP2 and MNS, which the model gives only through its drain term, and at 125 °C the kit's gate tunnelling on SD, which the model does not hold (see Gate leakage below). Which of the two dominates was not separated. The margin and the unity-gain frequency do not depend on the low-frequency gain, so they still land.
+The operating point is predicted well. The currents land within 7.2 %, V(RCT) within 12 mV and the least margin within 14 mV, with ketsi high at the hot corners, and it names the same least device at eight of the nine corners. ketsi's phase margin lies 5 to 9° under the bench's, the direction that its 18 units of summing copies on PGC give, and its unity-gain frequency within 11 %. The one miss of these rows, 48.3° against 57.2° at fs_cold_lv, is of that kind and not a like-for-like error. The loop gain at 1 Hz lands within 10 % at the cold corners but is 1.5 to 4 times high at tt and the hot corners (48 against 12.1 at ff_hot). The conductances at SD set that gain: the drain conductances of MP2 and MNS, which the model gives only through its drain term, and at 125 °C the kit's gate tunnelling on SD, which the model does not hold (see Gate leakage below). Which of the two dominates was not separated on that sizing, and Gate current on SD below takes MC's part apart on the committed one. The margin and the unity-gain frequency do not depend on the low-frequency gain, so they still land.
 
 The return misses at 16 of its 18 cells. ketsi's estimate comes from the unity-gain frequency alone and is 1.4 to 3.5 times short at tt and the cold corners (3.4 us against 11.9 us from R_C near VSS at ss_cold) and up to 2.7 times long at fs_hot, so it does not stand for the large-signal start from a rail that ctat_loop runs.
 
@@ -259,6 +259,56 @@ The sizing of commit c3f82a6 falls short of several of its own limits, each list
 ### Gate leakage
 
 At ff, 125 °C the kit's gate tunnelling reaches the loop through SD. The pull-up stack of the start-up has its eight gates on SD and its channels near VDD, so its gate current into SD grows with the supply (0.5 nA at 0.9 V and 3.2 nA at 1.32 V on the first hand sizing, read through 0 V probes), and the MOS capacitor MC leaks about 3 nA from SD to VSS. These currents change what MNS sinks against what MP2 delivers, so on that hand sizing I_C itself rose by 2.2 % from 0.9 V to 1.32 V at ff_hot. The committed sizing reads 2.38 %/V in ctat_supply there. With the pull-up gates of the committed sizing moved to VSS in a trial netlist the figure fell to 0.28 %/V at ff_hot, but the stack then drew 157 nA more at tt, beyond the core-current limit. A pull-up stack half as long (0.5/5 units) gave 1.35 %/V. ketsi's model has no gate current, so the search does not see this trade, and the miss stands as iref:spec:ctat_line/schematic.
+
+## Gate current on SD
+
+SD is the loop's high-impedance node, so a few nA of gate tunnelling on it move both the operating point and the low-frequency gain. Three gate groups hang on SD. MC (nine 10/10 NMOS units) has its gate on SD and its source, drain and bulk on VSS. The pull-up stack MPU1 to MPU8 has its eight gates on SD and its channels near VDD. MN1A to MN1D have their gates on CG, which every bench joins to SD.
+
+The study bench ctat_gate (benches/iref/ctat_gate.sch) meters each group with its own 0 V source, and a current drawn out of SD reads positive. Vcg sits between SD and CG. MC's and the pull-ups' gates are inside the cell, so the bench runs on iref_ctat_probe, a copy of the cell netlist in which XMC has its gate on the port SDC and XMPU1 to XMPU8 theirs on SDU, and Vmc and Vpu feed those ports from SD. `make netlists` writes the copy, build/netlist/iref_ctat_probe.spice, from build/netlist/iref_ctat.spice with sed, and the rule fails unless exactly the subcircuit line, its pin list, XMC and XMPU1 to XMPU8 changed and no gate of MC or of the stack is left on SD. Its symbol is benches/iref/iref_ctat_probe.sym. The bench and the probe cell stand in signoff/iref_crossings.toml alone, so `signoff run` never sees them.
+
+At the operating point of the corner the bench prints V(SD), the current of each group through its source, their sum, I_C (the channel current of MP3, which feeds R_C alone), the output copy and the sum as a percentage of I_C. As a second reading it sums the same groups from the PSP gate current ige of each device (`@n.xdut.xmc.nsg13_lv_nmos[ige]` and so on). PSP reports ige in the sense of an NMOS, so the current into a PMOS gate is -ige, and the bench turns the sign of the pull-ups. The two readings agree within one unit of the fifth digit that signoff prints, except the pull-ups at the four cold corners, which differ by less than 8 fA. `make ctat-gate` runs the bench at the nine corners, one folder a run and three at a time, and gathers the lines into build/gate/ctat_gate.txt.
+
+`make ctat-gate` at commit 22923d1, schematic netlist, operating point of each corner (current drawn out of SD positive):
+
+| Corner | V(SD) (mV) | MC (nA) | Pull-ups (nA) | MN1 gates (nA) | Sum (nA) | I_C (nA) | Sum / I_C (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 410 | 1.62 | -0.284 | 0.0150 | 1.35 | 232 | 0.581 |
+| ss_cold | 484 | 0.461 | -0.00176 | 0.00504 | 0.464 | 260 | 0.179 |
+| ff_hot | 299 | 5.34 | -2.81 | 0.0407 | 2.56 | 168 | 1.53 |
+| ss_cold_rbcs | 509 | 0.582 | -0.000882 | 0.00620 | 0.587 | 332 | 0.177 |
+| ff_hot_lv_rwcs | 260 | 3.51 | -0.517 | 0.0281 | 3.02 | 117 | 2.58 |
+| sf_cold_lv | 463 | 0.761 | -0.0225 | 0.00824 | 0.746 | 272 | 0.274 |
+| fs_cold_lv | 400 | 1.62 | -0.0165 | 0.0171 | 1.63 | 234 | 0.695 |
+| sf_hot | 405 | 1.61 | -1.13 | 0.0128 | 0.492 | 213 | 0.231 |
+| fs_hot | 321 | 3.17 | -0.552 | 0.0248 | 2.64 | 165 | 1.61 |
+
+MC draws most of it, 0.46 nA at ss_cold, 1.62 nA at tt and 5.34 nA at ff_hot. Its current depends on the NMOS corner and on V(SD) as much as on the temperature, because fs_cold_lv (-40 °C) reads 1.62 nA, as tt does, while sf_hot (125 °C) reads 1.61 nA. The pull-up stack pushes current into SD, because its channels sit near VDD and its gates near V(SD). It does so mainly at the hot corners with the full supply (2.81 nA at ff_hot, 1.13 nA at sf_hot) and cancels about half of MC's current at ff_hot. At 0.9 V (ff_hot_lv_rwcs) it pushes 0.52 nA, so the net current there is the largest of the nine, 3.02 nA or 2.58 % of I_C. The gates of MN1 draw less than 0.05 nA at every corner.
+
+The bench also reads MC's capacitance at its bias. Vmc carries 1 V of AC in a second analysis at 1 kHz, and c_mc_pf is the imaginary part of MC's admittance, Im(i(Vmc) / v(SDC)), over 2 pi f. It lies between 9.14 pF (ff_hot_lv_rwcs) and 10.10 pF (fs_cold_lv), and equals the sum of the PSP variables cgg, cgsol and cgdol to the five digits printed. cgg alone reads 1.1 to 1.2 % low, because it leaves out the two overlap capacitances.
+
+### With MC as an ideal capacitor
+
+`make ctat-gate-ideal` runs `make ctat-gate`, then writes for each corner a copy of the cell netlist in which XMC is replaced by an ideal capacitor CMC from SD to VSS of that corner's c_mc_pf, and a copy of signoff/iref_crossings.toml that names it, both under build/gate/ideal. Each copy must differ from its source in exactly that one line, or the target fails. The copy keeps MC's capacitance and drops its gate current. It exists for this study only and never stands in signoff/iref.toml. ctat_dc, ctat_supply and ctat_loop (R_C started near VSS and near VDD) then run through `signoff sim` on the cell as drawn and on the copy, and build/gate/ctat_gate_ideal.txt holds their lines and the table that bin/gate-table makes of them.
+
+`make ctat-gate-ideal` at commit 22923d1, schematic netlist, with MC / with the ideal capacitor:
+
+| Corner | C (pF) | Loop gain at 1 Hz | Phase margin (deg) | Unity-gain frequency (kHz) | Output, copy of I_C (nA) | Line, 0.9 V to 1.32 V (%/V) | Return, R_C near VSS (us) | Return, R_C near VDD (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.78 | 90.2 / 119 | 68.2 / 67.9 | 96.9 / 97.7 | 230.8 / 231.4 | 0.260 / 0.284 | 7.82 / 7.73 | 7.67 / 8.49 |
+| ss_cold | 9.89 | 177 / 190 | 52.4 / 52.3 | 178 / 178 | 259.3 / 259.4 | 0.889 / 0.893 | 9.63 / 9.58 | 6.35 / 7.19 |
+| ff_hot | 9.49 | 16.1 / 35.9 | 85.5 / 83.0 | 27.7 / 29.9 | 167.2 / 171.2 | 2.69 / 2.31 | 13.9 / 15.7 | 14.4 / 13.2 |
+| ss_cold_rbcs | 10.01 | 161 / 172 | 55.2 / 55.1 | 193 / 193 | 331.3 / 331.5 | 0.953 / 0.958 | 5.28 / 5.25 | 4.86 / 5.68 |
+| ff_hot_lv_rwcs | 9.14 | 16.8 / 36.9 | 86.0 / 83.7 | 21.3 / 23.0 | 116.8 / 119.6 | 4.38 / 3.93 | 5.65 / 8.49 | 19.2 / 18.3 |
+| sf_cold_lv | 10.01 | 157 / 175 | 55.8 / 55.7 | 172 / 172 | 271.7 / 271.9 | 0.740 / 0.748 | 6.60 / 6.61 | 5.78 / 6.53 |
+| fs_cold_lv | 10.10 | 123 / 159 | 59.7 / 59.4 | 147 / 148 | 232.8 / 233.2 | 0.549 / 0.568 | 6.42 / 6.42 | 6.04 / 6.69 |
+| sf_hot | 9.47 | 46.6 / 62.7 | 78.6 / 78.1 | 46.5 / 47.1 | 212.6 / 213.4 | 0.366 / 0.330 | 13.8 / 14.1 | 7.48 / 6.84 |
+| fs_hot | 9.41 | 26.7 / 49.6 | 82.6 / 81.3 | 31.8 / 33.1 | 164.0 / 166.1 | 0.437 / 0.302 | 17.6 / 18.4 | 11.6 / 10.1 |
+
+Without MC's gate current the loop gain at 1 Hz rises 2.2 times at ff_hot (16.1 to 35.9) and at ff_hot_lv_rwcs (16.8 to 36.9), 1.9 times at fs_hot, by 34 % at sf_hot and by 7 to 32 % at tt and the cold corners. If the gain is taken as inversely proportional to the conductance at SD, MC's gate current makes up about 55 % of that conductance at the two ff corners, 46 % at fs_hot and 24 % at tt. The rest includes the pull-up stack's gate current, which the copy keeps, and the drain conductances of MP2 and MNS. This study does not separate those. The phase margin falls by at most 2.4° (ff_hot) and the unity-gain frequency rises by 8 % at the two ff corners, which we have not traced.
+
+The output current rises by 2.4 % at ff_hot and ff_hot_lv_rwcs, by 1.3 % at fs_hot and by less than 0.4 % elsewhere. The line figure improves at the hot corners (2.69 to 2.31 %/V at ff_hot, 4.38 to 3.93 %/V at ff_hot_lv_rwcs, 0.437 to 0.302 %/V at fs_hot) and worsens slightly at tt and the cold corners (0.260 to 0.284 %/V at tt). Both ff corners therefore stay well above the 1 %/V target without MC's leakage, so MC's gate current is not the main cause of the line miss there. The return from R_C near VSS at ff_hot_lv_rwcs lengthens from 5.65 to 8.49 us, and the other returns move by less than 1.8 us in either direction.
+
+Not run in this study are the extracted netlist, ctat_temp and ctat_startup on the copy, and the tunnelling at the drain edges of MNS and MP2 and the source edge of MI and the junction currents on SD, which no group's source meters. The capacitor of the copy holds the value of the corner's own supply, while ctat_supply sweeps the supply. That does not change the line figure, which is a DC sweep.
 
 ## Crossings
 
