@@ -17,7 +17,14 @@ set on [load $on_dir]
 set off [load $off_dir]
 
 proc percent {value reference} {
-    format %+.1f%% [expr {100.0 * ($value / $reference - 1.0)}]
+    set change [expr {100.0 * ($value / $reference - 1.0)}]
+    if {abs($change) < 0.05} {
+        return "0.0 %"
+    }
+    format "%+.1f %%" $change
+}
+proc gain {value} {
+    format %.1f $value
 }
 proc number {value} {
     if {abs($value) >= 100} {
@@ -40,11 +47,11 @@ lappend lines "|---|---|---|---|---|---|---|---|---|"
 dict for {corner result} $on {
     dict with result {}
     set bare [dict get $off $corner loop_1hz]
-    lappend lines [format "| %s | %s | %s (%s) | %s (%s) | %s (%s) | %s (%s) | %s (%s) | %s | %s |" $corner [number $gain_lf] \
-        [number $spice_gate] [percent $spice_gate $gain_lf] [number $full] [percent $full $gain_lf] \
-        [number $ketsi_gain] [percent $ketsi_gain $gain_lf] [number $ketsi_gate] [percent $ketsi_gate $gain_lf] \
-        [number $ketsi_mc] [percent $ketsi_mc $gain_lf] \
-        [number $bare] [percent $ketsi_gain $bare]]
+    lappend lines [format "| %s | %s | %s (%s) | %s (%s) | %s (%s) | %s (%s) | %s (%s) | %s | %s |" $corner [gain $gain_lf] \
+        [gain $spice_gate] [percent $spice_gate $gain_lf] [gain $full] [percent $full $gain_lf] \
+        [gain $ketsi_gain] [percent $ketsi_gain $gain_lf] [gain $ketsi_gate] [percent $ketsi_gate $gain_lf] \
+        [gain $ketsi_mc] [percent $ketsi_mc $gain_lf] \
+        [gain $bare] [percent $ketsi_gain $bare]]
 }
 lappend lines ""
 
@@ -69,11 +76,11 @@ lappend lines "| Corner | ketsi with gate | gm1 | gp1 | k2 | k3 | gms | gsd | gr
 lappend lines "|---|---|---|---|---|---|---|---|---|---|"
 dict for {corner result} $on {
     dict with result {}
-    set row "| $corner | [number $ketsi_gate] |"
+    set row "| $corner | [gain $ketsi_gate] |"
     foreach name {gm1 gp1 k2 k3 gms gsd grct} {
-        append row " [number [dict get $swapped $name]] |"
+        append row " [gain [dict get $swapped $name]] |"
     }
-    lappend lines "$row [number $gain_lf] |"
+    lappend lines "$row [gain $gain_lf] |"
 }
 lappend lines ""
 
@@ -124,7 +131,7 @@ dict for {corner result} $on {
         [expr {[dict get $ketsi_voltages rct] * 1e3}] [expr {[dict get $voltages rct] * 1e3}] \
         [expr {[dict get $ketsi_voltages pgc] * 1e3}] [expr {[dict get $voltages pgc] * 1e3}] \
         [expr {[dict get $ketsi_voltages loop] * 1e9}] [expr {[dict get $psp {@n.xdut.xmp3.nsg13_lv_pmos[ids]}] * 1e9}] \
-        [number $ketsi_gain] [number $ketsi_gate] [number $gain_lf]] ""
+        [gain $ketsi_gain] [gain $ketsi_gate] [gain $gain_lf]] ""
     lappend lines "| Term | ketsi | ketsi at ngspice's voltages | ngspice | ketsi / ngspice |" "|---|---|---|---|---|"
     foreach {name label} $rows {
         set scale [expr {[string match *(uS)* $label] ? 1e6 : 1e9}]
