@@ -102,6 +102,19 @@ dict for {corner result} $on {
 }
 lappend lines ""
 
+# the gate current of MC at the loop point, and how far ketsi's V(SD) lies from ngspice's
+lappend lines "| Corner | MC gate current (nA) | MC gate conductance (nS) | current / conductance (mV) | pull-up gates (nS) | V(SD), ketsi - ngspice (mV) |"
+lappend lines "|---|---|---|---|---|---|"
+dict for {corner result} $on {
+    dict with result {}
+    set current [dict get $psp {@n.xdut.xmc.nsg13_lv_nmos[ige]}]
+    set conductance [dict get $spice gate_mc]
+    lappend lines [format "| %s | %.2f | %.1f | %.0f | %.2f | %+.1f |" $corner [expr {$current * 1e9}] \
+        [expr {$conductance * 1e9}] [expr {$current / $conductance * 1e3}] [expr {[dict get $spice gate_pu] * 1e9}] \
+        [expr {([dict get $ketsi_voltages sd] - [dict get $voltages sd]) * 1e3}]]
+}
+lappend lines ""
+
 # every term at each corner
 set rows {
     gm1      "gm1, MN1 stack gate (uS)"
