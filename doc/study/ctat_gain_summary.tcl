@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # Tables of doc/study/ctat_gain_terms.md from the results of ctat_gain_terms.tcl
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: ctat_gain_summary.tcl ON_DIR OFF_DIR (the --out folders of --gates on and --gates off)"
+if {[llength $argv] ni {2 3}} {
+    puts stderr "usage: ctat_gain_summary.tcl ON_DIR OFF_DIR \[STEP_DIR\] (the --out folders of --gates on, --gates off and a finer --step)"
     exit 1
 }
-lassign $argv on_dir off_dir
+lassign $argv on_dir off_dir step_dir
 
 proc load {folder} {
     set channel [open [file join $folder terms.dict] r]
@@ -15,6 +15,7 @@ proc load {folder} {
 }
 set on [load $on_dir]
 set off [load $off_dir]
+set stepped [expr {$step_dir eq "" ? {} : [load $step_dir]}]
 
 proc percent {value reference} {
     set change [expr {100.0 * ($value / $reference - 1.0)}]
@@ -156,5 +157,28 @@ dict for {corner result} $on {
         lappend lines "| $label | [join $cells { | }] | $ratio |"
     }
     lappend lines ""
+}
+# checks: the replica's derivatives against PSP's own variables, and a finer step
+set worst 0.0
+dict for {corner result} $on {
+    dict with result {}
+    foreach {name device variable} {gms xmns gm gds_mns xmns gds k2 xmp2 gm gds_mp2 xmp2 gds k3 xmp3 gm gds_mp3 xmp3 gds} {
+        set model [expr {$device eq "xmns" ? "nmos" : "pmos"}]
+        set own [expr {abs([dict get $psp "@n.xdut.$device.nsg13_lv_$model\[$variable\]"])}]
+        set worst [expr {max($worst, abs([dict get $spice $name] / $own - 1.0))}]
+    }
+}
+lappend lines [format "Replica against PSP's gm and gds of MNS, MP2 and MP3, largest difference: %.2g %%" [expr {100.0 * $worst}]]
+dict for {corner result} $stepped {
+    set terms 0.0
+    foreach name {gm1 gp1 k2 k3 gms gsd grct gate_sd} {
+        set terms [expr {max($terms, abs([dict get $result spice $name] / [dict get $on $corner spice $name] - 1.0))}]
+    }
+    set gains {}
+    foreach name {spice_gate full} {
+        lappend gains [format %+.2f [expr {100.0 * ([dict get $result $name] / [dict get $on $corner $name] - 1.0)}]]
+    }
+    lappend lines [format "Finer step at %s: terms of Return and the gate conductance on SD move by at most %.2f %%, the gain in Return by %s %%, the gain of every terminal by %s %%" \
+        $corner [expr {100.0 * $terms}] {*}$gains]
 }
 puts [join $lines \n]

@@ -15,6 +15,7 @@ grep -h gain_lf $out/loop/*.out
 
 tclsh doc/study/ctat_gain_terms.tcl --runs $out/loop --out $out/terms $corners > $out/terms.txt
 tclsh doc/study/ctat_gain_terms.tcl --runs $out/loop --out $out/terms_off --gates off $corners > $out/terms_off.txt
-tclsh doc/study/ctat_gain_summary.tcl $out/terms $out/terms_off > $out/summary.md
+tclsh doc/study/ctat_gain_terms.tcl --runs $out/loop --out $out/terms_step --step 1e-4 tt > $out/terms_step.txt
+tclsh doc/study/ctat_gain_summary.tcl $out/terms $out/terms_off $out/terms_step > $out/summary.md
 tclsh doc/study/drain_parts.tcl $out/terms > $out/drain_parts.md
 echo "tables in $out/summary.md and $out/drain_parts.md"
