@@ -34,7 +34,7 @@ proc number {value} {
     format %.3g $value
 }
 
-# low-frequency factors of Return: gm1/gp1, k3 gms/grct - k2, and the conductance at SD
+# factors of Return at low frequency
 proc factors {terms {gate 0.0}} {
     dict with terms {}
     list [expr {$gm1 / $gp1}] [expr {$k3 * $gms / $grct - $k2}] [expr {$gsd + $gate}]
@@ -72,7 +72,7 @@ dict for {corner result} $on {
 }
 lappend lines ""
 
-# one term of ketsi's at a time taken from ngspice, with the gate conductance
+# one term at a time from ngspice
 lappend lines "| Corner | ketsi with gate | gm1 | gp1 | k2 | k3 | gms | gsd | grct | gain_lf |"
 lappend lines "|---|---|---|---|---|---|---|---|---|---|"
 dict for {corner result} $on {
@@ -85,7 +85,7 @@ dict for {corner result} $on {
 }
 lappend lines ""
 
-# output conductances of MP2 and MNS at ngspice's voltages, with and without the gate current
+# drain conductances at ngspice's voltages
 lappend lines "| Corner | V(SD) (mV) | V(RCT) (mV) | gds MNS, ketsi / ngspice (nS) | ratio | gds MP2, ketsi / ngspice (nS) | ratio | gate current off: gds MNS ratio |"
 lappend lines "|---|---|---|---|---|---|---|---|"
 dict for {corner result} $on {
@@ -103,7 +103,7 @@ dict for {corner result} $on {
 }
 lappend lines ""
 
-# the gate current of MC at the loop point, and how far ketsi's V(SD) lies from ngspice's
+# gate current of MC
 lappend lines "| Corner | MC gate current (nA) | MC gate conductance (nS) | current / conductance (mV) | pull-up gates (nS) | V(SD), ketsi - ngspice (mV) |"
 lappend lines "|---|---|---|---|---|---|"
 dict for {corner result} $on {
@@ -158,7 +158,7 @@ dict for {corner result} $on {
     }
     lappend lines ""
 }
-# checks: the replica's derivatives against PSP's own variables, and a finer step
+# checks of the replica
 set worst 0.0
 dict for {corner result} $on {
     dict with result {}

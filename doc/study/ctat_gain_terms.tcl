@@ -29,7 +29,7 @@ proc write_file {path text} {
     close $channel
 }
 
-# "name = value" lines of an ngspice log, as a dict, the last value of each name kept
+# printed values of a log
 proc printed {text} {
     set values [dict create]
     foreach line [split $text \n] {
@@ -54,8 +54,7 @@ proc ngspice {folder deck} {
     return $text
 }
 
-# Bench run of ctat_loop at kick 0: the corner's header (models, temperature, supply, cells),
-# the bench's own elements and gain_lf
+# header, elements and gain_lf of a bench run
 proc bench_run {runs corner} {
     set folder [lindex [glob -nocomplain -directory [file join $runs $corner spec ctat_loop] ${corner}_kick_0*] 0]
     if {$folder eq ""} {
@@ -79,7 +78,7 @@ proc bench_run {runs corner} {
     dict create folder $folder header [join $header \n] bench [join $bench \n] gain_lf [dict get $figures gain_lf]
 }
 
-# Devices of the cell netlist as {name nets terminals model parameters}, with the kit's terminal names
+# devices of the cell netlist
 proc cell_devices {path} {
     set devices {}
     set inside 0
@@ -123,8 +122,7 @@ proc gates_off {devices prefix} {
     return $lines
 }
 
-# Op deck of the closed loop: node voltages, the PSP variables of the loop's devices, and the
-# return ratio at 1 Hz as the bench reads it
+# closed-loop deck
 proc op_deck {run devices} {
     set lines [list [dict get $run header] [dict get $run bench] .control {*}[gates_off $devices xdut.] op]
     lappend lines "print v(PGC) v(SD) v(RCT) v(CG) v(xdut.SU) v(VDD)"
@@ -189,7 +187,7 @@ proc replica_deck {run devices voltages cases} {
     list [join $lines \n] $meters
 }
 
-# Currents of each case of a replica log, as case -> meter -> current into the terminal
+# terminal currents of each case
 proc replica_currents {text} {
     set currents [dict create]
     set label ""
@@ -202,7 +200,7 @@ proc replica_currents {text} {
     return $currents
 }
 
-# dI/dV of every terminal against every forced net, by central differences
+# central differences
 proc conductances {currents meters step} {
     global forced
     set table [dict create]
@@ -217,7 +215,7 @@ proc conductances {currents meters step} {
     return $table
 }
 
-# Sum of dI/dV(net) over terminals matching device and terminal patterns
+# sum over matching terminals
 proc sum_of {table meters device terminal net} {
     set total 0.0
     foreach meter $meters {
@@ -229,7 +227,7 @@ proc sum_of {table meters device terminal net} {
     return $total
 }
 
-# ngspice's terms in ketsi's convention, with the parts that make them up
+# ngspice's terms in ketsi's convention
 proc ngspice_terms {table meters} {
     set S [list sum_of $table $meters]
     set terms [dict create]
@@ -247,20 +245,20 @@ proc ngspice_terms {table meters} {
     dict set terms gds_mp3 [{*}$S XMP3 d RCT]
     dict set terms grct [expr {[dict get $terms g_rc] + [dict get $terms gds_mp3]}]
 
-    # gate currents on SD, and the start-up's other terminals there
+    # gate currents on SD
     dict set terms gate_mc [{*}$S XMC g SD]
     dict set terms gate_pu [{*}$S XMPU* g SD]
     dict set terms startup_mi [{*}$S XMI s SD]
     dict set terms gate_sd [expr {[dict get $terms gate_mc] + [dict get $terms gate_pu] + [dict get $terms startup_mi]}]
 
-    # gate currents of the mirror on PGC and of MNS and MND on RCT, which ketsi's equations lack
+    # gate currents on PGC and RCT
     dict set terms gate_pgc [{*}$S {XMP[1-4]} g PGC]
     dict set terms gate_rct [expr {[{*}$S XMNS g RCT] + [{*}$S XMND g RCT]}]
     return $terms
 }
 
-# Return ratio at DC from every terminal of the replica: KCL at PGC, RCT and at SD together
-# with CG, whose gate currents Vloop carries from SD, with v(CG) = v(SD) + 1
+# Return ratio at DC from every terminal. SD and CG form one node, because Vloop carries the
+# gate current of MN1 from SD.
 proc full_gain {table meters} {
     set nets {PGC RCT SD}
     set rows {}
@@ -279,7 +277,7 @@ proc full_gain {table meters} {
         lappend rows $row
     }
 
-    # unknowns v(PGC), v(RCT), v(SD); v(CG) = v(SD) + 1 moves the CG column to both sides
+    # v(CG) = v(SD) + 1
     set matrix {}
     set right {}
     foreach row $rows {
@@ -292,7 +290,7 @@ proc full_gain {table meters} {
     expr {-$sd / ($sd + 1.0)}
 }
 
-# Gaussian elimination with partial pivoting, three unknowns
+# Gaussian elimination
 proc solve3 {matrix right} {
     set n 3
     for {set i 0} {$i < $n} {incr i} {
@@ -326,7 +324,7 @@ proc solve3 {matrix right} {
     return $x
 }
 
-# ketsi's terms at given node voltages, formed as Finish forms them, with their parts
+# ketsi's terms at given node voltages
 proc model_terms {model sizing corner pgc sd rct} {
     set context [::ketsi::size::context $model $corner]
     set devices [::ketsi::size::ctat::Devices $sizing]
@@ -355,8 +353,8 @@ proc model_terms {model sizing corner pgc sd rct} {
     return $terms
 }
 
-# ketsi's operating point with the cell alone on PGC, and its terms there. The terms formed
-# here must equal those of Finish, which checks that they are formed as ketsi forms them.
+# ketsi's point and terms, the cell alone on PGC. The terms formed here must equal those of
+# Finish, which proves that both are formed alike.
 proc ketsi_terms {model sizing corner} {
     set point [::ketsi::size::ctat::Loaded [::ketsi::size::ctat::operate $model $sizing $corner] $sizing 0]
     if {![dict get $point running]} {
@@ -372,7 +370,7 @@ proc ketsi_terms {model sizing corner} {
     list $point $terms
 }
 
-# ketsi's Return at 1 Hz on a set of terms, with ketsi's capacitances of the cell alone
+# ketsi's Return at 1 Hz
 proc gain_of {point sizing terms {extra 0.0}} {
     foreach name {gm1 gp1 k2 k3 gms grct} {
         dict set point $name [dict get $terms $name]
@@ -420,7 +418,7 @@ foreach corner $corners {
     write_file [file join $folder .spiceinit] "[read_file $spiceinit]\nset num_threads=1\nset numdgt=10\n"
     set devices [cell_devices [file join $folder cells.spice]]
 
-    # closed loop: voltages, PSP variables, gain at 1 Hz
+    # closed loop
     write_file [file join $folder op.sp] "* ctat_loop operating point at $corner\n[op_deck $run $devices]\n"
     set op [printed [ngspice $folder op.sp]]
     set voltages [dict create]
@@ -428,7 +426,7 @@ foreach corner $corners {
         dict set voltages $key [dict get $op $name]
     }
 
-    # replica: the base point, then each forced net a step up and down
+    # replica, each forced net a step up and down
     set cases [list base {}]
     foreach net $forced {
         set base [dict get $voltages [string tolower $net]]
