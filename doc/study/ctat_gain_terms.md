@@ -14,7 +14,7 @@ ctat_loop ran at kick 0 on the schematic netlist at each corner through `signoff
 
 The first deck is the closed loop as the bench has it. It gives the node voltages, PSP's operating-point variables of every device and -v(SD)/v(CG) at 1 Hz, which equals gain_lf to all printed digits at every corner.
 
-The second deck is a replica of the cell at those voltages. Every device of the cell is placed once, and each terminal on PGC, SD, RCT or CG is taken through its own 0 V source to a source held at the closed loop's voltage. The inner nets of the stacks and SU stay free, as in the cell. Each held net is moved 1 mV up and down, and every terminal current gives its dI/dV by a central difference (reltol 1e-6). The terms are formed exactly as Finish forms them, from drain currents, with 1/R_C from R_C's own current. The gate conductance on SD is dI/dV(SD) of the gate currents of MC and MPU1 to MPU8 together with the source current of MI (at most 0.13 nS), with SU left to follow SD. This is the small DC step of the brief, taken on a replica so that no other net moves with SD.
+The second deck is a replica of the cell at those voltages. Every device of the cell is placed once, and each terminal on PGC, SD, RCT or CG is taken through its own 0 V source to a source held at the closed loop's voltage. The inner nets of the stacks and SU stay free, as in the cell. Each held net is moved 1 mV up and down, and every terminal current gives its dI/dV by a central difference (reltol 1e-6). The terms are formed exactly as Finish forms them, from drain currents, with 1/R_C from R_C's own current. The gate conductance on SD is dI/dV(SD) of the gate currents of MC and MPU1 to MPU8 together with the source current of MI (at most 0.13 nS), with SU left to follow SD. This amounts to two operating points a small DC step apart, taken on a replica so that no other net moves with SD.
 
 Two checks hold the replica. Its drain derivatives of MNS, MP2 and MP3 equal PSP's gm and gds of the closed loop within 0.002 % at every corner. A step of 0.1 mV at tt moves the terms of Return and the gate conductance by at most 0.11 % and the gain built from them by 0.03 %.
 
@@ -125,7 +125,7 @@ MNS's drain conductance is 8 to 19 % high at ss_cold, ss_cold_rbcs, ff_hot and f
 
 ## Runs
 
-Every figure here comes from `doc/study/ctat_gain_terms.sh` at commit e51b267, on the model and sizing of commit 91cce73, which this branch has not changed. The script runs `make netlists`, then `signoff sim signoff/iref_crossings.toml ctat_loop --corner C --schematic -j 1 --at kick=0 --out build/study/loop/C` at the nine corners, three at a time. It then runs doc/study/ctat_gain_terms.tcl with the gate current on and off, and at tt with a step of 0.1 mV, and doc/study/ctat_gain_summary.tcl and doc/study/drain_parts.tcl, which write the tables of this note into build/study/. The whole script takes about 50 s. `bin/ketsi size iref --model model/sg13g2.tcl --check design/iref/sizing.tcl --figures-ctat build/study/figures_ctat.txt` ran at the same commit for the comparison of ketsi's gains. It exits non-zero because the sizing fails 18 hard constraints, the area first. The same command with `--pending signoff/pending` reports that every shortfall stands in signoff/pending with its figure.
+Every figure here comes from `doc/study/ctat_gain_terms.sh` at commit 95d5478, on the model and sizing of commit 91cce73, which this branch has not changed. The script runs `make netlists`, then `signoff sim signoff/iref_crossings.toml ctat_loop --corner C --schematic -j 1 --at kick=0 --out build/study/loop/C` at the nine corners, three at a time. It then runs doc/study/ctat_gain_terms.tcl with the gate current on and off, and at tt with a step of 0.1 mV, and doc/study/ctat_gain_summary.tcl and doc/study/drain_parts.tcl, which write the tables of this note into build/study/. The whole script takes about 50 s. `bin/ketsi size iref --model model/sg13g2.tcl --check design/iref/sizing.tcl --figures-ctat build/study/figures_ctat.txt` ran at the same commit for the comparison of ketsi's gains. It exits non-zero because the sizing fails 18 hard constraints, the area first. The same command with `--pending signoff/pending` reports that every shortfall stands in signoff/pending with its figure.
 
 Not done: the extracted netlist, ctat_loop at kick 1 (the gain does not depend on the kick), the finer step at any corner but tt, and any change to ketsi itself. The proposed change was tried only by feeding ngspice's gate conductance into ketsi's Return, not with a model gate current.
 
