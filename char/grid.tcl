@@ -59,6 +59,15 @@ set slope_current_low 3e-9
 set slope_decades 4
 set slope_points_per_decade 8
 
+# gate current: fit and held-out geometries as {W L}, drawn as sixteen slots of one bench,
+# the gate swept at each drain voltage above the source and temperature
+set gate_fit_geometries {{0.5 1} {0.5 10} {1 1} {1 10} {10 1} {10 10} {20 1} {20 10}}
+set gate_holdout_geometries {{2 5} {6 2} {0.75 10} {4 4} {15 3} {8 8} {3 10} {10 3}}
+set gate_temps {-40 -25 0 27 60 80 100 125}
+set gate_vds {0 0.025 0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.32}
+set gate_current_stop 1.32
+set gate_current_step 0.02
+
 # resistors, 0.2 V across, temperature swept
 set res_fit_widths {0.5 1 2 4}
 set res_fit_lengths {2 10 50}

@@ -4,14 +4,16 @@ namespace eval ::ketsi::char {
     variable home [file dirname [file normalize [info script]]]
     variable root [file dirname $home]
     variable banner "written by ketsi characterise"
-    variable benches {gmid cd vds vdsb holdout slope res mc}
+    variable benches {gmid cd vds vdsb holdout slope gate res mc}
     variable units {
         vg V vd V vs V vb V id A ich A gm S gmch S temp degC v V i A
+        ig A igt A igs A igd A igb A
     }
     variable bounds {V 10.0 A 1.0}
 
-    # diode slots of the slope benches, as drawn in char/slope_*.sch
+    # diode slots of the slope benches and device slots of the gate benches, as drawn
     variable slope_slots {nmos 17 pmos 15}
+    variable gate_slots 16
 
     # pool state
     variable queue {}
@@ -165,7 +167,8 @@ proc ::ketsi::char::read_grid {path} {
                  res_holdout_lengths res_voltage res_temp_start res_temp_stop res_temp_step
                  mc_seeds mc_samples mc_temp mc_stop mc_step run_seed guard_seconds
                  body_vsb slope_geometries slope_pair slope_pair_currents slope_temps slope_vsb slope_current_low slope_decades
-                 slope_points_per_decade} {
+                 slope_points_per_decade gate_fit_geometries gate_holdout_geometries gate_temps gate_vds
+                 gate_current_stop gate_current_step} {
         if {![dict exists $grid $key]} {
             ::ketsi::fail "characterisation grid $path sets no $key"
         }
@@ -581,6 +584,71 @@ proc ::ketsi::char::plan_slope {settings grid} {
     return $runs
 }
 
+# Gate current of one device and corner: every fit and held-out geometry on one gate sweep,
+# at each drain voltage and temperature. A PMOS has its gate and drain swept below its source
+# and bulk. A table holds one geometry, with a row for every temperature, drain and gate step.
+proc ::ketsi::char::plan_gate {settings grid} {
+    variable gate_slots
+    set out [dict get $settings out]
+    set kit [dict get $settings kit]
+    set slots [concat [dict get $grid gate_fit_geometries] [dict get $grid gate_holdout_geometries]]
+    if {[llength $slots] != $gate_slots} {
+        ::ketsi::fail "the grid gives [llength $slots] gate geometries, the bench has $gate_slots"
+    }
+    set temps [filter [dict get $grid gate_temps] [dict get $settings temps]]
+    set stop [dict get $grid gate_current_stop]
+    set step [dict get $grid gate_current_step]
+    set rows [expr {int(round($stop / $step)) + 1}]
+    set runs {}
+    foreach device [selection $settings devices] {
+        set sign [expr {[::ketsi::kit::polarity $kit $device] eq "n" ? 1.0 : -1.0}]
+        set drains [lmap vds [dict get $grid gate_vds] {format %.6g [expr {$sign * $vds}]}]
+        foreach corner [selection $settings corners] {
+            set run [base_run $settings $grid gate ${device}_$corner gate_[flavour $kit $device]]
+            dict set run device $device
+            dict set run polarity [::ketsi::kit::polarity $kit $device]
+            dict set run corner $corner
+            dict set run libs [list "[::ketsi::kit::get $kit mos_library] $corner"]
+            set params {}
+            foreach slot $slots k [points [llength $slots]] {
+                lassign $slot w l
+                dict set params w$k ${w}u
+                dict set params l$k ${l}u
+            }
+            dict set run params $params
+            dict set run lists [dict create temps $temps points [points [llength $temps]] \
+                vds $drains drains [points [llength $drains]]]
+            set scale [list 0 [format %.6g [expr {$sign * $stop}]] [format %.6g [expr {$sign * $step}]]]
+            dict set run values [dict create sweep_start 0 sweep_stop [lindex $scale 1] sweep_step [lindex $scale 2]]
+            set outputs {}
+            foreach temp $temps k [points [llength $temps]] {
+                foreach vd $drains j [points [llength $drains]] {
+                    set tables {}
+                    foreach slot $slots s [points [llength $slots]] {
+                        lassign $slot w l
+                        set columns {temp vg vd ig igt igs igd igb}
+                        set header [dict create bench gate kit $kit device $device \
+                            polarity [dict get $run polarity] corner $corner w $w l $l length_unit um \
+                            temp [join $temps ,] vds [join $drains ,]]
+                        set header [finish_header $run $header $columns]
+                        set map [dict create temp temp]
+                        foreach column [lrange $columns 1 end] {
+                            dict set map $column $column$s
+                        }
+                        lappend tables [dict create header $header columns $map stack 1 \
+                            path [table_path $out gate ${device}_${corner}_w${w}_l$l]]
+                    }
+                    lappend outputs [dict create file out_${k}_$j.txt rows $rows constants [dict create temp $temp] \
+                        scale $scale tables $tables]
+                }
+            }
+            dict set run outputs $outputs
+            lappend runs $run
+        }
+    }
+    return $runs
+}
+
 proc ::ketsi::char::plan_res {settings grid} {
     set out [dict get $settings out]
     set kit [dict get $settings kit]
@@ -901,7 +969,7 @@ proc ::ketsi::char::collect {folder outputs} {
         lassign [dict get $output scale] start stop step
         set first [lindex $rows 0 0]
         set last [lindex $rows end 0]
-        if {abs($first - $start) > 0.5 * $step || abs($last - $stop) > 0.5 * $step} {
+        if {abs($first - $start) > 0.5 * abs($step) || abs($last - $stop) > 0.5 * abs($step)} {
             error "output $file sweeps from $first to $last, not $start to $stop"
         }
         set constants [expr {[dict exists $output constants] ? [dict get $output constants] : {}}]
@@ -1188,7 +1256,7 @@ proc ::ketsi::char::plan {settings grid} {
 
     set first {}
     set counts {}
-    foreach bench {gmid holdout slope res mc} {
+    foreach bench {gmid holdout slope gate res mc} {
         if {$bench in $benches} {
             set runs [plan_$bench $settings $grid]
             if {![llength $runs]} {

@@ -874,7 +874,10 @@ proc ::ketsi::fit::command {args} {
 
     if {[llength $part]} {
         lassign $part device corner
-        puts [mos_text $device $corner [mos [index ${--char}] $grid $device $corner]]
+        set entries [index ${--char}]
+        puts [mos_text $device $corner [mos $entries $grid $device $corner]]
+        puts ""
+        puts [::ketsi::gate::text $device $corner [::ketsi::gate::fit $entries $grid $device $corner]]
         return
     }
     if {![string is integer -strict ${--jobs}] || ${--jobs} < 1} {

@@ -42,7 +42,7 @@ proc ::ketsi::write_text {path text} {
     }
 }
 
-foreach part {kit model resistor params extract mismatch char fit pending plot proof size/common size/ptat size/ctat size/summing bench ratio} {
+foreach part {kit model gate resistor params extract mismatch char fit pending plot proof size/common size/ptat size/ctat size/summing bench ratio} {
     set path [file join $::ketsi::home $part.tcl]
     if {[file exists $path]} {
         source $path

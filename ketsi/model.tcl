@@ -9,6 +9,8 @@ namespace eval ::ketsi::model {
     array set cache {}
     variable records
     array set records {}
+    variable gates
+    array set gates {}
     variable issued 0
 }
 
@@ -317,4 +319,46 @@ proc ::ketsi::model::evaluate {model device corner args} {
     dict create id $id if $forward ir $reverse vp $pinch n $n phit $phit \
         is $specific vt0 [dict get $params vt0] gms $gms gmd $gmd gmg $gmg gm_id $gm_id \
         vds $vds vsb $source steps $steps
+}
+
+# Gate current of one device, from the gate law. Terminal voltages are absolute; the
+# currents are those into the gate and out of the device at its source, drain and bulk, so
+# ig = is + id + ib. The law ignores V_SB.
+proc ::ketsi::model::gate {model device corner w l temp vg vd vs vb} {
+    variable gates
+    foreach name {w l temp vg vd vs vb} {
+        if {![string is double -strict [set $name]]} {
+            ::ketsi::fail "$name must be a number, not '[set $name]'"
+        }
+    }
+    set slot [list [dict get $model kit] $device $corner]
+    if {![info exists gates($slot)] || ![dict exists $model gate $device $corner]
+            || [lindex $gates($slot) 0] ne [dict get $model gate $device $corner]} {
+        set polarity [::ketsi::kit::polarity [dict get $model kit] $device]
+        set gates($slot) [list [::ketsi::params::gate $model $device $corner] [incr ::ketsi::model::issued] \
+            [expr {$polarity eq "p" ? -1.0 : 1.0}]]
+    }
+    lassign $gates($slot) record tag sign
+    set gate [expr {$sign * $vg}]
+    set source [expr {$sign * $vs}]
+    set drain [expr {$sign * $vd}]
+    set reversed [expr {$drain < $source}]
+    if {$reversed} {
+        lassign [list $drain $source] source drain
+    }
+    set vgs [expr {$gate - $source}]
+    set vds [expr {$drain - $source}]
+    set ranges [dict get $record range]
+    foreach name {w l temp vgs vds} {
+        lassign [dict get $ranges $name] low high
+        set value [set $name]
+        if {$value < $low || $value > $high} {
+            ::ketsi::fail "gate current: $name = $value is outside the fitted range $low to $high of $device at $corner"
+        }
+    }
+    lassign [::ketsi::gate::evaluate $record $tag $w $l $temp $vgs $vds] total into_source into_drain
+    if {$reversed} {
+        lassign [list $into_drain $into_source] into_source into_drain
+    }
+    dict create ig [expr {$sign * $total}] is [expr {$sign * $into_source}] id [expr {$sign * $into_drain}] ib 0.0
 }

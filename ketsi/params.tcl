@@ -5,6 +5,7 @@ namespace eval ::ketsi::params {
     variable resistor_keys {rsh dw rend tc1 tc2}
     variable mos_ranges {l w temp vds vsb}
     variable resistor_ranges {l w temp}
+    variable gate_ranges {w l temp vgs vds}
     variable loading
 }
 
@@ -175,6 +176,47 @@ proc ::ketsi::params::Resistor {name corner body} {
     return
 }
 
+# Gate current law of one device and corner: node lists, then three temperature
+# coefficients a node for each curve
+proc ::ketsi::params::Gate {device corner body} {
+    variable loading
+    variable gate_ranges
+    Ready
+    Known [dict get $loading kit] mos $device $corner
+    if {[dict exists $loading gate $device $corner]} {
+        ::ketsi::fail "gate current of $device at $corner is given twice"
+    }
+    set what "gate current of $device at $corner"
+    keys $what $body {range channel_nodes ratio_nodes drains area edge overlap ratio share}
+    set record [dict create range [ranges $what [dict get $body range] $gate_ranges]]
+    foreach name {channel_nodes ratio_nodes drains area edge overlap ratio share} {
+        set values [lmap value [dict get $body $name] {number "$name of $what" $value}]
+        dict set record $name $values
+    }
+    foreach name {channel_nodes ratio_nodes drains} {
+        set values [dict get $record $name]
+        if {[llength $values] < 2 || [lindex $values 0] <= 0} {
+            ::ketsi::fail "$name of $what must hold at least two positive voltages"
+        }
+        foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+            if {$high <= $low} {
+                ::ketsi::fail "$name of $what must rise"
+            }
+        }
+    }
+    set channel [llength [dict get $record channel_nodes]]
+    set drains [llength [dict get $record drains]]
+    set plane [expr {[llength [dict get $record ratio_nodes]] * $drains}]
+    foreach {name count} [list area $channel edge $channel overlap [expr {$channel + $drains + 1}] \
+            ratio $plane share $plane] {
+        if {[llength [dict get $record $name]] != 3 * $count} {
+            ::ketsi::fail "$name of $what holds [llength [dict get $record $name]] values, not $count nodes of three"
+        }
+    }
+    dict set loading gate $device $corner $record
+    return
+}
+
 # Pair mismatch of one device: avt in V um, abeta as a fraction times um
 proc ::ketsi::params::Mismatch {device body} {
     variable loading
@@ -196,7 +238,7 @@ proc ::ketsi::params::Mismatch {device body} {
 }
 
 # Reads a parameter file into a model dict, one command at a time so that an error names
-# its line. Nothing in the file runs but kit, tnom, mos, resistor and mismatch.
+# its line. Nothing in the file runs but kit, tnom, mos, resistor, gate and mismatch.
 proc ::ketsi::params::load {path} {
     variable loading
     if {![file isfile $path]} {
@@ -204,13 +246,13 @@ proc ::ketsi::params::load {path} {
     }
     set text [::ketsi::read_text $path]
 
-    set loading [dict create path $path mos {} resistor {}]
+    set loading [dict create path $path mos {} resistor {} gate {}]
     set child [interp create -safe]
     try {
         foreach command [$child eval {info commands}] {
             $child hide $command
         }
-        foreach {command target} {kit Kit tnom Tnom mos Mos resistor Resistor mismatch Mismatch} {
+        foreach {command target} {kit Kit tnom Tnom mos Mos resistor Resistor mismatch Mismatch gate Gate} {
             $child alias $command ::ketsi::params::$target
         }
         set command ""
@@ -259,6 +301,14 @@ proc ::ketsi::params::record {model kind name corner} {
 
 proc ::ketsi::params::mos {model device corner} {
     record $model mos $device $corner
+}
+
+proc ::ketsi::params::gate {model device corner} {
+    Known [dict get $model kit] mos $device $corner
+    if {![dict exists $model gate $device $corner]} {
+        ::ketsi::fail "model file [dict get $model path] has no gate current of $device at $corner"
+    }
+    dict get $model gate $device $corner
 }
 
 proc ::ketsi::params::resistor {model name corner} {

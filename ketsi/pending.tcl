@@ -9,6 +9,9 @@ namespace eval ::ketsi::pending {
     variable slope_prefix ketsi:slope
     variable slope_figure {[+-](?:0|[1-9][0-9]*)\.[0-9]}
     variable slope_names {dv cold hot}
+
+    # gate-current table: the error of I_G at a held-out point
+    variable gate_prefix ketsi:gate
 }
 
 # Rows of the project's own list under one prefix, as {point reason line}. A wildcard in any
@@ -276,4 +279,67 @@ proc ::ketsi::pending::compare {path owned rows noun source} {
         }
     }
     return $findings
+}
+
+# Gate rows: 'I_G +x.x %'
+proc ::ketsi::pending::read_gate {path} {
+    variable gate_prefix
+    variable slope_figure
+    set listed {}
+    foreach row [rows $path $gate_prefix] {
+        lassign $row point reason number
+        if {![regexp "^I_G ($slope_figure) %\$" $reason -> error]} {
+            ::ketsi::fail "$path line $number: reason of $gate_prefix:$point is not 'I_G +x.x %' but '$reason'"
+        }
+        dict set listed $point [dict create error [expr {double($error)}] line $number]
+    }
+    return $listed
+}
+
+proc ::ketsi::pending::gate_row {point error} {
+    variable gate_prefix
+    variable column
+    if {$point eq "" || [regexp {[][*?\s]} $point]} {
+        ::ketsi::fail "'$point' is not a name for a gate-current point"
+    }
+    if {![string is double -strict $error] || [regexp -nocase {nan|inf} $error]} {
+        ::ketsi::fail "error of gate-current point $point is '$error', which is not a number"
+    }
+    format "%-*s %s" $column $gate_prefix:$point [format {I_G %+.1f %%} $error]
+}
+
+# Gate points under the rules of the model rows: a miss must be listed, a listed point
+# must not grow past its recorded error and must not land
+proc ::ketsi::pending::judge_gate {listed results limit} {
+    set landed {}
+    set misses {}
+    set findings {}
+    foreach point [lsort -unique [concat [dict keys $listed] [dict keys $results]]] {
+        if {![dict exists $results $point]} {
+            lappend findings "$point is listed but is not a judged gate-current point"
+            continue
+        }
+        set error [dict get $results $point]
+        if {![string is double -strict $error] || [regexp -nocase {nan|inf} $error]} {
+            ::ketsi::fail "error of gate-current point $point is '$error', which is not a number"
+        }
+        if {abs($error) <= $limit} {
+            lappend landed $point
+            if {[dict exists $listed $point]} {
+                lappend findings [format {%s now lands with I_G %+.1f %%; remove its row} $point $error]
+            }
+            continue
+        }
+        lappend misses $point
+        if {![dict exists $listed $point]} {
+            lappend findings "unlisted miss $point; list it as: [gate_row $point $error]"
+            continue
+        }
+        set recorded [expr {abs([dict get $listed $point error])}]
+        set rounded [format %.1f [expr {abs($error)}]]
+        if {$rounded > $recorded} {
+            lappend findings [format {%s has grown from %.1f %% to %s %%} $point $recorded $rounded]
+        }
+    }
+    dict create landed $landed misses $misses findings $findings
 }

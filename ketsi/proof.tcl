@@ -697,11 +697,98 @@ proc ::ketsi::proof::plot {model dir path generator} {
         generator "written by $generator"] $series
 }
 
+# Gate-current table: the held-out geometries of the gate bench at the judged temperatures and
+# biases, ngspice's gate current (the device's own reading, as the fit takes it) beside
+# ketsi's. A point is judged where ngspice's current exceeds the floor.
+namespace eval ::ketsi::proof {
+    variable gate_temps {-25 27 60 100 125}
+    variable gate_vgs {0.2 0.3 0.4 0.5 0.8 1.2}
+    variable gate_vds {0 0.1 0.6}
+    variable gate_limit 20.0
+    variable gate_floor 1e-12
+}
+
+proc ::ketsi::proof::gate_key {device corner w l temp vgs vds} {
+    format "%s_%s_w%s_l%s_t%s_vgs%s_vds%s" $device $corner [expr {$w}] [expr {$l}] [expr {int($temp)}] $vgs $vds
+}
+
+proc ::ketsi::proof::gate_points {model dir grid} {
+    variable gate_temps
+    variable gate_vgs
+    variable gate_vds
+    variable gate_limit
+    variable gate_floor
+    set wanted [dict get $grid gate_holdout_geometries]
+    set found {}
+    set points {}
+    foreach entry [::ketsi::fit::index $dir] {
+        lassign $entry path header
+        if {[dict get $header bench] ne "gate"} continue
+        set geometry [list [dict get $header w] [dict get $header l]]
+        if {[lsearch -exact -real -index 0 $wanted [lindex $geometry 0]] < 0} continue
+        set held 0
+        foreach pair $wanted {
+            if {[lindex $pair 0] == [lindex $geometry 0] && [lindex $pair 1] == [lindex $geometry 1]} {
+                set held 1
+            }
+        }
+        if {!$held} continue
+        set device [dict get $header device]
+        set corner [dict get $header corner]
+        dict set found [list $device $corner {*}$geometry] 1
+        set sign [expr {[dict get $header polarity] eq "p" ? -1.0 : 1.0}]
+        set rows [::ketsi::gate::Rows [::ketsi::char::read_table $path]]
+        lassign $geometry w l
+        foreach temp $gate_temps {
+            foreach vds $gate_vds {
+                foreach vgs $gate_vgs {
+                    set key [list $temp [expr {int(round(1e3 * $vds))}] [expr {int(round(1e3 * $vgs))}]]
+                    if {![dict exists $rows {*}$key]} {
+                        ::ketsi::fail "gate table $path has no point at $temp C, V_GS $vgs V, V_DS $vds V"
+                    }
+                    set simulated [expr {$sign * [lindex [dict get $rows {*}$key] 0]}]
+                    set predicted [dict get [::ketsi::model::gate $model $device $corner $w $l $temp \
+                        [expr {$sign * $vgs}] [expr {$sign * $vds}] 0.0 0.0] ig]
+                    set name [gate_key $device $corner $w $l $temp $vgs $vds]
+                    if {abs($simulated) <= $gate_floor} {
+                        set status small
+                        set error 0.0
+                    } else {
+                        set error [error_percent $predicted $simulated]
+                        set status [expr {abs($error) <= $gate_limit ? "land" : "miss"}]
+                    }
+                    lappend points [dict create name $name temp $temp vgs $vgs vds $vds \
+                        ngspice $simulated ketsi $predicted error $error status $status]
+                }
+            }
+        }
+    }
+    foreach device [dict keys [::ketsi::kit::get [dict get $model kit] mos]] {
+        foreach corner [::ketsi::kit::get [dict get $model kit] mos_corners] {
+            foreach geometry $wanted {
+                if {![dict exists $found [list $device $corner {*}$geometry]]} {
+                    ::ketsi::fail "the characterisation in $dir has no gate table of $device at $corner, [join $geometry /] um"
+                }
+            }
+        }
+    }
+    return $points
+}
+
+proc ::ketsi::proof::gate_lines {points} {
+    set lines [list [format "%-56s %12s %12s %8s  %s" point "ngspice (A)" "ketsi (A)" "I_G %" result]]
+    foreach point $points {
+        dict with point {}
+        lappend lines [format "%-56s %12.4g %12.4g %+8.1f  %s" $name $ngspice $ketsi $error $status]
+    }
+    return $lines
+}
+
 proc ::ketsi::proof::command {args} {
     variable limit
     variable slope_limits
     set options [::ketsi::options "check model" [dict create --model model/sg13g2.tcl --char build/char \
-        --grid char/grid.tcl --pending signoff/pending --table "" --slope-table "" --plot ""] $args]
+        --grid char/grid.tcl --pending signoff/pending --table "" --slope-table "" --gate-table "" --plot ""] $args]
     dict with options {}
     set model [::ketsi::params::load ${--model}]
     set listed [::ketsi::pending::read ${--pending}]
@@ -812,6 +899,38 @@ proc ::ketsi::proof::command {args} {
     foreach name $slope_outside {
         lappend findings "$name: the current of the slope point lies outside the ngspice sweep"
     }
+    # gate-current table
+    variable gate_limit
+    variable gate_floor
+    set gate [gate_points $model ${--char} $grid]
+    set gate_table [gate_lines $gate]
+    if {${--gate-table} ne ""} {
+        file mkdir [file dirname ${--gate-table}]
+        ::ketsi::write_text ${--gate-table} [join $gate_table \n]\n
+        puts "check model: the gate-current table of [llength $gate] points is in ${--gate-table}"
+    } else {
+        puts [join $gate_table \n]
+    }
+    set gate_results {}
+    set small 0
+    foreach point $gate {
+        if {[dict get $point status] eq "small"} {
+            incr small
+        } else {
+            dict set gate_results [dict get $point name] [dict get $point error]
+        }
+    }
+    set gate_verdict [::ketsi::pending::judge_gate [::ketsi::pending::read_gate ${--pending}] $gate_results $gate_limit]
+    puts ""
+    puts "check model: [llength $gate] gate-current points, [llength [dict get $gate_verdict landed]] land within\
+        $gate_limit %, [llength [dict get $gate_verdict misses]] miss, $small carry [expr {$gate_floor * 1e12}] pA or less"
+    foreach point $gate {
+        if {[dict get $point status] eq "miss"} {
+            puts [format "miss %-56s I_G %+.1f %%" [dict get $point name] [dict get $point error]]
+        }
+    }
+    lappend findings {*}[dict get $gate_verdict findings]
+
     if {${--plot} ne ""} {
         plot $model ${--char} ${--plot} "ketsi check model, plot of ${--model} against the held-out tables"
         puts "check model: wrote ${--plot}"

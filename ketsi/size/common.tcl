@@ -63,6 +63,24 @@ proc ::ketsi::size::Current {context device w l count vg vd vs} {
     expr {$id * $count}
 }
 
+# Current into the gates of count units of a device group, each at the given terminals, its
+# bulk on its rail. An NMOS above its source draws current from the gate's net; a PMOS below
+# its source drives current into it.
+proc ::ketsi::size::Gate {context device w l count vg vd vs} {
+    variable gates
+    set key [list [dict get $context key] $device $w $l $vg $vd $vs]
+    if {![info exists gates($key)]} {
+        if {[array size gates] > 50000} {
+            array unset gates
+        }
+        variable pmos
+        set vb [expr {$device eq $pmos ? [dict get $context vdd] : 0.0}]
+        set gates($key) [dict get [::ketsi::model::gate [dict get $context model] $device [dict get $context mos] \
+            $w $l [dict get $context temp] $vg $vd $vs $vb] ig]
+    }
+    expr {$gates($key) * $count}
+}
+
 # Operating point of one unit of a device group, its bulk on its rail
 proc ::ketsi::size::Point {context device w l vg vd vs} {
     variable pmos

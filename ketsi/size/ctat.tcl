@@ -20,6 +20,7 @@ namespace eval ::ketsi::size::ctat {
         rct_floor   0.050
         rct_ceiling 0.700
         area        4500.0
+        gate_share  0.01
         line        1.0
         line_low    0.9
         line_high   1.32
@@ -27,6 +28,10 @@ namespace eval ::ketsi::size::ctat {
 
     # fixed counts of the drawn stacks
     variable stacks {cs 4 pullup 8}
+
+    # corners at which the gate current into SD is held within gate_share of I_C; it is
+    # printed at every corner
+    variable gate_corners {ff_hot ff_hot_lv_rwcs}
     variable resistor rppd
 
     # Search space, each variable with its values in ascending order. MN1 is a stack of four
@@ -117,7 +122,8 @@ proc ::ketsi::size::ctat::Devices {sizing} {
         mns [list $nmos $ctat_s_w $ctat_s_l 1] \
         mnd [list $nmos $ctat_s_w $ctat_s_l $ctat_su_det_m] \
         mpu [list $pmos $ctat_pu_w $ctat_pu_l -[dict get $stacks pullup]] \
-        mi  [list $nmos $ctat_su_w $ctat_su_l 1]
+        mi  [list $nmos $ctat_su_w $ctat_su_l 1] \
+        mc  [list $nmos $ctat_c_w $ctat_c_l $ctat_c_m]
 }
 
 proc ::ketsi::size::ctat::I {context devices name vg vd vs} {
@@ -220,7 +226,38 @@ proc ::ketsi::size::ctat::Balance {context devices rc vdd sd} {
     set RCT [Solve [list ::ketsi::size::ctat::Feed $context $devices $PGC $rc $vdd @] 0.0 $vdd 1.0 \
         [dict get $state RCT] $tolerance]
     set state [dict create PGC $PGC RCT $RCT]
-    Ratio $context $devices mns $RCT $sd 0.0 mp $PGC $sd $vdd
+    set sink [expr {[I $context $devices mns $RCT $sd 0.0] + [lindex [GateLoad $context $devices $sd $vdd] 0]}]
+    expr {max($sink, 1e-30) / max([I $context $devices mp $PGC $sd $vdd], 1e-30)}
+}
+
+# Current that the gates on SD draw from it: the capacitor MC and the common-source stack
+# MN1 with their sources on VSS, and the pull-up stack from VDD down to SU. Every MN1 unit is
+# taken at the bottom unit's gate voltage with no V_DS. The detector holds SU near VSS while
+# the loop runs, so the pull-up stack is one long channel in saturation, whose potential
+# falls from VDD as V_P (1 - sqrt(1 - x)) along it; at ff_hot ngspice put the seven inner
+# nodes within 14 mV of that profile. A unit whose source lies below SD (V_GS above 0,
+# outside the gate law) is left out, as is MI, whose gate overlaps SD on its source side.
+# Returns the sum, then MC, MN1 and the pull-ups.
+proc ::ketsi::size::ctat::GateLoad {context devices sd vdd} {
+    variable stacks
+    lassign [dict get $devices mc] device w l count
+    set capacitor [Gate $context $device $w $l $count $sd 0.0 0.0]
+    lassign [dict get $devices mn1] device w l
+    set common [Gate $context $device $w $l [dict get $stacks cs] $sd 0.0 0.0]
+    lassign [dict get $devices mpu] device w l
+    set units [dict get $stacks pullup]
+    set pinch [expr {max([dict get [Point $context $device $w $l $sd [expr {$vdd - 0.1}] $vdd] vp], 0.0)}]
+    set nodes {}
+    for {set k 0} {$k < $units} {incr k} {
+        lappend nodes [expr {$vdd - $pinch * (1.0 - sqrt(1.0 - $k / double($units)))}]
+    }
+    lappend nodes 0.0
+    set pullup 0.0
+    foreach source [lrange $nodes 0 end-1] drain [lrange $nodes 1 end] {
+        if {$source <= $sd} break
+        set pullup [expr {$pullup + [Gate $context $device $w $l 1 $sd $drain $source]}]
+    }
+    list [expr {$capacitor + $common + $pullup}] $capacitor $common $pullup
 }
 
 # Everything that the constraints and the prediction table need, once the loop has settled.
@@ -243,6 +280,7 @@ proc ::ketsi::size::ctat::Finish {model sizing context devices rc current SD cor
     set pullup [{*}$I mpu $SD $SU $vdd]
     set leak [Injector $context $devices $SU $SD $vdd]
     set core [expr {$i1 + $i2 + $current + $pullup + $leak}]
+    lassign [GateLoad $context $devices $SD $vdd] gate gate_mc gate_cs gate_pu
     if {$light} {
         return [dict create running 1 light 1 corner $corner vdd $vdd temp [dict get $context temp] \
             loop $current i1 $i1 i2 $i2 i4 $i4 pullup $pullup leak $leak core $core \
@@ -289,17 +327,24 @@ proc ::ketsi::size::ctat::Finish {model sizing context devices rc current SD cor
     set gp1 [expr {-[Derivative [list {*}$I mp1 @ @ $vdd] $PGC $step] + [Derivative [list {*}$I mn1 $SD @ 0.0] $PGC $step]}]
     set k2 [expr {-[Derivative [list {*}$I mp @ $SD $vdd] $PGC $step]}]
     set k3 [expr {-[Derivative [list {*}$I mp @ $RCT $vdd] $PGC $step]}]
-    set gsd [expr {-[Derivative [list {*}$I mp $PGC @ $vdd] $SD $step] + [Derivative [list {*}$I mns $RCT @ 0.0] $SD $step]}]
+    set ggate [Derivative [list ::ketsi::size::ctat::GateSum $context $devices @ $vdd] $SD $step]
+    set gsd [expr {-[Derivative [list {*}$I mp $PGC @ $vdd] $SD $step] + [Derivative [list {*}$I mns $RCT @ 0.0] $SD $step]
+        + $ggate}]
     set grct [expr {1.0 / $rc - [Derivative [list {*}$I mp $PGC @ $vdd] $RCT $step]}]
 
     set point [dict create running 1 light 0 corner $corner vdd $vdd temp [dict get $context temp] phit $phit \
         loop $current i1 $i1 i2 $i2 i4 $i4 pullup $pullup leak $leak drive $drive core $core \
         PGC $PGC SD $SD RCT $RCT SU $SU dead_su $dead trip_su $trip rc $rc \
         gm1 $gm1 gms $gms gp1 $gp1 k2 $k2 k3 $k3 gsd $gsd grct $grct gain [expr {$gms * $rc}] \
-        vgs_mv [expr {$RCT * 1e3}] margins $margins edges $edges]
+        vgs_mv [expr {$RCT * 1e3}] margins $margins edges $edges \
+        gate $gate gate_mc $gate_mc gate_cs $gate_cs gate_pu $gate_pu ggate $ggate]
     dict set point vt_shift [expr {[dict get $points MNS vt0] - [Reference $model]}]
     dict set point latch [Latch $context $devices $rc $vdd $SD]
     return $point
+}
+
+proc ::ketsi::size::ctat::GateSum {context devices sd vdd} {
+    lindex [GateLoad $context $devices $sd $vdd] 0
 }
 
 # dI/dV of a command with @ for V, by a central difference
@@ -520,6 +565,11 @@ proc ::ketsi::size::ctat::Shortfalls {point corner} {
     if {[dict get $point drive] > $drive_share * $current} {
         lappend found [list startup_drive "" $corner [expr {[dict get $point drive] / $current}] $drive_share]
     }
+    variable gate_corners
+    set share [expr {abs([dict get $point gate]) / $current}]
+    if {$corner in $gate_corners && $share > $gate_share} {
+        lappend found [list gate_share "" $corner $share $gate_share]
+    }
     set rct [dict get $point RCT]
     if {$rct < 2.0 * $rct_floor} {
         lappend found [list rct_low "" $corner $rct [expr {2.0 * $rct_floor}]]
@@ -640,6 +690,7 @@ proc ::ketsi::size::ctat::describe {shortfall} {
         startup_drive {return [format "injector current in the dead state at %s, %.1f times I_C against %.0f" $corner $figure $limit]}
         rct_low - rct_high {return [format "V(RCT) at %s, %.0f mV against %.0f mV" $corner [expr {$figure * 1e3}] [expr {$limit * 1e3}]]}
         area {return [format "area %.0f um2 against %.0f um2" $figure $limit]}
+        gate_share {return [format "gate current into SD at %s, %.2f %% of I_C against %.0f %%" $corner [expr {$figure * 100}] [expr {$limit * 100}]]}
         running {return "no running operating point at $corner"}
     }
     ::ketsi::fail "unknown constraint '$constraint'"
@@ -669,7 +720,13 @@ proc ::ketsi::size::ctat::figures {result} {
             startup_pct [expr {100.0 * [dict get $point leak] / $current}] \
             slew_us [expr {[dict get $point slew] * 1e6}] \
             drive_ratio [expr {[dict get $point drive] / $current}] \
-            return_us [expr {[dict get $point return] * 1e6}]]
+            return_us [expr {[dict get $point return] * 1e6}] \
+            gate_na [expr {[dict get $point gate] * 1e9}] \
+            gate_mc_na [expr {[dict get $point gate_mc] * 1e9}] \
+            gate_cs_na [expr {[dict get $point gate_cs] * 1e9}] \
+            gate_pu_na [expr {[dict get $point gate_pu] * 1e9}] \
+            gate_pct [expr {100.0 * abs([dict get $point gate]) / $current}] \
+            gate_ns [expr {[dict get $point ggate] * 1e9}]]
         dict set table $corner [dict merge [loop_figures $result $corner $point i4] $own [margin_figures $point]]
     }
     return $table
@@ -691,6 +748,12 @@ proc ::ketsi::size::ctat::table {result} {
         v_sd_mv          "V(SD) (mV)"
         v_pgc_mv         "V(PGC) (mV)"
         gain             "loop gain g_m R_C"
+        gain_lf          "loop gain at 1 Hz"
+        gate_mc_na       "gate current, MC (nA)"
+        gate_cs_na       "gate current, MN1 (nA)"
+        gate_pu_na       "gate current, pull-ups (nA)"
+        gate_pct         "gate current into SD (% of I_C)"
+        gate_ns          "gate conductance on SD (nS)"
         ugf_khz          "unity-gain frequency (kHz)"
         phase_margin_deg "phase margin (deg)"
         latch            "I(MNS)/I(MP2) above the point"
