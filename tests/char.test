@@ -279,6 +279,54 @@ test char-plan-temps {--temps keeps the grid's temperatures that it names, in ev
     list [dict get $gmid lists temps] [dict get $holdout lists temps] [dict get $slope lists temps]
 } -result {{-40 125} 60 {-40 60 125}}
 
+test char-plan-gate {the gate bench runs each device at each corner, every run with the sixteen slots of the grid} -body {
+    set settings [::ketsi::char::parse_options --out [file join $scratch plan] --jobs 1 --benches gate]
+    set grid [::ketsi::char::read_grid [file join $root char grid.tcl]]
+    set runs [::ketsi::char::plan_gate $settings $grid]
+    set slots [concat [dict get $grid gate_fit_geometries] [dict get $grid gate_holdout_geometries]]
+    set problems {}
+    foreach run $runs {
+        set name [dict get $run name]
+        set drawn [lmap k [::ketsi::char::points 16] {
+            list [string trimright [dict get $run params w$k] u] [string trimright [dict get $run params l$k] u]
+        }]
+        if {$drawn ne $slots || [dict size [dict get $run params]] != 32} {
+            lappend problems "$name draws $drawn"
+        }
+        foreach output [dict get $run outputs] {
+            set paths [lsort -unique [lmap table [dict get $output tables] {dict get $table path}]]
+            if {[llength [dict get $output tables]] != 16 || [llength $paths] != 16} {
+                lappend problems "$name [dict get $output file] writes [llength $paths] tables"
+            }
+        }
+    }
+    list [llength $runs] [lsort -unique [lmap run $runs {dict get $run device}]] \
+        [lsort -unique [lmap run $runs {dict get $run corner}]] \
+        [lsort -unique [lmap run $runs {llength [dict get $run outputs]}]] $problems
+} -result {10 {sg13_lv_nmos sg13_lv_pmos} {mos_ff mos_fs mos_sf mos_ss mos_tt} 80 {}}
+
+test char-plan-gate-polarity {a PMOS run sweeps its gate and drain below the source, an NMOS run above it} -body {
+    set settings [::ketsi::char::parse_options --out [file join $scratch plan] --jobs 1 --benches gate --corners mos_tt]
+    set grid [::ketsi::char::read_grid [file join $root char grid.tcl]]
+    set found {}
+    foreach run [::ketsi::char::plan_gate $settings $grid] {
+        set output [lindex [dict get $run outputs] end]
+        set header [dict get [lindex [dict get $output tables] 0] header]
+        lappend found [dict get $run device] [dict get $run deck] [dict get $run values] \
+            [lsort -unique [lmap vd [dict get $run lists vds] {expr {$vd > 0 ? "above" : $vd < 0 ? "below" : "zero"}}]] \
+            [dict get $output scale] [dict get $output rows] [dict get $header polarity]
+    }
+    return $found
+} -result {sg13_lv_nmos gate_nmos {sweep_start 0 sweep_stop 1.32 sweep_step 0.02} {above zero} {0 1.32 0.02} 67 n sg13_lv_pmos gate_pmos {sweep_start 0 sweep_stop -1.32 sweep_step -0.02} {below zero} {0 -1.32 -0.02} 67 p}
+
+test char-plan-gate-slots {a grid with other than sixteen gate geometries fails} -body {
+    set settings [::ketsi::char::parse_options --out [file join $scratch plan] --jobs 1 --benches gate]
+    set grid [::ketsi::char::read_grid [file join $root char grid.tcl]]
+    set short [dict replace $grid gate_holdout_geometries [lrange [dict get $grid gate_holdout_geometries] 1 end]]
+    set long [dict replace $grid gate_fit_geometries [concat [dict get $grid gate_fit_geometries] {{5 5}}]]
+    list [errorOf {::ketsi::char::plan_gate $settings $short}] [errorOf {::ketsi::char::plan_gate $settings $long}]
+} -result {{1 KETSI {the grid gives 15 gate geometries, the bench has 16}} {1 KETSI {the grid gives 17 gate geometries, the bench has 16}}}
+
 test char-bad-temps {a temperature that is not a number is a user error} -body {
     lindex [characterise --temps -40,cold --out [file join $scratch bad]] 2
 } -result {--temps needs temperatures in degrees C, not 'cold'}

@@ -35,6 +35,28 @@ test cli-device {a device at a hand point prints its figures} -body {
     list $status [regexp {gm_id   = 21.479} $output] [regexp {if      = 3\n} $output]
 } -result {0 1 1}
 
+test cli-device-gate {a device prints its gate current and its split after its drain current} -body {
+    # 0.4 of 2 pA in the channel, 0.6 of it to the drain, -0.2 pA on the drain edge
+    lassign [ketsi device $hand sg13_lv_nmos mos_tt --w 2 --l 1 --temp 27 --vg 0.5 --vd 1.0 --vs 0 --vb 0] status output
+    list $status [regexp {\nig      = 6e-13\nig_s    = 3.2e-13\nig_d    = 2.8e-13\nig_b    = 0\nif      = } $output] \
+        [regexp {^id      = } $output]
+} -result {0 1 1}
+
+test cli-device-gate-pmos {a PMOS at the mirrored point prints the gate currents negated} -body {
+    lassign [ketsi device $hand sg13_lv_pmos mos_tt --w 2 --l 1 --temp 27 --vg -0.5 --vd -1.0 --vs 0 --vb 0] status output
+    list $status [regexp {\nig      = -6e-13\nig_s    = -3.2e-13\nig_d    = -2.8e-13\nig_b    = 0\n} $output]
+} -result {0 1}
+
+test cli-device-gate-off {a device with its gate below its source still prints its drain current} -body {
+    lassign [ketsi device $hand sg13_lv_nmos mos_tt --w 1 --l 1 --temp 27 --vg 0.1 --vd 1.0 --vs 0.2 --vb 0] status output
+    list $status [regexp {^id      = } $output]
+} -result {0 1}
+
+test cli-device-model {the project's model file answers a device query} -body {
+    lassign [ketsi device [file join $root model sg13g2.tcl] sg13_lv_nmos mos_tt {*}$point] status output
+    list $status [regexp {^id      = } $output]
+} -result {0 1}
+
 test cli-resistor {a resistor prints its value} -body {
     lassign [ketsi resistor $hand rppd res_typ --w 0.5 --l 62.5 --temp 125] status output
     list $status [regexp {r       = 32911.4} $output]

@@ -193,6 +193,106 @@ test slope-row-round-trip {a row written and read back holds the same figures} -
     dict remove [dict get $read $device] line
 } -result {dv -1.2 hot 2.0}
 
+# gate-current rows
+
+set gateHot sg13_lv_nmos_mos_ss_w0.75_l10_t125_vgs0.2_vds0.6
+set gateCold sg13_lv_pmos_mos_ff_w4_l4_t-25_vgs0.3_vds0
+set gateRoom sg13_lv_nmos_mos_tt_w2_l5_t27_vgs0.8_vds0.1
+set gateLimit $::ketsi::proof::gate_limit
+set gateWork [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ketsi-pending-gate-[pid]]
+file mkdir $gateWork
+
+proc gateListed {} {
+    ::ketsi::pending::read_gate [file join $::cases pending_gate]
+}
+
+proc gateFindings {results} {
+    dict get [::ketsi::pending::judge_gate [gateListed] $results $::gateLimit] findings
+}
+
+test gate-read {gate rows are read with their error, other rows left alone} -body {
+    gateListed
+} -result [list $gateHot {error 31.4 line 3} $gateCold {error -24.0 line 4}]
+
+foreach {kind reason} {
+    sign {I_G 31.4 %} percent {I_G +31.4%} label {I_D +31.4 %} figure {I_G +31 %}
+    extra {I_G +31.4 %, I_D -2.0 %} empty {}
+} {
+    test gate-read-garbled-$kind "a gate reason with a fault of kind $kind fails" -body {
+        set path [file join $gateWork garbled_$kind]
+        ::ketsi::write_text $path "# a garbled row\nketsi:gate:$gateHot $reason\n"
+        ::ketsi::pending::read_gate $path
+    } -returnCodes error -errorCode KETSI -match glob \
+        -result "*garbled_$kind line 2: reason of ketsi:gate:$gateHot is not 'I_G +x.x %' but '$reason'"
+}
+
+test gate-read-wildcard {a gate row with a wildcard is refused} -body {
+    ::ketsi::pending::read_gate [file join $cases pending_gate_wildcard]
+} -returnCodes error -errorCode KETSI -match glob \
+    -result {*pending_gate_wildcard line 2: wildcards are not allowed in the project's own rows ('ketsi:gate:sg13_lv_nmos_mos_ss_\*')*}
+
+test gate-read-twice {a gate point listed twice fails} -body {
+    set path [file join $gateWork twice]
+    ::ketsi::write_text $path "ketsi:gate:$gateHot I_G +31.4 %\nketsi:gate:$gateHot I_G +31.0 %\n"
+    ::ketsi::pending::read_gate $path
+} -returnCodes error -errorCode KETSI -match glob -result "*twice line 2: $gateHot is listed twice (first on line 1)"
+
+test gate-judge-good {listed misses at their records and an unlisted landing give no finding} -body {
+    ::ketsi::pending::judge_gate [gateListed] [list $gateHot 31.4 $gateCold -24.0 $gateRoom 5.0] $gateLimit
+} -result [list landed [list $gateRoom] misses [list $gateHot $gateCold] findings {}]
+
+test gate-judge-limit {the limit is 20 %: 19.99 % and -20.0 % land, 20.01 % and -20.01 % miss} -body {
+    set result [::ketsi::pending::judge_gate {} {a 19.99 b -20.0 c 20.01 d -20.01} $gateLimit]
+    list $gateLimit [dict get $result landed] [dict get $result misses]
+} -result {20.0 {a b} {c d}}
+
+test gate-judge-unlisted {an unlisted miss is a finding that gives its row} -body {
+    ::ketsi::pending::judge_gate {} [list $gateRoom 25.04] $gateLimit
+} -result [list landed {} misses [list $gateRoom] \
+    findings [list "unlisted miss $gateRoom; list it as: ketsi:gate:$gateRoom I_G +25.0 %"]]
+
+test gate-judge-not-grown {a miss equal to its record after rounding, in either sign, is not a finding} -body {
+    lmap pair [list {31.44 -24.04} {-31.4 24.0} {31.35 -23.96}] {
+        lassign $pair hot cold
+        gateFindings [list $gateHot $hot $gateCold $cold]
+    }
+} -result {{} {} {}}
+
+test gate-judge-grown {a miss past its record after rounding is a finding} -body {
+    gateFindings [list $gateHot 31.46 $gateCold -24.06]
+} -result [list "$gateHot has grown from 31.4 % to 31.5 %" "$gateCold has grown from 24.0 % to 24.1 %"]
+
+test gate-judge-landing {a listed point that lands is a finding} -body {
+    gateFindings [list $gateHot 12.0 $gateCold -24.0]
+} -result [list "$gateHot now lands with I_G +12.0 %; remove its row"]
+
+test gate-judge-stale {a listed point that is not judged is a finding} -body {
+    gateFindings [list $gateHot 31.4]
+} -result [list "$gateCold is listed but is not a judged gate-current point"]
+
+test gate-judge-nan {an error that is not a number fails} -body {
+    ::ketsi::pending::judge_gate {} {x nan} $gateLimit
+} -returnCodes error -errorCode KETSI -result {error of gate-current point x is 'nan', which is not a number}
+
+test gate-row-format {a gate row pads its key to the column of the reason} -body {
+    ::ketsi::pending::gate_row nmos_point 31.44
+} -result "ketsi:gate:nmos_point                    I_G +31.4 %"
+
+test gate-row-bad {a point with a wildcard or an error that is not a number is not a row} -body {
+    list [catch {::ketsi::pending::gate_row nmos_* 31.4} first] $first \
+        [catch {::ketsi::pending::gate_row nmos_point inf} second] $second
+} -result {1 {'nmos_*' is not a name for a gate-current point} 1 {error of gate-current point nmos_point is 'inf', which is not a number}}
+
+test gate-row-round-trip {rows written and read back hold the same figures and judge clean} -body {
+    set path [file join $gateWork round_trip]
+    ::ketsi::write_text $path [join [list [::ketsi::pending::gate_row $gateHot 31.44] \
+        [::ketsi::pending::gate_row $gateCold -24.04]] \n]\n
+    set read [::ketsi::pending::read_gate $path]
+    list $read [dict get [::ketsi::pending::judge_gate $read [list $gateHot 31.44 $gateCold -24.04] $gateLimit] findings]
+} -result [list [list $gateHot {error 31.4 line 1} $gateCold {error -24.0 line 2}] {}]
+
+file delete -force $gateWork
+
 # cleanupTests clears the counts, so read them first
 set failed $::tcltest::numTests(Failed)
 cleanupTests
