@@ -100,7 +100,8 @@ model:
 # held-out proof of the committed model; its plot is committed in doc/
 check-model:
 	bin/ketsi check model --model model/sg13g2.tcl --char build/char --pending signoff/pending \
-		--table build/check/model.txt --slope-table build/check/slope.txt --plot build/check/model_gmid.svg
+		--table build/check/model.txt --slope-table build/check/slope.txt --gate-table build/check/gate.txt \
+		--plot build/check/model_gmid.svg
 	cmp build/check/model_gmid.svg doc/model_gmid.svg
 
 # The sizing written again from the committed model must equal the committed file, and every

@@ -268,6 +268,34 @@ Their results are in doc/iref_ptat.md and doc/iref_ctat.md.
        locked corners the return took at most 15.8 us except from R_C near
        VSS at ff_hot, 22.7 us, which stands as
        ``iref:spec:ctat_return/schematic`` (commit c3f82a6).
+   * - R5.1
+     - The plan blamed the eight pull-up gates for the CTAT line miss, but
+       the MOS capacitor MC leaks most: 0.54, 2.2 and 8.0 nA from SD at
+       ss_cold, tt and ff_hot (schematic of b3194ed), against 0.3 to 2.4 nA
+       for the pull-ups at ff_hot. With an ideal 10 pF in its place the loop
+       gain at ff_hot went from 12.1 to 33.4. ketsi had no gate current and
+       put that gain at 48.
+     - high
+     - ketsi carries a gate-current law with its split to source and drain,
+       fitted from a gate bench and proved at held-out geometries within
+       20 % above 1 pA (doc/model.md, Gate current). The CTAT sizer counts
+       the gate currents of MC, MN1 and the pull-up stack in the balance at
+       SD, in the conductance at SD and so in the loop gain, in the line
+       figure and in the summing ratio, and holds the net gate current into
+       SD within 1 % of I_C at ff_hot and ff_hot_lv_rwcs as a hard
+       constraint, printed at every corner. The PTAT sizer counts the gate
+       currents on its cascode bias nodes.
+     - ``benches/iref/ctat_gate.sch`` meters each gate group on SD with its
+       own 0 V source at the nine corners (``make ctat-gate``), and a study
+       copy of the cell with MC as an ideal capacitor runs ctat_dc,
+       ctat_supply and ctat_loop (``make ctat-gate-ideal``). doc/iref_ctat.md
+       sets ketsi's currents and loop gain beside both. The MC of the
+       committed sizing still holds the gate current into SD above 1 % of
+       I_C at ff_hot_lv_rwcs, listed as
+       ``ketsi:miss:size_ctat_gate_share_ff_hot_lv_rwcs``. tests/gate.test
+       holds the law against hand values and recovers a synthetic law
+       through the fit, and tests/size_ctat.test holds the constraint just
+       past and just inside 1 %.
    * - R5.4
      - sum_temp, whose tables feed the summing ratio, fell back to a
        transient operating point at ss, -40 °C, res_bcs with 16 units of MC

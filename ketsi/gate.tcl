@@ -8,6 +8,12 @@
 # the channel part goes to the drain by the share s(V_GS, V_DS) and to the source by the
 # rest, and each overlap current to its own terminal. The kit sends at most 1e-8 of the
 # gate current to the bulk over the grid, so the law sends none there.
+#
+# Below about 0.3 V the NMOS density does not follow W and L as these three terms do (the
+# narrow and short devices' thresholds move it), so the law carries at each fit geometry
+# the logarithm of what the bench measured at V_DS = 0 over what the terms give, and takes
+# it between the fit geometries bilinearly in ln W and ln L. The fit geometries must form a
+# full grid of widths and lengths.
 
 namespace eval ::ketsi::gate {
     # curves in asinh(J / scale), so that a density that spans decades and may change
@@ -21,9 +27,11 @@ namespace eval ::ketsi::gate {
     # the fit fails if the bulk takes more than this share of the gate current anywhere
     variable bulk_limit 1e-3
 
-    # evaluated curves of a record at a temperature
+    # evaluated curves of a record at a temperature, and of a geometry there
     variable cache
     array set cache {}
+    variable geometry
+    array set geometry {}
 }
 
 # asinh is not among Tcl's functions
@@ -31,7 +39,8 @@ proc ::ketsi::gate::Asinh {x} {
     expr {$x >= 0 ? log($x + sqrt($x * $x + 1.0)) : -log(-$x + sqrt($x * $x + 1.0))}
 }
 
-# Curves: shape-preserving cubics with their tangents taken once
+# Curves: shape-preserving cubics with their tangents taken once, kept as nodes, values,
+# tangents and the cubic of each segment in powers of its own t
 
 proc ::ketsi::gate::curve {xs ys} {
     set count [llength $xs]
@@ -55,19 +64,30 @@ proc ::ketsi::gate::curve {xs ys} {
         }
     }
     lappend tangents [lindex $secants end]
-    list $xs $ys $tangents
+    set segments {}
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set h [lindex $widths $k]
+        set y0 [lindex $ys $k]
+        set y1 [lindex $ys $k+1]
+        set m0 [expr {[lindex $tangents $k] * $h}]
+        set m1 [expr {[lindex $tangents $k+1] * $h}]
+        lappend segments [list [lindex $xs $k] $h $y0 $m0 [expr {3.0 * ($y1 - $y0) - 2.0 * $m0 - $m1}] \
+            [expr {2.0 * ($y0 - $y1) + $m0 + $m1}]]
+    }
+    list $xs $ys $tangents $segments
 }
 
 proc ::ketsi::gate::at {curve x} {
-    lassign $curve xs ys tangents
-    set k [expr {max(0, min([lsearch -bisect -real $xs $x], [llength $xs] - 2))}]
-    set x0 [lindex $xs $k]
-    set h [expr {[lindex $xs $k+1] - $x0}]
+    set xs [lindex $curve 0]
+    set k [lsearch -bisect -real $xs $x]
+    if {$k < 0} {
+        set k 0
+    } elseif {$k > [llength $xs] - 2} {
+        set k [expr {[llength $xs] - 2}]
+    }
+    lassign [lindex $curve 3 $k] x0 h a b c d
     set t [expr {($x - $x0) / $h}]
-    set m0 [expr {[lindex $tangents $k] * $h}]
-    set m1 [expr {[lindex $tangents $k+1] * $h}]
-    expr {(2*$t**3 - 3*$t**2 + 1) * [lindex $ys $k] + ($t**3 - 2*$t**2 + $t) * $m0
-        + (-2*$t**3 + 3*$t**2) * [lindex $ys $k+1] + ($t**3 - $t**2) * $m1}
+    expr {$a + $t * ($b + $t * ($c + $t * $d))}
 }
 
 # Nodes of the overlap curve: the drain steps of the bench below zero, zero, and the
@@ -193,6 +213,21 @@ proc ::ketsi::gate::Nodes {tables geometries drains temp} {
     set area_curve [curve $channel_nodes [lmap value $area {Asinh [expr {$value / $scale}]}]]
     set edge_curve [curve $channel_nodes [lmap value $edge {Asinh [expr {$value / $scale}]}]]
 
+    # what the measured current at V_DS = 0 is over the three terms, at each fit geometry
+    set correction {}
+    foreach geometry $geometries {
+        lassign $geometry w l
+        foreach v $channel_nodes a $area c $edge edge_overlap $overlap_above {
+            set measured [lindex [Sample [dict get $rows $geometry 0] "$w/$l" $v] 0]
+            set law [expr {$w * $l * $a + $l * $c + 2.0 * $w * $edge_overlap}]
+            if {$measured > 1e-15 && $law > 1e-15} {
+                lappend correction [expr {log($measured / $law)}]
+            } else {
+                lappend correction 0.0
+            }
+        }
+    }
+
     # the ratio and drain share of the channel part against V_DS
     set ratio {}
     set share {}
@@ -220,7 +255,7 @@ proc ::ketsi::gate::Nodes {tables geometries drains temp} {
             lappend share [expr {[lindex [::ketsi::fit::solve $drain_basis $drain_targets] 0] / $r}]
         }
     }
-    dict create area $area edge $edge overlap $beta ratio $ratio share $share
+    dict create area $area edge $edge overlap $beta ratio $ratio share $share correction $correction
 }
 
 # One device and corner: the node values at each fit temperature, then a parabola in T at
@@ -228,6 +263,21 @@ proc ::ketsi::gate::Nodes {tables geometries drains temp} {
 proc ::ketsi::gate::fit {entries grid device corner} {
     variable scale
     set geometries [dict get $grid gate_fit_geometries]
+    set widths [lsort -real -unique [lmap g $geometries {lindex $g 0}]]
+    set lengths [lsort -real -unique [lmap g $geometries {lindex $g 1}]]
+    set ordered {}
+    foreach w $widths {
+        foreach l $lengths {
+            if {[lsearch -exact $geometries [list $w $l]] < 0} {
+                ::ketsi::fail "the gate fit geometries are not a full grid of widths and lengths: $w/$l is missing"
+            }
+            lappend ordered [list $w $l]
+        }
+    }
+    if {[llength $ordered] != [llength $geometries]} {
+        ::ketsi::fail "the gate fit geometries name a geometry twice"
+    }
+    set geometries $ordered
     set drains [lmap vds [dict get $grid gate_vds] {if {$vds == 0} continue; set vds}]
     set temps [dict get $grid fit_temps]
     set selected [::ketsi::fit::select $entries gate $device $corner {w l}]
@@ -242,7 +292,7 @@ proc ::ketsi::gate::fit {entries grid device corner} {
     }
     set reference 27.0
     set record [dict create]
-    foreach name {area edge overlap ratio share} {
+    foreach name {area edge overlap ratio share correction} {
         set logarithmic [expr {$name in {area edge overlap}}]
         set count [llength [dict get $at [lindex $temps 0] $name]]
         set laws {}
@@ -256,8 +306,8 @@ proc ::ketsi::gate::fit {entries grid device corner} {
         }
         dict set record $name $laws
     }
-    set widths [lmap g $geometries {lindex $g 0}]
-    set lengths [lmap g $geometries {lindex $g 1}]
+    dict set record widths $widths
+    dict set record lengths $lengths
     dict set record range [dict create \
         w [list [tcl::mathfunc::min {*}$widths] [tcl::mathfunc::max {*}$widths]] \
         l [list [tcl::mathfunc::min {*}$lengths] [tcl::mathfunc::max {*}$lengths]] \
@@ -275,8 +325,10 @@ proc ::ketsi::gate::text {device corner record} {
         "    range \{[dict get $record range]\}" \
         "    channel_nodes \{$channel_nodes\}" \
         "    ratio_nodes \{$ratio_nodes\}" \
-        "    drains \{[dict get $record drains]\}"]
-    foreach name {area edge overlap ratio share} {
+        "    drains \{[dict get $record drains]\}" \
+        "    widths \{[dict get $record widths]\}" \
+        "    lengths \{[dict get $record lengths]\}"]
+    foreach name {area edge overlap ratio share correction} {
         lappend lines "    $name \{[dict get $record $name]\}"
     }
     lappend lines "\}"
@@ -289,7 +341,7 @@ proc ::ketsi::gate::text {device corner record} {
 proc ::ketsi::gate::Local {record temp} {
     set delta [expr {$temp - 27.0}]
     set values {}
-    foreach name {area edge overlap ratio share} {
+    foreach name {area edge overlap ratio share correction} {
         set list {}
         foreach {value slope curvature} [dict get $record $name] {
             lappend list [expr {$value + ($slope + $curvature * $delta) * $delta}]
@@ -302,7 +354,14 @@ proc ::ketsi::gate::Local {record temp} {
         area [curve $channel [dict get $values area]] \
         edge [curve $channel [dict get $values edge]] \
         overlap [curve [overlap_nodes [dict get $record drains] $channel] [dict get $values overlap]] \
-        ratio_nodes [dict get $record ratio_nodes] ratios {} shares {}]
+        ratio_nodes [dict get $record ratio_nodes] ratios {} shares {} \
+        widths [lmap w [dict get $record widths] {expr {log($w)}}] \
+        lengths [lmap l [dict get $record lengths] {expr {log($l)}}] corrections {}]
+    set count [llength $channel]
+    set corrections [dict get $values correction]
+    for {set k 0} {$k < [llength $corrections]} {incr k $count} {
+        dict lappend local corrections [curve $channel [lrange $corrections $k [expr {$k + $count - 1}]]]
+    }
     set per [llength [dict get $record drains]]
     set k 0
     foreach v [dict get $record ratio_nodes] {
@@ -347,26 +406,66 @@ proc ::ketsi::gate::Plane {nodes curves vgs vds} {
     expr {(1.0 - $t) * [at [lindex $curves $k] $vds] + $t * [at [lindex $curves $k+1] $vds]}
 }
 
-# Gate, source and drain currents in NMOS sense at V_GS and V_DS >= 0
+# Gate, source and drain currents in NMOS sense at V_GS and V_DS >= 0. The curves of a
+# temperature and the correction curve of a geometry are kept, because the sizers ask for a
+# few devices at many voltages.
 proc ::ketsi::gate::evaluate {record tag w l temp vgs vds} {
     variable cache
+    variable geometry
     set key [list $tag $temp]
     if {![info exists cache($key)]} {
         if {[array size cache] > 2000} {
             array unset cache
+            array unset geometry
         }
         set cache($key) [Local $record $temp]
     }
     set local $cache($key)
+    set shape [list $tag $temp $w $l]
+    if {![info exists geometry($shape)]} {
+        set geometry($shape) [Correction $local $w $l]
+    }
     set a [Density [dict get $local area] $vgs]
     set c [Density [dict get $local edge] $vgs]
-    set nodes [dict get $local ratio_nodes]
-    set ratio [Plane $nodes [dict get $local ratios] $vgs $vds]
-    set share [Plane $nodes [dict get $local shares] $vgs $vds]
-    set channel [expr {$ratio * ($w * $l * $a + $l * $c)}]
     set source_edge [expr {$w * [Overlap [dict get $local overlap] $vgs]}]
-    set drain_edge [expr {$w * [Overlap [dict get $local overlap] [expr {$vgs - $vds}]]}]
-    set source [expr {(1.0 - $share) * $channel + $source_edge}]
-    set drain [expr {$share * $channel + $drain_edge}]
+    if {$vds == 0.0} {
+        set ratio 1.0
+        set share 0.5
+        set drain_edge $source_edge
+    } else {
+        set nodes [dict get $local ratio_nodes]
+        set ratio [Plane $nodes [dict get $local ratios] $vgs $vds]
+        set share [Plane $nodes [dict get $local shares] $vgs $vds]
+        set drain_edge [expr {$w * [Overlap [dict get $local overlap] [expr {$vgs - $vds}]]}]
+    }
+    set channel [expr {$ratio * ($w * $l * $a + $l * $c)}]
+    set curve $geometry($shape)
+    set factor [expr {exp([at $curve [expr {max($vgs, [lindex $curve 0 0])}]])}]
+    set source [expr {$factor * ((1.0 - $share) * $channel + $source_edge)}]
+    set drain [expr {$factor * ($share * $channel + $drain_edge)}]
     list [expr {$source + $drain}] $source $drain
+}
+
+# ln of the correction of a geometry against V_GS, as one curve on the channel nodes: the
+# fit geometries' values taken bilinearly in ln W and ln L; held below the first node
+proc ::ketsi::gate::Correction {local w l} {
+    set widths [dict get $local widths]
+    set lengths [dict get $local lengths]
+    set corrections [dict get $local corrections]
+    set x [expr {log($w)}]
+    set y [expr {log($l)}]
+    set i [expr {max(0, min([lsearch -bisect -real $widths $x], [llength $widths] - 2))}]
+    set j [expr {max(0, min([lsearch -bisect -real $lengths $y], [llength $lengths] - 2))}]
+    set fx [expr {($x - [lindex $widths $i]) / ([lindex $widths $i+1] - [lindex $widths $i])}]
+    set fy [expr {($y - [lindex $lengths $j]) / ([lindex $lengths $j+1] - [lindex $lengths $j])}]
+    set per [llength $lengths]
+    set nodes [lindex $corrections 0 0]
+    set values [lrepeat [llength $nodes] 0.0]
+    foreach di {0 1} wx [list [expr {1.0 - $fx}] $fx] {
+        foreach dj {0 1} wy [list [expr {1.0 - $fy}] $fy] {
+            set ys [lindex $corrections [expr {($i + $di) * $per + $j + $dj}] 1]
+            set values [lmap value $values y $ys {expr {$value + $wx * $wy * $y}}]
+        }
+    }
+    curve $nodes $values
 }

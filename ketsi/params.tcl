@@ -187,13 +187,13 @@ proc ::ketsi::params::Gate {device corner body} {
         ::ketsi::fail "gate current of $device at $corner is given twice"
     }
     set what "gate current of $device at $corner"
-    keys $what $body {range channel_nodes ratio_nodes drains area edge overlap ratio share}
+    keys $what $body {range channel_nodes ratio_nodes drains widths lengths area edge overlap ratio share correction}
     set record [dict create range [ranges $what [dict get $body range] $gate_ranges]]
-    foreach name {channel_nodes ratio_nodes drains area edge overlap ratio share} {
+    foreach name {channel_nodes ratio_nodes drains widths lengths area edge overlap ratio share correction} {
         set values [lmap value [dict get $body $name] {number "$name of $what" $value}]
         dict set record $name $values
     }
-    foreach name {channel_nodes ratio_nodes drains} {
+    foreach name {channel_nodes ratio_nodes drains widths lengths} {
         set values [dict get $record $name]
         if {[llength $values] < 2 || [lindex $values 0] <= 0} {
             ::ketsi::fail "$name of $what must hold at least two positive voltages"
@@ -207,8 +207,9 @@ proc ::ketsi::params::Gate {device corner body} {
     set channel [llength [dict get $record channel_nodes]]
     set drains [llength [dict get $record drains]]
     set plane [expr {[llength [dict get $record ratio_nodes]] * $drains}]
+    set grid [expr {[llength [dict get $record widths]] * [llength [dict get $record lengths]]}]
     foreach {name count} [list area $channel edge $channel overlap [expr {$channel + $drains + 1}] \
-            ratio $plane share $plane] {
+            ratio $plane share $plane correction [expr {$grid * $channel}]] {
         if {[llength [dict get $record $name]] != 3 * $count} {
             ::ketsi::fail "$name of $what holds [llength [dict get $record $name]] values, not $count nodes of three"
         }

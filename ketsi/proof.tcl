@@ -712,21 +712,22 @@ proc ::ketsi::proof::gate_key {device corner w l temp vgs vds} {
     format "%s_%s_w%s_l%s_t%s_vgs%s_vds%s" $device $corner [expr {$w}] [expr {$l}] [expr {int($temp)}] $vgs $vds
 }
 
+# Without a grid every gate table of the folder is judged; with one, its held-out geometries
+# are, and each must be there.
 proc ::ketsi::proof::gate_points {model dir grid} {
     variable gate_temps
     variable gate_vgs
     variable gate_vds
     variable gate_limit
     variable gate_floor
-    set wanted [dict get $grid gate_holdout_geometries]
+    set wanted [expr {[dict exists $grid gate_holdout_geometries] ? [dict get $grid gate_holdout_geometries] : {}}]
     set found {}
     set points {}
     foreach entry [::ketsi::fit::index $dir] {
         lassign $entry path header
         if {[dict get $header bench] ne "gate"} continue
         set geometry [list [dict get $header w] [dict get $header l]]
-        if {[lsearch -exact -real -index 0 $wanted [lindex $geometry 0]] < 0} continue
-        set held 0
+        set held [expr {![dict exists $grid gate_holdout_geometries]}]
         foreach pair $wanted {
             if {[lindex $pair 0] == [lindex $geometry 0] && [lindex $pair 1] == [lindex $geometry 1]} {
                 set held 1

@@ -258,7 +258,7 @@ test char-plan-counts {run counts of the full grid} -body {
     set grid [::ketsi::char::read_grid [file join $root char grid.tcl]]
     set plan [::ketsi::char::plan $settings $grid]
     list [dict get $plan counts] [dict get $plan total]
-} -result {{gmid 200 holdout 110 slope 10 res 48 mc 24 cd 200 vds 200 vdsb 200} 992}
+} -result {{gmid 200 holdout 110 slope 10 gate 10 res 48 mc 24 cd 200 vds 200 vdsb 200} 1002}
 
 test char-plan-slope {a slope run holds the grid's geometries, and the NMOS the PTAT pair too, each as its squares} -body {
     set settings [::ketsi::char::parse_options --out [file join $scratch plan] --jobs 1 --benches slope]
@@ -367,6 +367,7 @@ set required {
     vdsb {bench kit device polarity corner w l length_unit temp gate ratio is vsb seed run units}
     holdout {bench kit device polarity corner w l length_unit temp mode vsb seed run units}
     slope {bench kit device polarity corner w l count length_unit temp vsb seed run units}
+    gate {bench kit device polarity corner w l length_unit temp vds seed run units}
     res {bench kit resistor corner set w l length_unit temp vres seed run units}
     mc {bench kit device polarity corner w l length_unit temp area samples seed run units}
 }
@@ -401,7 +402,7 @@ test char-kit-small {a small grid on the kit writes complete tables and an index
         }
     }
     list $count $problems
-} -result {{gmid 5 cd 5 vds 15 vdsb 15 holdout 108 slope 51 res 4 mc 4} {}}
+} -result {{gmid 5 cd 5 vds 15 vdsb 15 holdout 108 slope 51 gate 16 res 4 mc 4} {}}
 
 test char-kit-bias {the drain sweeps at V_DS = V_DD carry 0.1, 3 and 30 I_S, the common drain carries 3 I_S, at ff} -body {
     set problems {}

@@ -47,10 +47,10 @@ test cli-device-gate-pmos {a PMOS at the mirrored point prints the gate currents
     list $status [regexp {\nig      = -6e-13\nig_s    = -3.2e-13\nig_d    = -2.8e-13\nig_b    = 0\n} $output]
 } -result {0 1}
 
-test cli-device-gate-off {a device with its gate below its source still prints its drain current} -body {
+test cli-device-gate-off {a gate below its source lies outside the gate law, and the request is refused} -body {
     lassign [ketsi device $hand sg13_lv_nmos mos_tt --w 1 --l 1 --temp 27 --vg 0.1 --vd 1.0 --vs 0.2 --vb 0] status output
-    list $status [regexp {^id      = } $output]
-} -result {0 1}
+    list $status $output
+} -match glob -result {1 {ketsi: gate current: vgs = -0.1* is outside the fitted range 0.0 to 1.32 of sg13_lv_nmos at mos_tt}}
 
 test cli-device-model {the project's model file answers a device query} -body {
     lassign [ketsi device [file join $root model sg13g2.tcl] sg13_lv_nmos mos_tt {*}$point] status output

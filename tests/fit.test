@@ -222,7 +222,7 @@ test compare-word {a changed corner is reported} -body {
 
 test compare-lines {a different line count is reported} -body {
     ::ketsi::fit::compare $hand [variant lines "tnom 27\n" "tnom 27\n\n"] 1e-3
-} -match glob -result {{*model_hand.tcl has 37 lines, the fresh fit 38}}
+} -match glob -result {{*model_hand.tcl has 72 lines, the fresh fit 73}}
 
 test compare-comment {a changed comment is not a difference} -body {
     ::ketsi::fit::compare $hand [variant comment "not fitted to the kit" "fitted to nothing"] 1e-3

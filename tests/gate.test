@@ -149,47 +149,47 @@ test file-hand {the hand file holds both gate laws with their nodes} -body {
 test file-count {an area curve short of one value fails} -body {
     ::ketsi::params::load [variant count "area \{9.9034876 0.01 0 14.508658 0.01 0\}" "area \{9.9034876 0.01 0 14.508658 0.01\}"]
 } -returnCodes error -errorCode KETSI -match glob \
-    -result {model file *count.tcl, line 42: area of gate current of sg13_lv_nmos at mos_tt holds 5 values, not 2 nodes of three}
+    -result {model file *count.tcl, line 43: area of gate current of sg13_lv_nmos at mos_tt holds 5 values, not 2 nodes of three}
 
 test file-count-overlap {an overlap curve without its node at zero fails} -body {
     ::ketsi::params::load [variant overlap "overlap \{0 0 0 -7.6009025 0 0 0 0 0 " "overlap \{0 0 0 -7.6009025 0 0 "]
-} -returnCodes error -match glob -result {*line 42: overlap of gate current of sg13_lv_nmos at mos_tt holds 12 values, not 5 nodes of three}
+} -returnCodes error -match glob -result {*line 43: overlap of gate current of sg13_lv_nmos at mos_tt holds 12 values, not 5 nodes of three}
 
 test file-count-ratio {a ratio plane with one drain too few fails} -body {
     ::ketsi::params::load [variant ratio "ratio \{0.5 0 0 0.4 0 0 0.5 0 0 0.4 0 0\}" "ratio \{0.5 0 0 0.4 0 0 0.5 0 0\}"]
-} -returnCodes error -match glob -result {*line 42: ratio of gate current of sg13_lv_nmos at mos_tt holds 9 values, not 4 nodes of three}
+} -returnCodes error -match glob -result {*line 43: ratio of gate current of sg13_lv_nmos at mos_tt holds 9 values, not 4 nodes of three}
 
 test file-falling {channel nodes that fall fail} -body {
     ::ketsi::params::load [variant falling "channel_nodes \{0.5 1.0\}" "channel_nodes \{1.0 0.5\}"]
-} -returnCodes error -match glob -result {*line 42: channel_nodes of gate current of sg13_lv_nmos at mos_tt must rise}
+} -returnCodes error -match glob -result {*line 43: channel_nodes of gate current of sg13_lv_nmos at mos_tt must rise}
 
 test file-flat {a drain given twice in a row fails} -body {
     ::ketsi::params::load [variant flat "drains \{0.5 1.0\}" "drains \{0.5 0.5\}"]
-} -returnCodes error -match glob -result {*line 42: drains of gate current of sg13_lv_nmos at mos_tt must rise}
+} -returnCodes error -match glob -result {*line 43: drains of gate current of sg13_lv_nmos at mos_tt must rise}
 
 test file-zero-node {a ratio node at 0 V fails} -body {
     ::ketsi::params::load [variant zero "ratio_nodes \{0.5 1.0\}" "ratio_nodes \{0 1.0\}"]
-} -returnCodes error -match glob -result {*line 42: ratio_nodes of gate current of sg13_lv_nmos at mos_tt must hold at least two positive voltages}
+} -returnCodes error -match glob -result {*line 43: ratio_nodes of gate current of sg13_lv_nmos at mos_tt must hold at least two positive voltages}
 
 test file-number {a value that is not a number fails} -body {
     ::ketsi::params::load [variant number "share \{0.5 0 0 0.6" "share \{0.5 0 0 0.6x"]
-} -returnCodes error -match glob -result {*line 42: share of gate current of sg13_lv_nmos at mos_tt must be a number, not '0.6x'}
+} -returnCodes error -match glob -result {*line 43: share of gate current of sg13_lv_nmos at mos_tt must be a number, not '0.6x'}
 
 test file-lacks {a law without its share fails} -body {
     ::ketsi::params::load [variant lacks "    share \{0.5 0 0 0.6 0 0 0.5 0 0 0.6 0 0\}\n" ""]
-} -returnCodes error -match glob -result {*line 42: gate current of sg13_lv_nmos at mos_tt lacks share}
+} -returnCodes error -match glob -result {*line 43: gate current of sg13_lv_nmos at mos_tt lacks share}
 
 test file-range {a range without V_DS fails} -body {
     ::ketsi::params::load [variant range " vds \{0 1.0\}\}" "\}"]
-} -returnCodes error -match glob -result {*line 42: range of gate current of sg13_lv_nmos at mos_tt lacks vds}
+} -returnCodes error -match glob -result {*line 43: range of gate current of sg13_lv_nmos at mos_tt lacks vds}
 
 test file-twice {a gate law given twice fails on its second line} -body {
     ::ketsi::params::load [variant twice "" ""]
-} -returnCodes error -match glob -result {model file *twice.tcl, line 66: gate current of sg13_lv_nmos at mos_tt is given twice}
+} -returnCodes error -match glob -result {model file *twice.tcl, line 73: gate current of sg13_lv_nmos at mos_tt is given twice}
 
 test file-corner {a gate law at a corner the kit lacks fails} -body {
     ::ketsi::params::load [variant corner "gate sg13_lv_nmos mos_tt" "gate sg13_lv_nmos mos_xx"]
-} -returnCodes error -match glob -result {*line 42: unknown mos corner 'mos_xx'*}
+} -returnCodes error -match glob -result {*line 43: unknown mos corner 'mos_xx'*}
 
 # Fit from gate tables of a law of our own, in NMOS sense. The densities vanish at 0 V and
 # change by a fixed factor a kelvin, so their asinh is a straight line in T. The channel part

@@ -399,7 +399,8 @@ test check-margin-only {a checked sizing whose shortfalls are margins only exits
     set saved $::ketsi::size::ctat::limits
     set saved_ptat $::ketsi::size::ptat::limits
     set ::ketsi::size::ctat::limits [dict merge $saved {core 1 loop_low 0 loop_high 1 gain 0 phase 0 latch 0
-        leak_share 1 drive_share 1e9 start_time 1 return_time 1 rct_floor 0 rct_ceiling 2 area 1e9 line 1e9 margin 0}]
+        leak_share 1 drive_share 1e9 start_time 1 return_time 1 rct_floor 0 rct_ceiling 2 area 1e9 line 1e9 margin 0
+        gate_share 1}]
     dict set ::ketsi::size::ptat::limits loop_low 140e-9
 } -body {
     set margins [::ketsi::size::read_sizing [file join $cases sizing_margins.tcl]]

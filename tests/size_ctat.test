@@ -14,7 +14,8 @@ set ctat [dict filter $hand key ctat_*]
 # A running point inside every limit, with the given figures changed
 proc point {args} {
     dict merge {running 1 light 0 vdd 1.2 loop 200e-9 gain 3.0 phase_margin 60.0 latch 2.0 leak 0.0
-        dead_su 1.2 trip_su 0.0 drive 400e-9 charge 1e-6 slew 1e-6 return 5e-6 RCT 0.3 SD 0.4 margins {}} $args
+        dead_su 1.2 trip_su 0.0 drive 400e-9 charge 1e-6 slew 1e-6 return 5e-6 RCT 0.3 SD 0.4 margins {}
+        gate 0.0} $args
 }
 
 proc shortfalls {corner args} {
@@ -142,6 +143,37 @@ test rct-high-past {a running V(RCT) of 700.1 mV lies above the ceiling} {
 test rct-high-inside {a running V(RCT) of 699.9 mV holds} {
     shortfalls ss_cold RCT 0.6999
 } {}
+
+test gate-past {gate current into SD of 1.01 % of I_C at ff_hot falls short} {
+    shortfalls ff_hot gate 2.02e-9
+} {gate_share}
+
+test gate-inside {gate current into SD of 0.99 % of I_C at ff_hot holds} {
+    shortfalls ff_hot gate 1.98e-9
+} {}
+
+test gate-driven {a net current driven into SD counts by its size} {
+    shortfalls ff_hot_lv_rwcs gate -2.02e-9
+} {gate_share}
+
+test gate-printed-only {the gate current is held only at the ff, 125 C corners} {
+    shortfalls tt gate 10e-9
+} {}
+
+test gate-row {the gate current's shortfall reads as a pending row} {
+    ::ketsi::size::ctat::describe [list gate_share "" ff_hot 0.0253 0.01]
+} {gate current into SD at ff_hot, 2.53 % of I_C against 1 %}
+
+# gate load on SD from the hand gate law: 1 pA/um2 at V_GS = 0.5 V, V_DS = 0
+test gate-load-hand {MC and MN1 draw their hand currents from SD, and the pull-ups drive into it} -body {
+    set hand_model [::ketsi::params::load [file join $cases model_hand.tcl]]
+    set context [::ketsi::size::context $hand_model tt]
+    set sizing [dict merge $ctat {ctat_c_w 10 ctat_c_l 10 ctat_c_m 9 ctat_cs_w 0.5 ctat_cs_l 5 ctat_pu_w 0.5 ctat_pu_l 10}]
+    lassign [::ketsi::size::ctat::GateLoad $context [::ketsi::size::ctat::Devices $sizing] 0.5 1.0] \
+        total capacitor common pullup
+    list [format %.4g $capacitor] [format %.4g $common] [expr {$pullup < 0}] \
+        [expr {abs($total - $capacitor - $common - $pullup) < 1e-18}]
+} -result {9e-10 1e-11 1 1}
 
 test not-running {a corner without a running point falls short} {
     ::ketsi::size::ctat::Shortfalls {running 0} ff_hot

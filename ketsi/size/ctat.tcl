@@ -238,13 +238,22 @@ proc ::ketsi::size::ctat::Balance {context devices rc vdd sd} {
 # nodes within 14 mV of that profile. A unit whose source lies below SD (V_GS above 0,
 # outside the gate law) is left out, as is MI, whose gate overlaps SD on its source side.
 # Returns the sum, then MC, MN1 and the pull-ups.
-proc ::ketsi::size::ctat::GateLoad {context devices sd vdd} {
+proc ::ketsi::size::ctat::GateLoad {context devices sd vdd {exact 0}} {
     variable stacks
     lassign [dict get $devices mc] device w l count
-    set capacitor [Gate $context $device $w $l $count $sd 0.0 0.0]
+    set capacitor [expr {$count * [Tabled $context [list $device $w $l] $sd $exact \
+        [list ::ketsi::size::Gate $context $device $w $l 1 @ 0.0 0.0]]}]
     lassign [dict get $devices mn1] device w l
-    set common [Gate $context $device $w $l [dict get $stacks cs] $sd 0.0 0.0]
+    set common [expr {[dict get $stacks cs] * [Tabled $context [list $device $w $l] $sd $exact \
+        [list ::ketsi::size::Gate $context $device $w $l 1 @ 0.0 0.0]]}]
     lassign [dict get $devices mpu] device w l
+    set pullup [Tabled $context [list pullup $device $w $l] $sd $exact \
+        [list ::ketsi::size::ctat::Pullups $context $device $w $l @ $vdd]]
+    list [expr {$capacitor + $common + $pullup}] $capacitor $common $pullup
+}
+
+proc ::ketsi::size::ctat::Pullups {context device w l sd vdd} {
+    variable stacks
     set units [dict get $stacks pullup]
     set pinch [expr {max([dict get [Point $context $device $w $l $sd [expr {$vdd - 0.1}] $vdd] vp], 0.0)}]
     set nodes {}
@@ -257,7 +266,40 @@ proc ::ketsi::size::ctat::GateLoad {context devices sd vdd} {
         if {$source <= $sd} break
         set pullup [expr {$pullup + [Gate $context $device $w $l 1 $sd $drain $source]}]
     }
-    list [expr {$capacitor + $common + $pullup}] $capacitor $common $pullup
+    return $pullup
+}
+
+# A gate current against V(SD) for the loop's solves, taken exactly on a 5 mV grid and kept
+# for the context and the device, and by a straight line between, which is within 0.1 % of
+# the law: the search asks for the same few devices near the same SD at every candidate.
+# The running point's figures and its conductance take the law itself.
+namespace eval ::ketsi::size::ctat {
+    variable grid_step 0.005
+    variable tabled
+    array set tabled {}
+}
+
+proc ::ketsi::size::ctat::Tabled {context what sd exact command} {
+    variable grid_step
+    variable tabled
+    if {$exact} {
+        return [At $command $sd]
+    }
+    set index [expr {int(floor($sd / $grid_step))}]
+    set values {}
+    foreach k [list $index [expr {$index + 1}]] {
+        set key [list [dict get $context key] $what $k]
+        if {![info exists tabled($key)]} {
+            if {[array size tabled] > 200000} {
+                array unset tabled
+            }
+            set tabled($key) [At $command [expr {$k * $grid_step}]]
+        }
+        lappend values $tabled($key)
+    }
+    lassign $values low high
+    set t [expr {$sd / $grid_step - $index}]
+    expr {$low + $t * ($high - $low)}
 }
 
 # Everything that the constraints and the prediction table need, once the loop has settled.
@@ -280,7 +322,7 @@ proc ::ketsi::size::ctat::Finish {model sizing context devices rc current SD cor
     set pullup [{*}$I mpu $SD $SU $vdd]
     set leak [Injector $context $devices $SU $SD $vdd]
     set core [expr {$i1 + $i2 + $current + $pullup + $leak}]
-    lassign [GateLoad $context $devices $SD $vdd] gate gate_mc gate_cs gate_pu
+    lassign [GateLoad $context $devices $SD $vdd 1] gate gate_mc gate_cs gate_pu
     if {$light} {
         return [dict create running 1 light 1 corner $corner vdd $vdd temp [dict get $context temp] \
             loop $current i1 $i1 i2 $i2 i4 $i4 pullup $pullup leak $leak core $core \
@@ -344,7 +386,7 @@ proc ::ketsi::size::ctat::Finish {model sizing context devices rc current SD cor
 }
 
 proc ::ketsi::size::ctat::GateSum {context devices sd vdd} {
-    lindex [GateLoad $context $devices $sd $vdd] 0
+    lindex [GateLoad $context $devices $sd $vdd 1] 0
 }
 
 # dI/dV of a command with @ for V, by a central difference

@@ -38,17 +38,21 @@ resistor rppd res_typ {
 # Gate law by hand. The area density is asinh(J / 1e-16) = 9.9034876 and 14.508658 at
 # 0.5 and 1.0 V, 1 pA/um2 and 100 pA/um2, rising by e^0.01 a kelvin. One drain overlap edge
 # carries -0.1 pA/um at V_GD = -0.5 V (asinh(-1000) = -7.6009025). The channel part falls to
-# 0.5 and 0.4 of itself at V_DS 0.5 and 1.0 V, with 0.5 and 0.6 of it to the drain.
+# 0.5 and 0.4 of itself at V_DS 0.5 and 1.0 V, with 0.5 and 0.6 of it to the drain. No
+# geometry is corrected.
 gate sg13_lv_nmos mos_tt {
     range {w {0.5 20} l {1 10} temp {-40 125} vgs {0 1.32} vds {0 1.0}}
     channel_nodes {0.5 1.0}
     ratio_nodes {0.5 1.0}
     drains {0.5 1.0}
+    widths {1 10}
+    lengths {1 10}
     area {9.9034876 0.01 0 14.508658 0.01 0}
     edge {0 0 0 0 0 0}
     overlap {0 0 0 -7.6009025 0 0 0 0 0 0 0 0 0 0 0}
     ratio {0.5 0 0 0.4 0 0 0.5 0 0 0.4 0 0}
     share {0.5 0 0 0.6 0 0 0.5 0 0 0.6 0 0}
+    correction {0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
 }
 
 gate sg13_lv_pmos mos_tt {
@@ -56,9 +60,12 @@ gate sg13_lv_pmos mos_tt {
     channel_nodes {0.5 1.0}
     ratio_nodes {0.5 1.0}
     drains {0.5 1.0}
+    widths {1 10}
+    lengths {1 10}
     area {9.9034876 0.01 0 14.508658 0.01 0}
     edge {0 0 0 0 0 0}
     overlap {0 0 0 -7.6009025 0 0 0 0 0 0 0 0 0 0 0}
     ratio {0.5 0 0 0.4 0 0 0.5 0 0 0.4 0 0}
     share {0.5 0 0 0.6 0 0 0.5 0 0 0.6 0 0}
+    correction {0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
 }

@@ -8,7 +8,7 @@ The tool proves itself on blocks it sizes. The first is `iref`, a 1 uA reference
 
 Two cells of `iref` exist so far. `iref_ptat` is the PTAT loop, drawn in xschem (design/iref/iref_ptat.sch) and laid out by a Magic Tcl generator (layout/iref/iref_ptat.tcl) that reads the sizing file. `iref_ctat` is the three-branch CTAT loop with its compensation and start-up, drawn in xschem (design/iref/iref_ctat.sch) and laid out by layout/iref/iref_ctat.tcl from the same sizing file. `ketsi size iref` (ketsi/size/) sizes both loops with the fitted model at the locked corners and the crossings, solves the summing ratios a and b of the output a I_P + b I_C for the least worst-case drift, always writes its best sizing into design/iref/sizing.tcl, and prints each shortfall as a row of signoff/pending. CI writes the file again and fails on a difference or on a shortfall that the pending list does not hold with its figure. doc/iref_ptat.md and doc/iref_ctat.md describe the cells, their sizing, their results, ketsi's predictions beside ngspice and the crossings.
 
-The tool itself has its model: the UICM with a drain term, a mobility term and temperature laws, the resistor model and the mismatch coefficients (ketsi/), fitted by `ketsi fit` to the characterisation runs of char/ into model/sg13g2.tcl. `ketsi check model` proves the fitted model against ngspice at every held-out point, and holds V_GS at a held current over temperature in a slope table (the CTAT sensing device and the PTAT pair among its points). The points that miss stand in signoff/pending with their errors. doc/model.md describes the model, its extraction and the proof. Everything that is not built or not met yet stands in signoff/pending.
+The tool itself has its model: the UICM with a drain term, a mobility term and temperature laws, a gate-current law, the resistor model and the mismatch coefficients (ketsi/), fitted by `ketsi fit` to the characterisation runs of char/ into model/sg13g2.tcl. `ketsi check model` proves the fitted model against ngspice at every held-out point, and holds V_GS at a held current over temperature in a slope table (the CTAT sensing device and the PTAT pair among its points) and the gate current in a third table. The points that miss stand in signoff/pending with their errors. doc/model.md describes the model, its extraction and the proof. Everything that is not built or not met yet stands in signoff/pending.
 
 ## Use
 
@@ -21,7 +21,7 @@ The tool itself has its model: the UICM with a drain term, a mobility term and t
 | `make sim BENCH=ptat_supply CORNER=tt` | one bench on the schematic netlist through `signoff sim` |
 | `make char` | runs the characterisation grid on the kit into build/char/ (`bin/ketsi characterise`) |
 | `make model` | fits the model again from build/char/ and compares it with model/sg13g2.tcl (`bin/ketsi fit`) |
-| `make check-model` | the held-out proof of model/sg13g2.tcl (`bin/ketsi check model`), the level table in build/check/model.txt and the slope table in build/check/slope.txt |
+| `make check-model` | the held-out proof of model/sg13g2.tcl (`bin/ketsi check model`), the level table in build/check/model.txt, the slope table in build/check/slope.txt and the gate-current table in build/check/gate.txt |
 | `make release` | `make test`, then `signoff run --release`; fails while signoff/pending holds a `ketsi:` row |
 | `make sizing` | `bin/ketsi size iref` from model/sg13g2.tcl into build/sizing/, compared with design/iref/sizing.tcl, and its shortfalls with signoff/pending |
 | `make ratio` | sum_temp at the nine corners through `signoff sim`, then `bin/ketsi ratio`: the summing ratio b/a solved on the simulated loop currents beside ketsi's, its misses held against signoff/pending (about 21 s on 8 cores) |

@@ -51,6 +51,30 @@ Each fitted length has its own record. Between the fitted lengths every paramete
 
 A request outside the fitted range of L, W, T, V_DS or V_SB is refused with the range in the message, never extrapolated. A forward-biased source (V_SB below zero) is outside every fitted range.
 
+## Gate current
+
+Direct tunnelling through the thin gate oxide reaches nA at 125 °C. A 10/10 um NMOS at ff draws 0.6 nA at V_GS = 0.3 V and 3.8 nA at 0.5 V from its gate, and the MOS capacitor on the CTAT loop's sensing drain carries nine such units. ketsi carries this current as a law of its own, `gate DEVICE CORNER {...}` in the parameter file, beside the drain-current record. In NMOS sense, with source and drain ordered so that V_DS >= 0,
+
+I_G = k(W, L, V_GS) [R(V_GS, V_DS) (W L a(V_GS) + L c(V_GS)) + W beta(V_GS) + W beta(V_GD)]
+
+Here a is the channel current per gate area and c a correction per unit length of the channel's side edges. beta is the current of one overlap edge per unit width, a function of that edge's own gate voltage, which turns negative below V_GD = 0. The channel's share of the current falls with V_DS as R, from 1 at V_DS = 0 to 0.3 to 0.45 in saturation, because the channel leaves the gate near the drain. The channel part goes to the drain by the share s(V_GS, V_DS) (0.5 at V_DS = 0) and to the source by the rest, and each overlap current goes to its own terminal. The kit's PSP model sends at most 1e-8 of the gate current to the bulk over the whole grid, so the law sends none there. k is the geometry correction below.
+
+a, c and beta are shape-preserving cubics through their nodes, taken in asinh(J / 1e-16 A), which is the logarithm for any current of interest and stays defined where beta changes sign. Below the first node at 0.04 V the densities fall linearly to zero. R and s are cubics in V_DS on each of eight V_GS nodes and straight lines in V_GS between them. Every node value has a parabola in T about 27 °C. The law ignores V_SB. A request outside its fitted range (W 0.5 to 20 um, L 1 to 10 um, -40 to 125 °C, V_GS 0 to 1.32 V, V_DS 0 to 1.32 V) is refused, as for the drain current. `ketsi device` prints the gate current and its split beside the drain current.
+
+The three terms alone do not follow the NMOS below about 0.3 V. At 0.2 V and 27 °C they left the fit geometries 11 to 26 % off and the held-out 2/5 and 4/4 um devices 40 and 35 % high, because the narrow and short devices' thresholds move the channel density. So the law also carries, at each fit geometry and channel node, the logarithm of the measured current at V_DS = 0 over what the terms give, and k takes it between the fit geometries bilinearly in ln W and ln L. At the fit geometries the law is then exact at V_DS = 0, and the held-out misses fell from 211 to 106.
+
+### Bench and fit
+
+The gate bench (char/gate_nmos.sch, char/gate_pmos.sch) holds sixteen devices of one type and corner on one gate sweep, each gate through its own 0 V ammeter, with source and bulk at VSS (a PMOS has its gate and drain swept below them). The gate steps 0 to 1.32 V in 20 mV, at ten drain voltages from 0 to 1.32 V and at -40, -25, 0, 27, 60, 80, 100 and 125 °C, in one run a device and corner, so ten runs in all. Each device reports its gate current and the part of it that leaves by source, drain and bulk (the PSP operating-point variables ige, igs, igd and igb). The ammeter is an unknown of the solution and held to ngspice's abstol of 1 pA, so the fit requires the two readings to agree within 1 pA and 0.1 %, and takes the device's own. The same check with abstol cut to 1 fA made half of the runs stall past the 300 s guard, so it was left at the default.
+
+The fit geometries are W of 0.5, 1, 10 and 20 um by L of 1 and 10 um, and the fit temperatures those of the drain model. At each temperature and V_GS node, a, c and beta at V_DS = 0 come from a least-squares fit over the eight geometries, each weighted by its own current. beta below zero comes from V_GS = 0, where only the drain edge conducts. R and s at each node of V_GS and V_DS come from the same geometries once the overlap currents are taken off, and the correction from the measured current over the terms. The parabola in T then goes through the five temperatures at every node. `ketsi fit` writes the gate law of each device and corner after its drain record.
+
+### Gate-current proof
+
+The proof takes the eight held-out geometries of the bench (2/5, 6/2, 0.75/10, 4/4, 15/3, 8/8, 3/10 and 10/3 um, among them large-area devices at V_GS of 0.2 to 0.5 V and 125 °C) at -25, 27, 60, 100 and 125 °C, V_GS of 0.2, 0.3, 0.4, 0.5, 0.8 and 1.2 V and V_DS of 0, 0.1 and 0.6 V, at every corner. ketsi's gate current lands within 20 % of ngspice's, where ngspice's exceeds 1 pA. A miss stands in signoff/pending as `ketsi:gate:POINT` with its error, under the rules of the model rows, and `make check-model` prints the summary and writes the table to build/check/gate.txt.
+
+`make check-model` at the commit of this section gave 7200 points, of which 879 carry 1 pA or less, 6215 land and 106 miss. Every miss carries less than 12 pA and lies at V_GS = 0.2 V (96 points) or 0.3 V (10 points). 98 of them have V_DS of 0.1 or 0.6 V, where the channel's part and the drain edge's part of the current are of similar size and opposite sign (PMOS at sf, worst -116 % at 8/8 um and 125 °C, 2.4 pA). The eight misses at V_DS = 0 are NMOS at V_GS of 0.2 and 0.3 V, up to +26.5 %. The devices that the sizers count (MC at 10/10 um, the CTAT pull-ups at 0.5/10 um) are fit geometries, and at the biases of the built cells their currents are tens of pA to nA.
+
 ## The temperature slope
 
 The summing ratio of `iref` rests on how V_GS at a held current moves with temperature, so the model must follow that slope and not only the current at each temperature. The first model, fitted at -40, 27 and 125 °C with the laws above less the new terms, put the CTAT sensing device (0.75/10 um NMOS as a diode at 250 nA, tt) 8.4 mV low at -40 °C against 27 °C, a cold slope of 0.194 against 0.319 mV/K in ngspice. The same error appeared on fitted geometries, for example -6.9 mV at -40 °C on 1/10 um at 250 nA, so it was not the width law alone.
