@@ -111,7 +111,7 @@ sizing:
 		--pending signoff/pending | tee build/sizing/table.txt
 	cmp build/sizing/sizing.tcl design/iref/sizing.tcl
 
-# wall time, model evaluations and candidates of the search on one core
+# wall time, model and gate-law evaluations and candidates of the search on one core
 bench-size:
 	@mkdir -p build/sizing
 	taskset -c 0 bin/ketsi size iref --model model/sg13g2.tcl --keep design/iref/sizing.tcl \

@@ -209,6 +209,10 @@ test figures-unknown-figure {a figure that no row knows fails} -body {
     read_predictions [edited unknown {} {tt v_su_mv 10.8}]
 } -returnCodes error -match glob -result {*line 236: unknown figure 'v_su_mv'}
 
+test figures-gate {ketsi's gate current on a bias node is read, though no row compares it} -body {
+    dict get [read_predictions [edited gate {} {tt gate_vcn_na -0.409}]] tt gate_vcn_na
+} -result -0.409
+
 test figures-missing {a corner without one of its figures fails} -body {
     read_predictions [file join $cases predictions_missing_figure]
 } -returnCodes error -match glob -result {*predictions_missing_figure gives no v_pg_mv at tt}

@@ -10,7 +10,11 @@ package require ketsi
 
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ketsi-size-[pid]]
 file mkdir $work
-set model [::ketsi::params::load [file join $root model sg13g2.tcl]]
+
+# The PTAT sizer needs a gate law, which the fitted model does not hold yet. A law of no
+# current leaves its figures as they were without one.
+source [file join $root tests gate_helpers.tcl]
+set model [gate_model [file join $work model.tcl] {sg13_lv_nmos 0 sg13_lv_pmos 0}]
 set ::ketsi::size::ptat::quiet 1
 
 proc write {name text} {
@@ -421,7 +425,7 @@ test check-figures {--figures writes every figure of each corner, headed by its 
     set lines [split [string trim [::ketsi::read_text $figures]] \n]
     list [string match "# written by ketsi size iref --check*" [lindex $lines 0]] [expr {[llength $lines] - 1}] \
         [llength [lsearch -all -inline -index 1 [lrange $lines 1 end] margin_min_mv]]
-} {1 234 9}
+} {1 324 9}
 
 test model-missing {a missing model file fails and writes nothing} {
     set out [file join $work missing_out.tcl]

@@ -22,6 +22,7 @@ namespace eval ::ketsi::size {
     variable points
     array set points {}
     variable evaluations 0
+    variable gate_evaluations 0
     variable stored 0
     variable clamped 0
 }
@@ -73,12 +74,41 @@ proc ::ketsi::size::Gate {context device w l count vg vd vs} {
         if {[array size gates] > 50000} {
             array unset gates
         }
+        variable gate_evaluations
+        incr gate_evaluations
         variable pmos
         set vb [expr {$device eq $pmos ? [dict get $context vdd] : 0.0}]
         set gates($key) [dict get [::ketsi::model::gate [dict get $context model] $device [dict get $context mos] \
             $w $l [dict get $context temp] $vg $vd $vs $vb] ig]
     }
     expr {$gates($key) * $count}
+}
+
+# Gate as above, for any unit of a sizer's space. The terminals are rounded to 1 mV, so that
+# the nodes of successive solves share cached values; 0.5 mV moves the gate currents that
+# count here by well under 1 %. A gate below its source (above it for a PMOS), which the law does not cover, is
+# taken at its source. Its channel carries little there, and the drain overlap that carries
+# the rest sees V_GD shifted by that amount. The law is linear in L, so a unit longer than its
+# range is extrapolated from the longest length and half of it.
+proc ::ketsi::size::GateAny {context device w l count vg vd vs} {
+    variable pmos
+    foreach name {vg vd vs} {
+        set $name [expr {round([set $name] * 1e3) / 1000.0}]
+    }
+    if {$device eq $pmos} {
+        set vg [expr {min($vg, max($vd, $vs))}]
+    } else {
+        set vg [expr {max($vg, min($vd, $vs))}]
+    }
+    set law [::ketsi::params::gate [dict get $context model] $device [dict get $context mos]]
+    set longest [lindex [dict get $law range l] 1]
+    if {$l <= $longest} {
+        return [Gate $context $device $w $l $count $vg $vd $vs]
+    }
+    set half [expr {$longest / 2.0}]
+    set long [Gate $context $device $w $longest $count $vg $vd $vs]
+    set short [Gate $context $device $w $half $count $vg $vd $vs]
+    expr {$long + ($l - $longest) * ($long - $short) / $half}
 }
 
 # Operating point of one unit of a device group, its bulk on its rail
@@ -847,6 +877,7 @@ proc ::ketsi::size::command {args} {
     set kept [expr {$keep eq "" ? {} : [read_sizing $keep]}]
 
     variable evaluations
+    variable gate_evaluations
     set benches {}
     if {[dict get $options --check] ne ""} {
         set path [dict get $options --check]
@@ -859,11 +890,13 @@ proc ::ketsi::size::command {args} {
         set note "checked $path"
     } else {
         set evaluations 0
+        set gate_evaluations 0
         set started [clock milliseconds]
         lassign [::ketsi::size::ptat::search $model $search] ptat_sizing ptat checked steps
         lappend benches ptat [Benched $started $checked $steps $search]
 
         set evaluations 0
+        set gate_evaluations 0
         set started [clock milliseconds]
         lassign [::ketsi::size::ctat::search $model $search] ctat_sizing ctat checked steps
         set summing [::ketsi::size::summing::result $model $ptat_sizing $ctat_sizing]
@@ -937,7 +970,8 @@ proc ::ketsi::size::Copies {summing} {
 
 proc ::ketsi::size::Benched {started checked steps search} {
     variable evaluations
+    variable gate_evaluations
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    format "%.1f s wall, %d model evaluations, %s%d candidates checked" $seconds $evaluations \
-        [expr {$search eq "local" ? "$steps steps, " : ""}] $checked
+    format "%.1f s wall, %d model evaluations, %d gate-law evaluations, %s%d candidates checked" $seconds \
+        $evaluations $gate_evaluations [expr {$search eq "local" ? "$steps steps, " : ""}] $checked
 }

@@ -127,6 +127,13 @@ proc ::ketsi::size::ptat::Setup {model sizing corner supply {temp {}}} {
     set segment [::ketsi::resistor::evaluate $model $resistor [dict get $context res] \
         -w [dict get $sizing ptat_r_w] -l [dict get $sizing ptat_r_l] -temp [dict get $context temp]]
     set rp [expr {[dict get $sizing ptat_rp_n] * [dict get $segment r]}]
+    foreach device [list $::ketsi::size::nmos $::ketsi::size::pmos] {
+        try {
+            ::ketsi::params::gate $model $device [dict get $context mos]
+        } trap KETSI message {
+            ::ketsi::fail "size iref: the PTAT loop counts the gate current on its bias nodes, and $message"
+        }
+    }
     list $context [Devices $sizing] $rp [dict get $context vdd]
 }
 
@@ -135,9 +142,9 @@ proc ::ketsi::size::ptat::Setup {model sizing corner supply {temp {}}} {
 # Operating point of the running loop at one corner, at its own supply and temperature or at
 # the given ones. The loop current I (MN2, MP4) is found
 # where MN2 carries what the mirror feeds it; every other node follows from I by solving one
-# device at a time, with the bias and MN1 branch currents carried from the previous step.
-# A seed, the point of a neighbouring sizing at the same corner and supply, gives the first
-# guesses.
+# device at a time, with the bias and MN1 branch currents and the gate currents carried from
+# the previous step. A seed, the point of a neighbouring sizing at the same corner and
+# supply, gives the first guesses.
 proc ::ketsi::size::ptat::operate {model sizing corner {supply {}} {seed {}} {temp {}}} {
     variable state
     lassign [Setup $model $sizing $corner $supply $temp] context devices rp vdd
@@ -146,13 +153,14 @@ proc ::ketsi::size::ptat::operate {model sizing corner {supply {}} {seed {}} {te
     if {$seed ne "" && [dict get $seed running]} {
         set current [dict get $seed loop]
         set state [dict create i5 [expr {[dict get $seed i5] / $current}] i6 [expr {[dict get $seed i6] / $current}] \
-            i1 [expr {[dict get $seed i1] / $current}]]
+            i1 [expr {[dict get $seed i1] / $current}] gates [dict get $seed gates]]
         foreach node $nodes {
             dict set state $node [dict get $seed $node]
         }
         set guess $current
     } else {
-        set state [dict create i5 $share i6 $share i1 1.0]
+        set state [dict create i5 $share i6 $share i1 1.0 gates [dict create vcn 0.0 vcn_cascode 0.0 \
+            vcn_pullup 0.0 vcp 0.0 ng 0.0 pg 0.0]]
         foreach node $nodes {
             dict set state $node {}
         }
@@ -162,7 +170,10 @@ proc ::ketsi::size::ptat::operate {model sizing corner {supply {}} {seed {}} {te
     }
 
     # The branch currents inside a step lag the loop current, so the loop is solved again from
-    # the settled branches until MN2 carries the loop current.
+    # the settled branches until MN2 carries the loop current. The gate currents are taken
+    # once a pass, from the settled nodes, and a pass that moves one of them by more than 1e-4
+    # of its branch counts as unsettled. The line figure is a difference of three solves, and
+    # a looser bound let a point solved again from itself move by 3e-4.
     set loop [list ::ketsi::size::ptat::Loop $context $devices $rp $vdd @ log]
     set x [expr {log($guess)}]
     for {set pass 0} {$pass < 4} {incr pass} {
@@ -172,7 +183,8 @@ proc ::ketsi::size::ptat::operate {model sizing corner {supply {}} {seed {}} {te
         for {set k 0} {$k < 3} {incr k} {
             set ratio [Loop $context $devices $rp $vdd $current]
         }
-        if {abs(log($ratio)) <= 1e-3} {
+        set moved [Gates $context $devices $vdd $current]
+        if {abs(log($ratio)) <= 1e-3 && $moved <= 1e-4} {
             break
         }
     }
@@ -184,7 +196,10 @@ proc ::ketsi::size::ptat::operate {model sizing corner {supply {}} {seed {}} {te
     Finish $context $devices $rp $vdd $current $corner
 }
 
-# One step of the loop at current I: returns I(MN2) / I
+# One step of the loop at current I: returns I(MN2) / I. The diode of each node carries its
+# branch less what the other gates on the node draw: MP4 the loop current, MN1 the MN1 branch,
+# the MN5 stack the VCN branch, which R_P carries with the loop, and the MP6 stack the VCP
+# branch.
 proc ::ketsi::size::ptat::Loop {context devices rp vdd current {scale linear}} {
     variable state
     if {$scale eq "log"} {
@@ -195,18 +210,25 @@ proc ::ketsi::size::ptat::Loop {context devices rp vdd current {scale linear}} {
     set i5 [expr {$i5 * $current}]
     set i6 [expr {$i6 * $current}]
     set i1 [expr {$i1 * $current}]
+    set mp4 [expr {$current + [dict get $gates pg]}]
+    set mn1 [expr {$i1 - [dict get $gates ng]}]
+    set mn5 [expr {$i5 - [dict get $gates vcn]}]
+    set mp6 [expr {$i6 + [dict get $gates vcp]}]
+    if {min($mp4, $mn1, $mn5, $mp6) <= 0.0} {
+        return $fail
+    }
     set low_p [expr {$vdd - 0.6}]
     set I [list ::ketsi::size::ptat::I $context $devices]
     set Ratio [list ::ketsi::size::ptat::Ratio $context $devices]
     try {
-        set PG [Solve [list {*}$I mp @ @ $vdd] 0.0 $vdd $current $PG]
-        set NG [Solve [list {*}$I mn1 @ @ 0.0] 0.0 $vdd $i1 $NG]
-        set rpt [expr {($current + $i5) * $rp}]
+        set PG [Solve [list {*}$I mp @ @ $vdd] 0.0 $vdd $mp4 $PG]
+        set NG [Solve [list {*}$I mn1 @ @ 0.0] 0.0 $vdd $mn1 $NG]
+        set rpt [expr {($current + $mn5) * $rp}]
         if {$rpt >= $PG} {
             return $fail
         }
-        set VCN [Solve [list {*}$I mb @ @ $rpt] $rpt $vdd $i5 $VCN]
-        set VCP [Solve [list {*}$I mp6 @ @ $vdd] 0.0 $vdd $i6 $VCP]
+        set VCN [Solve [list {*}$I mb @ @ $rpt] $rpt $vdd $mn5 $VCN]
+        set VCP [Solve [list {*}$I mp6 @ @ $vdd] 0.0 $vdd $mp6 $VCP]
         set X6 [Solve [list {*}$Ratio m6c $VCN $VCP @ m6 $NG @ 0.0] 0.0 [expr {min($VCP, 0.6)}] 1.0 $X6]
         set i6 [I $context $devices m6 $NG $X6 0.0]
         set P5 [Solve [list {*}$I mpc $VCP $VCN @] [expr {max($VCN, $low_p)}] $vdd $i5 $P5]
@@ -219,8 +241,85 @@ proc ::ketsi::size::ptat::Loop {context devices rp vdd current {scale linear}} {
         return $fail
     }
     set state [dict create i5 [expr {$i5 / $current}] i6 [expr {$i6 / $current}] i1 [expr {$i1 / $current}] \
-        PG $PG VCN $VCN VCP $VCP P5 $P5 NG $NG P3 $P3 N2 $N2 X6 $X6 RPT $rpt]
+        gates $gates PG $PG VCN $VCN VCP $VCP P5 $P5 NG $NG P3 $P3 N2 $N2 X6 $X6 RPT $rpt]
     expr {$mn2 / $current}
+}
+
+# Gate currents
+
+# The gate currents at the nodes of the state, stored in it. Returns the largest change of one
+# of them, relative to its node's branch.
+proc ::ketsi::size::ptat::Gates {context devices vdd current} {
+    variable state
+    if {![dict exists $state RPT]} {
+        return 0.0
+    }
+    set loads [GateLoad $context $devices $state $vdd]
+    set moved 0.0
+    foreach {node branch} [list vcn [dict get $state i5] vcp [dict get $state i6] ng [dict get $state i1] pg 1.0] {
+        set change [expr {[dict get $loads $node] - [dict get $state gates $node]}]
+        set moved [expr {max($moved, abs($change) / ($branch * $current))}]
+    }
+    dict set state gates $loads
+    return $moved
+}
+
+# Current that the gates on each node draw from it, from the nodes given: VCN (the NMOS
+# cascodes and the start-up pull-ups apart), VCP, NG and PG. A PMOS gate drives current into
+# its node, so it counts negative. The diode of each node (the MN5 and MP6 stacks, MN1, MP4)
+# is left out, because its own gate current stays inside it, between the two ends of its
+# channel. Every MN6 unit is taken at the bottom unit's gate voltage with no V_DS, MND with
+# its drain on VSS, where the detector holds SU, and MP7 and MP7C at P3, which lies within a
+# few mV of P7 because both copies share PG and VCP.
+proc ::ketsi::size::ptat::GateLoad {context devices nodes vdd} {
+    dict with nodes {}
+    set G [list ::ketsi::size::ptat::GateOf $context $devices]
+
+    set cascode [expr {[{*}$G mn2c $VCN $PG $N2] + [{*}$G m6c $VCN $VCP $X6]}]
+    set pullup [PullupGate $context $devices $VCN $vdd]
+
+    set vcp [expr {[{*}$G mpc $VCP $NG $P3] + [{*}$G mpc $VCP $VCN $P5] + [{*}$G mpc $VCP [expr {$vdd / 2.0}] $P3]}]
+
+    set ng [expr {[{*}$G mn2 $NG $N2 $RPT] + [{*}$G m6 $NG 0.0 0.0] + [{*}$G mnd $NG 0.0 0.0]}]
+
+    set pg [expr {2.0 * [{*}$G mp $PG $P3 $vdd] + [{*}$G mp5 $PG $P5 $vdd]}]
+
+    dict create vcn [expr {$cascode + $pullup}] vcn_cascode $cascode vcn_pullup $pullup vcp $vcp ng $ng pg $pg
+}
+
+# Gate current of every unit of a device group, each at the given terminals
+proc ::ketsi::size::ptat::GateOf {context devices name vg vd vs} {
+    lassign [dict get $devices $name] device w l count
+    ::ketsi::size::GateAny $context $device $w $l [expr {abs($count)}] $vg $vd $vs
+}
+
+# Gate current of the pull-up stack MPS1 to MPS8, gates on VCN. The detector holds SU near VSS
+# while the loop runs, so the stack is one long channel in saturation, whose potential falls
+# from VDD as V_P (1 - sqrt(1 - x)) along it, as the CTAT sizer takes its own pull-up stack.
+# The pinch-off voltage is kept for each VCN to the mV.
+proc ::ketsi::size::ptat::PullupGate {context devices vcn vdd} {
+    variable pinches
+    lassign [dict get $devices mpu] device w l count
+    set units [expr {abs($count)}]
+    set gate [expr {round($vcn * 1e3) / 1000.0}]
+    set key [list [dict get $context key] $w $l $gate]
+    if {![info exists pinches($key)]} {
+        if {[array size pinches] > 20000} {
+            array unset pinches
+        }
+        set point [Point $context $device $w $l $gate [expr {$vdd - 0.1}] $vdd]
+        set pinches($key) [expr {max([dict get $point vp], 0.0)}]
+    }
+    set nodes {}
+    for {set k 0} {$k < $units} {incr k} {
+        lappend nodes [expr {$vdd - $pinches($key) * (1.0 - sqrt(1.0 - $k / double($units)))}]
+    }
+    lappend nodes 0.0
+    set sum 0.0
+    foreach source [lrange $nodes 0 end-1] drain [lrange $nodes 1 end] {
+        set sum [expr {$sum + [::ketsi::size::GateAny $context $device $w $l 1 $gate $drain $source]}]
+    }
+    return $sum
 }
 
 # Everything that the constraints and the prediction table need, once the loop has settled
@@ -273,9 +372,12 @@ proc ::ketsi::size::ptat::Finish {context devices rp vdd current corner} {
         dict set edges $name [expr {$vds - [edge $point]}]
     }
 
-    set core [expr {$current + $i1 + $i5 + $i6 + $pullup + $leak}]
+    # core current as the devices on VDD carry it: MP4 and MP6 less what the PMOS gates on
+    # their nodes supply, and the pull-up stack with the current of its own gates
+    set core [expr {$current + [dict get $gates pg] + $i1 + $i5 + $i6 + [dict get $gates vcp]
+        + $pullup - [dict get $gates vcn_pullup] + $leak}]
     dict create running 1 corner $corner vdd $vdd temp [dict get $context temp] phit $phit \
-        loop $current i1 $i1 i5 $i5 i6 $i6 i7 $i7 pullup $pullup leak $leak core $core \
+        loop $current i1 $i1 i5 $i5 i6 $i6 i7 $i7 pullup $pullup leak $leak core $core gates $gates \
         PG $PG VCN $VCN VCP $VCP P5 $P5 NG $NG P3 $P3 N2 $N2 X6 $X6 RPT $RPT P7 $P7 SU $SU dead_su $dead rp $rp \
         margins $margins edges $edges
 }
@@ -474,6 +576,7 @@ proc ::ketsi::size::ptat::figures {result} {
     dict for {corner point} [dict get $result points] {
         if {![dict get $point running]} continue
         set loop_current [dict get $point loop]
+        set gates [dict get $point gates]
         set own [dict create \
             v_rpt_mv [expr {[dict get $point RPT] * 1e3}] \
             v_ng_mv [expr {[dict get $point NG] * 1e3}] \
@@ -484,7 +587,17 @@ proc ::ketsi::size::ptat::figures {result} {
             v_x6_mv [expr {[dict get $point X6] * 1e3}] \
             vcn_share [expr {[dict get $point i5] / $loop_current}] \
             vcp_share [expr {[dict get $point i6] / $loop_current}] \
-            startup_pct [expr {100.0 * [dict get $point leak] / $loop_current}]]
+            startup_pct [expr {100.0 * [dict get $point leak] / $loop_current}] \
+            gate_vcn_na [expr {[dict get $gates vcn] * 1e9}] \
+            gate_vcn_cascode_na [expr {[dict get $gates vcn_cascode] * 1e9}] \
+            gate_vcn_pullup_na [expr {[dict get $gates vcn_pullup] * 1e9}] \
+            gate_vcn_pct [expr {100.0 * [dict get $gates vcn] / [dict get $point i5]}] \
+            gate_vcp_na [expr {[dict get $gates vcp] * 1e9}] \
+            gate_vcp_pct [expr {100.0 * [dict get $gates vcp] / [dict get $point i6]}] \
+            gate_ng_na [expr {[dict get $gates ng] * 1e9}] \
+            gate_ng_pct [expr {100.0 * [dict get $gates ng] / [dict get $point i1]}] \
+            gate_pg_na [expr {[dict get $gates pg] * 1e9}] \
+            gate_pg_pct [expr {100.0 * [dict get $gates pg] / $loop_current}]]
         dict set table $corner [dict merge [loop_figures $result $corner $point i7] $own [margin_figures $point]]
     }
     return $table
@@ -508,6 +621,16 @@ proc ::ketsi::size::ptat::table {result} {
         vcn_share      "VCN branch / loop"
         vcp_share      "VCP branch / loop"
         startup_pct    "start-up current (% of loop)"
+        gate_vcn_na    "gate current on VCN (nA)"
+        gate_vcn_cascode_na "  of it MN2C and MN6C (nA)"
+        gate_vcn_pullup_na  "  of it MPS1 to MPS8 (nA)"
+        gate_vcn_pct   "  share of VCN branch (%)"
+        gate_vcp_na    "gate current on VCP (nA)"
+        gate_vcp_pct   "  share of VCP branch (%)"
+        gate_ng_na     "gate current on NG (nA)"
+        gate_ng_pct    "  share of MN1 branch (%)"
+        gate_pg_na     "gate current on PG (nA)"
+        gate_pg_pct    "  share of the loop (%)"
         margin_min_mv  "least V_DS - 4 phi_t (mV)"
         edge_min_mv    "least V_DS - V_DSsat (mV)"
     }

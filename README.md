@@ -28,7 +28,7 @@ The tool itself has its model: the UICM with a drain term, a mobility term and t
 | `make ctat-gate` | ctat_gate at the nine corners: the gate current that MC, the pull-up stack and MN1 draw from SD, through 0 V sources and from the device variables, and MC's capacitance, into build/gate/ctat_gate.txt |
 | `make ctat-gate-ideal` | ctat_dc, ctat_supply and ctat_loop at the nine corners on iref_ctat and on a copy with MC replaced by an ideal capacitor of its measured value, side by side in build/gate/ctat_gate_ideal.txt |
 | `make sum-temp-cases` | writes the R5.4 case of sum_temp (16 units of MC at ss, -40 °C, res_bcs) and its clean run into tests/cases |
-| `make bench-size` | the sizing search of each loop on one core, with its wall time, model evaluations and candidates |
+| `make bench-size` | the sizing search of each loop on one core, with its wall time, model and gate-law evaluations and candidates |
 | `bin/ketsi size iref --check SIZING --figures FILE --figures-ctat FILE` | ketsi's tables and shortfalls of a given sizing at every corner, the figures of each loop in a file; exits non-zero on a hard constraint |
 | `bin/ketsi nodeset iref --sizing FILE --out DIR` | ketsi's node voltages of both cells at each corner and -40 °C, as the `.nodeset` cards that sum_temp starts from |
 | `bin/ketsi ratio --tables DIR [--pending FILE] [--keep DIR]` | checks sum_temp's logs and tables, and solves b/a on them over the locked corners and over all nine beside ketsi's |
