@@ -154,7 +154,7 @@ proc ::ketsi::size::ptat::operate {model sizing corner {supply {}} {seed {}} {te
         set current [dict get $seed loop]
         set state [dict create i5 [expr {[dict get $seed i5] / $current}] i6 [expr {[dict get $seed i6] / $current}] \
             i1 [expr {[dict get $seed i1] / $current}] gates [dict get $seed gates]]
-        foreach node $nodes {
+        foreach node [concat $nodes RPT] {
             dict set state $node [dict get $seed $node]
         }
         set guess $current
@@ -171,11 +171,13 @@ proc ::ketsi::size::ptat::operate {model sizing corner {supply {}} {seed {}} {te
 
     # The branch currents inside a step lag the loop current, so the loop is solved again from
     # the settled branches until MN2 carries the loop current. The gate currents are taken
-    # once a pass, from the settled nodes, and a pass that moves one of them by more than 1e-4
-    # of its branch counts as unsettled. The line figure is a difference of three solves, and
-    # a looser bound let a point solved again from itself move by 3e-4.
+    # from the seed's nodes at this corner and supply, then once a pass from the settled
+    # nodes, and a pass that moves one of them by more than 1e-4 of its branch counts as
+    # unsettled. The line figure is a difference of three solves, and a bound of 1e-3 let a
+    # point solved again from itself move by 3e-4.
     set loop [list ::ketsi::size::ptat::Loop $context $devices $rp $vdd @ log]
     set x [expr {log($guess)}]
+    Gates $context $devices $vdd $guess
     for {set pass 0} {$pass < 4} {incr pass} {
         set x [Solve $loop [expr {log(5e-9)}] [expr {log(5e-6)}] 1.0 $x]
         set current [expr {exp($x)}]
