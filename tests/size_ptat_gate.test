@@ -4,7 +4,6 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set cases [file join $root tests cases]
 lappend auto_path [file join $root ketsi]
 package require ketsi
 source [file join $root tests gate_helpers.tcl]
@@ -44,7 +43,7 @@ proc gate {point node} {
 
 # the law at and outside its range
 
-test any-flat {a flat law of 10 pA/um2 gives 20 pA a 1/2 um NMOS unit and -20 pA a PMOS unit} -body {
+test any-flat {a flat law gives its density times the gate area, negative for a PMOS: three 1/2 um NMOS units at 10 pA/um2, one PMOS unit at 100 pA/um2} -body {
     set context [::ketsi::size::context $drawn tt]
     set n [::ketsi::size::GateAny $context $nmos 1 2 3 0.5 0.2 0.0]
     set context [::ketsi::size::context $driven tt]

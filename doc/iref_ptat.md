@@ -129,6 +129,94 @@ tests/size.test runs the local search and the exhaustive search on a small grid 
 
 The search is local, so it can stop short of the best sizing of its space. The same search started from another point (pair unit 1/5, mirror unit 4/5 with M = 5, R_P of 14 segments) ended at a least margin of 28 mV, where the design-equation start ends at 25 mV.
 
+## Gate current
+
+Gate tunnelling of the lv devices reaches nA at 125 °C. In this cell it counts where gates hang on a node that a small diode branch sets, and `ketsi size iref` counts it in the node solutions of the loop (Loop, Gates and GateLoad in ketsi/size/ptat.tcl). The table names each such node with the diode that sets it, the branch that feeds the diode and the other gates on it.
+
+| Node | Diode | Branch | Other gates |
+|---|---|---|---|
+| VCN | MN5A to MN5D | MP5, I_P / M | MN2C, MN6C, MPS1 to MPS8 |
+| VCP | MP6A to MP6D | MN6C, the current of the MN6 stack | MP3C, MP5C, MP7C |
+| NG | MN1 | MP3C, I_P | MN2, MN6A to MN6F, MND |
+| PG | MP4 | MN2C, I_P | MP3, MP5, MP7 |
+
+The diode carries its branch less what the other gates draw from the node. An NMOS gate above its source draws current from its node, and a PMOS gate below its source drives current into it, so a node whose gates are mostly PMOS shows a negative figure below. R_P carries the loop current and what the MN5 stack carries, so a gate current on VCN also moves RPT and with it the loop current. A diode's own gates are left out, because their current stays inside the diode, between the two ends of its channel.
+
+A few gates are taken in a simpler way:
+
+- The pull-up stack MPS1 to MPS8 is one long channel in saturation whose potential falls from VDD as V_P (1 - sqrt(1 - x)), as the CTAT sizer takes its own pull-up stack.
+- Every unit of the MN6 stack is taken at the bottom unit's V_GS with no V_DS, which bounds its gate current from above. MND is taken with its drain on VSS, where the detector holds SU.
+- MP7 and MP7C are taken at P3, which lies within a few mV of P7 because both copies share PG and VCP.
+- A gate below its source (above it for a PMOS) lies outside the gate law and is taken at its source. A unit longer than the law's 10 um is extrapolated along the law, which is linear in L.
+
+The gate currents are taken from a seed's nodes before the first solve pass, then once a pass from the settled nodes, and a pass that moves one of them by more than 1e-4 of its branch is repeated. A model without a gate law at a corner that the loop needs is refused, for example with "size iref: the PTAT loop counts the gate current on its bias nodes, and model file model/sg13g2.tcl has no gate current of sg13_lv_nmos at mos_tt".
+
+### Figures of the committed sizing
+
+model/sg13g2.tcl does not hold the gate laws yet. The figures below come from `bin/ketsi size iref --model /tmp/model_with_gate.tcl --check design/iref/sizing.tcl --figures build/sizing/figures.txt` at commit 5f067a3, where /tmp/model_with_gate.tcl is the committed model with the fitted gate laws added. Each is taken at the corner's own supply, and a current drawn from the node counts positive. The same figures go into the figures file as gate_vcn_na, gate_vcn_cascode_na, gate_vcn_pullup_na, gate_vcn_pct and gate_vcp_na to gate_pg_pct.
+
+| Figure | tt | ss_cold | ff_hot | ss_cold_rbcs | ff_hot_lv_rwcs | sf_cold_lv | fs_cold_lv | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| Gate current on VCN (nA) | -0.409 | -0.0149 | -2.73 | -0.0128 | -0.471 | -0.0718 | -0.0380 | -1.38 | -0.585 |
+| of it MN2C and MN6C (nA) | -0.0013 | 0.0003 | -0.0715 | 0.0004 | -0.0127 | 0.0005 | 0.0012 | -0.0062 | -0.0251 |
+| of it MPS1 to MPS8 (nA) | -0.408 | -0.0153 | -2.66 | -0.0132 | -0.458 | -0.0723 | -0.0392 | -1.37 | -0.560 |
+| Share of the VCN branch (%) | -1.58 | -0.089 | -6.18 | -0.058 | -1.39 | -0.376 | -0.199 | -3.59 | -1.53 |
+| Gate current on VCP (nA) | -0.0016 | -0.0008 | 0.0053 | -0.0009 | -0.0066 | -0.0031 | -0.0013 | 0.0037 | -0.0004 |
+| Share of the VCP branch (%) | -0.0052 | -0.0044 | 0.0098 | -0.0038 | -0.0158 | -0.0145 | -0.0058 | 0.0080 | -0.0009 |
+| Gate current on NG (nA) | 0.0320 | 0.0071 | 0.257 | 0.0084 | 0.188 | 0.0123 | 0.0288 | 0.0425 | 0.125 |
+| Share of the MN1 branch (%) | 0.021 | 0.0070 | 0.097 | 0.0064 | 0.093 | 0.011 | 0.025 | 0.018 | 0.055 |
+| Gate current on PG (nA) | -0.0192 | -0.0061 | -0.0518 | -0.0072 | -0.0438 | -0.0214 | -0.0092 | -0.0430 | -0.0160 |
+| Share of the loop (%) | -0.012 | -0.0060 | -0.020 | -0.0054 | -0.022 | -0.019 | -0.0080 | -0.019 | -0.0070 |
+
+The NMOS cascodes draw almost nothing. At the hot corners the gate of MN2C lies 0 to 50 mV above its source (7 mV at ff_hot), and the current of the drain overlaps of MN2C and MN6C, which flows the other way, outweighs that of their channels. Nearly all the current on VCN comes from the pull-ups, whose top gates lie up to 1 V below VDD, so VCN sees its gates as a source, not a load. At ff_hot the MN5 stack carries 6.2 % more than its branch, VCN rises 3.2 mV and R_P carries 2.7 nA more, which lowers the loop current from 266.8 to 263.6 nA (the same check at commit 1e660a3 gives the first figures). The drains of MN2 and MN5 follow VCN up, and their margins at ff_hot gain 3.7 mV, the largest change of any margin.
+
+### ketsi beside ngspice
+
+`sh doc/study/ptat_gate_supply.sh` runs ptat_supply at the nine corners through `signoff sim` on the schematic netlist of the committed sizing. It then sweeps the supply again in decks of its own, with the cell as drawn, with the pull-up gates moved to a copy of VCN that a unity-gain source holds (so that the source, not VCN, feeds their gate current), without the injector stacks MS1 and MS2, and with both changes. Its lines land in build/study/ptat_gate/variants.txt. The decks take the header of each `signoff sim` run, and the cell as drawn gives the same line figure as ptat_supply at every corner.
+
+| Corner | Pull-up gate current, ngspice (nA) | ketsi (nA) | Cascode gate current, ngspice (nA) | ketsi (nA) | VCN moved by the pull-up gates, ngspice (mV) | ketsi (mV) |
+|---|---|---|---|---|---|---|
+| tt | -0.381 | -0.408 (+7 %) | -0.0019 | -0.0013 | +0.56 | +0.56 |
+| ss_cold | -0.0121 | -0.0153 (+26 %) | 0.0001 | 0.0003 | +0.02 | +0.01 |
+| ff_hot | -2.38 | -2.66 (+12 %) | -0.069 | -0.072 | +2.92 | +3.19 |
+| ss_cold_rbcs | -0.0101 | -0.0132 (+31 %) | 0.0002 | 0.0004 | +0.01 | +0.00 |
+| ff_hot_lv_rwcs | -0.391 | -0.458 (+17 %) | -0.013 | -0.013 | +0.60 | +0.53 |
+| sf_cold_lv | -0.0629 | -0.0723 (+15 %) | 0.0002 | 0.0005 | +0.09 | +0.08 |
+| fs_cold_lv | -0.0341 | -0.0392 (+15 %) | 0.0004 | 0.0012 | +0.05 | +0.03 |
+| sf_hot | -1.24 | -1.37 (+11 %) | -0.0058 | -0.0062 | +1.75 | +1.91 |
+| fs_hot | -0.510 | -0.560 (+10 %) | -0.025 | -0.025 | +0.72 | +0.73 |
+
+ngspice's currents are PSP's gate currents (ige) of the devices at the corner's own supply. ketsi's shift of VCN is the difference of V(VCN) between the check above and the same check at commit 1e660a3, before the gate current was counted. ngspice's is the difference between the cell as drawn and the copy with the pull-up gates held. ketsi's pull-up current is 7 to 31 % above ngspice's, and the shifts of VCN agree within 0.27 mV.
+
+The pull-up gate current grows steeply with VDD, so it also moves the line figure. The table gives the line figure, 0.9 V to 1.32 V, in %/V.
+
+| Corner | ngspice, as drawn | ngspice, no injectors | ngspice, no injectors, pull-up gates held | ketsi, gate current counted | ketsi before |
+|---|---|---|---|---|---|
+| tt | 0.38 | 0.40 | 0.53 | 0.28 | 0.67 |
+| ss_cold | 0.23 | 0.23 | 0.55 | 0.42 | 0.78 |
+| ff_hot | 0.70 | 1.43 | 0.61 | 1.69 | 0.58 |
+| ss_cold_rbcs | 0.29 | 0.29 | 0.55 | 0.47 | 0.74 |
+| ff_hot_lv_rwcs | 0.86 | 2.22 | 0.64 | 2.56 | 0.59 |
+| sf_cold_lv | 0.78 | 0.78 | 0.50 | 0.63 | 0.69 |
+| fs_cold_lv | 0.18 | 0.18 | 0.49 | 0.18 | 0.71 |
+| sf_hot | 0.44 | 0.61 | 0.66 | 0.68 | 0.65 |
+| fs_hot | 0.63 | 0.21 | 0.65 | 0.19 | 0.66 |
+
+ketsi's loop solution has neither the injectors' leakage nor, before this change, the gate current. Against ngspice without the injectors it lies within 0.34 %/V with the gate current counted, as it lay within 0.23 %/V of ngspice with both left out. Against the cell as drawn it is now much closer at the cold corners (0.18 against 0.18 %/V at fs_cold_lv, 0.42 against 0.23 at ss_cold), but it overstates the line at ff_hot (1.69 against 0.70 %/V) and ff_hot_lv_rwcs (2.56 against 0.86 %/V). There the injectors leak from PG and VCP (1.3 % of the loop at ff_hot in ketsi's start-up row), and that leakage rises with VDD and cancels most of the fall that the pull-up gates bring. ketsi counts the leakage in the core current but not in the node solutions of PG and VCP, and it must count it there before its line figure at the hot corners can be trusted.
+
+With the gate current counted, the committed sizing gains two shortfalls that ngspice does not confirm, the line at ff_hot (1.689 %/V) and at ff_hot_lv_rwcs (2.562 %/V). Every other PTAT shortfall keeps its device and corner, and its figure moves by at most 0.7 mV.
+
+### Run time
+
+`make bench-size` reads the committed model, which has no gate law, so the same command ran with the other model: `taskset -c 0 bin/ketsi size iref --model /tmp/model_with_gate.tcl --keep design/iref/sizing.tcl --out build/sizing/bench.tcl --bench 1`, at commit 1e660a3 and at commit 5f067a3 (there on core 2). Other work shared the machine during both runs, so the wall times are about three times those of the earlier bench above, and the evaluation counts compare better.
+
+| Search | Commit 1e660a3 | Commit 5f067a3 |
+|---|---|---|
+| PTAT | 63.0 s, 660914 model evaluations, 271 candidates in 6 steps | 211.7 s, 2328386 model and 22895 gate-law evaluations, 275 candidates in 8 steps |
+| CTAT, with the summing | 1494.6 s, 2719364 model evaluations, 494 candidates in 18 steps | 1633.5 s, 2906047 model and 519137 gate-law evaluations, 494 candidates in 18 steps |
+
+With the gate current counted, the PTAT search takes another path. Its start already falls short of the line at ff_hot and ff_hot_lv_rwcs, which the shortfall ranks ahead of every margin, so its first steps trade the margins for the line. It ends on a sizing with a least margin of -34 mV (MN6C at ff_hot_lv_rwcs) and 26 margins under the target, where the search at commit 1e660a3 ends on the committed sizing with 27 mV and 17. That path also costs 8470 model evaluations a candidate against 2440. The CTAT search is unchanged, and its summing sweeps solve the PTAT loop at 34 temperatures a corner, which adds 7 % of model evaluations.
+
 ## Predictions
 
 `ketsi size iref` predicts the operating point of the cell at the nine corners with its own transistor model. The tables below set those predictions beside ptat_dc in ngspice, on the schematic netlist at all nine corners and on the extracted netlist at tt, ss_cold and ff_hot, for the output and core currents, the node voltages and the V_DS margin of each device.
