@@ -10,18 +10,33 @@ proc flat_law {device corner density} {
         "    channel_nodes {0.01 1.32}" \
         "    ratio_nodes {0.5 1.0}" \
         "    drains {0.5 1.32}" \
+        "    widths {1 10}" \
+        "    lengths {1 10}" \
         "    area {$area 0 0 $area 0 0}" \
         "    edge {0 0 0 0 0 0}" \
         "    overlap {[lrepeat 15 0]}" \
         "    ratio {[lrepeat 4 1 0 0]}" \
         "    share {[lrepeat 4 0.5 0 0]}" \
+        "    correction {[lrepeat 24 0]}" \
         "\}"] \n
 }
 
-# The fitted model with a flat law at every MOS corner, densities a dict of device and density
-# (a device left out has no law), written to path and loaded
+# The fitted model with its own gate laws taken out and a flat law at every MOS corner,
+# densities a dict of device and density (a device left out has no law), written to path and
+# loaded
 proc gate_model {path densities} {
-    set text [::ketsi::read_text [file join $::root model sg13g2.tcl]]
+    set text {}
+    set inside 0
+    foreach line [split [::ketsi::read_text [file join $::root model sg13g2.tcl]] \n] {
+        if {[string match "gate *" $line]} {
+            set inside 1
+        }
+        if {!$inside} {
+            append text $line \n
+        } elseif {$line eq "\}"} {
+            set inside 0
+        }
+    }
     dict for {device density} $densities {
         foreach corner {mos_tt mos_ss mos_ff mos_sf mos_fs} {
             append text \n [flat_law $device $corner $density] \n

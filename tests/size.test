@@ -406,6 +406,9 @@ test check-margin-only {a checked sizing whose shortfalls are margins only exits
         leak_share 1 drive_share 1e9 start_time 1 return_time 1 rct_floor 0 rct_ceiling 2 area 1e9 line 1e9 margin 0
         gate_share 1}]
     dict set ::ketsi::size::ptat::limits loop_low 140e-9
+    # With the injectors' leakage counted at PG and VCP and no gate current against it, this
+    # PTAT loop moves 1.1 to 2.7 %/V at the hot corners, so its line is opened too.
+    dict set ::ketsi::size::ptat::limits line 1e9
 } -body {
     set margins [::ketsi::size::read_sizing [file join $cases sizing_margins.tcl]]
     set rows [lmap item [dict get [::ketsi::size::ptat::judge $model $margins] shortfalls] {lindex $item 0}]

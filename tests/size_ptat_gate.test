@@ -107,11 +107,11 @@ test figures-share {the figures give the gate current on VCN in nA and as a shar
 
 # models without a gate law
 
-test law-missing {the fitted model without a gate law is refused by name} -body {
-    set model [::ketsi::params::load [file join $root model sg13g2.tcl]]
+test law-missing {the fitted model with its gate laws taken out is refused by name} -body {
+    set model [gate_model [file join $work no_law.tcl] {}]
     ::ketsi::size::ptat::operate $model $sizing tt
 } -returnCodes error -errorCode KETSI -match glob \
-    -result {size iref: the PTAT loop counts the gate current on its bias nodes, and model file */model/sg13g2.tcl has no gate current of sg13_lv_nmos at mos_tt}
+    -result {size iref: the PTAT loop counts the gate current on its bias nodes, and model file */no_law.tcl has no gate current of sg13_lv_nmos at mos_tt}
 
 test law-missing-pmos {a model with the NMOS law alone is refused for the PMOS} -body {
     set model [gate_model [file join $work nmos_only.tcl] [dict create $nmos 0]]
@@ -120,7 +120,8 @@ test law-missing-pmos {a model with the NMOS law alone is refused for the PMOS} 
     -result {size iref: * has no gate current of sg13_lv_pmos at mos_ss}
 
 test law-missing-command {size iref --check on a model without a gate law fails with the same words} -body {
-    set status [catch {exec tclsh [file join $root bin ketsi] size iref --model [file join $root model sg13g2.tcl] \
+    gate_model [file join $work no_law_command.tcl] {}
+    set status [catch {exec tclsh [file join $root bin ketsi] size iref --model [file join $work no_law_command.tcl] \
         --check [file join $root design iref sizing.tcl] 2>@1} output]
     set lines [lsearch -all -inline -not [split $output \n] "child process exited abnormally"]
     list $status [lindex $lines end]

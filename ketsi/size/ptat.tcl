@@ -160,7 +160,7 @@ proc ::ketsi::size::ptat::operate {model sizing corner {supply {}} {seed {}} {te
         set guess $current
     } else {
         set state [dict create i5 $share i6 $share i1 1.0 gates [dict create vcn 0.0 vcn_cascode 0.0 \
-            vcn_pullup 0.0 vcp 0.0 ng 0.0 pg 0.0]]
+            vcn_pullup 0.0 vcp 0.0 ng 0.0 pg 0.0 pg_injector 0.0 vcp_injector 0.0]]
         foreach node $nodes {
             dict set state $node {}
         }
@@ -212,10 +212,10 @@ proc ::ketsi::size::ptat::Loop {context devices rp vdd current {scale linear}} {
     set i5 [expr {$i5 * $current}]
     set i6 [expr {$i6 * $current}]
     set i1 [expr {$i1 * $current}]
-    set mp4 [expr {$current + [dict get $gates pg]}]
+    set mp4 [expr {$current + [dict get $gates pg] + [dict get $gates pg_injector]}]
     set mn1 [expr {$i1 - [dict get $gates ng]}]
     set mn5 [expr {$i5 - [dict get $gates vcn]}]
-    set mp6 [expr {$i6 + [dict get $gates vcp]}]
+    set mp6 [expr {$i6 + [dict get $gates vcp] + [dict get $gates vcp_injector]}]
     if {min($mp4, $mn1, $mn5, $mp6) <= 0.0} {
         return $fail
     }
@@ -258,9 +258,10 @@ proc ::ketsi::size::ptat::Gates {context devices vdd current} {
     }
     set loads [GateLoad $context $devices $state $vdd]
     set moved 0.0
-    foreach {node branch} [list vcn [dict get $state i5] vcp [dict get $state i6] ng [dict get $state i1] pg 1.0] {
+    foreach {node branch} [list vcn [dict get $state i5] vcp [dict get $state i6] ng [dict get $state i1] pg 1.0 \
+            pg_injector 1.0 vcp_injector [dict get $state i6]] {
         set change [expr {[dict get $loads $node] - [dict get $state gates $node]}]
-        set moved [expr {max($moved, abs($change) / ($branch * $current))}]
+        set moved [expr {max($moved, abs($change) / max($branch * $current, 1e-15))}]
     }
     dict set state gates $loads
     return $moved
@@ -286,7 +287,15 @@ proc ::ketsi::size::ptat::GateLoad {context devices nodes vdd} {
 
     set pg [expr {2.0 * [{*}$G mp $PG $P3 $vdd] + [{*}$G mp5 $PG $P5 $vdd]}]
 
-    dict create vcn [expr {$cascode + $pullup}] vcn_cascode $cascode vcn_pullup $pullup vcp $vcp ng $ng pg $pg
+    # The injectors MS1 and MS2 leak from PG and VCP with SU where the pull-up meets the
+    # detector. Their leakage rises with VDD at the hot corners and offsets most of the fall
+    # that the pull-up gates put on VCN, so the line figure needs both.
+    set SU [Solve [list ::ketsi::size::ptat::Ratio $context $devices mpu $VCN @ $vdd mnd $NG @ 0.0] 0.0 $vdd 1.0]
+    set pg_injector [I $context $devices ms $SU $PG 0.0]
+    set vcp_injector [I $context $devices ms $SU $VCP 0.0]
+
+    dict create vcn [expr {$cascode + $pullup}] vcn_cascode $cascode vcn_pullup $pullup vcp $vcp ng $ng pg $pg \
+        pg_injector $pg_injector vcp_injector $vcp_injector
 }
 
 # Gate current of every unit of a device group, each at the given terminals
@@ -374,10 +383,11 @@ proc ::ketsi::size::ptat::Finish {context devices rp vdd current corner} {
         dict set edges $name [expr {$vds - [edge $point]}]
     }
 
-    # core current as the devices on VDD carry it: MP4 and MP6 less what the PMOS gates on
-    # their nodes supply, and the pull-up stack with the current of its own gates
-    set core [expr {$current + [dict get $gates pg] + $i1 + $i5 + $i6 + [dict get $gates vcp]
-        + $pullup - [dict get $gates vcn_pullup] + $leak}]
+    # core current as the devices on VDD carry it: MP4 and MP6 with what the injectors draw
+    # from their nodes and less what the PMOS gates there supply, and the pull-up stack with
+    # the current of its own gates
+    set core [expr {$current + [dict get $gates pg] + [dict get $gates pg_injector] + $i1 + $i5 + $i6
+        + [dict get $gates vcp] + [dict get $gates vcp_injector] + $pullup - [dict get $gates vcn_pullup]}]
     dict create running 1 corner $corner vdd $vdd temp [dict get $context temp] phit $phit \
         loop $current i1 $i1 i5 $i5 i6 $i6 i7 $i7 pullup $pullup leak $leak core $core gates $gates \
         PG $PG VCN $VCN VCP $VCP P5 $P5 NG $NG P3 $P3 N2 $N2 X6 $X6 RPT $RPT P7 $P7 SU $SU dead_su $dead rp $rp \
