@@ -3,8 +3,8 @@
 
 # PTAT pair: MN1 (one unit, diode) against MN2 (K units), unit W/L
 set ptat_k         8
-set ptat_n_w       1
-set ptat_n_l       10
+set ptat_n_w       0.5
+set ptat_n_l       5
 
 # NMOS cascode MN2C
 set ptat_nc_w      8
@@ -13,19 +13,19 @@ set ptat_nc_m      4
 
 # PMOS mirror MP3, MP4, MP7: each ptat_p_m units; MP5 is one unit
 set ptat_p_w       4
-set ptat_p_l       5
+set ptat_p_l       10
 set ptat_p_m       6
 
 # PMOS cascodes MP3C, MP5C, MP7C
-set ptat_pc_w      6
+set ptat_pc_w      10
 set ptat_pc_l      1
 
 # cascode gate bias: MN5 stack of four (diode) on RPT, MP6 stack of four (diode)
 # fed by MN6C on MN6, a stack of five pair units
 set ptat_b_w       1
-set ptat_b_l       8
+set ptat_b_l       10
 set ptat_pb_w      1
-set ptat_pb_l      10
+set ptat_pb_l      8
 
 # R_P: straight rppd segments in series
 set ptat_r_w       0.5
@@ -48,21 +48,21 @@ set ctat_pd_m      3
 
 # common-source MN1: a stack of four units
 set ctat_cs_w      0.5
-set ctat_cs_l      5
+set ctat_cs_l      2.5
 
 # sensing MNS, one device; the start-up detector MND is ctat_su_det_m of it
 set ctat_s_w       0.5
-set ctat_s_l       8
+set ctat_s_l       6
 
 # R_C: straight rppd segments in series
 set ctat_r_w       0.5
 set ctat_r_l       50
-set ctat_rc_n      58
+set ctat_rc_n      54
 
 # compensation MC on SD: NMOS capacitor units
 set ctat_c_w       10
 set ctat_c_l       10
-set ctat_c_m       9
+set ctat_c_m       11
 
 # start-up: MPU1 to MPU8 pull-up stack (gates on SD), MND detector, MI injector into SD
 set ctat_pu_w      0.5
@@ -72,6 +72,6 @@ set ctat_su_w      0.5
 set ctat_su_l      10
 
 # summing ratios, output = sum_a I_P + sum_b I_C, from the model's loop currents
-set sum_a          1.695
-set sum_b          3.173
+set sum_a          1.901
+set sum_b          2.961
 
