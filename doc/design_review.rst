@@ -289,10 +289,14 @@ Their results are in doc/iref_ptat.md and doc/iref_ctat.md.
        own 0 V source at the nine corners (``make ctat-gate``), and a study
        copy of the cell with MC as an ideal capacitor runs ctat_dc,
        ctat_supply and ctat_loop (``make ctat-gate-ideal``). doc/iref_ctat.md
-       sets ketsi's currents and loop gain beside both. The MC of the
-       committed sizing still holds the gate current into SD above 1 % of
-       I_C at ff_hot_lv_rwcs, listed as
-       ``ketsi:miss:size_ctat_gate_share_ff_hot_lv_rwcs``. tests/gate.test
+       sets ketsi's currents and loop gain beside both (commit 10b87e1).
+       On the committed sizing the net gate current into SD at
+       ff_hot_lv_rwcs is 1.31 % of I_C in ngspice and 1.03 % in ketsi,
+       listed as ``ketsi:miss:size_ctat_gate_share_ff_hot_lv_rwcs``. ketsi's
+       loop gain at 1 Hz lands within 3 % of ctat_loop at tt and the cold
+       corners and within 8.7 % at sf_hot, and is 17 to 24 % low at ff_hot,
+       ff_hot_lv_rwcs and fs_hot, where the three
+       ``ketsi:miss:predict_ctat_gain_lf_*`` rows stand. tests/gate.test
        holds the law against hand values and recovers a synthetic law
        through the fit, and tests/size_ctat.test holds the constraint just
        past and just inside 1 %.

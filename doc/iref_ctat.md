@@ -201,25 +201,25 @@ The return of ctat_loop is a time into the same band and moves in the same way (
 
 <!-- Predictions: written by bin/cell-results from here to the end marker; do not edit. -->
 
-Made by `bin/cell-results --cell ctat --predictions build/sizing/figures_ctat.txt build/sizing/check.txt doc/iref_ctat.md` at commit 77f7d95, through `signoff sim signoff/iref_crossings.toml` with ctat_dc (at each corner's own supply and again at 1.2 V), ctat_loop (kick=0 and kick=1) and sum_temp on the schematic netlist at each corner, from the figures written by `ketsi size iref --check design/iref/sizing.tcl --figures-ctat build/sizing/figures_ctat.txt`.
+Made by `bin/cell-results --cell ctat --predictions build/sizing/figures_ctat.txt build/sizing/check.txt doc/iref_ctat.md` at commit 10b87e1, through `signoff sim signoff/iref_crossings.toml` with ctat_dc (at each corner's own supply and again at 1.2 V), ctat_loop (kick=0 and kick=1) and sum_temp on the schematic netlist at each corner, from the figures written by `ketsi size iref --model model/sg13g2.tcl --check design/iref/sizing.tcl --figures-ctat build/sizing/figures_ctat.txt`.
 
 Schematic netlist, ketsi / ngspice (ketsi - ngspice):
 
 | Figure | tt | ss_cold | ff_hot | ss_cold_rbcs | ff_hot_lv_rwcs | sf_cold_lv | fs_cold_lv | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| I_C, output copy (nA) | 252 / 249 (+1.5 %) | 271 / 277 (-2.1 %) | 192 / 180 (+6.4 %) | 345 / 353 (-2.4 %) | 136 / 127 (+7.2 %) | 285 / 292 (-2.4 %) | 247 / 254 (-2.7 %) | 231 / 223 (+3.5 %) | 185 / 175 (+5.5 %) |
-| Core current at 1.2 V (nA) | 682 / 678 (+0.6 %) | 711 / 723 (-1.8 %) | 562 / 543 (+3.5 %) | 889 / 908 (-2.1 %) | 436 / 426 (+2.4 %) | 772 / 787 (-1.9 %) | 681 / 695 (-2.1 %) | 629 / 617 (+2.0 %) | 518 / 503 (+3.1 %) |
-| V(RCT) = V_GS of MNS (mV) | 335.6 / 329.9 (+5.7 mV) | 393.9 / 398.9 (-5.0 mV) | 231.2 / 219.8 (+11.4 mV) | 410.9 / 416.4 (-5.4 mV) | 200.6 / 188.8 (+11.7 mV) | 377.1 / 382.5 (-5.4 mV) | 327.7 / 333.6 (-5.8 mV) | 310.0 / 302.1 (+7.9 mV) | 247.6 / 237.5 (+10.2 mV) |
-| Loop gain at 1 Hz | **115 / 74.9 (+53.5 %)** | 157 / 151 (+4.1 %) | **48 / 12.1 (+295.7 %)** | 142 / 137 (+3.5 %) | **44 / 13 (+238.4 %)** | 148 / 134 (+9.9 %) | **138 / 105 (+31.3 %)** | **71.7 / 37.5 (+91.1 %)** | **55.8 / 20.5 (+172.3 %)** |
-| Phase margin (deg) | 61 / 67 (-9.0 %) | 43.2 / 50.1 (-13.9 %) | 78.5 / 86.6 (-9.4 %) | 47.3 / 53 (-10.8 %) | 78.4 / 87 (-9.9 %) | 46 / 53.5 (-14.0 %) | **48.3 / 57.2 (-15.6 %)** | 73.7 / 78.8 (-6.5 %) | 76.4 / 83.2 (-8.1 %) |
-| Unity-gain frequency (kHz) | 81.8 / 88.3 (-7.4 %) | 151 / 163 (-7.1 %) | 26.3 / 24.6 (+6.7 %) | 162 / 176 (-8.0 %) | 21.2 / 19.2 (+10.2 %) | 150 / 158 (-5.0 %) | 134 / 137 (-2.1 %) | 38.3 / 40.6 (-5.6 %) | 28.8 / 28.2 (+2.0 %) |
-| Return, R_C started near VSS (us) | **6.27 / 8.78 (-28.6 %)** | **3.39 / 11.9 (-71.4 %)** | 19.5 / 22.7 (-14.2 %) | **3.16 / 7.99 (-60.4 %)** | **24.2 / 17.2 (+40.5 %)** | **3.41 / 8.54 (-60.1 %)** | **3.82 / 6.74 (-43.4 %)** | 13.4 / 12.4 (+8.3 %) | **17.8 / 6.58 (+170.4 %)** |
-| Return, R_C started near VDD (us) | **6.27 / 8.24 (-24.0 %)** | **3.39 / 5.5 (-38.4 %)** | **19.5 / 15.8 (+23.2 %)** | **3.16 / 5.75 (-45.0 %)** | **24.2 / 20.2 (+19.9 %)** | **3.41 / 5.16 (-33.9 %)** | **3.82 / 6.58 (-42.0 %)** | **13.4 / 8.94 (+49.6 %)** | **17.8 / 13.1 (+36.4 %)** |
-| Least V_DS margin (mV) | MP1 335.2 / MP1 335.0 (+0.1 mV) | MN1 306.8 / MN1 302.2 (+4.7 mV) | MP1 178.3 / MP1 167.3 (+11.0 mV) | MN1 291.1 / MN1 286.1 (+5.0 mV) | MP1 152.7 / MP1 142.2 (+10.4 mV) | MP2 343.2 / MP2 335.1 (+8.1 mV) | MNS 335.4 / MN1 332.1 (+3.3 mV) | MP1 220.4 / MP1 211.4 (+9.0 mV) | MNS 234.5 / MNS 220.8 (+13.7 mV) |
-| Summed drift, box (ppm/°C) | 219 / 256 (-14.6 %) | 203 / 208 (-2.5 %) | **237 / 353 (-32.8 %)** | **381 / 65.7 (+480.5 %)** | **381 / 716 (-46.8 %)** | **248 / 162 (+52.9 %)** | **190 / 391 (-51.4 %)** | **248 / 156 (+58.6 %)** | **190 / 378 (-49.9 %)** |
-| Summed drift, CTAT mirror doubled (ppm/°C) | **583 / 912 (-36.1 %)** | **502 / 773 (-35.0 %)** | **708 / 1136 (-37.7 %)** | **282 / 504 (-43.9 %)** | **1097 / 1551 (-29.3 %)** | **476 / 765 (-37.8 %)** | **720 / 1114 (-35.4 %)** | **475 / 757 (-37.2 %)** | **719 / 1102 (-34.8 %)** |
+| I_C, output copy (nA) | 236 / 237 (-0.2 %) | 269 / 272 (-1.1 %) | 165 / 161 (+2.1 %) | 342 / 346 (-1.4 %) | 115 / 112 (+2.5 %) | 280 / 284 (-1.2 %) | 239 / 242 (-1.1 %) | 214 / 212 (+0.8 %) | 163 / 160 (+1.4 %) |
+| Core current at 1.2 V (nA) | 728 / 729 (-0.2 %) | 784 / 791 (-0.9 %) | 571 / 566 (+1.0 %) | 979 / 991 (-1.2 %) | 452 / 446 (+1.2 %) | 847 / 856 (-0.9 %) | 737 / 744 (-1.0 %) | 671 / 668 (+0.5 %) | 534 / 530 (+0.8 %) |
+| V(RCT) = V_GS of MNS (mV) | 327.8 / 326.7 (+1.1 mV) | 405.8 / 407.1 (-1.3 mV) | 208.7 / 204.6 (+4.1 mV) | 422.5 / 423.9 (-1.4 mV) | 177.4 / 173.5 (+4.0 mV) | 385.2 / 386.4 (-1.3 mV) | 328.6 / 329.7 (-1.1 mV) | 301.0 / 298.8 (+2.2 mV) | 228.6 / 225.8 (+2.8 mV) |
+| Loop gain at 1 Hz | 110 / 112 (-1.3 %) | 211 / 215 (-1.9 %) | **16.8 / 21.5 (-21.6 %)** | 192 / 198 (-2.9 %) | **15.3 / 20 (-23.6 %)** | 189 / 191 (-1.1 %) | 155 / 153 (+1.5 %) | 52.5 / 57.5 (-8.7 %) | **28.9 / 34.8 (-16.9 %)** |
+| Phase margin (deg) | **55.6 / 68.1 (-18.4 %)** | **39.5 / 52.6 (-24.9 %)** | 78.1 / 84.8 (-7.8 %) | **43.6 / 55.2 (-21.0 %)** | 78.7 / 85.8 (-8.3 %) | **42.4 / 55.8 (-24.0 %)** | **44.9 / 59.9 (-24.9 %)** | 70.1 / 78.4 (-10.7 %) | 74.4 / 82.4 (-9.7 %) |
+| Unity-gain frequency (kHz) | 112 / 119 (-5.7 %) | 200 / 218 (-8.5 %) | 31.9 / 32.1 (-0.8 %) | 215 / 238 (-9.4 %) | 24 / 23.6 (+1.9 %) | 198 / 211 (-6.3 %) | 173 / 179 (-3.4 %) | 51.4 / 56 (-8.1 %) | 35.7 / 37 (-3.4 %) |
+| Return, R_C started near VSS (us) | **4.58 / 7.03 (-34.9 %)** | **2.57 / 9.14 (-71.9 %)** | **16.1 / 13.2 (+22.2 %)** | **2.38 / 5.5 (-56.7 %)** | **21.3 / 4.79 (+345.0 %)** | **2.59 / 5.56 (-53.3 %)** | **2.97 / 6.63 (-55.2 %)** | 9.96 / 11.1 (-9.9 %) | 14.3 / 16.6 (-13.6 %) |
+| Return, R_C started near VDD (us) | **4.58 / 7.03 (-34.8 %)** | **2.57 / 5.6 (-54.2 %)** | **16.1 / 12.4 (+29.2 %)** | **2.38 / 4.31 (-44.8 %)** | **21.3 / 17.6 (+21.2 %)** | **2.59 / 5.11 (-49.3 %)** | **2.97 / 5.29 (-43.9 %)** | **9.96 / 5.4 (+84.5 %)** | **14.3 / 9.63 (+48.9 %)** |
+| Least V_DS margin (mV) | MNS 251.1 / MNS 259.4 (-8.3 mV) | MN1 341.6 / MN1 341.4 (+0.2 mV) | MNS 85.0 / MNS 94.9 (-9.9 mV) | MN1 329.6 / MN1 329.1 (+0.4 mV) | MNS 59.6 / MNS 65.7 (-6.0 mV) | MP1 324.0 / MP1 324.7 (-0.7 mV) | MNS 277.3 / MNS 283.8 (-6.5 mV) | MP1 158.0 / MP1 157.3 (+0.7 mV) | MNS 110.8 / MNS 120.9 (-10.1 mV) |
+| Summed drift, box (ppm/°C) | 83.1 / 91.5 (-9.2 %) | **80.3 / 62.7 (+27.9 %)** | **77.5 / 140 (-44.6 %)** | **332 / 194 (+71.6 %)** | **332 / 508 (-34.5 %)** | **135 / 40.1 (+236.8 %)** | **93.9 / 200 (-53.1 %)** | **147 / 43.4 (+238.1 %)** | **79.5 / 188 (-57.8 %)** |
+| Summed drift, CTAT mirror doubled (ppm/°C) | **716 / 849 (-15.6 %)** | **592 / 704 (-15.9 %)** | **886 / 1062 (-16.6 %)** | **324 / 448 (-27.6 %)** | 1327 / 1500 (-11.5 %) | **580 / 701 (-17.3 %)** | 913 / 1052 (-13.2 %) | **565 / 692 (-18.4 %)** | 894 / 1041 (-14.1 %) |
 
-The ketsi column of the phase margin, the unity-gain frequency and the return has 18 units of summing copies on PGC, the load that `iref_top` will add, while the ngspice column (ctat_loop) has the cell alone with no copies. Every other row has the same load on both sides. ketsi's return is ln(25) / (2 pi f_u), a loop 50 % off its point coming back within 2 % on its dominant pole, while ctat_loop starts R_C near VSS or near VDD with the start-up in place. The loop gain is |T| at 1 Hz on both sides. The summed drifts are of sum_a I_P + sum_b I_C with sum_a = 1.683 and sum_b = 2.958, where I_P is the current of MP4 in iref_ptat and I_C that of MP3 in iref_ctat on the ngspice side, and the model's loop currents on ketsi's. A cell in bold is a miss, a figure more than 15 % or a voltage or margin more than 20 mV from ngspice. Misses: 39.
+The ketsi column of the phase margin, the unity-gain frequency and the return has 36 units of summing copies on PGC, the load that `iref_top` will add, while the ngspice column (ctat_loop) has the cell alone with no copies. Every other row has the same load on both sides. ketsi's return is ln(25) / (2 pi f_u), a loop 50 % off its point coming back within 2 % on its dominant pole, while ctat_loop starts R_C near VSS or near VDD with the start-up in place. The loop gain is |T| at 1 Hz on both sides. The summed drifts are of sum_a I_P + sum_b I_C with sum_a = 1.901 and sum_b = 2.961, where I_P is the current of MP4 in iref_ptat and I_C that of MP3 in iref_ctat on the ngspice side, and the model's loop currents on ketsi's. A cell in bold is a miss, a figure more than 15 % or a voltage or margin more than 20 mV from ngspice. Misses: 38.
 
 <!-- End of the predictions written by bin/cell-results. -->
 
@@ -254,59 +254,59 @@ tests/ratio_bounds.test moves these tables by exactly each bound of the model's 
 
 The phase margin comes from the node equations of PGC, RCT and SD with their conductances taken from the model by central differences and their capacitances from the gate area (8 fF/um² for a saturated gate), the NMOS capacitor's own curve against its V_GS (6.9 to 12.2 fF/um², from an ngspice AC run of a 10/10 device at tt) and a third of R_C's body capacitance (0.19 fF/um²). ketsi/size/summing.tcl then sweeps both loops from -40 to 125 °C at each corner, solves the CTAT share of the 1 uA output at tt for the least worst box drift, and prints that drift beside the drift with the CTAT mirror doubled. The capacitor carries 3 sum_b units of the loop on PGC, so the CTAT search runs again from its winner when the solved copies differ from those it assumed.
 
-The sizing of commit c3f82a6 falls short of several of its own limits, each listed as a ketsi:miss:size_ctat row of signoff/pending. ketsi predicts a phase margin of 43.2° at ss_cold with the copies (the cell alone measures 50.1°), a core current up to 889 nA at ss_cold_rbcs, where I_C reaches 345 nA, an area of 4821 um², I_C of 252 nA at tt, and an injector 5 to 27 times I_C. The weakest injector of the search space (one 0.5/10 device) cannot meet the last limit. The start-up still settled within 15.1 us at every ramp of the locked corners. `make bench-size` ran the CTAT search, both summing sweeps and the second search with the solved copies in 102.3 s on one core (2693658 model evaluations, 455 candidates in 20 steps, at commit 7953654), against an aim of 60 s; the PTAT search took 19.1 s in the same run.
+The sizing of commit c3f82a6 falls short of several of its own limits, each listed as a ketsi:miss:size_ctat row of signoff/pending. ketsi predicts a phase margin of 43.2° at ss_cold with the copies (the cell alone measures 50.1°), a core current up to 889 nA at ss_cold_rbcs, where I_C reaches 345 nA, an area of 4821 um², I_C of 252 nA at tt, and an injector 5 to 27 times I_C. The weakest injector of the search space (one 0.5/10 device) cannot meet the last limit. The start-up still settled within 15.1 us at every ramp of the locked corners. `make bench-size` ran the CTAT search, both summing sweeps and the second search with the solved copies in 102.3 s on one core (2693658 model evaluations, 455 candidates in 20 steps, at commit 7953654), against an aim of 60 s; the PTAT search took 19.1 s in the same run. With the gate load on SD counted, the same search took 607.4 s (2626701 model and 181349 gate-law evaluations, 440 candidates in 15 steps, `make sizing`'s command with --bench 1 at commit 4a2b7b5) and wrote the sizing now committed: MN1 units of 0.5/2.5 um, MNS 0.5/6 um, 54 segments of R_C and eleven units of MC. Its shortfalls stand as ketsi:miss:size_ctat rows, among them the gate current into SD at ff_hot_lv_rwcs (1.03 % of I_C against 1 %) and the phase margin with the copies at the cold corners.
 
 ### Gate leakage
 
-At ff, 125 °C the kit's gate tunnelling reaches the loop through SD. The pull-up stack of the start-up has its eight gates on SD and its channels near VDD, so its gate current into SD grows with the supply (0.5 nA at 0.9 V and 3.2 nA at 1.32 V on the first hand sizing, read through 0 V probes), and the MOS capacitor MC leaks about 3 nA from SD to VSS. These currents change what MNS sinks against what MP2 delivers, so on that hand sizing I_C itself rose by 2.2 % from 0.9 V to 1.32 V at ff_hot. The committed sizing reads 2.38 %/V in ctat_supply there. With the pull-up gates of the committed sizing moved to VSS in a trial netlist the figure fell to 0.28 %/V at ff_hot, but the stack then drew 157 nA more at tt, beyond the core-current limit. A pull-up stack half as long (0.5/5 units) gave 1.35 %/V. ketsi's model has no gate current, so the search does not see this trade, and the miss stands as iref:spec:ctat_line/schematic.
+At ff, 125 °C the kit's gate tunnelling reaches the loop through SD. The pull-up stack of the start-up has its eight gates on SD and its channels near VDD, so its gate current into SD grows with the supply, and the MOS capacitor MC leaks a few nA from SD to VSS. ketsi now carries the gate current (doc/model.md, Gate current), and the CTAT search counts it in the balance at SD, the conductance at SD, the line figure and the summing ratio. The next section sets its figures beside ngspice's.
 
 ## Gate current on SD
 
-SD is the loop's high-impedance node, so a few nA of gate tunnelling on it move both the operating point and the low-frequency gain. Three gate groups hang on SD. MC (nine 10/10 NMOS units) has its gate on SD and its source, drain and bulk on VSS. The pull-up stack MPU1 to MPU8 has its eight gates on SD and its channels near VDD. MN1A to MN1D have their gates on CG, which every bench joins to SD.
+SD is the loop's high-impedance node, so a few nA of gate tunnelling on it move both the operating point and the low-frequency gain. Three gate groups hang on SD. MC (ctat_c_m units of 10/10 um NMOS, eleven in the committed sizing) has its gate on SD and its source, drain and bulk on VSS. The pull-up stack MPU1 to MPU8 has its eight gates on SD and its channels near VDD. MN1A to MN1D have their gates on CG, which every bench joins to SD.
 
 The study bench ctat_gate (benches/iref/ctat_gate.sch) meters each group with its own 0 V source, and a current drawn out of SD reads positive. Vcg sits between SD and CG. MC's and the pull-ups' gates are inside the cell, so the bench runs on iref_ctat_probe, a copy of the cell netlist in which XMC has its gate on the port SDC and XMPU1 to XMPU8 theirs on SDU, and Vmc and Vpu feed those ports from SD. `make netlists` writes the copy, build/netlist/iref_ctat_probe.spice, from build/netlist/iref_ctat.spice with sed, and the rule fails unless exactly the subcircuit line, its pin list, XMC and XMPU1 to XMPU8 changed and no gate of MC or of the stack is left on SD. Its symbol is benches/iref/iref_ctat_probe.sym. The bench and the probe cell stand in signoff/iref_crossings.toml alone, so `signoff run` never sees them.
 
-At the operating point of the corner the bench prints V(SD), the current of each group through its source, their sum, I_C (the channel current of MP3, which feeds R_C alone), the output copy and the sum as a percentage of I_C. As a second reading it sums the same groups from the PSP gate current ige of each device (`@n.xdut.xmc.nsg13_lv_nmos[ige]` and so on). PSP reports ige in the sense of an NMOS, so the current into a PMOS gate is -ige, and the bench turns the sign of the pull-ups. The two readings agree within one unit of the fifth digit that signoff prints, except the pull-ups at the four cold corners, which differ by less than 8 fA. `make ctat-gate` runs the bench at the nine corners, one folder a run and three at a time, and gathers the lines into build/gate/ctat_gate.txt.
+At the operating point of the corner the bench prints V(SD), the current of each group through its source, their sum, I_C (the channel current of MP3, which feeds R_C alone), the output copy and the sum as a percentage of I_C. As a second reading it sums the same groups from the PSP gate current ige of each device (`@n.xdut.xmc.nsg13_lv_nmos[ige]` and so on). PSP reports ige in the sense of an NMOS, so the current into a PMOS gate is -ige, and the bench turns the sign of the pull-ups. The two readings agree within 3.3 pA at every corner of the run below, the widest at sf_hot (MC 1.007 nA through its source against 1.010 nA from the devices). `make ctat-gate` runs the bench at the nine corners, one folder a run and three at a time, and gathers the lines into build/gate/ctat_gate.txt.
 
-`make ctat-gate` at commit 22923d1, schematic netlist, operating point of each corner (current drawn out of SD positive):
+`make ctat-gate` at commit 10b87e1 beside `ketsi size iref --check design/iref/sizing.tcl` at the same commit, schematic netlist, operating point of each corner, ketsi / ngspice (current drawn out of SD positive):
 
 | Corner | V(SD) (mV) | MC (nA) | Pull-ups (nA) | MN1 gates (nA) | Sum (nA) | I_C (nA) | Sum / I_C (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 410 | 1.62 | -0.284 | 0.0150 | 1.35 | 232 | 0.581 |
-| ss_cold | 484 | 0.461 | -0.00176 | 0.00504 | 0.464 | 260 | 0.179 |
-| ff_hot | 299 | 5.34 | -2.81 | 0.0407 | 2.56 | 168 | 1.53 |
-| ss_cold_rbcs | 509 | 0.582 | -0.000882 | 0.00620 | 0.587 | 332 | 0.177 |
-| ff_hot_lv_rwcs | 260 | 3.51 | -0.517 | 0.0281 | 3.02 | 117 | 2.58 |
-| sf_cold_lv | 463 | 0.761 | -0.0225 | 0.00824 | 0.746 | 272 | 0.274 |
-| fs_cold_lv | 400 | 1.62 | -0.0165 | 0.0171 | 1.63 | 234 | 0.695 |
-| sf_hot | 405 | 1.61 | -1.13 | 0.0128 | 0.492 | 213 | 0.231 |
-| fs_hot | 321 | 3.17 | -0.552 | 0.0248 | 2.64 | 165 | 1.61 |
+| tt | 354.6 / 362.9 | 1.07 / 1.19 | -0.395 / -0.355 | 0.00769 / 0.00458 | 0.687 / 0.835 | 237.5 / 238.3 | 0.289 / 0.35 |
+| ss_cold | 445.8 / 451.9 | 0.383 / 0.406 | -0.00617 / -0.00379 | 0.00294 / 0.00194 | 0.379 / 0.404 | 269.2 / 272.5 | 0.141 / 0.148 |
+| ff_hot | 222.2 / 232.1 | 2.75 / 3.11 | -4.07 / -3.56 | 0.0169 / 0.0086 | -1.3 / -0.441 | 165.3 / 162 | -0.787 / -0.272 |
+| ss_cold_rbcs | 465 / 470.6 | 0.466 / 0.492 | -0.00445 / -0.00248 | 0.00355 / 0.00233 | 0.465 / 0.491 | 341.9 / 346.8 | 0.136 / 0.142 |
+| ff_hot_lv_rwcs | 196.9 / 202.9 | 1.98 / 2.17 | -0.81 / -0.701 | 0.012 / 0.0067 | 1.18 / 1.47 | 115.1 / 112.4 | 1.03 / 1.31 |
+| sf_cold_lv | 420.4 / 427.5 | 0.597 / 0.642 | -0.0439 / -0.0345 | 0.00466 / 0.00304 | 0.558 / 0.611 | 280.9 / 284.6 | 0.199 / 0.215 |
+| fs_cold_lv | 357.6 / 364.1 | 1.2 / 1.31 | -0.0301 / -0.0244 | 0.00902 / 0.00585 | 1.17 / 1.29 | 239.6 / 242.8 | 0.49 / 0.531 |
+| sf_hot | 328.1 / 338.6 | 0.903 / 1.01 | -1.68 / -1.47 | 0.00585 / 0.00323 | -0.773 / -0.461 | 214.7 / 213.7 | -0.36 / -0.216 |
+| fs_hot | 248.1 / 258.1 | 1.72 / 1.93 | -0.79 / -0.7 | 0.0109 / 0.00581 | 0.938 / 1.24 | 163.1 / 161 | 0.575 / 0.77 |
 
-MC draws most of it, 0.46 nA at ss_cold, 1.62 nA at tt and 5.34 nA at ff_hot. Its current depends on the NMOS corner and on V(SD) as much as on the temperature, because fs_cold_lv (-40 °C) reads 1.62 nA, as tt does, while sf_hot (125 °C) reads 1.61 nA. The pull-up stack pushes current into SD, because its channels sit near VDD and its gates near V(SD). It does so mainly at the hot corners with the full supply (2.81 nA at ff_hot, 1.13 nA at sf_hot) and cancels about half of MC's current at ff_hot. At 0.9 V (ff_hot_lv_rwcs) it pushes 0.52 nA, so the net current there is the largest of the nine, 3.02 nA or 2.58 % of I_C. The gates of MN1 draw less than 0.05 nA at every corner.
+MC draws most of the current at every corner but the two with the full supply at 125 °C. There the pull-up stack pushes more into SD than MC draws, because its channels sit near VDD and its gates near V(SD), so the net current turns negative (-0.44 nA at ff_hot, -0.46 nA at sf_hot). At 0.9 V the stack pushes much less, and ff_hot_lv_rwcs carries the largest net current into SD, 1.31 % of I_C, against the 1 % that the sizer holds (ketsi reads 1.03 %, listed as `ketsi:miss:size_ctat_gate_share_ff_hot_lv_rwcs`). The gates of MN1 draw less than 0.01 nA everywhere. ketsi puts V(SD) 5 to 10 mV lower than ngspice, so its MC current is 5 to 12 % low. Its pull-up current is 12 to 18 % high at the hot corners, where the pull-up stack's nodes come from a saturated long-channel profile (ketsi/size/ctat.tcl, GateLoad) rather than a solve of the stack. The hard constraint takes the size of the net current, so the cancellation at ff_hot, which ketsi reads as -0.79 %, passes either way.
 
-The bench also reads MC's capacitance at its bias. Vmc carries 1 V of AC in a second analysis at 1 kHz, and c_mc_pf is the imaginary part of MC's admittance, Im(i(Vmc) / v(SDC)), over 2 pi f. It lies between 9.14 pF (ff_hot_lv_rwcs) and 10.10 pF (fs_cold_lv), and equals the sum of the PSP variables cgg, cgsol and cgdol to the five digits printed. cgg alone reads 1.1 to 1.2 % low, because it leaves out the two overlap capacitances.
+The bench also reads MC's capacitance at its bias. Vmc carries 1 V of AC in a second analysis at 1 kHz, and c_mc_pf is the imaginary part of MC's admittance, Im(i(Vmc) / v(SDC)), over 2 pi f. It equals the sum of the PSP variables cgg, cgsol and cgdol to the five digits printed. cgg alone reads 1.1 to 1.2 % low, because it leaves out the two overlap capacitances.
 
 ### With MC as an ideal capacitor
 
 `make ctat-gate-ideal` runs `make ctat-gate`, then writes for each corner a copy of the cell netlist in which XMC is replaced by an ideal capacitor CMC from SD to VSS of that corner's c_mc_pf, and a copy of signoff/iref_crossings.toml that names it, both under build/gate/ideal. Each copy must differ from its source in exactly that one line, or the target fails. The copy keeps MC's capacitance and drops its gate current. It exists for this study only and never stands in signoff/iref.toml. ctat_dc, ctat_supply and ctat_loop (R_C started near VSS and near VDD) then run through `signoff sim` on the cell as drawn and on the copy, and build/gate/ctat_gate_ideal.txt holds their lines and the table that bin/gate-table makes of them.
 
-`make ctat-gate-ideal` at commit 22923d1, schematic netlist, with MC / with the ideal capacitor:
+The loop gain at 1 Hz, ketsi against ctat_loop (kick=0) on the cell as drawn, and ctat_loop on the copy with the ideal capacitor. `make ctat-gate-ideal` at commit 10b87e1 and `ketsi size iref --check` at the same commit, schematic netlist:
 
-| Corner | C (pF) | Loop gain at 1 Hz | Phase margin (deg) | Unity-gain frequency (kHz) | Output, copy of I_C (nA) | Line, 0.9 V to 1.32 V (%/V) | Return, R_C near VSS (us) | Return, R_C near VDD (us) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 9.78 | 90.2 / 119 | 68.2 / 67.9 | 96.9 / 97.7 | 230.8 / 231.4 | 0.260 / 0.284 | 7.82 / 7.73 | 7.67 / 8.49 |
-| ss_cold | 9.89 | 177 / 190 | 52.4 / 52.3 | 178 / 178 | 259.3 / 259.4 | 0.889 / 0.893 | 9.63 / 9.58 | 6.35 / 7.19 |
-| ff_hot | 9.49 | 16.1 / 35.9 | 85.5 / 83.0 | 27.7 / 29.9 | 167.2 / 171.2 | 2.69 / 2.31 | 13.9 / 15.7 | 14.4 / 13.2 |
-| ss_cold_rbcs | 10.01 | 161 / 172 | 55.2 / 55.1 | 193 / 193 | 331.3 / 331.5 | 0.953 / 0.958 | 5.28 / 5.25 | 4.86 / 5.68 |
-| ff_hot_lv_rwcs | 9.14 | 16.8 / 36.9 | 86.0 / 83.7 | 21.3 / 23.0 | 116.8 / 119.6 | 4.38 / 3.93 | 5.65 / 8.49 | 19.2 / 18.3 |
-| sf_cold_lv | 10.01 | 157 / 175 | 55.8 / 55.7 | 172 / 172 | 271.7 / 271.9 | 0.740 / 0.748 | 6.60 / 6.61 | 5.78 / 6.53 |
-| fs_cold_lv | 10.10 | 123 / 159 | 59.7 / 59.4 | 147 / 148 | 232.8 / 233.2 | 0.549 / 0.568 | 6.42 / 6.42 | 6.04 / 6.69 |
-| sf_hot | 9.47 | 46.6 / 62.7 | 78.6 / 78.1 | 46.5 / 47.1 | 212.6 / 213.4 | 0.366 / 0.330 | 13.8 / 14.1 | 7.48 / 6.84 |
-| fs_hot | 9.41 | 26.7 / 49.6 | 82.6 / 81.3 | 31.8 / 33.1 | 164.0 / 166.1 | 0.437 / 0.302 | 17.6 / 18.4 | 11.6 / 10.1 |
+| Corner | C (pF) | ketsi | ngspice with MC | ketsi / ngspice | ngspice with an ideal C | Line with MC / ideal C (%/V) | Output with MC / ideal C (nA) |
+|---|---|---|---|---|---|---|---|
+| tt | 11.51 | 110 | 112 | -1.3 % | 135 | 0.247 / 0.264 | 237 / 237.4 |
+| ss_cold | 11.85 | 211 | 215 | -1.9 % | 226 | 0.876 / 0.88 | 272.1 / 272.1 |
+| ff_hot | 10.79 | 16.8 | 21.5 | -21.6 % | 34.1 | 3.36 / 3.09 | 161.4 / 163.7 |
+| ss_cold_rbcs | 11.99 | 192 | 198 | -2.9 % | 208 | 0.939 / 0.942 | 346.5 / 346.6 |
+| ff_hot_lv_rwcs | 10.31 | 15.3 | 20 | -23.6 % | 31.8 | 5.51 / 5.14 | 112.1 / 113.9 |
+| sf_cold_lv | 11.95 | 189 | 191 | -1.1 % | 207 | 0.727 / 0.732 | 283.9 / 284 |
+| fs_cold_lv | 11.96 | 155 | 153 | +1.5 % | 184 | 0.538 / 0.552 | 241.7 / 242 |
+| sf_hot | 11.04 | 52.5 | 57.5 | -8.7 % | 68.1 | 0.471 / 0.445 | 212.4 / 212.9 |
+| fs_hot | 10.79 | 28.9 | 34.8 | -16.9 % | 50.5 | 0.526 / 0.434 | 160.4 / 161.7 |
 
-Without MC's gate current the loop gain at 1 Hz rises 2.2 times at ff_hot (16.1 to 35.9) and at ff_hot_lv_rwcs (16.8 to 36.9), 1.9 times at fs_hot, by 34 % at sf_hot and by 7 to 32 % at tt and the cold corners. If the gain is taken as inversely proportional to the conductance at SD, MC's gate current makes up about 55 % of that conductance at the two ff corners, 46 % at fs_hot and 24 % at tt. The rest includes the pull-up stack's gate current, which the copy keeps, and the drain conductances of MP2 and MNS. This study does not separate those. The phase margin falls by at most 2.4° (ff_hot) and the unity-gain frequency rises by 8 % at the two ff corners, which we have not traced.
+With the gate conductance on SD, ketsi's gain lands within 3 % at tt and the cold corners and within 9 % at sf_hot. At ff_hot, ff_hot_lv_rwcs and fs_hot it is 17 to 24 % low, which stands in the prediction table as `ketsi:miss:predict_ctat_gain_lf_*` with its figure. Without the gate current ketsi read 115 against 74.9 at tt and 48 against 12.1 at ff_hot on the sizing of b3194ed. A study of the terms at each corner (doc/study/ctat_gain_terms.md, on the sizing before this one) found that ngspice's gate conductance alone brings ketsi's node equations within 4.2 % of ctat_loop at all nine corners. So the misses left lie in ketsi's own gate conductance at the hot corners, where the pull-up stack's part of it is overstated with its current.
 
-The output current rises by 2.4 % at ff_hot and ff_hot_lv_rwcs, by 1.3 % at fs_hot and by less than 0.4 % elsewhere. The line figure improves at the hot corners (2.69 to 2.31 %/V at ff_hot, 4.38 to 3.93 %/V at ff_hot_lv_rwcs, 0.437 to 0.302 %/V at fs_hot) and worsens slightly at tt and the cold corners (0.260 to 0.284 %/V at tt). Both ff corners therefore stay well above the 1 %/V target without MC's leakage, so MC's gate current is not the main cause of the line miss there. The return from R_C near VSS at ff_hot_lv_rwcs lengthens from 5.65 to 8.49 us, and the other returns move by less than 1.8 us in either direction.
+MC's own gate current is a part of the line miss at the ff corners, not the cause. With the ideal capacitor the line figure falls from 3.36 to 3.09 %/V at ff_hot and from 5.51 to 5.14 %/V at ff_hot_lv_rwcs, and the output rises by 1.4 and 1.6 %. The return from R_C near VSS at ff_hot_lv_rwcs lengthens from 4.8 to 10.3 us with the ideal capacitor.
 
 Not run in this study are the extracted netlist, ctat_temp and ctat_startup on the copy, and the tunnelling at the drain edges of MNS and MP2 and the source edge of MI and the junction currents on SD, which no group's source meters. The capacitor of the copy holds the value of the corner's own supply, while ctat_supply sweeps the supply. That does not change the line figure, which is a DC sweep.
 

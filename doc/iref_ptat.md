@@ -153,7 +153,7 @@ The gate currents are taken from a seed's nodes before the first solve pass, the
 
 ### Figures of the committed sizing
 
-model/sg13g2.tcl does not hold the gate laws yet. The figures below come from `bin/ketsi size iref --model /tmp/model_with_gate.tcl --check design/iref/sizing.tcl --figures build/sizing/figures.txt` at commit 5f067a3, where /tmp/model_with_gate.tcl is the committed model with the fitted gate laws added. Each is taken at the corner's own supply, and a current drawn from the node counts positive. The same figures go into the figures file as gate_vcn_na, gate_vcn_cascode_na, gate_vcn_pullup_na, gate_vcn_pct and gate_vcp_na to gate_pg_pct.
+The figures below are of the sizing before the one now committed (PTAT pair 1/10 um), from `bin/ketsi size iref --model /tmp/model_with_gate.tcl --check design/iref/sizing.tcl --figures build/sizing/figures.txt` at commit 5f067a3, where /tmp/model_with_gate.tcl was the model of that commit with the fitted gate laws added, the same laws that model/sg13g2.tcl now holds. They were taken before the injectors' leakage was counted at PG and VCP (below), which moves none of the gate currents by more than a few percent. Each is taken at the corner's own supply, and a current drawn from the node counts positive. The same figures go into the figures file as gate_vcn_na, gate_vcn_cascode_na, gate_vcn_pullup_na, gate_vcn_pct and gate_vcp_na to gate_pg_pct.
 
 | Figure | tt | ss_cold | ff_hot | ss_cold_rbcs | ff_hot_lv_rwcs | sf_cold_lv | fs_cold_lv | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -202,9 +202,7 @@ The pull-up gate current grows steeply with VDD, so it also moves the line figur
 | sf_hot | 0.44 | 0.61 | 0.66 | 0.68 | 0.65 |
 | fs_hot | 0.63 | 0.21 | 0.65 | 0.19 | 0.66 |
 
-ketsi's loop solution has neither the injectors' leakage nor, before this change, the gate current. Against ngspice without the injectors it lies within 0.34 %/V with the gate current counted, as it lay within 0.23 %/V of ngspice with both left out. Against the cell as drawn it is now much closer at the cold corners (0.18 against 0.18 %/V at fs_cold_lv, 0.42 against 0.23 at ss_cold), but it overstates the line at ff_hot (1.69 against 0.70 %/V) and ff_hot_lv_rwcs (2.56 against 0.86 %/V). There the injectors leak from PG and VCP (1.3 % of the loop at ff_hot in ketsi's start-up row), and that leakage rises with VDD and cancels most of the fall that the pull-up gates bring. ketsi counts the leakage in the core current but not in the node solutions of PG and VCP, and it must count it there before its line figure at the hot corners can be trusted.
-
-With the gate current counted, the committed sizing gains two shortfalls that ngspice does not confirm, the line at ff_hot (1.689 %/V) and at ff_hot_lv_rwcs (2.562 %/V). Every other PTAT shortfall keeps its device and corner, and its figure moves by at most 0.7 mV.
+The column "ketsi, gate current counted" had the gate current in the loop solution but not the injectors' leakage. Against ngspice without the injectors it lies within 0.34 %/V with the gate current counted, as it lay within 0.23 %/V of ngspice with both left out. Against the cell as drawn it is now much closer at the cold corners (0.18 against 0.18 %/V at fs_cold_lv, 0.42 against 0.23 at ss_cold), but it overstates the line at ff_hot (1.69 against 0.70 %/V) and ff_hot_lv_rwcs (2.56 against 0.86 %/V). There the injectors leak from PG and VCP (1.3 % of the loop at ff_hot in ketsi's start-up row), and that leakage rises with VDD and cancels most of the fall that the pull-up gates bring. So the sizer now counts the injectors' leakage in the node solutions of PG and VCP as well, with SU where the pull-up stack meets the detector: MP4 carries the loop current and what MS1 draws from PG, and the MP6 stack its branch and what MS2 draws from VCP. On the same sizing `ketsi size iref --check` at commit 4a2b7b5 then gave 0.25, 0.41, 0.67, 0.47, 0.79, 0.66, 0.17, 0.38 and 0.78 %/V at tt, ss_cold, ff_hot, ss_cold_rbcs, ff_hot_lv_rwcs, sf_cold_lv, fs_cold_lv, sf_hot and fs_hot, within 0.18 %/V of ngspice as drawn at every corner, and neither line shortfall stood.
 
 ### Run time
 
@@ -215,7 +213,7 @@ With the gate current counted, the committed sizing gains two shortfalls that ng
 | PTAT | 63.0 s, 660914 model evaluations, 271 candidates in 6 steps | 211.7 s, 2328386 model and 22895 gate-law evaluations, 275 candidates in 8 steps |
 | CTAT, with the summing | 1494.6 s, 2719364 model evaluations, 494 candidates in 18 steps | 1633.5 s, 2906047 model and 519137 gate-law evaluations, 494 candidates in 18 steps |
 
-With the gate current counted, the PTAT search takes another path. Its start already falls short of the line at ff_hot and ff_hot_lv_rwcs, which the shortfall ranks ahead of every margin, so its first steps trade the margins for the line. It ends on a sizing with a least margin of -34 mV (MN6C at ff_hot_lv_rwcs) and 26 margins under the target, where the search at commit 1e660a3 ends on the committed sizing with 27 mV and 17. That path also costs 8470 model evaluations a candidate against 2440. The CTAT search is unchanged, and its summing sweeps solve the PTAT loop at 34 temperatures a corner, which adds 7 % of model evaluations.
+With the gate current counted and the injectors left out, the PTAT search took another path at commit 5f067a3. Its start already fell short of the line at ff_hot and ff_hot_lv_rwcs, which the shortfall ranks ahead of every margin, so its first steps traded the margins for the line, and it ended on a least margin of -34 mV (MN6C at ff_hot_lv_rwcs). With the injectors' leakage counted too, `make sizing` at commit 4a2b7b5 on the committed model and an idle machine, one core, took 55.3 s for the PTAT search (804358 model and 8993 gate-law evaluations, 169 candidates in 5 steps) and 607.4 s for the CTAT search with the summing (2626701 model and 181349 gate-law evaluations, 440 candidates in 15 steps). The PTAT search ends on a new sizing (pair 0.5/5 um, mirror 4/10 um, PMOS cascodes 10/1 um) with a least margin of 30 mV where the sizing before held 27 mV. The CTAT search counts the gate load on SD at every step of the loop's solves and at every temperature of the summing sweeps, which takes it from 102.3 s to 607.4 s, against an aim of 60 s.
 
 ## Predictions
 
