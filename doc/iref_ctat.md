@@ -223,13 +223,13 @@ The ketsi column of the phase margin, the unity-gain frequency and the return ha
 
 <!-- End of the predictions written by bin/cell-results. -->
 
-The operating point is predicted well. The currents land within 7.2 %, V(RCT) within 12 mV and the least margin within 14 mV, with ketsi high at the hot corners, and it names the same least device at eight of the nine corners. ketsi's phase margin lies 5 to 9° under the bench's, the direction that its 18 units of summing copies on PGC give, and its unity-gain frequency within 11 %. The one miss of these rows, 48.3° against 57.2° at fs_cold_lv, is of that kind and not a like-for-like error. The loop gain at 1 Hz lands within 10 % at the cold corners but is 1.5 to 4 times high at tt and the hot corners (48 against 12.1 at ff_hot). The conductances at SD set that gain: the drain conductances of MP2 and MNS, which the model gives only through its drain term, and at 125 °C the kit's gate tunnelling on SD, which the model does not hold (see Gate leakage below). Which of the two dominates was not separated on that sizing, and Gate current on SD below takes MC's part apart on the committed one. The margin and the unity-gain frequency do not depend on the low-frequency gain, so they still land.
+The operating point is predicted well. The currents land within 2.5 %, V(RCT) within 4.1 mV and the least margin within 10.1 mV, and ketsi names the same least device at every corner. ketsi's phase margin lies 7 to 15° under the bench's, the direction that its 36 units of summing copies on PGC give, and its unity-gain frequency within 9.4 %. The phase-margin misses at tt and the cold corners are of that kind and not like-for-like errors. The loop gain at 1 Hz now carries the gate conductance on SD and lands within 9 % at six corners. At ff_hot, ff_hot_lv_rwcs and fs_hot it is 17 to 24 % low (Gate current on SD below). On the sizing of b3194ed, before the gate current was counted, it was 1.5 to 4 times high at tt and the hot corners.
 
-The return misses at 16 of its 18 cells. ketsi's estimate comes from the unity-gain frequency alone and is 1.4 to 3.5 times short at tt and the cold corners (3.4 us against 11.9 us from R_C near VSS at ss_cold) and up to 2.7 times long at fs_hot, so it does not stand for the large-signal start from a rail that ctat_loop runs.
+The return misses at 16 of its 18 cells. ketsi's estimate comes from the unity-gain frequency alone, so it is short at tt and the cold corners (2.6 us against 9.1 us from R_C near VSS at ss_cold) and long at ff_hot_lv_rwcs (21.3 against 4.8 us), and it does not stand for the large-signal start from a rail that ctat_loop runs.
 
-The summed drift misses at seven corners and the doubled-mirror drift at all nine. ngspice gives 256, 208 and 353 ppm/°C at tt, ss_cold and ff_hot against ketsi's 219, 203 and 237, and the worst corner is ff_hot_lv_rwcs at 716 ppm/°C, not ss_cold_rbcs (66 ppm/°C in ngspice, 381 ppm/°C in ketsi). The error lies in the slope of I_C. The loop currents of ketsi's summing sweep fall by 1445 ppm/°C at tt (924 at ss_cold_rbcs, 2238 at ff_hot_lv_rwcs), where ctat_temp reads 1779 ppm/°C (1222 and 2715), while its I_P rises by 4614 ppm/°C against 4448 in ptat_temp and both currents at 27 °C agree within 3 %. The sum is a small difference of two steep slopes, so a CTAT slope some 20 % shallow moves it by more than its own size. With the CTAT mirror doubled, ngspice reads 773 to 1136 ppm/°C at the locked corners, where ketsi's figures are 35 to 38 % lower, so that fault stands out from the 400 ppm/°C drift row further than ketsi predicts. Each miss is printed as a ketsi:miss:predict_ctat row.
+The summed drift misses at eight corners and the doubled-mirror drift at six. The worst corner is ff_hot_lv_rwcs in both, 508 ppm/°C in ngspice against 332 in ketsi, and the model's error lies in the slope of I_C, as on the earlier sizings (Summing ratio below). With the CTAT mirror doubled ngspice reads 704 to 1062 ppm/°C at the locked corners, where ketsi's figures are 15.6 to 16.6 % lower. Each miss is printed as a ketsi:miss:predict_ctat row.
 
-ketsi does not predict the line figure well either, which the table does not compare. It gives 1.49 %/V at ss_cold and 1.01 %/V at ff_hot, where the schematic reads 0.73 and 2.38 %/V, and 1.22 %/V at ff_hot_lv_rwcs against 3.77 %/V.
+ketsi's line figure is not compared in the table. With the gate current counted it gives 4.25 %/V at ff_hot and 6.67 %/V at ff_hot_lv_rwcs, where the schematic reads 3.36 and 5.51 %/V (Gate current on SD below), and 0.95 %/V at ss_cold against 0.88.
 
 ## Summing ratio
 
