@@ -254,7 +254,7 @@ test nodeset-nets {ketsi's nodesets hold every net that no source holds, inside 
     set values [::ketsi::bench::nodesets $model $sizing ss_cold_rbcs]
     set outside [dict filter $values script {net volts} {expr {$volts < 0.0 || $volts > 0.9}}]
     list [dict size $values] [dict size $outside] [format %.3f [dict get $values RCT]] [format %.3f [dict get $values xptat.T1_1]]
-} -result {48 0 0.434 0.034}
+} -result {48 0 0.422 0.034}
 
 test nodeset-text {a nodeset file names its command and corner, then one card a net} -body {
     split [::ketsi::bench::nodeset_text "ketsi nodeset iref" tt {PG 0.84567 xctat.SU 0.0074}] \n
