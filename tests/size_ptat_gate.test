@@ -13,7 +13,9 @@ file mkdir $work
 
 set nmos $::ketsi::size::nmos
 set pmos $::ketsi::size::pmos
-set sizing [::ketsi::size::ptat::given [::ketsi::size::read_sizing [file join $root design iref sizing.tcl]]]
+# ketsi's sizing of commit 4a2b7b5 (PTAT pair 1/10 um), kept as a case so that the flat laws
+# below meet a loop that runs with them
+set sizing [::ketsi::size::ptat::given [::ketsi::size::read_sizing [file join $root tests cases sizing_pair_1x10.tcl]]]
 
 # models: no gate current, 10 pA/um2 on NMOS gates alone, 100 pA/um2 on PMOS gates alone
 set none [gate_model [file join $work none.tcl] [dict create $nmos 0 $pmos 0]]
