@@ -61,7 +61,7 @@ Here a is the channel current per gate area and c a correction per unit length o
 
 a, c and beta are shape-preserving cubics through their nodes, taken in asinh(J / 1e-16 A), which is the logarithm for any current of interest and stays defined where beta changes sign. Below the first node at 0.04 V the densities fall linearly to zero. R and s are cubics in V_DS on each of eight V_GS nodes and straight lines in V_GS between them. Every node value has a parabola in T about 27 °C. The law ignores V_SB. A request outside its fitted range (W 0.5 to 20 um, L 1 to 10 um, -40 to 125 °C, V_GS 0 to 1.32 V, V_DS 0 to 1.32 V) is refused, as for the drain current. `ketsi device` prints the gate current and its split beside the drain current.
 
-The three terms alone do not follow the NMOS below about 0.3 V. At 0.2 V and 27 °C they left the fit geometries 11 to 26 % off and the held-out 2/5 and 4/4 um devices 40 and 35 % high, because the narrow and short devices' thresholds move the channel density. So the law also carries, at each fit geometry and channel node, the logarithm of the measured current at V_DS = 0 over what the terms give, and k takes it between the fit geometries bilinearly in ln W and ln L. At the fit geometries the law is then exact at V_DS = 0, and the held-out misses fell from 211 to 106.
+The three terms alone do not follow the NMOS below about 0.3 V. At 0.2 V and 27 °C they left the fit geometries 11 to 26 % off and the held-out 2/5 and 4/4 um devices 40 and 35 % high, because the narrow and short devices' thresholds move the channel density. So the law also carries, at each fit geometry and channel node, the logarithm of the measured current at V_DS = 0 over what the terms give, and k takes it between the fit geometries bilinearly in ln W and ln L. At the fit geometries the law is then exact at V_DS = 0. The gate proof on the same tables gave 211 misses with the law of commit 1e660a3, without the correction, and 106 with the corrected law of commit 5a3a08c.
 
 ### Bench and fit
 
