@@ -345,3 +345,10 @@ Their results are in doc/iref_ptat.md and doc/iref_ctat.md.
        (``ketsi:miss:r55_nphit_tilt_up`` and ``_down``). On the model of
        commit 4108a79 the pair's worst figure is -1.2 % and the sensing
        device lands at every corner (``make check-model``).
+   * - R6.1
+     - With ``iref_top``'s summing copies on PGC (36 units), ``iref_ctat``
+       oscillates at -40 °C, 1.32 V; with copies on PG too, the summed
+       output settles after 20 us at ss_cold.
+     - high
+     - Open; the repair belongs with ``iref_top``.
+     - ``iref:spec:settle``.

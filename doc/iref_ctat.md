@@ -11,7 +11,7 @@ All sizes are in design/iref/sizing.tcl, which `ketsi size iref` writes together
 | VDD | supply | 0.9 V to 1.32 V |
 | VSS | ground | |
 | IOUT | output | PMOS copy of I_C (ctat_p_m units, as MP2 and MP3) |
-| PGC | output | gate of the PMOS mirror, for the summing copies in `iref_top` |
+| PGC | output | gate of the PMOS mirror, for the summing copies in `iref_top`; with all of them on it the loop as sized oscillates at -40 °C (Circuit) |
 | RCT | output | top of R_C, V(RCT) = V_GS of MNS |
 | SD | inout | drain of MNS, the sensing node |
 | CG | input | gate of the common-source stack MN1 |
@@ -35,7 +35,7 @@ The feedback is negative. When I_C rises, V(RCT) rises, MNS sinks more than MP2 
 
 R_C is rppd, as R_P of `iref_ptat` is. Its temperature coefficient is small (+122 ppm/K in the fitted model), so the fall of I_C comes from V_GS alone, whereas rhigh (-2350 ppm/K) would cancel most of it. Because both loops use the same resistor, a resistor corner moves I_P and I_C in the same direction and the ratio of the two halves of the sum holds.
 
-SD carries the dominant pole. MC is an NMOS capacitor from SD to VSS, held in inversion by the running V(SD), and it places the unity-gain frequency well below the poles of PGC and RCT. PGC carries every PMOS gate of the mirror, and in `iref_top` also the summing copies, three outputs of sum_b units of I_C each (3 sum_b ctat_p_m PMOS units, 18 for the committed sizing). ketsi sizes MC with those copies on PGC, which lowers the second pole and costs phase margin (design review R3.3). The cell benches have no copies, so their phase margin is that of the cell alone.
+SD carries the dominant pole. MC is an NMOS capacitor from SD to VSS, held in inversion by the running V(SD), and it places the unity-gain frequency well below the poles of PGC and RCT. PGC carries every PMOS gate of the mirror, and in `iref_top` also the summing copies, three outputs of sum_b units of I_C each (3 sum_b ctat_p_m PMOS units, 36 for the committed sizing). ketsi sizes MC with those copies on PGC, which lowers the second pole and costs phase margin (design review R3.3). With those copies the loop oscillates at -40 °C and 1.32 V on slow, typical and fast transistors, and at 1.2 V on fast ones, so the cell as sized cannot carry them there (design review R6.1). The cell benches have no copies, so their phase margin is that of the cell alone.
 
 The loop also has a zero-current state, in which PGC sits at VDD, RCT at VSS and SD near VSS. The start-up detects it with MND, ctat_su_det_m copies of MNS with their gate on RCT, against the pull-up stack MPU1 to MPU8, whose gates are on SD. In the dead state MND is off and the stack pulls the node SU high, so the injector MI (drain on VDD, source on SD) charges SD and MN1 starts the mirror. Once the loop runs, MND sinks a copy of the loop current and pulls SU low, and MI stays off with its source above its gate. The turn-off follows the loop current itself and not a fixed gate voltage (design review DR7).
 
@@ -79,29 +79,29 @@ A running loop moves smoothly with temperature, so its steps change slowly even 
 
 ## Layout
 
-The layout generator draws the cell with the kit's device generators and the helpers of layout/lib.tcl, so that it holds only the placement and the nets. The cell is 81.5 um by 54.3 um. From west to east it holds R_C, the capacitor, the NMOS group and the pull-up, each in its own ring, with the PMOS mirror over the NMOS group. Rings of one kind share their sides, which joins VSS and VDD in the rings.
+The layout generator draws the cell with the kit's device generators and the helpers of layout/lib.tcl, so that it holds only the placement and the nets. The cell is 95.6 um by 64.7 um. From west to east it holds R_C, the capacitor, the NMOS group and the pull-up, each in its own ring, with the PMOS mirror over the NMOS group. Rings of one kind share their sides, which joins VSS and VDD in the rings.
 
 | Group | Devices | Drawn as |
 |---|---|---|
-| R_C | 52 rppd segments, 0.5 um by 50 um | straight segments joined in Metal1 at alternate ends, RCT at the first, the last on the ring (VSS), p+ ring |
-| Capacitor | MC, 9 NMOS units of 10/10 | two columns (five and four units) whose gate bars face each other and are joined to SD; every source and drain strip runs out in Metal1 to the ring |
+| R_C | 54 rppd segments, 0.5 um by 50 um | straight segments joined in Metal1 at alternate ends, RCT at the first, the last on the ring (VSS), p+ ring |
+| Capacitor | MC, 11 NMOS units of 10/10 | two columns (six and five units) whose gate bars face each other and are joined to SD; every source and drain strip runs out in Metal1 to the ring |
 | NMOS | MN1A to MN1D, MI, MND, MNS | MN1 as one column of four beside a dummy column of four, then MI, then MND, MNS, MND between two dummies, p+ ring |
 | Pull-up | MPU1 to MPU8 | a stack folded into two columns of four between dummy columns, n+ ring in the n-well |
 | PMOS mirror | MP1 to MP4 | one common-centroid row, MP2 MP3 MP4 MP1 MP4 MP3 MP2, with a dummy at each end, sharing the pull-up ring's top side |
 
-The sensing NMOS MNS and the stack MN1 have different widths (0.75 um and 0.5 um), so they do not share a common-centroid row. MNS sits instead between its two detector copies MND, whose ratio to it sets where SU trips. Within each group the nets run as Metal2 tracks over the channels, and the router joins the groups with Metal3 spines and Metal4 lines. VDD and VSS are labelled on the Metal1 of the rings, IOUT, PGC, RCT, SD and CG on their Metal2 tracks, and SU as well, because ctat_dc probes it. The GDS step adds the EXTBlock layer over R_C, which Magic leaves out, and layout/ringcheck.py confirms that every MOS active lies inside a closed ring of the right type.
+The sensing NMOS MNS and the stack MN1 have different lengths (6 um and 2.5 um), so they do not share a common-centroid row. MNS sits instead between its two detector copies MND, whose ratio to it sets where SU trips. Within each group the nets run as Metal2 tracks over the channels, and the router joins the groups with Metal3 spines and Metal4 lines. VDD and VSS are labelled on the Metal1 of the rings, IOUT, PGC, RCT, SD and CG on their Metal2 tracks, and SU as well, because ctat_dc probes it. The GDS step adds the EXTBlock layer over R_C, which Magic leaves out, and layout/ringcheck.py confirms that every MOS active lies inside a closed ring of the right type.
 
-Most of the area is R_C (1300 um² of resistor body in 2040 um² with its ring) and the capacitor (900 um² of gate in 1250 um²). The NMOS ring is as tall as MN1, a column of four 10 um units, so it leaves room beside the single devices, which are one unit tall. The drawn area is within the area budget of the CTAT cell with its capacitor, 4500 um², and ketsi's count is compared with it below.
+Most of the area is R_C (1350 um² of resistor body) and the capacitor (1100 um² of gate), as the layout generator prints them. The drawn cell, 6188 um² in signoff's run at commit 39ee0ab, is over the area budget of the CTAT cell with its capacitor, 4500 um², and so is ketsi's own count (ketsi:miss:size_ctat_area). ketsi's count is compared with the drawn area below, and falls short of it by more than its 10 % (ketsi:miss:ctat_area_count).
 
 <!-- Area: written by bin/cell-results from here to the end marker; do not edit. -->
 
-Made by `bin/cell-results --cell ctat --area build/sizing/check.txt build/signoff/iref/report.json doc/iref_ctat.md` at commit 7581947, from the table of `ketsi size iref --check` and the figure iref_ctat.area_um2 of the signoff report.
+Made by `bin/cell-results --cell ctat --area build/sizing/check.txt build/signoff/iref/report.json doc/iref_ctat.md` at commit 39ee0ab with uncommitted changes, from the table of `ketsi size iref --check` and the figure iref_ctat.area_um2 of the signoff report.
 
 | Area | um2 |
 |---|---|
-| ketsi's count | 4821 |
-| Drawn, signoff's iref_ctat.area_um2 | 4430 |
-| Difference | +8.8 % (limit 10 %) |
+| ketsi's count | 5129 |
+| Drawn, signoff's iref_ctat.area_um2 | 6188 |
+| Difference | -17.1 % (limit 10 %) |
 
 <!-- End of the area written by bin/cell-results. -->
 
@@ -161,7 +161,7 @@ Extracted netlist (Magic, as signoff simulates it):
 
 <!-- End of the results written by bin/cell-results. -->
 
-The model was refitted with five temperatures and the slope table (doc/model.md), and `ketsi size iref` then chose a new CTAT cell: the sensing device 0.5/8 um (was 0.75/10 um), MP2 to MP4 of four units and MP1 of three, MN1 of 0.5/5 um, R_C of 58 segments, MC still nine units, and sum_a = 1.695, sum_b = 3.173. The sizer now holds the return from 50 % off to the 20 us of the cell's return row, because the first sizing on the refitted model, with a 1/6 um sensing device, had a return of 36.5 us at ff_hot in ketsi and settled in 28.6 us at ff_hot in ctat_startup (extracted). `signoff run signoff/iref.toml --only drc,lvs,pex,spec` on the new cell, in the work tree of the commit that brought it, passed DRC, LVS and extraction and gave on the extracted netlist a settling of 14.2 us at worst, a return of 15.1 us (the row ctat_return is met and has left signoff/pending), a phase margin of 52.2° and a line figure of 2.72 %/V at ff_hot, which stays as iref:spec:ctat_line. The drawn cell is 5348 um², over the 4500 um² of the budget, and ketsi counts 5096 um² (ketsi:miss:size_ctat_area). The results, predictions and crossings below are those of the cell of b3194ed and were not run again on the new cell.
+The committed sizing has a sensing device of 0.5/6 um, MP2 to MP4 of four units and MP1 of three, MN1 units of 0.5/2.5 um, R_C of 54 segments, eleven units of MC, and sum_a = 1.901, sum_b = 2.961. The sizer holds the return from 50 % off to the 20 us of the cell's return row, because a sizing with a 1/6 um sensing device had a return of 36.5 us at ff_hot in ketsi and settled in 28.6 us at ff_hot in ctat_startup (extracted). `signoff run signoff/iref.toml --only drc,lvs,pex,spec` at commit 39ee0ab passed DRC, LVS and extraction and gave on the extracted netlist a settling of 12.4 us at worst (ff_hot, 1 us ramp), a return of 14.4 us (ff_hot, R_C started near VSS), a phase margin of 52.3° (ss_cold) and a line figure of 3.39 %/V at ff_hot, which stays as iref:spec:ctat_line. The drawn cell is 6188 um², over the 4500 um² of the budget (Layout). The results, predictions and crossings below are those of the cell of b3194ed and were not run again on the committed cell.
 
 At the locked corners the loop runs in its window on both netlists, starts within 15.1 us (schematic) and 15.5 us (extracted) at every ramp, keeps at least 167 mV above 4 phi_t on every device and falls with temperature at every step. The start-up current is below 0.0005 % of the loop at ff_hot, where MI leaks most, on both netlists. Two targets are missed at ff_hot. The line figure is 2.38 %/V on the schematic and 2.40 %/V extracted, and the return from R_C near VSS takes 22.7 us and 23.6 us. Both stand in signoff/pending as iref:spec:ctat_line and iref:spec:ctat_return with their extracted figures. The output at tt is 249 nA (247 nA extracted), above the 180 to 220 nA window that ketsi sizes I_C for, because ketsi itself predicts 252 nA for this sizing (ketsi:miss:size_ctat_loop_high_tt). The phase margin of the cell alone is least at ss_cold, 50.1° (50.0° extracted).
 

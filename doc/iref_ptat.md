@@ -11,8 +11,8 @@ All sizes are in design/iref/sizing.tcl, which `ketsi size iref` writes and both
 | VDD | supply | 0.9 V to 1.32 V |
 | VSS | ground | |
 | IOUT | output | cascoded PMOS copy of the loop current (one unit pair) |
-| PG | output | gate of the PMOS mirror, for copies in `iref_top` |
-| VCP | output | gate of the PMOS cascodes |
+| PG | output | gate of the PMOS mirror, for copies in `iref_top`. IOUT alone meets the settling row; with three summing outputs of sum_a ptat_p_m units on PG (34 for the committed sizing), the summed output settles after 20 us at ss_cold |
+| VCP | output | gate of the PMOS cascodes, for the cascodes of the copies on PG; the PG row's case has three 10/1 um cascodes on it |
 | VCN | output | gate of the NMOS cascode |
 | RPT | output | top of R_P, for reading the running state |
 
@@ -105,7 +105,7 @@ Every device holds more than 4 phi_t, but not every one holds the 50 mV above it
 
 ## Sizing
 
-The model was refitted with five temperatures and the slope table (doc/model.md), and `ketsi size iref` then widened the PMOS mirror unit to 4/5 um and shortened R_P to 18 segments. `signoff run signoff/iref.toml --only drc,lvs,pex,spec`, in the work tree of the commit that brought it, passed DRC, LVS and extraction and gave a line figure of 0.71 %/V and a settling of 16.0 us on the extracted netlist. The drawn cell is 4011 um². The tables of this document are those of the earlier sizing and were not run again.
+The committed sizing has a pair unit of 0.5/5 um, a PMOS mirror unit of 4/10 um with M = 6 and R_P of 18 segments. `signoff run signoff/iref.toml --only drc,lvs,pex,spec` at commit 39ee0ab passed DRC, LVS and extraction and gave, on the extracted netlist, a line figure of 0.54 %/V at ff_hot and a settling of 19.5 us at ss_cold after a 1 us ramp, against 1 %/V and 20 us. The drawn cell is 4331 um². The tables of this document are those of earlier sizings and were not run again.
 
 `ketsi size iref` (ketsi/size/ptat.tcl, with the corners, node solver, ranking and search in ketsi/size/common.tcl) sizes the cell with the fitted model at the three locked corners and the six crossings. Each device is evaluated at its own terminal voltages, and the loop is solved for the current at which MN2 carries what the mirror feeds it.
 
