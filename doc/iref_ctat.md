@@ -95,7 +95,7 @@ Most of the area is R_C (1350 umÂ² of resistor body) and the capacitor (1100 umÂ
 
 <!-- Area: written by bin/cell-results from here to the end marker; do not edit. -->
 
-Made by `bin/cell-results --cell ctat --area build/sizing/check.txt build/signoff/iref/report.json doc/iref_ctat.md` at commit 39ee0ab with uncommitted changes, from the table of `ketsi size iref --check` and the figure iref_ctat.area_um2 of the signoff report.
+Made by `bin/cell-results --cell ctat --area build/sizing/check.txt build/signoff/iref/report.json doc/iref_ctat.md` at commit 15aa781, from the table of `ketsi size iref --check` and the figure iref_ctat.area_um2 of the signoff report.
 
 | Area | um2 |
 |---|---|
