@@ -11,7 +11,7 @@ All sizes are in design/iref/sizing.tcl, which `ketsi size iref` writes together
 | VDD | supply | 0.9 V to 1.32 V |
 | VSS | ground | |
 | IOUT | output | PMOS copy of I_C (ctat_p_m units, as MP2 and MP3) |
-| PGC | output | gate of the PMOS mirror, for the summing copies in `iref_top`; with all of them on it the loop as sized oscillates at -40 °C (Circuit) |
+| PGC | output | gate of the PMOS mirror, for the summing copies in `iref_top`; what it can carry is under Circuit |
 | RCT | output | top of R_C, V(RCT) = V_GS of MNS |
 | SD | inout | drain of MNS, the sensing node |
 | CG | input | gate of the common-source stack MN1 |
@@ -91,7 +91,7 @@ The layout generator draws the cell with the kit's device generators and the hel
 
 The sensing NMOS MNS and the stack MN1 have different lengths (6 um and 2.5 um), so they do not share a common-centroid row. MNS sits instead between its two detector copies MND, whose ratio to it sets where SU trips. Within each group the nets run as Metal2 tracks over the channels, and the router joins the groups with Metal3 spines and Metal4 lines. VDD and VSS are labelled on the Metal1 of the rings, IOUT, PGC, RCT, SD and CG on their Metal2 tracks, and SU as well, because ctat_dc probes it. The GDS step adds the EXTBlock layer over R_C, which Magic leaves out, and layout/ringcheck.py confirms that every MOS active lies inside a closed ring of the right type.
 
-Most of the area is R_C (1350 um² of resistor body) and the capacitor (1100 um² of gate), as the layout generator prints them. The drawn cell, 6188 um² in signoff's run at commit 39ee0ab, is over the area budget of the CTAT cell with its capacitor, 4500 um², and so is ketsi's own count (ketsi:miss:size_ctat_area). ketsi's count is compared with the drawn area below, and falls short of it by more than its 10 % (ketsi:miss:ctat_area_count).
+Most of the area is R_C (1350 um² of resistor body) and the capacitor (1100 um² of gate), as the layout generator prints them. The drawn cell is over the area budget of the CTAT cell with its capacitor, 4500 um², and so is ketsi's own count (ketsi:miss:size_ctat_area). The table below sets the two side by side; ketsi's count falls short by more than its 10 % (ketsi:miss:ctat_area_count).
 
 <!-- Area: written by bin/cell-results from here to the end marker; do not edit. -->
 
@@ -161,7 +161,7 @@ Extracted netlist (Magic, as signoff simulates it):
 
 <!-- End of the results written by bin/cell-results. -->
 
-The committed sizing has a sensing device of 0.5/6 um, MP2 to MP4 of four units and MP1 of three, MN1 units of 0.5/2.5 um, R_C of 54 segments, eleven units of MC, and sum_a = 1.901, sum_b = 2.961. The sizer holds the return from 50 % off to the 20 us of the cell's return row, because a sizing with a 1/6 um sensing device had a return of 36.5 us at ff_hot in ketsi and settled in 28.6 us at ff_hot in ctat_startup (extracted). `signoff run signoff/iref.toml --only drc,lvs,pex,spec` at commit 39ee0ab passed DRC, LVS and extraction and gave on the extracted netlist a settling of 12.4 us at worst (ff_hot, 1 us ramp), a return of 14.4 us (ff_hot, R_C started near VSS), a phase margin of 52.3° (ss_cold) and a line figure of 3.39 %/V at ff_hot, which stays as iref:spec:ctat_line. The drawn cell is 6188 um², over the 4500 um² of the budget (Layout). The results, predictions and crossings below are those of the cell of b3194ed and were not run again on the committed cell.
+The committed sizing has a sensing device of 0.5/6 um, MP2 to MP4 of four units and MP1 of three, MN1 units of 0.5/2.5 um, R_C of 54 segments, eleven units of MC, and sum_a = 1.901, sum_b = 2.961. The sizer holds the return from 50 % off to the 20 us of the cell's return row, because a sizing with a 1/6 um sensing device had a return of 36.5 us at ff_hot in ketsi and settled in 28.6 us at ff_hot in ctat_startup (extracted). `signoff run signoff/iref.toml --only drc,lvs,pex,spec` at commit 39ee0ab passed DRC, LVS and extraction and gave on the extracted netlist a settling of 12.4 us at worst (ff_hot, 1 us ramp), a return of 14.4 us (ff_hot, R_C started near VSS), a phase margin of 52.3° (ss_cold) and a line figure of 3.39 %/V at ff_hot, which stays as iref:spec:ctat_line. The results, predictions and crossings below are those of the cell of b3194ed and were not run again on the committed cell.
 
 At the locked corners the loop runs in its window on both netlists, starts within 15.1 us (schematic) and 15.5 us (extracted) at every ramp, keeps at least 167 mV above 4 phi_t on every device and falls with temperature at every step. The start-up current is below 0.0005 % of the loop at ff_hot, where MI leaks most, on both netlists. Two targets are missed at ff_hot. The line figure is 2.38 %/V on the schematic and 2.40 %/V extracted, and the return from R_C near VSS takes 22.7 us and 23.6 us. Both stand in signoff/pending as iref:spec:ctat_line and iref:spec:ctat_return with their extracted figures. The output at tt is 249 nA (247 nA extracted), above the 180 to 220 nA window that ketsi sizes I_C for, because ketsi itself predicts 252 nA for this sizing (ketsi:miss:size_ctat_loop_high_tt). The phase margin of the cell alone is least at ss_cold, 50.1° (50.0° extracted).
 
