@@ -352,3 +352,10 @@ Their results are in doc/iref_ptat.md and doc/iref_ctat.md.
      - high
      - Open; the repair belongs with ``iref_top``.
      - ``iref:spec:settle``.
+   * - R6.2
+     - With the committed b/a of 1.558 the summed loop currents of the
+       built cells drift 508 ppm/°C at ff_hot_lv_rwcs, over the 400 ppm/°C
+       of the drift row.
+     - high
+     - Open; ketsi's ratio lies 11.9 % above sum_temp's.
+     - ``iref:spec:drift``, ``ketsi:miss:ratio_nine``.
