@@ -357,5 +357,6 @@ Their results are in doc/iref_ptat.md and doc/iref_ctat.md.
        built cells drift 508 ppm/°C at ff_hot_lv_rwcs, over the 400 ppm/°C
        of the drift row.
      - high
-     - Open; ketsi's ratio lies 11.9 % above sum_temp's.
+     - Open; the ratio on simulated loop currents comes with
+       ``iref_top``.
      - ``iref:spec:drift``, ``ketsi:miss:ratio_nine``.
