@@ -244,7 +244,7 @@ ketsi solves the summing ratio b/a of the output a I_P + b I_C on its model, for
 | sum_temp | all nine | 1.3535 | 323 at ss_cold_rbcs | 1.6733 | 342 at ff_hot_lv_rwcs |
 | ketsi's model | all nine | 1.7574 | 716 at ff_hot_lv_rwcs | 1.8719 | 511 at ff_hot_lv_rwcs |
 
-The drifts are those of each ratio on sum_temp's loop currents. On the first model ketsi's ratio lay 27.1 % above the simulated one over the locked corners and 29.8 % over all nine, from a CTAT loop that fell too slowly in the model. The refitted model follows V_GS over temperature (doc/model.md), and the gap is now +8.7 % and +11.9 %. On the first sizing of the refitted model (sensing device 1/6 um, under Results) it was +3.8 % and +5.6 %. Both misses stand as ketsi:miss:ratio_locked and ketsi:miss:ratio_nine with the figures of the committed sizing. With the committed ratio the summed loop currents drift 508 ppm/°C at ff_hot_lv_rwcs, over the specification's 400 ppm/°C. What is left was not taken apart by a run. The candidate is the loop gain, which multiplies the slope of V_GS: ketsi has no gate current into SD and predicts a low-frequency loop gain 1.5 to 4 times ngspice's at tt and the hot corners (Predictions), so it takes the loop's fall with temperature as shallower than it is.
+The drifts are those of each ratio on sum_temp's loop currents. On the first model ketsi's ratio lay 27.1 % above the simulated one over the locked corners and 29.8 % over all nine, from a CTAT loop that fell too slowly in the model. The refitted model follows V_GS over temperature (doc/model.md), and the gap is now +8.7 % and +11.9 %. On the first sizing of the refitted model (sensing device 1/6 um, under Results) it was +3.8 % and +5.6 %. Both misses stand as ketsi:miss:ratio_locked and ketsi:miss:ratio_nine with the figures of the committed sizing. With the committed ratio the summed loop currents drift 508 ppm/°C at ff_hot_lv_rwcs, over the specification's 400 ppm/°C. What is left was not taken apart by a run. The loop gain, which multiplies the slope of V_GS, was the candidate while ketsi had no gate current into SD. With it counted, ketsi's gain misses only at ff_hot, ff_hot_lv_rwcs and fs_hot (Predictions), and no run has tied the gap in b/a to those three.
 
 tests/ratio_bounds.test moves these tables by exactly each bound of the model's slope table and solves b/a again (R5.5). A move of V_GS is carried into I_C through the loop, dI_C / I_C = dV / (V(RCT) (1 - 1 / (g_m R_C))), with V(RCT) and g_m R_C from the tables, and the slope moves are taken on V_GS at the current that MNS carries at 27 °C. V_GS(T) - V_GS(27 °C) off by 1 mV at both ends moves b/a by at most 2.92 % (tilted) and 0.73 % (bowed). The two half-range slopes off by 2.5 % move it by 0.71 % (cold alone), 1.57 % (hot alone), 2.17 % (both) and 0.96 % (opposed). n phi_t ln K off by 2 % everywhere moves it by 2.00 %, but tilted from -2 % at -40 °C to +2 % at 125 °C by 6.23 %, so that bound does not hold b/a to 3 %, and the two tilted cases stand in the test as listed misses.
 
